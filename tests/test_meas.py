@@ -1,0 +1,288 @@
+"""Tests of QUARC's measurement code (tools/quarc_meas.py): known answers
+tight enough to catch a factor of 2, a swapped sign or edge; worsts picked in
+both orders; missing or garbled input fails."""
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import quarc_meas as qm  # noqa: E402
+
+VDD = 1.8
+VREF = 1.2
+LSB = VREF / 256
+
+
+def write(text):
+    f = tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False)
+    f.write(text)
+    f.close()
+    return f.name
+
+
+class Reading(unittest.TestCase):
+    def test_reads_columns_by_name(self):
+        p = write("time v(a) v(b)\n0 1 2\n1e-9 3 4\n2e-9 5 6\n")
+        t = qm.read_table(p)
+        self.assertEqual(list(t["v(b)"]), [2, 4, 6])
+        self.assertAlmostEqual(t["time"][2], 2e-9)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(qm.MeasureError):
+            qm.read_table("/nonexistent/quarc.dat")
+
+    def test_garbled_line_fails(self):
+        p = write("time a\n0 1\n1e-9 x1\n2e-9 3\n")
+        with self.assertRaises(qm.MeasureError):
+            qm.read_table(p)
+
+    def test_short_row_fails(self):
+        p = write("time a b\n0 1 2\n1e-9 3\n2e-9 3 4\n")
+        with self.assertRaises(qm.MeasureError):
+            qm.read_table(p)
+
+    def test_nan_fails(self):
+        p = write("time a\n0 1\n1e-9 nan\n2e-9 3\n")
+        with self.assertRaises(qm.MeasureError):
+            qm.read_table(p)
+
+    def test_empty_fails(self):
+        with self.assertRaises(qm.MeasureError):
+            qm.read_table(write("time a\n"))
+
+    def test_missing_column_fails(self):
+        t = qm.read_table(write("time a\n0 1\n1 2\n2 3\n"))
+        with self.assertRaises(qm.MeasureError):
+            qm.column(t, "eoc")
+
+
+class Events(unittest.TestCase):
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.8, 1.8, 0.0, 0.0])
+
+    def test_rising_edge_at_known_time(self):
+        r = qm.crossings(self.t, self.v, 0.9, rising=True)
+        self.assertEqual(len(r), 1)
+        self.assertAlmostEqual(r[0], 0.5)
+
+    def test_falling_edge_is_not_rising(self):
+        f = qm.crossings(self.t, self.v, 0.9, rising=False)
+        self.assertEqual(len(f), 1)
+        self.assertAlmostEqual(f[0], 2.5)
+
+    def test_bits_msb_first(self):
+        self.assertEqual(qm.bits_to_code([VDD] + [0] * 7, VDD), 128)
+        self.assertEqual(qm.bits_to_code([0] * 7 + [VDD], VDD), 1)
+
+    def test_undecided_bit_fails(self):
+        with self.assertRaises(qm.MeasureError):
+            qm.bits_to_code([0.9] + [0] * 7, VDD)
+
+    def test_sample_outside_fails(self):
+        with self.assertRaises(qm.MeasureError):
+            qm.sample(self.t, self.v, 5.0)
+
+
+def conversion_table(pairs, period=500e-9):
+    """A register run: each conversion samples at RST_TOP's fall (h4) and
+    posts at EOC's rise 425 ns later; returns a table as read_table gives."""
+    dt = 1e-9
+    n = int((len(pairs) + 1) * period / dt) + 100
+    t = np.arange(n) * dt
+    rst = np.zeros(n)
+    eoc = np.zeros(n)
+    vin = np.zeros(n)
+    bits = np.zeros((8, n))
+    for i, (v, code) in enumerate(pairs):
+        ts = (i + 0.2) * period          # sampling instant
+        te = ts + 425e-9                 # posted
+        rst[(t > ts - 75e-9) & (t < ts)] = VDD
+        vin[(t > ts - 100e-9) & (t < ts + 100e-9)] = v
+        eoc[(t > te) & (t < te + 50e-9)] = VDD
+        for b in range(8):
+            if code >> (7 - b) & 1:
+                bits[b, (t > te - 2e-9) & (t < te + period - 2e-9)] = VDD
+    table = {"time": t, "rst_top": rst, "eoc": eoc, "vins": vin}
+    for b in range(8):
+        table[f"dout{7 - b}"] = bits[b]
+    return table
+
+
+class Conversions(unittest.TestCase):
+    def test_pairs_code_with_its_own_input(self):
+        pairs = [(0.3, 64), (0.9, 192), (0.01, 2)]
+        got = qm.conversions(conversion_table(pairs), VDD)
+        self.assertEqual([(round(v, 3), c) for _, v, c in got], pairs)
+
+    def test_no_eoc_fails(self):
+        tab = conversion_table([(0.3, 64)])
+        tab["eoc"][:] = 0
+        with self.assertRaises(qm.MeasureError):
+            qm.conversions(tab, VDD)
+
+    def test_predicted_code(self):
+        self.assertEqual(qm.predicted_code(16.5 * LSB, VREF), 16)
+        self.assertEqual(qm.predicted_code(15.5 * LSB, VREF), 15)
+        self.assertEqual(qm.predicted_code(VREF - 0.5 * LSB, VREF), 255)
+        self.assertEqual(qm.predicted_code(-0.01, VREF), 0)
+        self.assertEqual(qm.predicted_code(1.5, VREF), 255)
+
+    def test_code_error_sign(self):
+        convs = [(0, 16.5 * LSB, 17), (0, 100.5 * LSB, 99)]
+        self.assertEqual(qm.code_errors(convs, VREF), [1, -1])
+
+    def test_convert_figure_is_worst_magnitude(self):
+        vins = [(c + 0.5) * LSB for c in range(16)]
+        codes = list(range(16))
+        codes[5] += 2
+        codes[9] -= 1
+        tab = conversion_table(list(zip(vins, codes)))
+        self.assertEqual(qm.figures("convert", tab, VDD, VREF)["code_error_max_lsb"], 2)
+        codes = list(range(16))
+        codes[5] -= 1
+        codes[9] += 2
+        tab = conversion_table(list(zip(vins, codes)))
+        self.assertEqual(qm.figures("convert", tab, VDD, VREF)["code_error_max_lsb"], 2)
+
+    def test_convert_wrong_count_fails(self):
+        tab = conversion_table([(0.3, 64)] * 15)
+        with self.assertRaises(qm.MeasureError):
+            qm.figures("convert", tab, VDD, VREF)
+
+
+class Worst(unittest.TestCase):
+    def test_both_orders(self):
+        self.assertEqual(qm.worst_signed([0.1, -0.3, 0.2]), -0.3)
+        self.assertEqual(qm.worst_signed([0.2, -0.3, 0.1]), -0.3)
+        self.assertEqual(qm.worst_signed([0.4, -0.3]), 0.4)
+        self.assertEqual(qm.worst_signed([-0.3, 0.4]), 0.4)
+
+    def test_empty_fails(self):
+        with self.assertRaises(qm.MeasureError):
+            qm.worst_signed([])
+
+
+def ideal_windows(extra):
+    """Windows of X levels with unit steps lsbx except transitions in extra
+    (k -> extra step in LSB), plus the 0 -> 255 window."""
+    lsbx = 4.2e-3
+    step = {k: lsbx * (1 + extra.get(k, 0)) for k in range(1, 256)}
+    full = sum(step.values())
+    wins = [[(0, 0.6 - full / 2), (255, 0.6 + full / 2)]]
+    for w in range(17):
+        lo, hi = max(0, 16 * w - 8), min(255, 16 * w + 8)
+        x = 0.6
+        win = [(lo, x)]
+        for c in range(lo + 1, hi + 1):
+            x += step[c]
+            win.append((c, x))
+        wins.append(win)
+    return wins
+
+
+class Dnl(unittest.TestCase):
+    def test_known_carry_dnl(self):
+        d = qm.dnl_from_windows(ideal_windows({64: 0.3}))
+        self.assertEqual(len(d), 255)
+        # endpoint LSB is 1 + 0.3/255 of the unit step
+        self.assertAlmostEqual(d[64], 1.3 / (1 + 0.3 / 255) - 1, places=9)
+        self.assertAlmostEqual(qm.carry_dnl(d), d[64])
+
+    def test_negative_carry_kept_negative(self):
+        d = qm.dnl_from_windows(ideal_windows({64: -0.2, 128: 0.1}))
+        self.assertLess(qm.carry_dnl(d), -0.19)
+        d = qm.dnl_from_windows(ideal_windows({64: 0.1, 128: -0.2}))
+        self.assertLess(qm.carry_dnl(d), -0.19)
+
+    def test_no_full_scale_fails(self):
+        with self.assertRaises(qm.MeasureError):
+            qm.dnl_from_windows(ideal_windows({})[1:])
+
+    def test_missing_carry_fails(self):
+        d = qm.dnl_from_windows(ideal_windows({}))
+        del d[48]
+        with self.assertRaises(qm.MeasureError):
+            qm.carry_dnl(d)
+
+    def test_window_levels_from_waveforms(self):
+        # reset 0..10 ns, then codes 15 (10..35 ns) and 16 (35..60 ns);
+        # reset 60..70, then 0 and 255
+        t = np.arange(0, 121) * 1e-9
+        rst = np.where((t < 10e-9) | ((t >= 60e-9) & (t < 70e-9)), VDD, 0.0)
+        code = np.where(t < 35e-9, 15, np.where(t < 60e-9, 16, np.where(t < 95e-9, 0, 255)))
+        x = 0.6 + np.where(t < 35e-9, 0.0, np.where(t < 60e-9, 0.004, np.where(t < 95e-9, -0.5, 0.57)))
+        tab = {"time": t, "rst_top": rst, "x": x}
+        for b in range(8):
+            tab[f"b{7 - b}"] = ((code >> (7 - b)) & 1) * VDD
+        w = qm.window_levels(tab, VDD)
+        self.assertEqual([[c for c, _ in win] for win in w], [[15, 16], [0, 255]])
+        self.assertAlmostEqual(w[0][1][1] - w[0][0][1], 0.004)
+        self.assertAlmostEqual(w[1][1][1] - w[1][0][1], 1.07)
+
+
+class Transition(unittest.TestCase):
+    def test_bisection_bracket(self):
+        thr = 5.3e-3
+        convs = [(0, v, 1 if v >= thr else 0) for v in (0.0, 10e-3, 5e-3, 7.5e-3, 6e-3, 5.5e-3, 5.2e-3)]
+        self.assertAlmostEqual(qm.transition(convs, 1), (5.2e-3 + 5.5e-3) / 2)
+
+    def test_unbracketed_fails(self):
+        with self.assertRaises(qm.MeasureError):
+            qm.transition([(0, 0.01, 3), (0, 0.02, 5)], 1)
+
+    def test_offset_sign(self):
+        # transition 1 found 2 mV above its ideal VREF/256
+        convs = [(0, LSB + 1.9e-3, 0), (0, LSB + 2.1e-3, 1)]
+        tab = conversion_table([(v, c) for _, v, c in convs])
+        self.assertAlmostEqual(qm.figures("offset", tab, VDD, VREF)["offset_mv"], 2.0, places=3)
+
+    def test_gain_sign(self):
+        # a converter 1 % too steep: transitions closer together
+        g = 1.01
+        t1, t255 = LSB / g, 255 * LSB / g
+        pairs = [(t1 - 1e-5, 0), (t1 + 1e-5, 1), (t255 - 1e-5, 254), (t255 + 1e-5, 255)]
+        tab = conversion_table(pairs)
+        self.assertAlmostEqual(qm.figures("gain", tab, VDD, VREF)["gain_error_pct"], 1.0, places=2)
+
+
+class Sndr(unittest.TestCase):
+    n, m = 64, 7
+
+    def test_known_distortion(self):
+        k = np.arange(self.n)
+        x = 100 * np.sin(2 * np.pi * self.m * k / self.n) + 1.0 * np.sin(2 * np.pi * 3 * self.m * k / self.n)
+        self.assertAlmostEqual(qm.sndr_db(x, self.m), 40.0, places=6)
+
+    def test_ideal_8bit(self):
+        k = np.arange(self.n)
+        v = 0.6 + 0.59 * np.sin(2 * np.pi * self.m * k / self.n + 0.3)
+        codes = [qm.predicted_code(x, VREF) for x in v]
+        s = qm.sndr_db(codes, self.m)
+        self.assertTrue(47 < s < 53, s)
+
+    def test_incoherent_fails(self):
+        with self.assertRaises(qm.MeasureError):
+            qm.sndr_db(np.zeros(64) + 1, 8)
+
+    def test_short_fails(self):
+        with self.assertRaises(qm.MeasureError):
+            qm.sndr_db([1, 2, 3], 1)
+
+
+class Cli(unittest.TestCase):
+    def test_garbled_table_prints_no_figure(self):
+        import subprocess
+        p = write("time eoc\n0 zz\n")
+        env = dict(os.environ, SIGNOFF_VDD="1.8", SIGNOFF_VREF="1.2")
+        r = subprocess.run([sys.executable, os.path.join(os.path.dirname(__file__), "..", "tools", "quarc_meas.py"),
+                            "convert", p], capture_output=True, text=True, env=env)
+        self.assertEqual(r.returncode, 1)
+        self.assertNotIn("=", r.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main()

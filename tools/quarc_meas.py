@@ -1,0 +1,346 @@
+#!/usr/bin/env python3
+"""QUARC's measurements: what the converter benches print.
+
+Each bench deck writes its waveforms with ngspice's wrdata (set wr_singlescale,
+set wr_vecnames) into its run folder; `quarc_meas.py BENCH [FILE]` reads that
+table and prints the bench's figures as `name = number`. Any missing file,
+column or event, or an unparsed line, is an error (exit status 1) and prints
+no figure.
+
+Definitions (QUARC specification and architecture, sections 2 and 6):
+  LSB          VREF/256 = 4.6875 mV at VREF = 1.2 V; transition k lies at
+               k*VREF/256 (derived gain 1), so a DC input VIN is predicted
+               to convert to floor(VIN*256/VREF), clipped to 0..255.
+  conversion   the register posts a result at each rising edge of EOC; its
+               input is the one held at that conversion's sampling instant,
+               the last falling edge of RST_TOP before the EOC edge.
+  DNL          from the top-plate voltage X after each code of a window that
+               starts with a top-plate reset: a step between codes c and c+1
+               over the endpoint LSB (the 0 -> 255 step of the same bench over
+               255), minus 1.  The carry DNL is that at transitions 16k.
+  SNDR         coherent record of N codes holding M whole input periods:
+               power at bin M over the power of all other bins but DC.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+LSB_BITS = 8
+NCODES = 1 << LSB_BITS
+
+
+class MeasureError(Exception):
+    """A measurement that cannot be made: never a figure."""
+
+
+# --- reading ---------------------------------------------------------------
+
+def read_table(path):
+    """Read a wrdata table with one header line of vector names.
+
+    Returns a dict name -> numpy array. The first column is time; it must rise.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"no table {path}")
+    with open(path) as f:
+        lines = [ln for ln in f.read().splitlines() if ln.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows")
+    names = lines[0].split()
+    rows = []
+    for i, ln in enumerate(lines[1:], start=2):
+        parts = ln.split()
+        if len(parts) != len(names):
+            raise MeasureError(f"{path}:{i}: {len(parts)} columns, header has {len(names)}")
+        try:
+            rows.append([float(p) for p in parts])
+        except ValueError:
+            raise MeasureError(f"{path}:{i}: not a number: {ln[:60]}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    table = {n.lower(): data[:, j] for j, n in enumerate(names)}
+    t = data[:, 0]
+    if np.any(np.diff(t) < 0):
+        raise MeasureError(f"{path}: time does not rise")
+    table["time"] = t
+    return table
+
+
+def column(table, name):
+    key = name.lower()
+    if key not in table:
+        raise MeasureError(f"no column {name} (have {', '.join(sorted(table))})")
+    return table[key]
+
+
+# --- events ----------------------------------------------------------------
+
+def crossings(t, v, level, rising):
+    """Times where v crosses level, rising or falling, linearly interpolated."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    above = v > level
+    if rising:
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    out = []
+    for i in idx:
+        dv = v[i + 1] - v[i]
+        out.append(t[i] + (level - v[i]) / dv * (t[i + 1] - t[i]))
+    return np.array(out)
+
+
+def sample(t, v, at):
+    """v at time(s) at, linearly interpolated; an instant outside t fails."""
+    at = np.atleast_1d(np.asarray(at, float))
+    if at.size and (at.min() < t[0] or at.max() > t[-1]):
+        raise MeasureError("sample time outside the simulated interval")
+    return np.interp(at, t, v)
+
+
+def bits_to_code(bits, vdd):
+    """Bits (MSB first) as voltages to an integer code; a bit between 10 %
+    and 90 % of vdd is undecided and fails."""
+    code = 0
+    for b in bits:
+        if 0.1 * vdd < b < 0.9 * vdd:
+            raise MeasureError(f"undecided bit level {b:.3f} V")
+        code = 2 * code + (1 if b > vdd / 2 else 0)
+    return code
+
+
+def conversions(table, vdd, vin_name="vins", settle=10e-9):
+    """(sampling instant, VIN at it, code) for each posted conversion."""
+    t = column(table, "time")
+    eoc = crossings(t, column(table, "eoc"), vdd / 2, rising=True)
+    falls = crossings(t, column(table, "rst_top"), vdd / 2, rising=False)
+    bits = [column(table, f"dout{i}") for i in range(7, -1, -1)]
+    vin = column(table, vin_name)
+    out = []
+    for te in eoc:
+        before = falls[falls < te]
+        if before.size == 0:
+            raise MeasureError(f"EOC at {te*1e9:.1f} ns with no sampling instant before it")
+        ts = before[-1]
+        code = bits_to_code([sample(t, b, te + settle)[0] for b in bits], vdd)
+        out.append((ts, float(sample(t, vin, ts)[0]), code))
+    if not out:
+        raise MeasureError("no conversion posted (no EOC edge)")
+    return out
+
+
+# --- figures ---------------------------------------------------------------
+
+def predicted_code(vin, vref):
+    return int(min(NCODES - 1, max(0, math.floor(vin * NCODES / vref))))
+
+
+def code_errors(convs, vref):
+    return [code - predicted_code(vin, vref) for _, vin, code in convs]
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign (the first on a tie)."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick a worst from")
+    best = values[0]
+    for v in values[1:]:
+        if abs(v) > abs(best):
+            best = v
+    return best
+
+
+def window_levels(table, vdd, node="x", before=1e-9):
+    """Split a DNL run into windows (each after a top-plate reset) of
+    (code, X) pairs, X taken `before` the end of each code's dwell."""
+    t = column(table, "time")
+    rst = column(table, "rst_top") > vdd / 2
+    bits = [column(table, f"b{i}") for i in range(7, -1, -1)]
+    x = column(table, node)
+    # code at every time point (undecided bits only occur on edges: take the
+    # code where every bit is decided)
+    lv = np.vstack(bits)
+    decided = np.all((lv < 0.1 * vdd) | (lv > 0.9 * vdd), axis=0)
+    weights = (1 << np.arange(7, -1, -1))[:, None]
+    code = np.sum((lv > vdd / 2) * weights, axis=0)
+    windows, cur = [], None
+    seg_code, seg_end = None, None
+    for i in range(len(t)):
+        if rst[i]:
+            if cur is not None:
+                if seg_code is not None:
+                    cur.append((seg_code, seg_end))
+                windows.append(cur)
+            cur, seg_code, seg_end = None, None, None
+            continue
+        if cur is None:
+            cur = []
+        if not decided[i]:
+            continue
+        if seg_code is None or code[i] != seg_code:
+            if seg_code is not None:
+                cur.append((seg_code, seg_end))
+            seg_code = int(code[i])
+        seg_end = t[i]
+    if cur is not None:
+        if seg_code is not None:
+            cur.append((seg_code, seg_end))
+        windows.append(cur)
+    out = []
+    for w in windows:
+        pairs = []
+        for c, te in w:
+            pairs.append((c, float(sample(t, x, te - before)[0])))
+        if pairs:
+            out.append(pairs)
+    if not out:
+        raise MeasureError("no window after a top-plate reset")
+    return out
+
+
+def dnl_from_windows(windows):
+    """DNL at each measured transition k (code k-1 to k), endpoint LSB.
+
+    The endpoint LSB is the 0 -> 255 step of a window over 255; unit steps
+    give the DNL. Returns dict k -> DNL in LSB."""
+    full = None
+    steps = {}
+    for w in windows:
+        for (c1, x1), (c2, x2) in zip(w, w[1:]):
+            if (c1, c2) == (0, NCODES - 1):
+                full = x2 - x1
+            elif c2 == c1 + 1:
+                if c2 in steps:
+                    raise MeasureError(f"transition {c2} measured twice")
+                steps[c2] = x2 - x1
+            else:
+                raise MeasureError(f"a step {c1} -> {c2} is neither a unit step nor 0 -> 255")
+    if full is None:
+        raise MeasureError("no 0 -> 255 step for the endpoint LSB")
+    if full <= 0:
+        raise MeasureError("the 0 -> 255 step is not positive")
+    if not steps:
+        raise MeasureError("no unit step")
+    lsb = full / (NCODES - 1)
+    return {k: s / lsb - 1 for k, s in sorted(steps.items())}
+
+
+def carry_dnl(dnl):
+    carries = [16 * k for k in range(1, 16)]
+    missing = [k for k in carries if k not in dnl]
+    if missing:
+        raise MeasureError(f"carries not measured: {missing}")
+    return worst_signed(dnl[k] for k in carries)
+
+
+def transition(convs, k):
+    """Input voltage of transition k (code k-1 to k) from conversions of a
+    search: midway between the highest input converted below k and the lowest
+    converted at or above k."""
+    below = [vin for _, vin, c in convs if c < k]
+    above = [vin for _, vin, c in convs if c >= k]
+    if not below or not above:
+        raise MeasureError(f"transition {k} not bracketed by the search")
+    lo, hi = max(below), min(above)
+    if hi < lo:
+        # non-monotonic near the transition (noise or a miss): take the
+        # closest pair that brackets it
+        lo = max(v for v in below if v < hi) if any(v < hi for v in below) else lo
+    if hi < lo:
+        raise MeasureError(f"transition {k}: no input below it converted below it")
+    return 0.5 * (lo + hi)
+
+
+def sndr_db(codes, cycles):
+    """SNDR of a coherent record: `cycles` whole periods in len(codes) codes."""
+    x = np.asarray(codes, float)
+    n = x.size
+    if n < 16:
+        raise MeasureError("record shorter than 16 codes")
+    if not (0 < cycles < n / 2) or math.gcd(int(cycles), n) != 1:
+        raise MeasureError("not a coherent record (cycles and length share a factor)")
+    spec = np.abs(np.fft.rfft(x - x.mean())) ** 2
+    sig = spec[cycles]
+    noise = spec[1:].sum() - sig
+    if sig <= 0:
+        raise MeasureError("no signal")
+    if noise <= 0:
+        return float("inf")
+    return 10 * math.log10(sig / noise)
+
+
+# --- the benches -----------------------------------------------------------
+
+def env_float(name):
+    val = os.environ.get(name)
+    if val is None:
+        raise MeasureError(f"{name} not set")
+    try:
+        return float(val)
+    except ValueError:
+        raise MeasureError(f"{name} is not a number: {val}")
+
+
+def figures(bench, table, vdd, vref):
+    if bench == "convert":
+        convs = conversions(table, vdd)
+        if len(convs) != 16:
+            raise MeasureError(f"{len(convs)} conversions posted, 16 expected")
+        err = code_errors(convs, vref)
+        return {"code_error_max_lsb": float(max(abs(e) for e in err))}
+    if bench == "sine":
+        cycles = int(env_float("QUARC_SINE_CYCLES"))
+        npts = int(env_float("QUARC_SINE_POINTS"))
+        convs = conversions(table, vdd)
+        if len(convs) < npts:
+            raise MeasureError(f"{len(convs)} conversions posted, {npts} expected")
+        codes = [c for _, _, c in convs[-npts:]]
+        return {"sndr_db": sndr_db(codes, cycles)}
+    if bench == "offset":
+        convs = conversions(table, vdd)
+        t1 = transition(convs, 1)
+        return {"offset_mv": (t1 - vref / NCODES) * 1e3}
+    if bench == "gain":
+        convs = conversions(table, vdd)
+        t1 = transition(convs, 1)
+        t255 = transition(convs, NCODES - 1)
+        slope = (t255 - t1) / ((NCODES - 2) * vref / NCODES)
+        return {"gain_error_pct": (1 / slope - 1) * 100}
+    if bench in ("dnl", "carries"):
+        dnl = dnl_from_windows(window_levels(table, vdd))
+        out = {"carry_dnl_worst_lsb": carry_dnl(dnl)}
+        if bench == "dnl":
+            if len(dnl) != NCODES - 1:
+                raise MeasureError(f"{len(dnl)} transitions measured, 255 expected")
+            out["dnl_max_lsb"] = max(abs(v) for v in dnl.values())
+        return out
+    raise MeasureError(f"unknown bench {bench}")
+
+
+def main(argv):
+    if len(argv) < 2:
+        print("usage: quarc_meas.py BENCH [TABLE]", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    try:
+        folder = os.environ.get("SIGNOFF_DIR", ".")
+        path = argv[2] if len(argv) > 2 else os.path.join(folder, f"{bench}.dat")
+        vdd = env_float("SIGNOFF_VDD")
+        vref = env_float("SIGNOFF_VREF")
+        table = read_table(path)
+        figs = figures(bench, table, vdd, vref)
+    except MeasureError as e:
+        print(f"quarc_meas {bench}: {e}", file=sys.stderr)
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
