@@ -28,8 +28,14 @@ class Reading(unittest.TestCase):
     def test_reads_columns_by_name(self):
         p = write("time v(a) v(b)\n0 1 2\n1e-9 3 4\n2e-9 5 6\n")
         t = qm.read_table(p)
-        self.assertEqual(list(t["v(b)"]), [2, 4, 6])
+        self.assertEqual(list(t["b"]), [2, 4, 6])
         self.assertAlmostEqual(t["time"][2], 2e-9)
+
+    def test_voltage_names_and_inner_nodes(self):
+        t = qm.read_table(write("time v(xq.x) v(eoc)\n0 1 2\n1e-9 3 4\n2e-9 5 6\n"))
+        self.assertEqual(list(t["x"]), [1, 3, 5])
+        self.assertEqual(list(t["xq.x"]), [1, 3, 5])
+        self.assertEqual(list(t["eoc"]), [2, 4, 6])
 
     def test_missing_file_fails(self):
         with self.assertRaises(qm.MeasureError):
@@ -282,6 +288,28 @@ class Cli(unittest.TestCase):
                             "convert", p], capture_output=True, text=True, env=env)
         self.assertEqual(r.returncode, 1)
         self.assertNotIn("=", r.stdout)
+
+
+class GeneratedDecks(unittest.TestCase):
+    def test_committed_decks_match_their_generator(self):
+        import subprocess
+        gen = os.path.join(os.path.dirname(__file__), "..", "tools", "gen_benches.py")
+        r = subprocess.run([sys.executable, gen, "--check"], capture_output=True, text=True)
+        self.assertEqual(r.returncode, 0, r.stderr)
+
+    def test_dnl_windows_cover_every_transition_once(self):
+        sys.path.insert(0, os.path.dirname(gen_path()))
+        import gen_benches as gb
+        seen = []
+        for w in gb.dnl_windows()[1:]:
+            seen += w[1:]
+        self.assertEqual(sorted(seen), list(range(1, 256)))
+        self.assertEqual(gb.dnl_windows()[0], [0, 255])
+        self.assertEqual([w[1] for w in gb.carry_windows()[1:]], [16 * k for k in range(1, 16)])
+
+
+def gen_path():
+    return os.path.join(os.path.dirname(__file__), "..", "tools", "gen_benches.py")
 
 
 if __name__ == "__main__":

@@ -61,7 +61,14 @@ def read_table(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite value")
-    table = {n.lower(): data[:, j] for j, n in enumerate(names)}
+    table = {}
+    for j, n in enumerate(names):
+        key = n.lower()
+        if key.startswith("v(") and key.endswith(")"):
+            key = key[2:-1]
+        table[key] = data[:, j]
+        # a probed inner node (xq.x) is also known by its last name (x)
+        table.setdefault(key.rsplit(".", 1)[-1], data[:, j])
     t = data[:, 0]
     if np.any(np.diff(t) < 0):
         raise MeasureError(f"{path}: time does not rise")
