@@ -112,7 +112,13 @@ def conversion_table(pairs, period=500e-9):
         for b in range(8):
             if code >> (7 - b) & 1:
                 bits[b, (t > te - 2e-9) & (t < te + period - 2e-9)] = VDD
-    table = {"time": t, "rst_top": rst, "eoc": eoc, "vins": vin}
+    table = {"time": t, "rst_top": rst, "eoc": eoc, "vins": vin,
+             # Y swings 0.5 V +- 0.1 V; VDDA delivers 90 uW, VREF 20 uW, VCM
+             # sinks 10 uW on average (a square wave about its mean)
+             "y": 0.5 + 0.1 * np.sin(2 * np.pi * t / 300e-9),
+             "p_vdda": np.full(n, 90e-6),
+             "p_vref": 20e-6 + 10e-6 * np.sign(np.sin(2 * np.pi * t / 50e-9)),
+             "p_vcm": np.full(n, -10e-6)}
     for b in range(8):
         table[f"dout{7 - b}"] = bits[b]
     return table
@@ -153,6 +159,32 @@ class Conversions(unittest.TestCase):
         codes[9] += 2
         tab = conversion_table(list(zip(vins, codes)))
         self.assertEqual(qm.figures("convert", tab, VDD, VREF)["code_error_max_lsb"], 2)
+
+    def test_convert_power_and_y_range(self):
+        vins = [(c + 0.5) * LSB for c in range(16)]
+        figs = qm.figures("convert", conversion_table(list(zip(vins, range(16)))), VDD, VREF)
+        # 90 + 20 + |-10| uW: a sinking source counts by its magnitude
+        self.assertAlmostEqual(figs["power_uw"], 120.0, delta=0.6)
+        self.assertAlmostEqual(figs["y_min_v"], 0.4, places=3)
+        self.assertAlmostEqual(figs["y_max_v"], 0.6, places=3)
+
+    def test_power_interval_known_answer(self):
+        t = np.linspace(0, 1e-6, 1001)
+        tab = {"time": t, "p_vdda": np.where(t < 0.5e-6, 100e-6, 300e-6),
+               "p_vref": np.zeros_like(t), "p_vcm": np.zeros_like(t)}
+        self.assertAlmostEqual(qm.average_power(tab, 0.25e-6, 0.75e-6) * 1e6, 200, delta=0.5)
+        self.assertAlmostEqual(qm.average_power(tab, 0.6e-6, 0.9e-6) * 1e6, 300, delta=0.5)
+        with self.assertRaises(qm.MeasureError):
+            qm.average_power(tab, 0.5e-6, 0.5e-6)
+        with self.assertRaises(qm.MeasureError):
+            qm.average_power(tab, 0.5e-6, 2e-6)
+
+    def test_power_column_missing_fails(self):
+        vins = [(c + 0.5) * LSB for c in range(16)]
+        tab = conversion_table(list(zip(vins, range(16))))
+        del tab["p_vref"]
+        with self.assertRaises(qm.MeasureError):
+            qm.figures("convert", tab, VDD, VREF)
 
     def test_convert_wrong_count_fails(self):
         tab = conversion_table([(0.3, 64)] * 15)
@@ -239,6 +271,20 @@ class Transition(unittest.TestCase):
     def test_unbracketed_fails(self):
         with self.assertRaises(qm.MeasureError):
             qm.transition([(0, 0.01, 3), (0, 0.02, 5)], 1)
+
+    def test_bracket_outside_window_fails(self):
+        # every step of the search came out below: the only input above is
+        # far away (another search's), so no transition is reported
+        convs = [(0, v, 0) for v in (0.01, 0.02, 0.025, 0.029)] + [(0, 1.19, 255)]
+        with self.assertRaises(qm.MeasureError):
+            qm.transition(convs, 1)
+
+    def test_gain_searches_kept_apart(self):
+        # transition 1 at 1.5 LSB, transition 255 at 255.5 LSB: both searches
+        # narrow; a mix-up of their inputs would fail the bracket test
+        pairs = [(1.4 * LSB, 0), (1.6 * LSB, 1), (255.4 * LSB, 254), (255.6 * LSB, 255)]
+        g = qm.figures("gain", conversion_table(pairs), VDD, VREF)["gain_error_pct"]
+        self.assertAlmostEqual(g, 0.0, places=6)
 
     def test_offset_sign(self):
         # transition 1 found 2 mV above its ideal VREF/256

@@ -20,6 +20,13 @@ Definitions (QUARC specification and architecture, sections 2 and 6):
                255), minus 1.  The carry DNL is that at transitions 16k.
   SNDR         coherent record of N codes holding M whole input periods:
                power at bin M over the power of all other bins but DC.
+  power        the average power that VDDA, VREF and VCM each deliver over
+               whole conversions (first to last posted EOC), each taken by
+               its magnitude (a source that sinks on average still spends),
+               summed. The deck writes each source's delivered power as
+               p_vdda, p_vref, p_vcm.
+  Y range      lowest and highest LSB top-plate voltage (column y) from the
+               first posted conversion's sampling instant to the last EOC.
 """
 import math
 import os
@@ -29,6 +36,14 @@ import numpy as np
 
 LSB_BITS = 8
 NCODES = 1 << LSB_BITS
+# The sine bench's coherent record: SINE_POINTS codes holding SINE_CYCLES
+# input periods (fin = fs * 7/64, near fs/10); gen_benches.py writes the deck
+# from the same numbers.
+SINE_POINTS = 64
+SINE_CYCLES = 7
+# A search's last bracket must be narrower than this, or the transition lay
+# outside its window (the bracket would then span to a far-off point).
+MAX_BRACKET_V = 1e-3
 
 
 class MeasureError(Exception):
@@ -245,10 +260,10 @@ def carry_dnl(dnl):
     return worst_signed(dnl[k] for k in carries)
 
 
-def transition(convs, k):
+def transition(convs, k, max_bracket=MAX_BRACKET_V):
     """Input voltage of transition k (code k-1 to k) from conversions of a
     search: midway between the highest input converted below k and the lowest
-    converted at or above k."""
+    converted at or above k. A bracket wider than max_bracket fails."""
     below = [vin for _, vin, c in convs if c < k]
     above = [vin for _, vin, c in convs if c >= k]
     if not below or not above:
@@ -260,7 +275,36 @@ def transition(convs, k):
         lo = max(v for v in below if v < hi) if any(v < hi for v in below) else lo
     if hi < lo:
         raise MeasureError(f"transition {k}: no input below it converted below it")
+    if hi - lo > max_bracket:
+        raise MeasureError(f"transition {k}: bracket {1e3*(hi-lo):.2f} mV wider than "
+                           f"{1e3*max_bracket:.2f} mV (outside the search window?)")
     return 0.5 * (lo + hi)
+
+
+def average_power(table, t0, t1, names=("p_vdda", "p_vref", "p_vcm")):
+    """Sum over the sources of |mean delivered power| between t0 and t1."""
+    if not t1 > t0:
+        raise MeasureError("power: no whole conversion to average over")
+    t = column(table, "time")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError("power: interval outside the simulated time")
+    grid_in = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[grid_in], [t1]))
+    total = 0.0
+    for n in names:
+        p = column(table, n)
+        pp = np.concatenate(([np.interp(t0, t, p)], p[grid_in], [np.interp(t1, t, p)]))
+        total += abs(float(np.sum(0.5 * (pp[1:] + pp[:-1]) * np.diff(tt))) / (t1 - t0))
+    return total
+
+
+def value_range(table, name, t0, t1):
+    t = column(table, "time")
+    v = column(table, name)
+    sel = (t >= t0) & (t <= t1)
+    if not np.any(sel):
+        raise MeasureError(f"{name}: no points between {t0} and {t1}")
+    return float(v[sel].min()), float(v[sel].max())
 
 
 def sndr_db(codes, cycles):
@@ -299,10 +343,14 @@ def figures(bench, table, vdd, vref):
         if len(convs) != 16:
             raise MeasureError(f"{len(convs)} conversions posted, 16 expected")
         err = code_errors(convs, vref)
-        return {"code_error_max_lsb": float(max(abs(e) for e in err))}
+        t = column(table, "time")
+        eoc = crossings(t, column(table, "eoc"), vdd / 2, rising=True)
+        ymin, ymax = value_range(table, "y", convs[0][0], eoc[-1])
+        return {"code_error_max_lsb": float(max(abs(e) for e in err)),
+                "power_uw": average_power(table, eoc[0], eoc[-1]) * 1e6,
+                "y_min_v": ymin, "y_max_v": ymax}
     if bench == "sine":
-        cycles = int(env_float("QUARC_SINE_CYCLES"))
-        npts = int(env_float("QUARC_SINE_POINTS"))
+        cycles, npts = SINE_CYCLES, SINE_POINTS
         convs = conversions(table, vdd)
         if len(convs) < npts:
             raise MeasureError(f"{len(convs)} conversions posted, {npts} expected")
@@ -314,8 +362,9 @@ def figures(bench, table, vdd, vref):
         return {"offset_mv": (t1 - vref / NCODES) * 1e3}
     if bench == "gain":
         convs = conversions(table, vdd)
-        t1 = transition(convs, 1)
-        t255 = transition(convs, NCODES - 1)
+        # the two searches, told apart by their inputs' half of the range
+        t1 = transition([c for c in convs if c[1] < vref / 2], 1)
+        t255 = transition([c for c in convs if c[1] >= vref / 2], NCODES - 1)
         slope = (t255 - t1) / ((NCODES - 2) * vref / NCODES)
         return {"gain_error_pct": (1 / slope - 1) * 100}
     if bench in ("dnl", "carries"):

@@ -1,0 +1,52 @@
+// search: the offset and gain benches' input search, run beside the macro
+// through d_cosim. It is bench equipment, not part of QUARC.
+//
+// Two bisections, one after the other, each of eight steps over 256 input
+// steps of a 50 mV window (0.195 mV a step):
+//   phase 0: transition 1   (code 0 to 1),     window -20 ... +30 mV
+//   phase 1: transition 255 (code 254 to 255), window 254 LSB - 20 mV ... + 30 mV
+// The deck turns {phase, idx} into the input voltage; at each rising edge of
+// EOC (a posted conversion) the search reads DOUT, keeps the half of its
+// interval in which the transition lies and sets the next input, which the
+// sampler tracks from the next h2 on (75 ns after EOC).
+//
+// One input vector and one output vector (ngspice's vlnggen reorders ports):
+//   din[8:0]  = {eoc, dout[7:0]}
+//   dout_v[9:0] = {done, phase, idx[7:0]}
+module search (
+    input  logic [8:0] din,
+    output logic [9:0] dout_v
+);
+  logic       eoc;
+  logic [7:0] code;
+  assign {eoc, code} = din;
+
+  logic [8:0] lo, hi;       // interval ends, in window steps 0 .. 256
+  logic       phase, done;
+  logic [2:0] step;         // steps taken in this phase, 0 .. 7
+  wire  [8:0] mid = (lo + hi) >> 1;
+  wire        at_or_above = phase ? (code == 8'd255) : (code != 8'd0);
+
+  initial begin
+    lo = 9'd0; hi = 9'd256; phase = 1'b0; done = 1'b0; step = 3'd0;
+  end
+
+  always @(posedge eoc) begin
+    if (!done) begin
+      if (step == 3'd7) begin
+        // eighth step of this phase: start the next phase, or finish
+        lo <= 9'd0;
+        hi <= 9'd256;
+        step <= 3'd0;
+        if (phase) done <= 1'b1;
+        phase <= 1'b1;
+      end else begin
+        if (at_or_above) hi <= mid;
+        else lo <= mid;
+        step <= step + 3'd1;
+      end
+    end
+  end
+
+  assign dout_v = {done, phase, mid[7:0]};
+endmodule
