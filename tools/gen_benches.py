@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Writes QUARC's CDAC linearity decks, benches/dnl.sp and benches/carries.sp.
+"""Writes QUARC's bench decks: the CDAC linearity decks benches/dnl.sp and
+benches/carries.sp, and the whole-converter decks benches/convert.sp,
+benches/sine.sp, benches/offset.sp and benches/gain.sp.
 
 Both hold the whole macro (sampler, drivers, cdac_core, preamplifier and
 latch, each loaded by the next) with the clock held low, and stand in for
@@ -9,6 +11,10 @@ resets the top plates for 75 ns while the drivers hold its first code, then
 steps codes every 25 ns (a trial's length), so no window floats the top
 plates longer than a conversion does (design review R5). The decks write the
 waveforms that tools/quarc_meas.py turns into DNL figures.
+
+The whole-converter decks run the macro with the register in d_cosim
+(benches/include/register.sp) on a 20 MHz clock, START held high from reset
+on, so that it converts back to back every 500 ns.
 
 Usage: gen_benches.py [--check]   (--check: fail if a committed deck differs)
 """
@@ -129,12 +135,145 @@ def deck(bench, windows, about):
     return "\n".join(out)
 
 
+# --- whole-converter decks -------------------------------------------------
+
+T_PERIOD = 500e-9          # one conversion: ten 50 ns clock cycles
+T_RSTN = 60e-9             # rst_n released (clock low until the first edge)
+T_CLK0 = 100e-9            # first rising clock edge
+T_S0 = 300e-9              # first sampling instant (RST_TOP falls at h4)
+N_SUPPRESSED = 1           # conversions after reset whose EOC is suppressed
+T_EOC_AFTER_S = 425e-9     # sampling instant (h4) to its EOC (next h1)
+
+# convert: sixteen DC inputs in LSB (VIN = value * VREF/256), ordered to jump
+# across the range: two beside each of the 15/16, 127/128 and 239/240
+# carries, one within an LSB of VREF (255.6), the largest steps first.
+CONVERT_LSB = [0.4, 255.6, 15.5, 239.5, 16.5, 240.5, 63.3, 191.7,
+               127.5, 31.2, 128.5, 223.8, 96.4, 160.6, 4.2, 200.2]
+# sine: full-scale amplitude less 0.5 % (codes 1 .. 254), coherent record
+SINE_AMPL = 0.595          # V, about VCM = 0.6 V
+SINE_SKIP = 2              # posted conversions before the record (start-up)
+
+
+def meas_params():
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import quarc_meas
+    return quarc_meas.SINE_POINTS, quarc_meas.SINE_CYCLES
+
+
+def eoc_time(k):
+    """EOC of the k-th conversion after reset (k = 0 first)."""
+    return T_S0 + k * T_PERIOD + T_EOC_AFTER_S
+
+
+def converter_deck(bench, about, comment, vin_lines, n_posted, extra_include=(),
+                   extra_lines=(), extra_save=(), power=False):
+    tstop = eoc_time(N_SUPPRESSED + n_posted - 1) + 30e-9
+    bnames = [f"b{i}" for i in range(7, -1, -1)]
+    dnames = [f"dout{i}" for i in range(7, -1, -1)]
+    out = [f"{bench}: {about} (written by tools/gen_benches.py: edit the generator, not this deck)"]
+    out += ["* " + ln for ln in comment]
+    out += ["* The register runs in d_cosim with START high from reset: it converts",
+            "* back to back, one conversion every 500 ns; its outputs reach the macro",
+            "* through dac_bridge and the kit's buf_2 on VDDD. Bench conditions of the",
+            "* architecture, section 6: sources through their resistances, 1 ns clock edges.",
+            f"* tools/quarc_meas.py {bench} reads {bench}.dat and prints the figures.",
+            ".include blocks/cdac_core.sp",
+            ".include blocks/quarc.sp",
+            ".include benches/include/register.sp"]
+    out += [f".include {f}" for f in extra_include]
+    out += ["vdda vdda 0 {vdd}",
+            "vddd vddd 0 {vdd}",
+            "vrefs vrefs 0 {vref}",
+            "rref vrefs vref 50 $ the reference's source resistance",
+            "vcms vcms 0 {vcm}",
+            "rcm vcms vcm 1k $ the mid-scale source's resistance"]
+    out += list(vin_lines)
+    out += ["rin vins vin 1k $ the input source's resistance",
+            f"vclks clks 0 pulse(0 {{vdd}} {ns(T_CLK0 - 0.5e-9)} 1n 1n 24n 50n)",
+            "rclk clks clk 50 $ the clock source's resistance",
+            f"vrstn rst_n 0 pwl(0 0 {ns(T_RSTN)} 0 {ns(T_RSTN + T_EDGE)} {{vdd}})",
+            "vstart start 0 {vdd}",
+            "xreg clk rst_n start cmp samp rst_top drv_en " + " ".join(bnames) + " "
+            + " ".join(dnames) + " eoc vddd 0 sar_reg",
+            "xq vin vref vcm clk samp rst_top drv_en " + " ".join(bnames) + " cmp vdda 0 quarc"]
+    out += list(extra_lines)
+    cols = ["v(vins)", "v(eoc)", "v(rst_top)"] + [f"v({d})" for d in dnames] + list(extra_save)
+    saves = list(cols)
+    if power:
+        saves += ["v(vdda)", "v(vrefs)", "v(vcms)", "i(vdda)", "i(vrefs)", "i(vcms)"]
+    out += [f".tran 0.5n {ns(tstop)}",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "save " + " ".join(saves),
+            "run"]
+    if power:
+        out += ["let p_vdda = -v(vdda)*i(vdda)",
+                "let p_vref = -v(vrefs)*i(vrefs)",
+                "let p_vcm = -v(vcms)*i(vcms)"]
+        cols += ["p_vdda", "p_vref", "p_vcm"]
+    out += [f"wrdata {bench}.dat " + " ".join(cols),
+            ".endc",
+            ".end", ""]
+    return "\n".join(out)
+
+
+def convert_deck():
+    vals = [CONVERT_LSB[0]] * N_SUPPRESSED + CONVERT_LSB
+    pts = []
+    for k, v in enumerate(vals):
+        # each input is set mid-way through the conversion before its own
+        # sampling instant, so it has the whole tracking phase to settle
+        t = max(0.0, T_S0 + (k - 0.5) * T_PERIOD) if k else 0.0
+        level = f"{{{v}*vref/256}}"
+        if k:
+            pts.append(f"{ns(t)} {{{vals[k-1]}*vref/256}}")
+            pts.append(f"{ns(t + T_EDGE)} {level}")
+        else:
+            pts.append(f"0 {level}")
+    vin = wrap("vins vins 0 pwl(", " ".join(pts)) + ")"
+    return converter_deck(
+        "convert", "sixteen DC inputs across the range, code error, power, range of Y",
+        ["Inputs in LSB: " + " ".join(str(v) for v in CONVERT_LSB) + ";",
+         "each is held from the middle of the conversion before its own, and the",
+         "first also through the conversion whose EOC is suppressed after reset."],
+        [vin], len(CONVERT_LSB), extra_save=["v(xq.xcore.y)"], power=True)
+
+
+def sine_deck():
+    npts, cycles = meas_params()
+    fin = cycles / (npts * T_PERIOD)
+    n = SINE_SKIP + npts
+    return converter_deck(
+        "sine", f"coherent sine, {cycles} periods in {npts} conversions, SNDR",
+        [f"A {fin/1e3:.4g} kHz sine ({cycles}/{npts} of fs = 2 MS/s, near fs/10) of",
+         f"{SINE_AMPL} V amplitude about VCM; the first {SINE_SKIP} posted codes are left",
+         f"out, the next {npts} form the record."],
+        [f"vins vins 0 sin({{vcm}} {SINE_AMPL} {fin:.6g} 0 0 0)"], n)
+
+
+def search_deck(bench, about, n_steps):
+    return converter_deck(
+        bench, about,
+        ["The input comes from benches/include/search.sv (bench equipment in",
+         "d_cosim): eight bisection steps over -20 ... +30 mV for transition 1,",
+         "then (gain only) eight over 254 LSB - 20 mV ... +30 mV for transition 255;",
+         "it sets the next input at each EOC, 75 ns before the next tracking ends."],
+        ["xsearch eoc " + " ".join(f"dout{i}" for i in range(7, -1, -1)) + " vins vddd 0 vin_search"],
+        n_steps, extra_include=["benches/include/search.sp"])
+
+
 def decks():
     return {
         "benches/dnl.sp": deck("dnl", dnl_windows(),
                                "CDAC DNL over all 255 transitions, endpoint LSB"),
         "benches/carries.sp": deck("carries", carry_windows(),
                                    "CDAC DNL at the fifteen major carries, endpoint LSB"),
+        "benches/convert.sp": convert_deck(),
+        "benches/sine.sp": sine_deck(),
+        "benches/offset.sp": search_deck("offset", "converter offset at transition 1, by bisection", 8),
+        "benches/gain.sp": search_deck("gain", "full-scale gain from transitions 1 and 255, by bisection", 16),
     }
 
 

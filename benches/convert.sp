@@ -1,0 +1,47 @@
+convert: sixteen DC inputs across the range, code error, power, range of Y (written by tools/gen_benches.py: edit the generator, not this deck)
+* Inputs in LSB: 0.4 255.6 15.5 239.5 16.5 240.5 63.3 191.7 127.5 31.2 128.5 223.8 96.4 160.6 4.2 200.2;
+* each is held from the middle of the conversion before its own, and the
+* first also through the conversion whose EOC is suppressed after reset.
+* The register runs in d_cosim with START high from reset: it converts
+* back to back, one conversion every 500 ns; its outputs reach the macro
+* through dac_bridge and the kit's buf_2 on VDDD. Bench conditions of the
+* architecture, section 6: sources through their resistances, 1 ns clock edges.
+* tools/quarc_meas.py convert reads convert.dat and prints the figures.
+.include blocks/cdac_core.sp
+.include blocks/quarc.sp
+.include benches/include/register.sp
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vrefs vrefs 0 {vref}
+rref vrefs vref 50 $ the reference's source resistance
+vcms vcms 0 {vcm}
+rcm vcms vcm 1k $ the mid-scale source's resistance
+vins vins 0 pwl( 0 {0.4*vref/256} 550n {0.4*vref/256} 551n {0.4*vref/256} 1050n {0.4*vref/256} 1051n
++ {255.6*vref/256} 1550n {255.6*vref/256} 1551n {15.5*vref/256} 2050n {15.5*vref/256} 2051n
++ {239.5*vref/256} 2550n {239.5*vref/256} 2551n {16.5*vref/256} 3050n {16.5*vref/256} 3051n
++ {240.5*vref/256} 3550n {240.5*vref/256} 3551n {63.3*vref/256} 4050n {63.3*vref/256} 4051n
++ {191.7*vref/256} 4550n {191.7*vref/256} 4551n {127.5*vref/256} 5050n {127.5*vref/256} 5051n
++ {31.2*vref/256} 5550n {31.2*vref/256} 5551n {128.5*vref/256} 6050n {128.5*vref/256} 6051n
++ {223.8*vref/256} 6550n {223.8*vref/256} 6551n {96.4*vref/256} 7050n {96.4*vref/256} 7051n
++ {160.6*vref/256} 7550n {160.6*vref/256} 7551n {4.2*vref/256} 8050n {4.2*vref/256} 8051n
++ {200.2*vref/256})
+rin vins vin 1k $ the input source's resistance
+vclks clks 0 pulse(0 {vdd} 99.500n 1n 1n 24n 50n)
+rclk clks clk 50 $ the clock source's resistance
+vrstn rst_n 0 pwl(0 0 60n 0 61n {vdd})
+vstart start 0 {vdd}
+xreg clk rst_n start cmp samp rst_top drv_en b7 b6 b5 b4 b3 b2 b1 b0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc vddd 0 sar_reg
+xq vin vref vcm clk samp rst_top drv_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdda 0 quarc
+.tran 0.5n 8755n
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vins) v(eoc) v(rst_top) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xq.xcore.y) v(vdda) v(vrefs) v(vcms) i(vdda) i(vrefs) i(vcms)
+run
+let p_vdda = -v(vdda)*i(vdda)
+let p_vref = -v(vrefs)*i(vrefs)
+let p_vcm = -v(vcms)*i(vcms)
+wrdata convert.dat v(vins) v(eoc) v(rst_top) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xq.xcore.y) p_vdda p_vref p_vcm
+.endc
+.end
