@@ -1,7 +1,7 @@
 convert: sixteen DC inputs across the range, code error, power, range of Y (written by tools/gen_benches.py: edit the generator, not this deck)
 * Inputs in LSB: 0.4 255.6 15.5 239.5 16.5 240.5 63.3 191.7 127.5 31.2 128.5 223.8 96.4 160.6 4.2 200.2;
-* each is held from the middle of the conversion before its own, and the
-* first also through the conversion whose EOC is suppressed after reset.
+* each is held from the middle of the conversion before its own (the
+* first from the start).
 * The register runs in d_cosim with START high from reset: it converts
 * back to back, one conversion every 500 ns; its outputs reach the macro
 * through dac_bridge and the kit's buf_2 on VDDD. Bench conditions of the
@@ -16,15 +16,14 @@ vrefs vrefs 0 {vref}
 rref vrefs vref 50 $ the reference's source resistance
 vcms vcms 0 {vcm}
 rcm vcms vcm 1k $ the mid-scale source's resistance
-vins vins 0 pwl( 0 {0.4*vref/256} 550n {0.4*vref/256} 551n {0.4*vref/256} 1050n {0.4*vref/256} 1051n
-+ {255.6*vref/256} 1550n {255.6*vref/256} 1551n {15.5*vref/256} 2050n {15.5*vref/256} 2051n
-+ {239.5*vref/256} 2550n {239.5*vref/256} 2551n {16.5*vref/256} 3050n {16.5*vref/256} 3051n
-+ {240.5*vref/256} 3550n {240.5*vref/256} 3551n {63.3*vref/256} 4050n {63.3*vref/256} 4051n
-+ {191.7*vref/256} 4550n {191.7*vref/256} 4551n {127.5*vref/256} 5050n {127.5*vref/256} 5051n
-+ {31.2*vref/256} 5550n {31.2*vref/256} 5551n {128.5*vref/256} 6050n {128.5*vref/256} 6051n
-+ {223.8*vref/256} 6550n {223.8*vref/256} 6551n {96.4*vref/256} 7050n {96.4*vref/256} 7051n
-+ {160.6*vref/256} 7550n {160.6*vref/256} 7551n {4.2*vref/256} 8050n {4.2*vref/256} 8051n
-+ {200.2*vref/256})
+vins vins 0 pwl( 0 {0.4*vref/256} 400n {0.4*vref/256} 401n {255.6*vref/256} 900n {255.6*vref/256}
++ 901n {15.5*vref/256} 1400n {15.5*vref/256} 1401n {239.5*vref/256} 1900n {239.5*vref/256} 1901n
++ {16.5*vref/256} 2400n {16.5*vref/256} 2401n {240.5*vref/256} 2900n {240.5*vref/256} 2901n
++ {63.3*vref/256} 3400n {63.3*vref/256} 3401n {191.7*vref/256} 3900n {191.7*vref/256} 3901n
++ {127.5*vref/256} 4400n {127.5*vref/256} 4401n {31.2*vref/256} 4900n {31.2*vref/256} 4901n
++ {128.5*vref/256} 5400n {128.5*vref/256} 5401n {223.8*vref/256} 5900n {223.8*vref/256} 5901n
++ {96.4*vref/256} 6400n {96.4*vref/256} 6401n {160.6*vref/256} 6900n {160.6*vref/256} 6901n
++ {4.2*vref/256} 7400n {4.2*vref/256} 7401n {200.2*vref/256})
 rin vins vin 1k $ the input source's resistance
 vclks clks 0 pulse(0 {vdd} 99.500n 1n 1n 24n 50n)
 rclk clks clk 50 $ the clock source's resistance
@@ -32,7 +31,7 @@ vrstn rst_n 0 pwl(0 0 60n 0 61n {vdd})
 vstart start 0 {vdd}
 xreg clk rst_n start cmp samp rst_top drv_en b7 b6 b5 b4 b3 b2 b1 b0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc vddd 0 sar_reg
 xq vin vref vcm clk samp rst_top drv_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdda 0 quarc
-.tran 0.5n 8755n
+.tran 0.5n 8105n
 .control
 set num_threads=1
 set wr_singlescale

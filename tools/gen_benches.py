@@ -140,8 +140,8 @@ def deck(bench, windows, about):
 T_PERIOD = 500e-9          # one conversion: ten 50 ns clock cycles
 T_RSTN = 60e-9             # rst_n released (clock low until the first edge)
 T_CLK0 = 100e-9            # first rising clock edge
-T_S0 = 300e-9              # first sampling instant (RST_TOP falls at h4)
-N_SUPPRESSED = 1           # conversions after reset whose EOC is suppressed
+T_S0 = 150e-9           # first sampling instant: RST_TOP falls at h4, one clock after the first CLK rise (h2)
+N_SUPPRESSED = 0           # the register posts every conversion (no h1 without one behind it)
 T_EOC_AFTER_S = 425e-9     # sampling instant (h4) to its EOC (next h1)
 
 # convert: sixteen DC inputs in LSB (VIN = value * VREF/256), ordered to jump
@@ -236,8 +236,8 @@ def convert_deck():
     return converter_deck(
         "convert", "sixteen DC inputs across the range, code error, power, range of Y",
         ["Inputs in LSB: " + " ".join(str(v) for v in CONVERT_LSB) + ";",
-         "each is held from the middle of the conversion before its own, and the",
-         "first also through the conversion whose EOC is suppressed after reset."],
+         "each is held from the middle of the conversion before its own (the",
+         "first from the start)."],
         [vin], len(CONVERT_LSB), extra_save=["v(xq.xcore.y)"], power=True)
 
 

@@ -1,0 +1,54 @@
+# QUARC: build the shared libraries that ngspice's d_cosim loads, and run the
+# register's logic bench.
+#
+#   make all     build/rtl/sar_cosim.so (the register, rtl/sar.sv in its
+#                d_cosim wrapper rtl/sar_cosim.sv) and build/bench/search.so
+#                (the offset and gain benches' input search), each by
+#                `ngspice vlnggen` (Verilator)
+#   make logic   the register's self-checking bench in Icarus
+#                (benches/logic/run: prints failures and reset_unknowns)
+#   make test    the measurement code's tests and the logic bench
+#   make clean   remove what these targets build
+#
+# vlnggen names its library after the first argument that ends in ".v", so
+# each top SystemVerilog file is linked there under a .v name; -sv makes
+# Verilator read every file as SystemVerilog. No -march flags (the machine's
+# gcc miscompiles under -march=native on some hosts).
+
+SHELL        := /bin/sh
+PYTHON       ?= python3
+VERILATOR_JOBS ?= 2
+
+RTL_BUILD    := build/rtl
+BENCH_BUILD  := build/bench
+SAR_SO       := $(RTL_BUILD)/sar_cosim.so
+SEARCH_SO    := $(BENCH_BUILD)/search.so
+
+.PHONY: all logic test clean
+
+all: $(SAR_SO) $(SEARCH_SO)
+
+$(SAR_SO): rtl/sar.sv rtl/sar_cosim.sv
+	rm -rf $(RTL_BUILD)
+	mkdir -p $(RTL_BUILD)
+	ln -s ../../rtl/sar_cosim.sv $(RTL_BUILD)/sar_cosim.v
+	cd $(RTL_BUILD) && ngspice vlnggen -- -sv -Wall --top-module sar_cosim \
+		-j $(VERILATOR_JOBS) ../../rtl/sar.sv sar_cosim.v
+	test -f $@
+
+$(SEARCH_SO): benches/include/search.sv
+	rm -rf $(BENCH_BUILD)
+	mkdir -p $(BENCH_BUILD)
+	ln -s ../../benches/include/search.sv $(BENCH_BUILD)/search.v
+	cd $(BENCH_BUILD) && ngspice vlnggen -- -sv --top-module search \
+		-j $(VERILATOR_JOBS) search.v
+	test -f $@
+
+logic:
+	sh benches/logic/run
+
+test: logic
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+
+clean:
+	rm -rf $(RTL_BUILD) $(BENCH_BUILD) build/logic

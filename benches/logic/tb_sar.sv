@@ -1,0 +1,379 @@
+`timescale 1ns / 1ps
+// tb_sar: self-checking bench of QUARC's successive-approximation register
+// (rtl/sar.sv), run in Icarus by benches/logic/run.
+//
+// A reference model, written half cycle by half cycle from the timing table
+// of the architecture, section 3, predicts every output after every clock
+// and reset edge; the bench compares all outputs 1 ns after each edge, so
+// an output that moves at the wrong edge, or holds the wrong value, fails.
+// A monitor fails any output change away from a clock or reset edge and any
+// output that changes twice in one time step (a glitch). A comparator model
+// stands in for the macro: it decides at each CLK rising edge and holds CMP
+// (1: keep the trial bit) until the next, either from an input code (CMP = 1
+// when the trial code is at or below it) or as random bits.
+//
+// Cases, in order: reset at power-up with unknown START and CMP (outputs
+// known and at their reset values); parked after reset, no EOC and DOUT 0;
+// START rising from park (the next CLK rising edge is h2); back-to-back
+// conversions of edge and random codes, each posted DOUT equal to its code
+// and trial bits MSB first; random CMP sequences; START falling mid-
+// conversion (it finishes, posts EOC, parks); START pulses one conversion
+// long at four phases (one EOC each, with its code); START low pulses
+// within a conversion (no EOC lost, no park); a START low pulse across h2
+// (park for a frame, resume); reset mid-conversion (outputs at once at
+// their reset values, no EOC for the aborted conversion, DOUT cleared) and
+// the first EOC after it (a whole conversion later, with its code); reset
+// while parked. Every random draw comes from one fixed seed; the run is
+// bounded by a count of clock cycles.
+//
+// Prints: failures = N (failed checks), reset_unknowns = N (output bits
+// unknown, X or Z, at any check after the first reset).
+module tb_sar;
+  localparam real HALF = 25.0;          // ns, half a 20 MHz cycle
+  localparam int  PARK = -1;            // model phase: parked
+  localparam int  MAX_CYCLES = 4000;    // bound of the run, in clock cycles
+  localparam int  MAX_MSGS = 30;        // failure messages printed
+
+  logic       clk = 1'b0;
+  logic       rst_n, start, cmp;
+  logic       samp, rst_top, drv_en, eoc;
+  logic [7:0] b, dout;
+
+  sar dut (
+      .clk(clk), .rst_n(rst_n), .start(start), .cmp(cmp),
+      .samp(samp), .rst_top(rst_top), .drv_en(drv_en),
+      .b(b), .dout(dout), .eoc(eoc)
+  );
+
+  always #(HALF) clk = ~clk;            // rising edges at 25 ns + k x 50 ns
+
+  int failures = 0;
+  int reset_unknowns = 0;
+  int checks = 0;
+  int cycles = 0;
+  int seed = 32'h51A7_C0DE;             // the one fixed seed
+  bit reset_seen = 0;
+
+  task automatic fail(input string what);
+    failures++;
+    if (failures <= MAX_MSGS) $display("FAIL at %0t ps: %s", $time, what);
+  endtask
+
+  // --- reference model ----------------------------------------------------
+  // ph: the half cycle of the frame that the last edge began, 2 (h2) to 21
+  // (h1 of the next frame, written 21), or PARK.
+  int         ph = PARK;
+  logic [7:0] m_b = 8'd0, m_dout = 8'd0;
+  logic       m_eoc = 1'b0;
+
+  function automatic logic m_samp();    return ph == 2 || ph == 3; endfunction
+  function automatic logic m_rst_top(); return ph == PARK || ph == 21 || ph == 2 || ph == 3; endfunction
+  function automatic logic m_drv_en();  return ph >= 5 && ph <= 21; endfunction
+
+  task automatic model_reset();
+    ph = PARK;
+    m_b = 8'd0;
+    m_dout = 8'd0;
+    m_eoc = 1'b0;
+  endtask
+
+  always @(negedge rst_n) model_reset();
+
+  always @(posedge clk) begin
+    cycles++;
+    if (rst_n !== 1'b1) model_reset();
+    else if (ph == PARK || ph == 21) ph = (start === 1'b1) ? 2 : PARK;
+    else ph = ph + 1;                    // h3..h19 to h4..h20
+  end
+
+  always @(negedge clk) begin
+    if (rst_n !== 1'b1) model_reset();
+    else begin
+      m_eoc = 1'b0;
+      if (ph != PARK) begin
+        ph = ph + 1;                     // h2..h20 to h3..h21
+        if (ph == 3) m_b = 8'b1000_0000;
+        else if (ph >= 7 && ph <= 19) begin
+          // h7 reads the B7 trial and tries B6, ..., h19 reads B1, tries B0
+          int k;
+          k = 10 - (ph - 1) / 2;
+          m_b[k] = cmp;
+          m_b[k-1] = 1'b1;
+        end else if (ph == 21) begin
+          m_dout = {m_b[7:1], cmp};
+          m_eoc = 1'b1;
+        end
+      end
+    end
+  end
+
+  // --- comparator model and input codes -----------------------------------
+  int vin_code = 0;     // the input, as the code it converts to
+  bit cmp_rand = 0;     // 1: CMP random bits, 0: CMP from vin_code
+  int n_codes = 0;      // codes handed out
+  int edge_codes[18] = '{0, 255, 1, 254, 127, 128, 8'h55, 8'hAA, 15, 16,
+                          239, 240, 2, 253, 64, 191, 8'h0F, 8'hF0};
+
+  always @(posedge clk) begin
+    if (cmp_rand) cmp <= #2 $random(seed) & 1;
+    else cmp <= #2 (b <= vin_code);
+  end
+
+  // A new input code 5 ns after each h2 (tracking): it holds through the
+  // conversion that samples it at h4.
+  always @(posedge clk) begin
+    #5;
+    if (ph == 2) begin
+      vin_code = (n_codes < 18) ? edge_codes[n_codes] : ($random(seed) & 255);
+      n_codes++;
+    end
+  end
+
+  // Codes sampled at h4, in order, for the EOC that posts each one.
+  int q_code[$];
+  bit q_rand[$];
+  always @(posedge clk) begin
+    #1;
+    if (ph == 4) begin
+      q_code.push_back(vin_code);
+      q_rand.push_back(cmp_rand);
+    end
+  end
+
+  // --- checks one ns after every edge -------------------------------------
+  task automatic check_outputs();
+    logic [19:0] got, want;
+    int nx;
+    got  = {samp, rst_top, drv_en, b, dout, eoc};
+    want = {m_samp(), m_rst_top(), m_drv_en(), m_b, m_dout, m_eoc};
+    checks++;
+    nx = 0;
+    for (int i = 0; i < 20; i++) if (got[i] !== 1'b0 && got[i] !== 1'b1) nx++;
+    if (reset_seen) reset_unknowns += nx;
+    if (got !== want) begin
+      string s;
+      s = $sformatf("phase %0d: got samp %b rst_top %b drv_en %b b %b dout %b eoc %b; want %b %b %b %b %b %b",
+                    ph, samp, rst_top, drv_en, b, dout, eoc,
+                    want[19], want[18], want[17], want[16:9], want[8:1], want[0]);
+      fail(s);
+    end
+  endtask
+
+  always @(clk) begin
+    #1;
+    if (reset_seen) check_outputs();
+  end
+
+  always @(negedge rst_n) begin
+    reset_seen = 1;
+    #0.5;
+    check_outputs();
+  end
+
+  // The posted code against the input code that its conversion sampled.
+  int n_eoc = 0;        // rising EOC edges seen
+  realtime t_eoc = 0;
+  always @(posedge eoc) begin
+    n_eoc++;
+    t_eoc = $realtime;
+    #1;
+    if (q_code.size() == 0) fail("EOC with no sampled conversion behind it");
+    else begin
+      int code;
+      bit rnd;
+      code = q_code.pop_front();
+      rnd  = q_rand.pop_front();
+      if (!rnd && dout !== code[7:0])
+        fail($sformatf("posted DOUT %0d for input code %0d", dout, code));
+    end
+  end
+  // A reset drops the conversions that it aborted.
+  always @(negedge rst_n) begin
+    q_code.delete();
+    q_rand.delete();
+  end
+
+  // --- outputs move only at edges, once a step ----------------------------
+  realtime t_edge = -1;
+  always @(clk or rst_n) t_edge = $realtime;
+
+  realtime t_chg[6] = '{-1, -1, -1, -1, -1, -1};
+  task automatic changed(input int idx, input string name);
+    if (!reset_seen) return;
+    if ($realtime != t_edge) fail({name, " changed away from a clock or reset edge"});
+    if ($realtime == t_chg[idx]) fail({name, " changed twice in one time step (glitch)"});
+    t_chg[idx] = $realtime;
+  endtask
+  always @(samp)    changed(0, "samp");
+  always @(rst_top) changed(1, "rst_top");
+  always @(drv_en)  changed(2, "drv_en");
+  always @(b)       changed(3, "b");
+  always @(dout)    changed(4, "dout");
+  always @(eoc)     changed(5, "eoc");
+
+  // --- helpers --------------------------------------------------------------
+  // Wait for the model to reach phase p at an edge; bounded by edges.
+  task automatic wait_ph(input int p, input string why);
+    int n;
+    n = 0;
+    do begin
+      @(clk);
+      #0.2;
+      n++;
+    end while (ph != p && n < 60);
+    if (ph != p) fail({"phase not reached: ", why});
+  endtask
+
+  // Wait for n more EOCs, at most max_cycles clock cycles.
+  task automatic wait_eocs(input int n, input int max_cycles, input string why);
+    int target, c;
+    target = n_eoc + n;
+    c = 0;
+    while (n_eoc < target && c < max_cycles) begin
+      @(posedge clk);
+      c++;
+    end
+    if (n_eoc < target) fail({"EOC missing: ", why});
+  endtask
+
+  task automatic expect_eocs(input int n0, input int n, input string why);
+    if (n_eoc - n0 != n)
+      fail($sformatf("%s: %0d EOCs, expected %0d", why, n_eoc - n0, n));
+  endtask
+
+  task automatic expect_parked(input string why);
+    if (!(rst_top === 1'b1 && drv_en === 1'b0 && samp === 1'b0))
+      fail({"not parked: ", why});
+  endtask
+
+  // --- the cases --------------------------------------------------------------
+  int e0;
+  realtime t_h2;
+  initial begin
+    // power-up: every input unknown, then reset asserted (X to 0 is a
+    // falling edge) while the clock runs
+    rst_n = 1'bx;
+    start = 1'bx;
+    #3 rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+    #10 start = 1'b0;
+    @(negedge clk);
+    #10 rst_n = 1'b1;
+
+    // parked after reset: no EOC, DOUT 0
+    e0 = n_eoc;
+    repeat (6) @(posedge clk);
+    expect_eocs(e0, 0, "parked after reset");
+    expect_parked("after reset with START low");
+    if (dout !== 8'd0) fail("DOUT not 0 after reset");
+
+    // START rising from park: the next CLK rising edge is h2; the first EOC
+    // after reset comes from that whole conversion, 475 ns after h2
+    #12 start = 1'b1;
+    @(posedge clk);
+    #1;
+    if (ph != 2 || samp !== 1'b1) fail("START rising: the next CLK rising edge is not h2");
+    t_h2 = $realtime - 1;
+    e0 = n_eoc;
+    wait_eocs(1, 12, "first conversion after reset");
+    if (t_eoc - t_h2 != 19 * HALF) fail("first EOC after START rising not at h1 of its conversion");
+
+    // back to back, edge codes then random codes (42 conversions in all)
+    wait_eocs(41, 42 * 10 + 2, "back to back");
+    expect_eocs(e0, 42, "back to back");
+
+    // random CMP: the register follows whatever the latch decides
+    cmp_rand = 1;
+    wait_eocs(16, 16 * 10 + 2, "random CMP");
+    cmp_rand = 0;
+    wait_eocs(2, 22, "code CMP again");
+
+    // START falling mid-conversion (at h9): it finishes, posts EOC, parks
+    wait_ph(9, "START falling");
+    #7 start = 1'b0;
+    e0 = n_eoc;
+    repeat (30) @(posedge clk);
+    expect_eocs(e0, 1, "START falling mid-conversion");
+    expect_parked("after START falling");
+
+    // START pulses one conversion long (500 ns) from park, rising at four
+    // phases of the clock: one conversion, one EOC with its code, each
+    for (int k = 0; k < 4; k++) begin
+      @(posedge clk);
+      #(5.0 + 12.0 * k) start = 1'b1;
+      e0 = n_eoc;
+      #(20 * HALF) start = 1'b0;
+      repeat (25) @(posedge clk);
+      expect_eocs(e0, 1, $sformatf("START pulse one conversion long, phase %0d", k));
+      expect_parked("after a START pulse one conversion long");
+    end
+
+    // START low pulses within a conversion (h7 to h11, and h12 to h19):
+    // no EOC lost, no park, back to back throughout
+    #3 start = 1'b1;
+    wait_eocs(1, 12, "restart");
+    wait_ph(7, "START low pulse");
+    #3 start = 1'b0;
+    #100 start = 1'b1;
+    e0 = n_eoc;
+    wait_ph(12, "START low pulse");
+    #3 start = 1'b0;
+    #(6 * HALF) start = 1'b1;
+    repeat (30) @(posedge clk);
+    expect_eocs(e0, 3, "START low pulses within conversions");
+
+    // START low across h2: the conversion before it posts; the register
+    // parks for that h2 and starts at the next CLK rising edge with START
+    wait_ph(20, "START low across h2");
+    #3 start = 1'b0;
+    e0 = n_eoc;
+    #(4 * HALF) start = 1'b1;
+    repeat (30) @(posedge clk);
+    expect_eocs(e0, 3, "START low across h2");
+
+    // reset mid-conversion (h11 + 7 ns): outputs at their reset values at
+    // once, no EOC for the aborted conversion, DOUT cleared; the first EOC
+    // after it comes from a whole conversion
+    wait_ph(11, "reset mid-conversion");
+    #7 rst_n = 1'b0;
+    e0 = n_eoc;
+    #20;
+    expect_parked("in reset");
+    if (dout !== 8'd0 || eoc !== 1'b0 || b !== 8'd0) fail("DOUT, EOC or B not cleared by reset");
+    repeat (3) @(posedge clk);
+    expect_eocs(e0, 0, "reset mid-conversion");
+    #13 rst_n = 1'b1;      // START still high: h2 at the next CLK rising edge
+    @(posedge clk);
+    #1 t_h2 = $realtime - 1;
+    if (ph != 2) fail("after reset with START high, the next CLK rising edge is not h2");
+    wait_eocs(1, 12, "first conversion after a reset mid-conversion");
+    if (t_eoc - t_h2 != 19 * HALF) fail("first EOC after reset not at h1 of a whole conversion");
+    wait_eocs(3, 32, "back to back after reset");
+
+    // reset while parked, then START
+    wait_ph(14, "park before reset");
+    #3 start = 1'b0;
+    repeat (30) @(posedge clk);
+    #7 rst_n = 1'b0;
+    #40 rst_n = 1'b1;
+    e0 = n_eoc;
+    repeat (4) @(posedge clk);
+    expect_eocs(e0, 0, "reset while parked");
+    #9 start = 1'b1;
+    wait_eocs(4, 42, "after reset while parked");
+
+    repeat (3) @(posedge clk);
+    $display("logic bench: %0d checks, %0d EOCs, %0d clock cycles", checks, n_eoc, cycles);
+    $display("failures = %0d", failures);
+    $display("reset_unknowns = %0d", reset_unknowns);
+    $finish;
+  end
+
+  // the bound: a run that does not finish prints no figure
+  always @(posedge clk) begin
+    if (cycles > MAX_CYCLES) begin
+      $display("logic bench: not finished after %0d clock cycles", MAX_CYCLES);
+      $fatal(1);
+    end
+  end
+endmodule
