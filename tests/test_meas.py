@@ -261,6 +261,17 @@ class Dnl(unittest.TestCase):
         self.assertAlmostEqual(w[0][1][1] - w[0][0][1], 0.004)
         self.assertAlmostEqual(w[1][1][1] - w[1][0][1], 1.07)
 
+    def test_passing_code_of_unequal_edges_left_out(self):
+        # 3 (10..35 ns) -> 7 for 2 ns (b2 rose before b1, b0 fell) -> 4
+        t = np.arange(0, 61) * 1e-9
+        rst = np.where(t < 10e-9, VDD, 0.0)
+        code = np.where(t < 35e-9, 3, np.where(t < 37e-9, 7, 4))
+        tab = {"time": t, "rst_top": rst, "x": 0.6 + 0.001 * (t > 36e-9)}
+        for b in range(8):
+            tab[f"b{7 - b}"] = ((code >> (7 - b)) & 1) * VDD
+        w = qm.window_levels(tab, VDD)
+        self.assertEqual([[c for c, _ in win] for win in w], [[3, 4]])
+
 
 class Transition(unittest.TestCase):
     def test_bisection_bracket(self):

@@ -177,9 +177,13 @@ def worst_signed(values):
     return best
 
 
-def window_levels(table, vdd, node="x", before=1e-9):
+def window_levels(table, vdd, node="x", before=1e-9, min_dwell=5e-9):
     """Split a DNL run into windows (each after a top-plate reset) of
-    (code, X) pairs, X taken `before` the end of each code's dwell."""
+    (code, X) pairs, X taken `before` the end of each code's dwell.
+
+    A code held for less than min_dwell is a passing state of unequal bit
+    edges (0011 -> 0111 -> 0100 when one bit rises before two fall), not a
+    code of the run, and is left out."""
     t = column(table, "time")
     rst = column(table, "rst_top") > vdd / 2
     bits = [column(table, f"b{i}") for i in range(7, -1, -1)]
@@ -191,27 +195,29 @@ def window_levels(table, vdd, node="x", before=1e-9):
     weights = (1 << np.arange(7, -1, -1))[:, None]
     code = np.sum((lv > vdd / 2) * weights, axis=0)
     windows, cur = [], None
-    seg_code, seg_end = None, None
+    seg = None                      # [code, first time, last time]
+
+    def close():
+        if seg is not None and seg[2] - seg[1] >= min_dwell:
+            cur.append((seg[0], seg[2]))
+
     for i in range(len(t)):
         if rst[i]:
             if cur is not None:
-                if seg_code is not None:
-                    cur.append((seg_code, seg_end))
+                close()
                 windows.append(cur)
-            cur, seg_code, seg_end = None, None, None
+            cur, seg = None, None
             continue
         if cur is None:
             cur = []
         if not decided[i]:
             continue
-        if seg_code is None or code[i] != seg_code:
-            if seg_code is not None:
-                cur.append((seg_code, seg_end))
-            seg_code = int(code[i])
-        seg_end = t[i]
+        if seg is None or code[i] != seg[0]:
+            close()
+            seg = [int(code[i]), t[i], t[i]]
+        seg[2] = t[i]
     if cur is not None:
-        if seg_code is not None:
-            cur.append((seg_code, seg_end))
+        close()
         windows.append(cur)
     out = []
     for w in windows:
