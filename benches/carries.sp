@@ -68,7 +68,8 @@ xbuf_b3 p_b3 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
 xbuf_b2 p_b2 0 0 vddd vddd b2 sky130_fd_sc_hd__buf_2
 xbuf_b1 p_b1 0 0 vddd vddd b1 sky130_fd_sc_hd__buf_2
 xbuf_b0 p_b0 0 0 vddd vddd b0 sky130_fd_sc_hd__buf_2
-xq vin vref vcm clk samp rst_top drv_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdda 0 quarc
+* one reset signal for both top plates: no sampling happens here
+xq vin vref vcm clk samp rst_top rst_top drv_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdda 0 quarc
 .tran 0.1n 2030n
 .control
 set wr_singlescale

@@ -22,8 +22,8 @@ vclks clks 0 pulse(0 {vdd} 99.500n 1n 1n 24n 50n)
 rclk clks clk 50 $ the clock source's resistance
 vrstn rst_n 0 pwl(0 0 60n 0 61n {vdd})
 vstart start 0 {vdd}
-xreg clk rst_n start cmp samp rst_top drv_en b7 b6 b5 b4 b3 b2 b1 b0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc vddd 0 sar_reg
-xq vin vref vcm clk samp rst_top drv_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdda 0 quarc
+xreg clk rst_n start cmp samp rst_top rst_y drv_en b7 b6 b5 b4 b3 b2 b1 b0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc vddd 0 sar_reg
+xq vin vref vcm clk samp rst_top rst_y drv_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdda 0 quarc
 .tran 0.5n 33105n
 .control
 set num_threads=1

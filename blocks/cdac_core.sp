@@ -1,10 +1,20 @@
 * cdac_core: the drawn core of QUARC: the split array and both top-plate
 * resets. Ports: x (MSB top plate), bp7..bp0, bpt (bottom plates), vcm,
-* rst_top (high: both top plates held at vcm), vdda, vssa.
+* rst_top (high: X held at vcm; its fall at h4 is the sampling instant),
+* rst_y (high: Y held at vcm; falls at h3, 25 ns before rst_top), vdda, vssa.
+* Why Y opens first: the minimum Y reset is about 50 kOhm at ss_cold, so the
+* kick that the bottom plates give Y at h2 (up to 0.6 V) is still decaying
+* at h4. An error left on Y cancels in the charge equations, but the decay
+* current does not: it flows through the input's 1 kOhm, the sampler and the
+* X reset and leaves its IR drops in the sampled charge (2 LSB of memory at
+* ss_cold with one reset signal). With Y floating from h3, no current flows
+* at h4; the LSB side's charge is taken at h3 (1/16 of the input's weight,
+* a linear 25 ns aperture offset on that part, no distortion). See the
+* design notes, section 2.
 * y, the LSB top plate, is internal; the layout labels it.
 * Decks .include this file; it is not a listed cell (its children are).
-.subckt cdac_core x bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vcm rst_top vdda vssa
+.subckt cdac_core x bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vcm rst_top rst_y vdda vssa
 xarr x y bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vssa cdac
-xrsty y vcm rst_top vdda vssa topsw w=0.42 $ Y reset: minimum, its junctions are pY (carry DNL pY/2 LSB)
+xrsty y vcm rst_y vdda vssa topsw w=0.42 $ Y reset: minimum, its junctions are pY (carry DNL pY/2 LSB)
 xrstx x vcm rst_top vdda vssa topsw w=3 $ X reset: (1k + 5.4k at ss_cold) x 19 C0 cap high = 4.7 ns <= 6 ns; pX only attenuates offset
 .ends cdac_core

@@ -122,7 +122,8 @@ def deck(bench, windows, about):
     for name in ["samp", "drv", "rst"] + bnames:
         node = {"samp": "samp", "drv": "drv_en", "rst": "rst_top"}.get(name, name)
         out.append(f"xbuf_{name} p_{name} 0 0 vddd vddd {node} sky130_fd_sc_hd__buf_2")
-    out += ["xq vin vref vcm clk samp rst_top drv_en " + " ".join(bnames) + " cmp vdda 0 quarc",
+    out += ["* one reset signal for both top plates: no sampling happens here",
+            "xq vin vref vcm clk samp rst_top rst_top drv_en " + " ".join(bnames) + " cmp vdda 0 quarc",
             f".tran 0.1n {ns(tstop)}",
             ".control",
             "set wr_singlescale",
@@ -165,8 +166,8 @@ def eoc_time(k):
     return T_S0 + k * T_PERIOD + T_EOC_AFTER_S
 
 
-def converter_deck(bench, about, comment, vin_lines, n_posted, extra_include=(),
-                   extra_lines=(), extra_save=(), power=False):
+def converter_deck(bench, about, comment, vin_lines, n_posted, search=False,
+                   extra_save=(), power=False):
     tstop = eoc_time(N_SUPPRESSED + n_posted - 1) + 30e-9
     bnames = [f"b{i}" for i in range(7, -1, -1)]
     dnames = [f"dout{i}" for i in range(7, -1, -1)]
@@ -179,8 +180,7 @@ def converter_deck(bench, about, comment, vin_lines, n_posted, extra_include=(),
             f"* tools/quarc_meas.py {bench} reads {bench}.dat and prints the figures.",
             ".include blocks/cdac_core.sp",
             ".include blocks/quarc.sp",
-            ".include benches/include/register.sp"]
-    out += [f".include {f}" for f in extra_include]
+            ".include benches/include/" + ("register_search.sp" if search else "register.sp")]
     out += ["vdda vdda 0 {vdd}",
             "vddd vddd 0 {vdd}",
             "vrefs vrefs 0 {vref}",
@@ -193,10 +193,9 @@ def converter_deck(bench, about, comment, vin_lines, n_posted, extra_include=(),
             "rclk clks clk 50 $ the clock source's resistance",
             f"vrstn rst_n 0 pwl(0 0 {ns(T_RSTN)} 0 {ns(T_RSTN + T_EDGE)} {{vdd}})",
             "vstart start 0 {vdd}",
-            "xreg clk rst_n start cmp samp rst_top drv_en " + " ".join(bnames) + " "
-            + " ".join(dnames) + " eoc vddd 0 sar_reg",
-            "xq vin vref vcm clk samp rst_top drv_en " + " ".join(bnames) + " cmp vdda 0 quarc"]
-    out += list(extra_lines)
+            "xreg clk rst_n start cmp samp rst_top rst_y drv_en " + " ".join(bnames) + " "
+            + " ".join(dnames) + (" eoc vins vddd 0 sar_reg_search" if search else " eoc vddd 0 sar_reg"),
+            "xq vin vref vcm clk samp rst_top rst_y drv_en " + " ".join(bnames) + " cmp vdda 0 quarc"]
     cols = ["v(vins)", "v(eoc)", "v(rst_top)"] + [f"v({d})" for d in dnames] + list(extra_save)
     saves = list(cols)
     if power:
@@ -256,12 +255,12 @@ def sine_deck():
 def search_deck(bench, about, n_steps):
     return converter_deck(
         bench, about,
-        ["The input comes from benches/include/search.sv (bench equipment in",
-         "d_cosim): eight bisection steps over -20 ... +30 mV for transition 1,",
-         "then (gain only) eight over 254 LSB - 20 mV ... +30 mV for transition 255;",
-         "it sets the next input at each EOC, 75 ns before the next tracking ends."],
-        ["xsearch eoc " + " ".join(f"dout{i}" for i in range(7, -1, -1)) + " vins vddd 0 vin_search"],
-        n_steps, extra_include=["benches/include/search.sp"])
+        ["The input comes from benches/include/search.sv, bench equipment built",
+         "into one d_cosim library with the register (benches/include/register_search.sp):",
+         "eight bisection steps over -20 ... +30 mV for transition 1, then (gain only)",
+         "eight over 254 LSB - 20 mV ... +30 mV for transition 255; it sets the next",
+         "input at each EOC, 75 ns before the next sampling instant."],
+        [], n_steps, search=True)
 
 
 def decks():

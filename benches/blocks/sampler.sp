@@ -5,7 +5,8 @@ sampler_blk: input tracking of the bottom-plate sampler into the array
 * samp, rst_top, drv_en and the code come from the register's nominal
 * timing as pwl sources with 1 ns edges, each through a
 * sky130_fd_sc_hd__buf_2 on VDDD. Conversions of 500 ns (h0..h19 of 25 ns):
-* rst_top up at h1, drv_en down and samp up at h2, rst_top and samp down at
+* rst_top and rst_y up at h1, drv_en down and samp up at h2, rst_y down at
+* h3, rst_top and samp down at
 * h4 (the sampling instant), drv_en up with the final code at h5 (trial
 * codes are left out: the next tracking phase only sees the rail levels
 * that the previous code leaves on the plates).
@@ -58,10 +59,13 @@ vinac vins vinp dc 0 ac 1
 rin vins vin 1k
 * register outputs, before their buffers
 vrs rs 0 pwl(0 {vdd} 100n {vdd} 101n 0 525n 0 526n {vdd} 600n {vdd} 601n 0 1025n 0 1026n {vdd} 1100n {vdd} 1101n 0 1525n 0 1526n {vdd} 1600n {vdd} 1601n 0 2025n 0 2026n {vdd} 2100n {vdd} 2101n 0)
+* rst_y: as rst_top, but falling at h3, 25 ns before it
+vrsy rsy 0 pwl(0 {vdd} 75n {vdd} 76n 0 525n 0 526n {vdd} 575n {vdd} 576n 0 1025n 0 1026n {vdd} 1075n {vdd} 1076n 0 1525n 0 1526n {vdd} 1575n {vdd} 1576n 0 2025n 0 2026n {vdd} 2075n {vdd} 2076n 0)
 vss ss 0 pwl(0 0 50n 0 51n {vdd} 100n {vdd} 101n 0 550n 0 551n {vdd} 600n {vdd} 601n 0 1050n 0 1051n {vdd} 1100n {vdd} 1101n 0 1550n 0 1551n {vdd} 1600n {vdd} 1601n 0 2050n 0 2051n {vdd} 2100n {vdd} 2101n 0)
 vde de 0 pwl(0 0 125n 0 126n {vdd} 550n {vdd} 551n 0 625n 0 626n {vdd} 1050n {vdd} 1051n 0 1125n 0 1126n {vdd} 1550n {vdd} 1551n 0 1625n 0 1626n {vdd} 2050n {vdd} 2051n 0 2125n 0 2126n {vdd})
 vcode code 0 pwl(0 0 625n 0 626n {vdd} 1125n {vdd} 1126n 0 1625n 0 1626n {vdd})
 xbrs rs 0 0 vddd vddd rst_top sky130_fd_sc_hd__buf_2
+xbrsy rsy 0 0 vddd vddd rst_y sky130_fd_sc_hd__buf_2
 xbss ss 0 0 vddd vddd samp sky130_fd_sc_hd__buf_2
 xbde de 0 0 vddd vddd drv_en sky130_fd_sc_hd__buf_2
 xbb7 code 0 0 vddd vddd b7 sky130_fd_sc_hd__buf_2
@@ -75,7 +79,7 @@ xbb0 code 0 0 vddd vddd b0 sky130_fd_sc_hd__buf_2
 * the blocks
 xsamp vin bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt samp rst_top drv_en vddas 0 sampler
 xdrv b7 b6 b5 b4 b3 b2 b1 b0 drv_en vref bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vdda 0 drivers
-xcore x bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vcm rst_top vdda 0 cdac_core
+xcore x bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vcm rst_top rst_y vdda 0 cdac_core
 * on-resistance: a second sampler, parked on (samp high, drv_en low), its
 * nine plates tied through a 0 V sensor to vin + 1 mV
 vron ra 0 0

@@ -31,7 +31,7 @@ mismatch of 0.47 % / sqrt(area in um2) (kit model file).
   A larger unit would need proportionally wider switches; 4 um is both
   the floor and comfortably inside the ceiling, so it stays.
 
-## 2. Y's reset error cancels (the second review's case S2)
+## 2. Y's reset error cancels; its decay current does not (case S2)
 
 With x, y the top plates less VCM, and ex, ey what is left on them at the
 sampling instant, the charge on each plate from the sampling instant on is
@@ -42,13 +42,34 @@ sampling instant, the charge on each plate from the sampling instant on is
 Solving Y for y and putting it into X, the terms in ey are - Cb ey on each
 side: they cancel exactly, for any pY and Cb. Y sampled with an error is a
 Y whose reference moved; the bridge carries the same difference at the
-decision as at the sampling instant. So tau_Y = (1 kOhm + R_Y) * 32 C0
-(61 ns at ss_cold with the minimum switch's 50 kOhm, run: topsw_blk,
-ss_cold) costs no accuracy to first order; only the junction's voltage
-dependence on Y remains (0.02 LSB line of the budget). ex does not cancel:
-it reaches the input as ex (17 + pX - Cb^2/(32 + pY))/16, which is why X
-has a wider reset. The convert bench at ss_cold, largest input steps first,
-is the run that shows it.
+decision as at the sampling instant. ex does not cancel: it reaches the
+input as ex (17 + pX - Cb^2/(32 + pY))/16, which is why X has a wider reset.
+
+What the plan's tau_Y budget missed, and the second review's case S2 only
+half caught, is the current. tau_Y = (1 kOhm + R_Y) * 32 C0 is 61 ns at
+ss_cold with the minimum switch's 50 kOhm (run: topsw_blk, ss_cold), so at
+h4 Y is still falling back from the h2 kick (up to 0.6 V) at several mV/ns.
+That current flows from the input source through its 1 kOhm, the sampler
+and the array into Y, and through the bridge into the X reset: the IR drops
+it leaves on the bottom plates and on X at the sampling instant are errors
+that do not cancel. Measured with one reset signal for both plates (run:
+sampler_blk, ss_cold): 2.19 LSB input-referred after a full-scale step, and
+the whole converter read 2 LSB low after each large upward step (run:
+convert, ss_cold: inputs after small ones -2, after large ones +1).
+
+The specification wants the reset switch minimum-size, so the switch stays
+and the timing changes: the register drives Y's reset with its own output,
+RST_Y, which falls at h3, 25 ns before RST_TOP (the X reset and the
+sampling instant) at h4. From h3 on Y floats, no current flows through the
+sources at h4, and the charge that Y holds (taken at h3) carries only what
+cancels. The LSB side's share of the input (1/16) is then taken 25 ns
+earlier than the rest: a linear aperture offset (15/16 sin wt + 1/16
+sin w(t - 25 ns) is one sine), no distortion, and nothing at DC. With it:
+sampler_blk at ss_cold 0.0019 LSB (from 2.19), and the same convert run at
+ss_cold within {0, +1} code of the prediction (run in a scratch folder with
+the deck's rst_y made from RST_TOP, SAMP and CLK; the committed decks take
+it from the register). Y's range over that run: 0.20 ... 1.13 V, inside the
+rails (R1).
 
 ## 3. pY against its budget
 
@@ -81,6 +102,50 @@ One conversion is 500 ns; the time of one whole-converter conversion on this
 machine is recorded below with the bench budgets.
 
 ## 6. Design failures
+
+- Y reset decay current (cdac_core, register). Symptom: 2 LSB of memory
+  after large steps at ss_cold; sampler_blk 2.19 LSB. Cause: the minimum Y
+  reset (50 kOhm at ss_cold) still carries the h2 kick's decay current at
+  the sampling instant. Fix: RST_Y falls at h3, 25 ns before RST_TOP
+  (section 2); the switch stays minimum as the specification asks.
+- Kit FET multiplier (preamp). Symptom: 12 uA and a gain of 0.8 where 50 uA
+  and 7 were designed. Cause: the kit's FET subcircuit uses mult only to
+  scale mismatch; it takes m for the current. Fix: mult=N m=N on every
+  multiplied device (both: mismatch and current scale together).
+- Preamp gain 3.2 with an L = 0.15 pair. Cause: Early voltage about 0.5 V
+  at that length; longer pairs raise |Vth| and starve the tail at ss_cold.
+  Fix: L = 0.2 and 60-square loads; gain 6.6 ... 7.3 over corners (run:
+  preamp_blk).
+- Comparator kickback: 6 of 16 decisions wrong at +0.25 LSB. Cause: the
+  latch's strobe kicks the preamp outputs 0.28 V; through the pair's
+  gate-drain capacitance the VCM input (1 kOhm, no capacitance) moved while
+  X (0.6 pF) did not. Fix: a 0.59 pF MIM on the preamp's VCM input inside
+  blocks/preamp.sp, so the kick stays common mode (run: comparator, 0 errors
+  at every corner).
+- Latch stuck at 1 at ss_cold with 0.76 V inputs. Cause: an L = 0.3 input
+  pair with too little gate drive. Fix: L = 0.15, W = 16 (same area).
+- Sampler ordering margins thin (0.78 ns drivers-off to sampler-on and
+  0.53 ns resets-off to sampler-off at ss_cold). Cause: the gates opened one
+  stage after the drivers' outputs turned off. Fix: long-channel delays on
+  drv_en and rst_top inside the sampler's interlock: 2.07 and 1.59 ns at
+  ss_cold, 1.48 and 1.08 ns at ff_hot with 3 ns of register skew the wrong
+  way (run: order).
+- Sampler dead zone. Symptom: a 1 um + 1 um gate is about 450 kOhm at VIN
+  0.9 ... 0.95 V at ss_cold, where both devices sit near threshold. Fix:
+  9 um + 9 um a unit: 1.65 kOhm for the nine gates in parallel, tau 5.27 ns
+  at ss_cold (run: sampler_blk).
+- DNL measurement read a passing code. Symptom: "a step 3 -> 7" at ss_cold
+  and ff_hot. Cause: the buffers' unequal rise and fall delays show 0111 for
+  a moment between 0011 and 0100. Fix: tools/quarc_meas.py leaves out codes
+  held for less than 5 ns (with a test).
+- Two d_cosim libraries in one ngspice run crash (exit -11), Verilator with
+  Verilator and Verilator with Icarus alike. Fix: the offset and gain
+  benches build the product register and the bench's search into one
+  library (benches/include/search_cosim.sv).
+- ngspice control language, met while writing benches: `$&vdd` of a .param
+  is empty in .control (use .csparam); there is no sum(); `let a = b > c`
+  redirects output to a file (use gt); c, e, pi, i are constants; a failed
+  d_cosim load does not stop the run (decks check that SAMP toggled).
 
 - X reset too slow (topsw). Symptom: tau_X 13.5 ns at ss_cold with the X
   reset at w = 0.84 um. Cause: the complementary switch at VCM = 0.6 V is
