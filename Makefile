@@ -2,9 +2,11 @@
 # register's logic bench.
 #
 #   make all     build/rtl/sar_cosim.so (the register, rtl/sar.sv in its
-#                d_cosim wrapper rtl/sar_cosim.sv) and build/bench/search.so
-#                (the offset and gain benches' input search), each by
-#                `ngspice vlnggen` (Verilator)
+#                d_cosim wrapper rtl/sar_cosim.sv) and
+#                build/bench/search_cosim.so (the same register with the
+#                offset and gain benches' input search beside it,
+#                benches/include/search_cosim.sv: one ngspice run loads one
+#                d_cosim library only), each by `ngspice vlnggen` (Verilator)
 #   make logic   the register's self-checking bench in Icarus
 #                (benches/logic/run: prints failures and reset_unknowns)
 #   make test    the measurement code's tests and the logic bench
@@ -22,7 +24,7 @@ VERILATOR_JOBS ?= 2
 RTL_BUILD    := build/rtl
 BENCH_BUILD  := build/bench
 SAR_SO       := $(RTL_BUILD)/sar_cosim.so
-SEARCH_SO    := $(BENCH_BUILD)/search.so
+SEARCH_SO    := $(BENCH_BUILD)/search_cosim.so
 
 .PHONY: all logic test clean
 
@@ -36,12 +38,13 @@ $(SAR_SO): rtl/sar.sv rtl/sar_cosim.sv
 		-j $(VERILATOR_JOBS) ../../rtl/sar.sv sar_cosim.v
 	test -f $@
 
-$(SEARCH_SO): benches/include/search.sv
+$(SEARCH_SO): rtl/sar.sv benches/include/search.sv benches/include/search_cosim.sv
 	rm -rf $(BENCH_BUILD)
 	mkdir -p $(BENCH_BUILD)
-	ln -s ../../benches/include/search.sv $(BENCH_BUILD)/search.v
-	cd $(BENCH_BUILD) && ngspice vlnggen -- -sv --top-module search \
-		-j $(VERILATOR_JOBS) search.v
+	ln -s ../../benches/include/search_cosim.sv $(BENCH_BUILD)/search_cosim.v
+	cd $(BENCH_BUILD) && ngspice vlnggen -- -sv -Wall --top-module search_cosim \
+		-j $(VERILATOR_JOBS) ../../rtl/sar.sv ../../benches/include/search.sv \
+		search_cosim.v
 	test -f $@
 
 logic:

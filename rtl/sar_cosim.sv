@@ -6,15 +6,15 @@
 // (msb - k) of the vector: the lists are written MSB first.
 //   din[3:0]     = {start, rst_n, cmp, clk}
 //                  instance input list: [start rst_n cmp clk]
-//   dout_v[19:0] = {eoc, dout[7:0], b[7:0], drv_en, rst_top, samp}
+//   dout_v[20:0] = {eoc, dout[7:0], b[7:0], drv_en, rst_y, rst_top, samp}
 //                  instance output list: [eoc dout7 .. dout0 b7 .. b0
-//                  drv_en rst_top samp]
+//                  drv_en rst_y rst_top samp]
 // benches/include/register.sp holds the instance with these lists.
 module sar_cosim (
     input  logic [3:0]  din,
-    output logic [19:0] dout_v
+    output logic [20:0] dout_v
 );
-  logic       samp, rst_top, drv_en, eoc;
+  logic       samp, rst_top, rst_y, drv_en, eoc;
   logic [7:0] b, dout;
 
   sar u_sar (
@@ -24,11 +24,12 @@ module sar_cosim (
       .start  (din[3]),
       .samp   (samp),
       .rst_top(rst_top),
+      .rst_y  (rst_y),
       .drv_en (drv_en),
       .b      (b),
       .dout   (dout),
       .eoc    (eoc)
   );
 
-  assign dout_v = {eoc, dout, b, drv_en, rst_top, samp};
+  assign dout_v = {eoc, dout, b, drv_en, rst_y, rst_top, samp};
 endmodule

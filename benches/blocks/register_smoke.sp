@@ -13,12 +13,14 @@ register_smoke: the register alone in d_cosim, two conversions against an ideal 
 * (code 165 = 1010_0101); its EOC rises at h1, 585.5 ns. Conversion 2 (code
 * 60 = 0011_1100, the input code changes at 620 ns, during its tracking)
 * starts at 610.5 ns; START falls at 700 ns, in the middle of it, so it
-* finishes, posts EOC at 1085.5 ns and parks (RST_TOP 1, DRV_EN 0, SAMP 0).
+* finishes, posts EOC at 1085.5 ns and parks (RST_TOP 1, RST_Y 1, DRV_EN 0,
+* SAMP 0).
 * Prints: reg_dout_first (DOUT after the first EOC), reg_dout (DOUT at the
 * end, the second conversion's code), reg_eoc_count (rising EOC edges over
-* the run: 2), reg_parked (1 when RST_TOP is high and DRV_EN and SAMP low
-* at the end). No figure when SAMP did not rise twice (the register did
-* not run: d_cosim could not load it, or the run stopped).
+* the run: 2), reg_parked (1 when RST_TOP and RST_Y are high and DRV_EN and
+* SAMP low at the end). No figure when SAMP did not rise twice (the
+* register did not run: d_cosim could not load it, or the run stopped) or
+* RST_Y did not fall twice (the Y reset did not open in each conversion).
 .include benches/include/register.sp
 vddd vddd 0 {vdd}
 vclks clks 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
@@ -26,12 +28,13 @@ rclk clks clk 50 $ the clock source's resistance
 vrstn rst_n 0 pwl(0 0 80n 0 81n {vdd})
 vstart start 0 pwl(0 0 90n 0 91n {vdd} 700n {vdd} 701n 0)
 vcode vcode 0 pwl(0 165 620n 165 621n 60) $ the input code, in volts for codes
-xreg clk rst_n start cmp samp rst_top drv_en b7 b6 b5 b4 b3 b2 b1 b0
+xreg clk rst_n start cmp samp rst_top rst_y drv_en b7 b6 b5 b4 b3 b2 b1 b0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc vddd 0 sar_reg
 * --- the macro's inputs as loads: gates and wiring of the sampler's and the
 * drivers' first stages, a few um of gate each
 csamp samp 0 10f $ sampler interlock NOR inputs and wiring
-crst rst_top 0 30f $ two top-plate switch inverters, sampler NOR, wiring
+crst rst_top 0 30f $ X top-plate switch inverter, sampler NOR, wiring
+crsty rst_y 0 15f $ Y top-plate switch inverter (minimum), wiring
 cdrv drv_en 0 20f $ drivers' enable chain and sampler interlock, wiring
 cb7 b7 0 10f $ one group's NAND3 and NOR3 inputs, wiring
 cb6 b6 0 10f $ same
@@ -59,10 +62,10 @@ alout [d_cmp] [cmp] smoke_out
 .tran 0.1n 1200n
 .control
 set num_threads=1
-save v(vddd) v(eoc) v(samp) v(rst_top) v(drv_en) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+save v(vddd) v(eoc) v(samp) v(rst_top) v(rst_y) v(drv_en) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 run
 * one point every 0.1 ns (the tran step): index k is k/10 ns
-linearize v(vddd) v(eoc) v(samp) v(rst_top) v(drv_en) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+linearize v(vddd) v(eoc) v(samp) v(rst_top) v(rst_y) v(drv_en) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 * the logic threshold: half the register's supply
 let half = mean(v(vddd))/2
 let npts = length(v(eoc))
@@ -72,19 +75,23 @@ let eocup = (eochi[1,npts-1] - eochi[0,npts-2]) gt 0.5
 let reg_dout_first = codev[6000]
 let reg_dout = codev[11900]
 let reg_eoc_count = mean(eocup)*(npts-1)
-let reg_parked = (v(rst_top)[11900] gt half)*(v(drv_en)[11900] lt half)*(v(samp)[11900] lt half)
+let reg_parked = (v(rst_top)[11900] gt half)*(v(rst_y)[11900] gt half)*(v(drv_en)[11900] lt half)*(v(samp)[11900] lt half)
 * the run is void (no figures) unless the register ran: SAMP rose once for
 * each of the two conversions
 let samphi = v(samp) gt half
 let sampup = (samphi[1,npts-1] - samphi[0,npts-2]) gt 0.5
 let nsamp = mean(sampup)*(npts-1)
-if nsamp = 2
+* and the Y reset opened once for each (RST_Y fell twice)
+let ryhi = v(rst_y) gt half
+let ryfall = (ryhi[0,npts-2] - ryhi[1,npts-1]) gt 0.5
+let nryfall = mean(ryfall)*(npts-1)
+if nsamp = 2 & nryfall = 2
   echo "reg_dout_first = $&reg_dout_first"
   echo "reg_dout = $&reg_dout"
   echo "reg_eoc_count = $&reg_eoc_count"
   echo "reg_parked = $&reg_parked"
 else
-  echo "register_smoke: SAMP rose $&nsamp times, not 2: the register did not run, no figures"
+  echo "register_smoke: SAMP rose $&nsamp times and RST_Y fell $&nryfall times, not 2 each: no figures"
 end
 .endc
 .end

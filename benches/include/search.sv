@@ -1,5 +1,6 @@
 // search: the offset and gain benches' input search, run beside the macro
-// through d_cosim. It is bench equipment, not part of QUARC.
+// through d_cosim in one library with the register
+// (benches/include/search_cosim.sv). It is bench equipment, not part of QUARC.
 //
 // Two bisections, one after the other, each of eight steps over 256 input
 // steps of a 50 mV window (0.195 mV a step):
@@ -8,9 +9,10 @@
 // The deck turns {phase, idx} into the input voltage; at each rising edge of
 // EOC (a posted conversion) the search reads DOUT, keeps the half of its
 // interval in which the transition lies and sets the next input, which the
-// sampler tracks from the next h2 on (75 ns after EOC).
+// sampler tracks from the next h2 on (25 ns after EOC) and samples at h4,
+// 75 ns after EOC.
 //
-// One input vector and one output vector (ngspice's vlnggen reorders ports):
+// One input vector and one output vector, as search_cosim connects them:
 //   din[8:0]  = {eoc, dout[7:0]}
 //   dout_v[9:0] = {done, phase, idx[7:0]}
 module search (

@@ -4,27 +4,32 @@
 //
 // A reference model, written half cycle by half cycle from the timing table
 // of the architecture, section 3, predicts every output after every clock
-// and reset edge; the bench compares all outputs 1 ns after each edge, so
-// an output that moves at the wrong edge, or holds the wrong value, fails.
-// A monitor fails any output change away from a clock or reset edge and any
-// output that changes twice in one time step (a glitch). A comparator model
-// stands in for the macro: it decides at each CLK rising edge and holds CMP
-// (1: keep the trial bit) until the next, either from an input code (CMP = 1
-// when the trial code is at or below it) or as random bits.
+// and reset edge; the bench compares all outputs 1 ns after each edge, so an
+// output that moves at the wrong edge, or holds the wrong value, fails. A
+// monitor fails any output change away from a clock or reset edge and any
+// output that changes twice in one time step (a glitch). The two top-plate
+// resets have their own edge checks besides: RST_Y rises only with RST_TOP
+// (at h1, or at reset) and falls only at a CLK falling edge while SAMP is
+// high, one half cycle (25 ns) before RST_TOP falls (h3 against h4), once a
+// frame. A comparator model stands in for the macro: it decides at each CLK
+// rising edge and holds CMP (1: keep the trial bit) until the next, either
+// from an input code (CMP = 1 when the trial code is at or below it) or as
+// random bits.
 //
 // Cases, in order: reset at power-up with unknown START and CMP (outputs
 // known and at their reset values); parked after reset, no EOC and DOUT 0;
 // START rising from park (the next CLK rising edge is h2); back-to-back
 // conversions of edge and random codes, each posted DOUT equal to its code
-// and trial bits MSB first; random CMP sequences; START falling mid-
-// conversion (it finishes, posts EOC, parks); START pulses one conversion
-// long at four phases (one EOC each, with its code); START low pulses
-// within a conversion (no EOC lost, no park); a START low pulse across h2
-// (park for a frame, resume); reset mid-conversion (outputs at once at
-// their reset values, no EOC for the aborted conversion, DOUT cleared) and
-// the first EOC after it (a whole conversion later, with its code); reset
-// while parked. Every random draw comes from one fixed seed; the run is
-// bounded by a count of clock cycles.
+// and trial bits MSB first; random CMP sequences; START falling
+// mid-conversion (it finishes, posts EOC, parks); START pulses one conversion
+// long at four phases (one EOC each, with its code); START low pulses within
+// a conversion (no EOC lost, no park); a START low pulse across h2 (park for
+// a frame, resume); reset mid-conversion (outputs at once at their reset
+// values, no EOC for the aborted conversion, DOUT cleared) and the first EOC
+// after it (a whole conversion later, with its code); reset while parked. In
+// reset and while parked RST_Y is checked high, as RST_TOP. Every random
+// draw comes from one fixed seed; the run is bounded by a count of clock
+// cycles.
 //
 // Prints: failures = N (failed checks), reset_unknowns = N (output bits
 // unknown, X or Z, at any check after the first reset).
@@ -36,12 +41,12 @@ module tb_sar;
 
   logic       clk = 1'b0;
   logic       rst_n, start, cmp;
-  logic       samp, rst_top, drv_en, eoc;
+  logic       samp, rst_top, rst_y, drv_en, eoc;
   logic [7:0] b, dout;
 
   sar dut (
       .clk(clk), .rst_n(rst_n), .start(start), .cmp(cmp),
-      .samp(samp), .rst_top(rst_top), .drv_en(drv_en),
+      .samp(samp), .rst_top(rst_top), .rst_y(rst_y), .drv_en(drv_en),
       .b(b), .dout(dout), .eoc(eoc)
   );
 
@@ -68,6 +73,7 @@ module tb_sar;
 
   function automatic logic m_samp();    return ph == 2 || ph == 3; endfunction
   function automatic logic m_rst_top(); return ph == PARK || ph == 21 || ph == 2 || ph == 3; endfunction
+  function automatic logic m_rst_y();   return ph == PARK || ph == 21 || ph == 2; endfunction
   function automatic logic m_drv_en();  return ph >= 5 && ph <= 21; endfunction
 
   task automatic model_reset();
@@ -142,19 +148,19 @@ module tb_sar;
 
   // --- checks one ns after every edge -------------------------------------
   task automatic check_outputs();
-    logic [19:0] got, want;
+    logic [20:0] got, want;
     int nx;
-    got  = {samp, rst_top, drv_en, b, dout, eoc};
-    want = {m_samp(), m_rst_top(), m_drv_en(), m_b, m_dout, m_eoc};
+    got  = {samp, rst_top, rst_y, drv_en, b, dout, eoc};
+    want = {m_samp(), m_rst_top(), m_rst_y(), m_drv_en(), m_b, m_dout, m_eoc};
     checks++;
     nx = 0;
-    for (int i = 0; i < 20; i++) if (got[i] !== 1'b0 && got[i] !== 1'b1) nx++;
+    for (int i = 0; i < 21; i++) if (got[i] !== 1'b0 && got[i] !== 1'b1) nx++;
     if (reset_seen) reset_unknowns += nx;
     if (got !== want) begin
       string s;
-      s = $sformatf("phase %0d: got samp %b rst_top %b drv_en %b b %b dout %b eoc %b; want %b %b %b %b %b %b",
-                    ph, samp, rst_top, drv_en, b, dout, eoc,
-                    want[19], want[18], want[17], want[16:9], want[8:1], want[0]);
+      s = $sformatf("phase %0d: got samp %b rst_top %b rst_y %b drv_en %b b %b dout %b eoc %b; want %b %b %b %b %b %b %b",
+                    ph, samp, rst_top, rst_y, drv_en, b, dout, eoc,
+                    want[20], want[19], want[18], want[17], want[16:9], want[8:1], want[0]);
       fail(s);
     end
   endtask
@@ -197,7 +203,7 @@ module tb_sar;
   realtime t_edge = -1;
   always @(clk or rst_n) t_edge = $realtime;
 
-  realtime t_chg[6] = '{-1, -1, -1, -1, -1, -1};
+  realtime t_chg[7] = '{-1, -1, -1, -1, -1, -1, -1};
   task automatic changed(input int idx, input string name);
     if (!reset_seen) return;
     if ($realtime != t_edge) fail({name, " changed away from a clock or reset edge"});
@@ -210,6 +216,38 @@ module tb_sar;
   always @(b)       changed(3, "b");
   always @(dout)    changed(4, "dout");
   always @(eoc)     changed(5, "eoc");
+  always @(rst_y)   changed(6, "rst_y");
+
+  // --- the Y reset's own edges ----------------------------------------------
+  // RST_Y rises with RST_TOP (h1, or reset), falls at a CLK falling edge
+  // while SAMP is high (h3), and RST_TOP falls 25 ns after it (h4); one fall
+  // of each a frame.
+  int      n_ry_fall = 0, n_rt_fall = 0;
+  realtime t_ry_fall = -1;
+  always @(posedge rst_y) begin
+    if (reset_seen) begin
+      #0.5;
+      if (rst_top !== 1'b1) fail("rst_y rose without rst_top high");
+      if (rst_n === 1'b1 && !(clk === 1'b0 && $realtime - 0.5 == t_edge))
+        fail("rst_y rose away from a CLK falling edge");
+    end
+  end
+  always @(negedge rst_y) begin
+    if (reset_seen) begin
+      n_ry_fall++;
+      t_ry_fall = $realtime;
+      if (clk !== 1'b0) fail("rst_y fell away from a CLK falling edge");
+      if (rst_top !== 1'b1 || samp !== 1'b1) fail("rst_y fell outside tracking (h3)");
+    end
+  end
+  always @(negedge rst_top) begin
+    if (reset_seen) begin
+      n_rt_fall++;
+      if ($realtime - t_ry_fall != HALF)
+        fail($sformatf("rst_top fell %0.1f ns after rst_y, not %0.1f (h3 to h4)",
+                       $realtime - t_ry_fall, HALF));
+    end
+  end
 
   // --- helpers --------------------------------------------------------------
   // Wait for the model to reach phase p at an edge; bounded by edges.
@@ -242,7 +280,7 @@ module tb_sar;
   endtask
 
   task automatic expect_parked(input string why);
-    if (!(rst_top === 1'b1 && drv_en === 1'b0 && samp === 1'b0))
+    if (!(rst_top === 1'b1 && rst_y === 1'b1 && drv_en === 1'b0 && samp === 1'b0))
       fail({"not parked: ", why});
   endtask
 
@@ -363,7 +401,10 @@ module tb_sar;
     wait_eocs(4, 42, "after reset while parked");
 
     repeat (3) @(posedge clk);
-    $display("logic bench: %0d checks, %0d EOCs, %0d clock cycles", checks, n_eoc, cycles);
+    if (n_ry_fall != n_rt_fall)
+      fail($sformatf("rst_y fell %0d times, rst_top %0d", n_ry_fall, n_rt_fall));
+    $display("logic bench: %0d checks, %0d EOCs, %0d clock cycles, %0d Y reset openings",
+             checks, n_eoc, cycles, n_ry_fall);
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
     $finish;
