@@ -10,6 +10,8 @@
 #   make logic   the register's self-checking bench in Icarus
 #                (benches/logic/run: prints failures and reset_unknowns)
 #   make test    the measurement code's tests and the logic bench
+#   make convert the main job: one run of the whole converter at the typical
+#                corner (sixteen DC inputs), through signoff sim
 #   make clean   remove what these targets build
 #
 # vlnggen names its library after the first argument that ends in ".v", so
@@ -26,7 +28,7 @@ BENCH_BUILD  := build/bench
 SAR_SO       := $(RTL_BUILD)/sar_cosim.so
 SEARCH_SO    := $(BENCH_BUILD)/search_cosim.so
 
-.PHONY: all logic test clean
+.PHONY: all logic test convert clean
 
 all: $(SAR_SO) $(SEARCH_SO)
 
@@ -51,7 +53,10 @@ logic:
 	sh benches/logic/run
 
 test: logic
-	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+	$(PYTHON) tests/run.py
+
+convert: all
+	signoff sim signoff/quarc.toml convert --corner tt
 
 clean:
 	rm -rf $(RTL_BUILD) $(BENCH_BUILD) build/logic
