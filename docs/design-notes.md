@@ -84,17 +84,26 @@ well inside the 0.3 C0 (0.15 LSB) line.
 ## 4. Offset budget at the input (R9)
 
 The comparator's offset reaches the input multiplied by (16.875 + pX)/16.
-pX: the preamplifier's gate (W L = 12 um2 a device, about 100 fF with
-overlap), the X reset's junctions (w = 3 um, about 6 fF), the X wiring
-(3 fF): about 110 fF = 3.2 C0, a factor 1.25.
-- Pair: pfet Avt 5.856 mV um over sqrt(12 um2 x 8)... see the preamp block's
-  comments; 1 sigma about 2 mV, 3 sigma 6 mV at the pair, 7.5 mV at the input.
-- Loads (res_high_po, w = 0.69, l = 40) and the latch, divided by the
-  preamplifier gain (>= 6): below 1 mV 3 sigma at the input.
-- Injection from the X and Y resets: equal N and P widths cancel to first
-  order; mean <= 1 mV.
-Root-sum-square of the random terms plus the mean: about 8.6 mV <= 12 mV,
-margin 3.4 mV >= 1.5 mV. The offset bench (30 samples) measures it.
+pX: the preamplifier's gate (about 68 fF small-signal, run in the helper's
+scratch folder from preamp_blk's deck), the X reset's junctions (w = 3 um,
+about 6 fF) and the X wiring estimate (3 fF): about 2.2 C0, a factor 1.19.
+- Preamplifier pair, W L = 16 um2 a device (10/0.2, 8 fingers): 3 sigma of
+  5.5 mV at X (30 seeds at tt, scratch run of the preamp deck).
+- Latch, through the preamplifier's gain of 6.6 ... 7.3: about 2.5 mV
+  3 sigma at X.
+- Root-sum-square at X 6.0 mV; at the input x 1.19: 7.1 mV 3 sigma.
+- Mean: the offset bench without mismatch reads -4.67 mV (run: offset, tt,
+  --samples 0): the X reset's turn-off leaves about 2.5 fC on X at the
+  sampling instant (X sits 3.5 mV low from the first trial on, seen in a
+  scratch convert run that saved X). The plan's line for injection was
+  1 mV; this is 4.7.
+- |mean| + 3 sigma about 11.8 mV against 12: inside, with a margin of
+  0.2 mV, not the 1.5 mV the plan asked. The offset row (30 samples)
+  measures it; if it misses, it stands in signoff/pending with its figure.
+
+Attempts to cancel the X reset's charge, both in scratch decks at tt, both
+left out of the design (see section 6): half-size dummy devices on X, and a
+replica reset on the preamplifier's VCM input.
 
 ## 5. Bench budgets in conversions (R10)
 
@@ -142,6 +151,14 @@ machine is recorded below with the bench budgets.
   Verilator and Verilator with Icarus alike. Fix: the offset and gain
   benches build the product register and the bench's search into one
   library (benches/include/search_cosim.sv).
+- X reset charge cancellation, two attempts (scratch decks at tt, not in
+  the design). Half-size dummy NMOS and PMOS on X, driven in antiphase:
+  codes after large upward steps read 4 to 6 low (the dummies are MOS
+  capacitors on X whose channels come and go with X's swing during the
+  trials: a nonlinear pX). A replica reset (w = 3) feeding the
+  preamplifier's VCM input, so that both inputs take the same charge: high
+  codes read 1 to 3 low; cause not found in the time given. The systematic
+  offset stays at -4.7 mV (section 4) and the dc_inputs row carries it.
 - ngspice control language, met while writing benches: `$&vdd` of a .param
   is empty in .control (use .csparam); there is no sum(); `let a = b > c`
   redirects output to a file (use gt); c, e, pi, i are constants; a failed
