@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Prints the time each bench of a sign-off run took, from its run folders.
+
+Usage: bench_times.py SPEC_FOLDER   (e.g. build/signoff/quarc/spec)
+
+Each bench has a folder there and each of its runs (corner or sample) a
+folder of its own, in which signoff writes the deck (run.sp) before the
+simulation and the log (run.log) as it ends. A run's time is the log's last
+change less the deck's; a bench's line gives its runs, their sum (processor
+time, one thread a run) and the longest (its share of the wall clock). A
+missing folder, or a run without both files, is an error: no line is printed
+for a bench that cannot be timed.
+"""
+import os
+import sys
+
+
+class TimingError(Exception):
+    pass
+
+
+def run_seconds(folder):
+    deck = os.path.join(folder, "run.sp")
+    log = os.path.join(folder, "run.log")
+    if not (os.path.isfile(deck) and os.path.isfile(log)):
+        raise TimingError(f"{folder}: no run.sp and run.log")
+    return max(0.0, os.path.getmtime(log) - os.path.getmtime(deck))
+
+
+def bench_times(spec):
+    if not os.path.isdir(spec):
+        raise TimingError(f"no folder {spec}")
+    out = {}
+    for bench in sorted(os.listdir(spec)):
+        bdir = os.path.join(spec, bench)
+        if not os.path.isdir(bdir):
+            continue
+        runs = [os.path.join(bdir, r) for r in sorted(os.listdir(bdir))
+                if os.path.isdir(os.path.join(bdir, r))]
+        if not runs:
+            raise TimingError(f"{bdir}: no run folder")
+        secs = [run_seconds(r) for r in runs]
+        out[bench] = (len(secs), sum(secs), max(secs))
+    if not out:
+        raise TimingError(f"{spec}: no bench folder")
+    return out
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: bench_times.py SPEC_FOLDER", file=sys.stderr)
+        return 2
+    try:
+        times = bench_times(argv[1])
+    except TimingError as e:
+        print(f"bench_times: {e}", file=sys.stderr)
+        return 1
+    for bench, (n, total, longest) in times.items():
+        print(f"bench {bench}: {n} runs, {total:.0f} s in all, longest {longest:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
