@@ -1,5 +1,6 @@
 * cdac_core: the drawn core of QUARC: the split array and both top-plate
-* resets. Ports: x (MSB top plate), bp7..bp0, bpt (bottom plates), vcm,
+* resets. Ports: x (MSB top plate), xr (the preamplifier's reference input,
+* reset beside X by a replica of X's reset), bp7..bp0, bpt (bottom plates), vcm,
 * rst_top (high: X held at vcm; its fall at h4 is the sampling instant),
 * rst_y (high: Y held at vcm; falls at h3, 25 ns before rst_top), vdda, vssa.
 * Why Y opens first: the minimum Y reset is about 50 kOhm at ss_cold, so the
@@ -11,10 +12,17 @@
 * at h4; the LSB side's charge is taken at h3 (1/16 of the input's weight,
 * a linear 25 ns aperture offset on that part, no distortion). See the
 * design notes, section 2.
+* Why a replica: X's reset leaves about 2.5 fC on X as it opens (-4.7 mV
+* of converter offset at tt, more at ff_hot). An identical switch on the
+* preamplifier's reference input, opened by the same edge into about the
+* same capacitance (the 0.59 pF MIM inside the preamplifier and its gate),
+* takes the same charge, so the comparator sees it as common mode: -1.2 mV
+* at tt (runs: offset, convert; design notes, section 4).
 * y, the LSB top plate, is internal; the layout labels it.
 * Decks .include this file; it is not a listed cell (its children are).
-.subckt cdac_core x bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vcm rst_top rst_y vdda vssa
+.subckt cdac_core x xr bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vcm rst_top rst_y vdda vssa
 xarr x y bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vssa cdac
 xrsty y vcm rst_y vdda vssa topsw w=0.42 $ Y reset: minimum, its junctions are pY (carry DNL pY/2 LSB)
 xrstx x vcm rst_top vdda vssa topsw w=3 $ X reset: (1k + 5.4k at ss_cold) x 19 C0 cap high = 4.7 ns <= 6 ns; pX only attenuates offset
+xrstr xr vcm rst_top vdda vssa topsw w=3 $ replica of the X reset on the reference input: same device, same edge, same charge
 .ends cdac_core

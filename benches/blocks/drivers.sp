@@ -60,7 +60,7 @@ xbb0 c0 0 0 vddd vddd b0 sky130_fd_sc_hd__buf_2
 xdrv b7 b6 b5 b4 b3 b2 b1 b0 drv_en vref bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vddad 0 drivers
 xsamp vin bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt samp rst_top drv_en vdda 0 sampler
 * rst_y tied to rst_top: Y's earlier opening at h3 has no part in this bench
-xcore x bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vcm rst_top rst_top vdda 0 cdac_core
+xcore x xr bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vcm rst_top rst_top vdda 0 cdac_core
 .control
 set num_threads=1
 let lsb = 4.6875e-3
