@@ -92,23 +92,43 @@ about 6 fF) and the X wiring estimate (3 fF): about 2.2 C0, a factor 1.19.
 - Latch, through the preamplifier's gain of 6.6 ... 7.3: about 2.5 mV
   3 sigma at X.
 - Root-sum-square at X 6.0 mV; at the input x 1.19: 7.1 mV 3 sigma.
-- Mean: the offset bench without mismatch reads -4.67 mV (run: offset, tt,
-  --samples 0): the X reset's turn-off leaves about 2.5 fC on X at the
-  sampling instant (X sits 3.5 mV low from the first trial on, seen in a
-  scratch convert run that saved X). The plan's line for injection was
-  1 mV; this is 4.7.
-- |mean| + 3 sigma about 11.8 mV against 12: inside, with a margin of
-  0.2 mV, not the 1.5 mV the plan asked. The offset row (30 samples)
-  measures it; if it misses, it stands in signoff/pending with its figure.
-
-Attempts to cancel the X reset's charge, both in scratch decks at tt, both
-left out of the design (see section 6): half-size dummy devices on X, and a
-replica reset on the preamplifier's VCM input.
+- Mean: the X reset's turn-off leaves about 2.5 fC on X at the sampling
+  instant; with nothing to balance it the offset bench without mismatch
+  read -4.67 mV (run: offset, tt, --samples 0) and the converter read one
+  code high at every input at tt and up to two at ff_hot (runs: convert).
+  The 30-sample offset row then read -13.0 ... +3.4 mV (mean -4.8 mV):
+  a miss by 1 mV. The plan's line for injection was 1 mV.
+- Fix: a replica of the X reset (the same w = 3 um switch, the same
+  RST_TOP edge) on the preamplifier's reference input, which sits on the
+  preamplifier's 0.59 pF MIM and its gate, about X's capacitance. The same
+  charge lands on both inputs and the comparator sees it as common mode:
+  -1.15 mV at tt (run: offset, tt, --samples 0), and every convert input on
+  its predicted code at tt and ff_hot (runs: convert, in a scratch work tree
+  before the change was committed). The replica also makes the two inputs
+  alike for the latch's kickback and for leakage at ff_hot.
+- |mean| + 3 sigma, budget: 1.2 + 7.1 = 8.3 mV <= 12, margin 3.7 mV. The
+  offset row (30 samples) measures it; see README for the figure.
 
 ## 5. Bench budgets in conversions (R10)
 
-One conversion is 500 ns; the time of one whole-converter conversion on this
-machine is recorded below with the bench budgets.
+Timed first: the whole converter with the register in d_cosim runs one
+conversion (500 ns) in about 9.6 s of one core at tt (run: convert, tt:
+sixteen conversions in 154 s, including about 12 s of set-up). Budgets, in
+conversions a run, and what they cost:
+
+| bench | conversions a run | runs (corners x samples) | one run, tt |
+|---|---|---|---|
+| convert | 16 | 3 | 2.6 min |
+| sine | 66 (2 left out, 64 in the record) | 1 | about 10 min |
+| offset | 8 (bisection over -20 ... +30 mV) | 30 samples | about 1.5 min |
+| gain | 16 (two bisections of 8) | 1 | 2.7 min |
+| dnl | no register: 18 windows, 17.4 us of codes | 3 | 2.7 min |
+| carries | no register: 16 windows | 30 samples | about 40 s |
+
+The first whole `signoff run signoff/quarc.toml` on this machine's 8 cores
+took 20.5 min of wall clock and 94 min of processor time; the sine, alone at
+the end, sets the wall clock. CI prints each bench's time
+(tools/bench_times.py).
 
 ## 6. Design failures
 
@@ -151,14 +171,20 @@ machine is recorded below with the bench budgets.
   Verilator and Verilator with Icarus alike. Fix: the offset and gain
   benches build the product register and the bench's search into one
   library (benches/include/search_cosim.sv).
-- X reset charge cancellation, two attempts (scratch decks at tt, not in
-  the design). Half-size dummy NMOS and PMOS on X, driven in antiphase:
-  codes after large upward steps read 4 to 6 low (the dummies are MOS
-  capacitors on X whose channels come and go with X's swing during the
-  trials: a nonlinear pX). A replica reset (w = 3) feeding the
-  preamplifier's VCM input, so that both inputs take the same charge: high
-  codes read 1 to 3 low; cause not found in the time given. The systematic
-  offset stays at -4.7 mV (section 4) and the dc_inputs row carries it.
+- Converter offset from the X reset's charge. Symptom: every code one high
+  at tt, up to two at ff_hot; offset row -13.0 mV. Cause: the X reset's
+  turn-off charge on X (section 4). Fix: a replica reset on the
+  preamplifier's reference input. Half-size dummy devices on X, driven in
+  antiphase, were tried as well (scratch work tree, tt and ff_hot): codes
+  within 0 LSB at tt but 1 LSB at ff_hot, and they add MOS capacitance on X
+  whose channels come and go with X's swing; the replica tracks the X
+  reset by construction and was kept.
+- Scratch decks against a rebuilt register library. Symptom: three
+  experiments in a scratch folder read codes 2 to 6 low after large steps.
+  Cause: the scratch decks still listed the register's old twenty outputs
+  while build/rtl/sar_cosim.so had been rebuilt with RST_Y (twenty-one):
+  every output after SAMP shifted by one. Fix: experiments run in a git
+  work tree of the current commit with its own build.
 - ngspice control language, met while writing benches: `$&vdd` of a .param
   is empty in .control (use .csparam); there is no sum(); `let a = b > c`
   redirects output to a file (use gt); c, e, pi, i are constants; a failed
