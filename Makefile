@@ -40,12 +40,12 @@ $(SAR_SO): rtl/sar.sv rtl/sar_cosim.sv
 		-j $(VERILATOR_JOBS) ../../rtl/sar.sv sar_cosim.v
 	test -f $@
 
-$(SEARCH_SO): rtl/sar.sv benches/include/search.sv benches/include/search_cosim.sv
+$(SEARCH_SO): rtl/sar.sv rtl/sar_cosim.sv benches/include/search.sv benches/include/search_cosim.sv
 	rm -rf $(BENCH_BUILD)
 	mkdir -p $(BENCH_BUILD)
 	ln -s ../../benches/include/search_cosim.sv $(BENCH_BUILD)/search_cosim.v
 	cd $(BENCH_BUILD) && ngspice vlnggen -- -sv -Wall --top-module search_cosim \
-		-j $(VERILATOR_JOBS) ../../rtl/sar.sv ../../benches/include/search.sv \
+		-j $(VERILATOR_JOBS) ../../rtl/sar.sv ../../rtl/sar_cosim.sv ../../benches/include/search.sv \
 		search_cosim.v
 	test -f $@
 

@@ -1,4 +1,5 @@
-// search_cosim: the register (rtl/sar.sv, the product's own) and the offset
+// search_cosim: the register (rtl/sar.sv in its own wrapper rtl/sar_cosim.sv,
+// the product's) and the offset
 // and gain benches' input search (benches/include/search.sv, bench
 // equipment) in one library for ngspice's d_cosim, built by `make` with
 // `ngspice vlnggen` (Verilator). One ngspice run loads one d_cosim library
@@ -24,28 +25,18 @@ module search_cosim (
     input  logic [3:0]  din,
     output logic [30:0] dout_v
 );
-  logic       samp, rst_top, rst_y, drv_en, eoc;
-  logic [7:0] b, dout;
-  logic [9:0] srch;    // {done, phase, idx[7:0]}
+  logic [20:0] reg_v;  // sar_cosim's output vector: {eoc, dout[7:0], ...}
+  logic [9:0]  srch;   // {done, phase, idx[7:0]}
 
-  sar u_sar (
-      .clk    (din[0]),
-      .cmp    (din[1]),
-      .rst_n  (din[2]),
-      .start  (din[3]),
-      .samp   (samp),
-      .rst_top(rst_top),
-      .rst_y  (rst_y),
-      .drv_en (drv_en),
-      .b      (b),
-      .dout   (dout),
-      .eoc    (eoc)
+  sar_cosim u_reg (
+      .din   (din),
+      .dout_v(reg_v)
   );
 
   search u_search (
-      .din   ({eoc, dout}),
+      .din   (reg_v[20:12]),  // {eoc, dout[7:0]}
       .dout_v(srch)
   );
 
-  assign dout_v = {srch, eoc, dout, b, drv_en, rst_y, rst_top, samp};
+  assign dout_v = {srch, reg_v};
 endmodule
