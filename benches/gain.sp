@@ -2,7 +2,7 @@ gain: full-scale gain from transitions 1 and 255, by bisection (written by tools
 * The input comes from benches/include/search.sv, bench equipment built
 * into one d_cosim library with the register (benches/include/register_search.sp):
 * eight bisection steps over -20 ... +30 mV for transition 1, then (gain only)
-* eight over 254 LSB - 20 mV ... +30 mV for transition 255; it sets the next
+* eight over 255 LSB - 80 mV ... +80 mV for transition 255; it sets the next
 * input at each EOC, 75 ns before the next sampling instant.
 * The register runs in d_cosim with START high from reset: it converts
 * back to back, one conversion every 500 ns; its outputs reach the macro

@@ -9,10 +9,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import bench_times as bt  # noqa: E402
 
 
-def make_run(root, bench, run, start, end):
+def make_run(root, bench, run, start, end, files=("run.sp", "run.log")):
     d = os.path.join(root, bench, run)
     os.makedirs(d)
-    for name, t in (("run.sp", start), ("run.log", end)):
+    for name, t in zip(files, (start, end)):
         p = os.path.join(d, name)
         open(p, "w").close()
         os.utime(p, (t, t))
@@ -27,6 +27,11 @@ class BenchTimes(unittest.TestCase):
             got = bt.bench_times(root)
             self.assertEqual(got["convert"], (2, 390.0, 240.0))
             self.assertEqual(got["sine"], (1, 600.0, 600.0))
+
+    def test_command_bench(self):
+        with tempfile.TemporaryDirectory() as root:
+            make_run(root, "logic", "tt", 100, 103, files=("command.log.cmd", "command.log"))
+            self.assertEqual(bt.bench_times(root)["logic"], (1, 3.0, 3.0))
 
     def test_longest_in_either_order(self):
         with tempfile.TemporaryDirectory() as root:

@@ -5,7 +5,8 @@ Usage: bench_times.py SPEC_FOLDER   (e.g. build/signoff/quarc/spec)
 
 Each bench has a folder there and each of its runs (corner or sample) a
 folder of its own, in which signoff writes the deck (run.sp) before the
-simulation and the log (run.log) as it ends. A run's time is the log's last
+simulation and the log (run.log) as it ends; for a command bench, the
+command line (command.log.cmd) and its log (command.log). A run's time is the log's last
 change less the deck's; a bench's line gives its runs, their sum (processor
 time, one thread a run) and the longest (its share of the wall clock). A
 missing folder, or a run without both files, is an error: no line is printed
@@ -19,12 +20,15 @@ class TimingError(Exception):
     pass
 
 
+PAIRS = (("run.sp", "run.log"), ("command.log.cmd", "command.log"))
+
+
 def run_seconds(folder):
-    deck = os.path.join(folder, "run.sp")
-    log = os.path.join(folder, "run.log")
-    if not (os.path.isfile(deck) and os.path.isfile(log)):
-        raise TimingError(f"{folder}: no run.sp and run.log")
-    return max(0.0, os.path.getmtime(log) - os.path.getmtime(deck))
+    for first, last in PAIRS:
+        a, b = os.path.join(folder, first), os.path.join(folder, last)
+        if os.path.isfile(a) and os.path.isfile(b):
+            return max(0.0, os.path.getmtime(b) - os.path.getmtime(a))
+    raise TimingError(f"{folder}: neither run.sp and run.log nor command.log.cmd and command.log")
 
 
 def bench_times(spec):

@@ -258,7 +258,7 @@ def search_deck(bench, about, n_steps):
         ["The input comes from benches/include/search.sv, bench equipment built",
          "into one d_cosim library with the register (benches/include/register_search.sp):",
          "eight bisection steps over -20 ... +30 mV for transition 1, then (gain only)",
-         "eight over 254 LSB - 20 mV ... +30 mV for transition 255; it sets the next",
+         "eight over 255 LSB - 80 mV ... +80 mV for transition 255; it sets the next",
          "input at each EOC, 75 ns before the next sampling instant."],
         [], n_steps, search=True)
 

@@ -19,8 +19,10 @@
 * the macro. The search reads EOC and DOUT inside the library (it steps at
 * each rising EOC); its {phase, idx} leave through a dac_bridge from 0 to
 * 1 V into the B-source that makes vins:
-*   phase 0: -20 mV + idx * 50 mV/256                 (about transition 1)
-*   phase 1: 254 * VREF/256 - 20 mV + idx * 50 mV/256 (about transition 255)
+*   phase 0: -20 mV + idx * 50 mV/256                   (about transition 1)
+*   phase 1: 255 * VREF/256 - 80 mV + idx * 160 mV/256 (about transition 255:
+*            +-6.7 % of gain error in 0.625 mV steps, wide enough to measure
+*            a gain error far outside the row's +-0.5 %)
 * The input moves at h1 (EOC), 75 ns before the next sampling instant (h4).
 * Start: every variable starts at 0 in Verilator: the register parked (its
 * reset state), the search at phase 0 over its whole window (its initial
@@ -56,7 +58,8 @@ xbb0 p_b0 vssd vssd vddd vddd b0 sky130_fd_sc_hd__buf_2
 * --- the search's input voltage (bench equipment) --------------------------
 asrch [s_ph s7 s6 s5 s4 s3 s2 s1 s0] [a_ph a7 a6 a5 a4 a3 a2 a1 a0] srg_srch
 .model srg_srch dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=0.2n t_fall=0.2n)
-bvs vins vssd v = {-0.020} + u(v(a_ph)-0.5)*{254*vref/256}
-+ + {0.05/256}*(128*u(v(a7)-0.5) + 64*u(v(a6)-0.5) + 32*u(v(a5)-0.5) + 16*u(v(a4)-0.5)
-+ + 8*u(v(a3)-0.5) + 4*u(v(a2)-0.5) + 2*u(v(a1)-0.5) + u(v(a0)-0.5))
+bvs vins vssd v = (1-u(v(a_ph)-0.5))*({-0.020} + {0.05/256}*(128*u(v(a7)-0.5) + 64*u(v(a6)-0.5)
++ + 32*u(v(a5)-0.5) + 16*u(v(a4)-0.5) + 8*u(v(a3)-0.5) + 4*u(v(a2)-0.5) + 2*u(v(a1)-0.5) + u(v(a0)-0.5)))
++ + u(v(a_ph)-0.5)*({255*vref/256-0.080} + {0.16/256}*(128*u(v(a7)-0.5) + 64*u(v(a6)-0.5)
++ + 32*u(v(a5)-0.5) + 16*u(v(a4)-0.5) + 8*u(v(a3)-0.5) + 4*u(v(a2)-0.5) + 2*u(v(a1)-0.5) + u(v(a0)-0.5)))
 .ends sar_reg_search

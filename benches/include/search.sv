@@ -3,9 +3,9 @@
 // (benches/include/search_cosim.sv). It is bench equipment, not part of QUARC.
 //
 // Two bisections, one after the other, each of eight steps over 256 input
-// steps of a 50 mV window (0.195 mV a step):
+// window steps (0.195 mV a step for transition 1, 0.625 mV for 255):
 //   phase 0: transition 1   (code 0 to 1),     window -20 ... +30 mV
-//   phase 1: transition 255 (code 254 to 255), window 254 LSB - 20 mV ... + 30 mV
+//   phase 1: transition 255 (code 254 to 255), window 255 LSB - 80 mV ... + 80 mV
 // The deck turns {phase, idx} into the input voltage; at each rising edge of
 // EOC (a posted conversion) the search reads DOUT, keeps the half of its
 // interval in which the transition lies and sets the next input, which the
