@@ -51,7 +51,7 @@ ngspice thread a run; processor seconds over all its runs).
 | carry_dnl_mismatch | 3 sigma within +-0.5 LSB | -0.029 ... +0.202 LSB | tt, 30 samples | carries | schematic | yes | 1297 s, 30 runs |
 | carry_dnl_mismatch_stretch | 3 sigma within +-0.3 LSB (stretch) | -0.029 ... +0.202 LSB | tt, 30 samples | carries | schematic | yes | (same runs) |
 | offset_mismatch | mean +- 3 sigma within +-12 mV | -8.69 ... +6.91 mV | tt, 30 samples | offset | schematic | yes | 2144 s, 30 runs |
-| gain | within +-0.5 % | -0.049 % | tt | gain | schematic | yes | 124 s |
+| gain | within +-0.5 % | -0.070 % | tt | gain | schematic | yes | 124 s |
 | dc_inputs | every input within +-1 LSB | 0 LSB (all sixteen on their predicted code) | tt, ss_cold, ff_hot | convert | schematic | yes | 361 s, 3 runs |
 | sine_tt | SNDR >= 46 dB | 49.9 dB | tt | sine | schematic | yes | 508 s |
 | power | <= 300 uW | 100.2 uW | tt | convert | schematic | yes | (convert) |
@@ -62,8 +62,10 @@ ngspice thread a run; processor seconds over all its runs).
 | sampling_order (own row) | 0 order violations | see signoff run | tt, ss_cold, ff_hot | order | schematic | see run | - |
 | tracking_error (own row) | <= 0.1 LSB | 0.0019 LSB at ss_cold (signoff sim) | every corner | sampler_blk | schematic | see run | - |
 
-Y's range over the convert run (design review R1): y_min_v and y_max_v in
-build/signoff/quarc/spec/convert. Block figures (preamplifier gain and noise,
+Y's range over the convert runs (design review R1; convert prints y_min_v
+and y_max_v): 0.009 ... 1.099 V at tt, 0.202 ... 1.127 V at ss_cold,
+-0.026 ... 1.118 V at ff_hot, inside -0.04 ... 1.17 V. Power at the other
+corners (convert, not a row): 63.7 uW at ss_cold, 148.9 uW at ff_hot. Block figures (preamplifier gain and noise,
 latch delay, driver settling, gate orderings, switch resistances and
 leakage) are in docs/design-notes.md with the runs that made them.
 

@@ -112,23 +112,24 @@ about 6 fF) and the X wiring estimate (3 fF): about 2.2 C0, a factor 1.19.
 ## 5. Bench budgets in conversions (R10)
 
 Timed first: the whole converter with the register in d_cosim runs one
-conversion (500 ns) in about 9.6 s of one core at tt (run: convert, tt:
-sixteen conversions in 154 s, including about 12 s of set-up). Budgets, in
-conversions a run, and what they cost:
+conversion (500 ns) in about 7 to 10 s of one core (run: convert, tt:
+sixteen conversions in 122 s within `signoff run`). Budgets, in conversions
+a run, and what each bench took in the second whole `signoff run` on this
+machine (tools/bench_times.py; processor seconds over all runs):
 
-| bench | conversions a run | runs (corners x samples) | one run, tt |
+| bench | conversions a run | runs (corners x samples) | time |
 |---|---|---|---|
-| convert | 16 | 3 | 2.6 min |
-| sine | 66 (2 left out, 64 in the record) | 1 | about 10 min |
-| offset | 8 (bisection over -20 ... +30 mV) | 30 samples | about 1.5 min |
-| gain | 16 (two bisections of 8) | 1 | 2.7 min |
-| dnl | no register: 18 windows, 17.4 us of codes | 3 | 2.7 min |
-| carries | no register: 16 windows | 30 samples | about 40 s |
+| convert | 16 | 3 | 361 s, longest 122 s |
+| sine | 66 (2 left out, 64 in the record) | 1 | 508 s |
+| offset | 8 (bisection over -20 ... +30 mV) | 30 samples | 2144 s, longest 81 s |
+| gain | 16 (two bisections of 8) | 1 | 124 s |
+| dnl | no register: 18 windows, 17.4 us of codes | 3 | 544 s, longest 192 s |
+| carries | no register: 16 windows | 30 samples | 1297 s, longest 58 s |
+| logic | Icarus, 1002 clock cycles | 1 | under 1 s |
 
-The first whole `signoff run signoff/quarc.toml` on this machine's 8 cores
-took 20.5 min of wall clock and 94 min of processor time; the sine, alone at
-the end, sets the wall clock. CI prints each bench's time
-(tools/bench_times.py).
+That run took 22 min of wall clock on 8 cores and 92 min of processor time,
+the planted faults included (5 min); the sine, alone at the end, sets the
+wall clock. CI prints each bench's time.
 
 ## 6. Design failures
 
