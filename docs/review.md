@@ -8,8 +8,8 @@ or a command. Where a row says "pending", the part is on signoff/pending.
 
 | # | finding | covered by | state |
 |---|---|---|---|
-| R1 | Y swings below VSSA when chi samples VIN | blocks/cdac.sp ties chi's bottom plate to VSSA; the convert bench prints y_min_v and y_max_v over its sixteen conversions, one at 255.6 LSB (within an LSB of VREF); the planted fault "chi wired to the sampler" against gain | convert: built and run (README results). Planted fault: pending (`fault-chi-sampled`) |
-| R2 | Tracking too short; settling budget left out the top-plate switches and VCM | register timing of the architecture, section 3 (rtl/sar.sv); convert orders its inputs to jump across the range, largest step first; sampler_blk (tracking at ss_cold), topsw_blk (switch resistances, ss_cold and ff_hot), order (gate orderings at ss_cold and ff_hot with skewed register outputs) | built; convert at ss_cold and ff_hot: see README results and pending |
+| R1 | Y swings below VSSA when chi samples VIN | blocks/cdac.sp ties chi's bottom plate to VSSA; the convert bench prints y_min_v and y_max_v over its sixteen conversions, one at 255.6 LSB (within an LSB of VREF); the planted fault "chi wired to the sampler" against gain | convert: built and run (README results); the planted fault chi_sampled (tests/faults/chi_sampled.patch) moves gain to +5.37 % and fails the gain row |
+| R2 | Tracking too short; settling budget left out the top-plate switches and VCM | register timing of the architecture, section 3 (rtl/sar.sv); convert orders its inputs to jump across the range, largest step first; sampler_blk (tracking at ss_cold), topsw_blk (switch resistances, ss_cold and ff_hot), order (gate orderings at ss_cold and ff_hot with skewed register outputs) | built; every convert input on its predicted code at tt, ss_cold and ff_hot; the own row tracking_error holds sampler_blk within 0.1 LSB at every corner |
 | R3 | A NAND SR latch cannot hold a PMOS-input StrongARM's decision | blocks/latch.sp uses a NOR SR latch; latch_blk reads CMP mid-way through the CLK-low half after both decisions | built and run |
 | R4 | Preamplifier settling left decision memory | comparator bench: +64 LSB then +0.25 LSB and -0.25 LSB, decided right, at ss_cold | built and run |
 | R5 | Leakage of the floating top plates in no budget | topsw_blk at ff_hot: off current at 0.6 V and the leakage it integrates over 400 ns (leak_lsb); the dnl and carries decks reset the top plates at least once every 17 codes (no window floats longer than a conversion) | built and run |
