@@ -27,7 +27,8 @@ mismatch of 0.47 % / sqrt(area in um2) (kit model file).
   - X path: tau_X = (1 kOhm + R_X) * (17 C0 + pX). The X reset at w = 3 um
     is 5.4 kOhm at ss_cold (run: topsw_blk, ss_cold); 17 C0 = 0.65 pF plus
     the preamplifier's gate (about 0.1 pF): 4.8 ns <= 6 ns.
-  - Y path: no ceiling (section 2 below): an error left on Y cancels.
+  - Y path: no ceiling from Y's own error, which cancels (section 2); its
+    decay current is kept out of the sampled charge by opening Y at h3.
   A larger unit would need proportionally wider switches; 4 um is both
   the floor and comfortably inside the ceiling, so it stays.
 
@@ -84,7 +85,7 @@ well inside the 0.3 C0 (0.15 LSB) line.
 ## 4. Offset budget at the input (R9)
 
 The comparator's offset reaches the input multiplied by (16.875 + pX)/16.
-pX: the preamplifier's gate (about 68 fF small-signal, run in the helper's
+pX: the preamplifier's gate (about 68 fF small-signal, from a run in a
 scratch folder from preamp_blk's deck), the X reset's junctions (w = 3 um,
 about 6 fF) and the X wiring estimate (3 fF): about 2.2 C0, a factor 1.19.
 - Preamplifier pair, W L = 16 um2 a device (10/0.2, 8 fingers): 3 sigma of
@@ -106,8 +107,9 @@ about 6 fF) and the X wiring estimate (3 fF): about 2.2 C0, a factor 1.19.
   its predicted code at tt and ff_hot (runs: convert, in a scratch work tree
   before the change was committed). The replica also makes the two inputs
   alike for the latch's kickback and for leakage at ff_hot.
-- |mean| + 3 sigma, budget: 1.2 + 7.1 = 8.3 mV <= 12, margin 3.7 mV. The
-  offset row (30 samples) measures it; see README for the figure.
+- |mean| + 3 sigma, budget: 1.2 + 7.1 = 8.3 mV <= 12, margin 3.7 mV.
+  Measured (run: offset, 30 samples at tt, in `signoff run`): -8.69 ...
+  +6.91 mV, mean -0.89 mV, 3 sigma 7.8 mV.
 
 ## 5. Bench budgets in conversions (R10)
 
