@@ -279,6 +279,18 @@ module tb_sar;
       fail($sformatf("%s: %0d EOCs, expected %0d", why, n_eoc - n0, n));
   endtask
 
+  // START low from 3 ns after half cycle p for len_ns, then 30 clock cycles:
+  // three EOCs must post in them (no conversion lost, none parked for long)
+  task automatic start_low_pulse(input int p, input real len_ns, input string why);
+    int n0;
+    wait_ph(p, why);
+    #3 start = 1'b0;
+    n0 = n_eoc;
+    #(len_ns) start = 1'b1;
+    repeat (30) @(posedge clk);
+    expect_eocs(n0, 3, why);
+  endtask
+
   task automatic expect_parked(input string why);
     if (!(rst_top === 1'b1 && rst_y === 1'b1 && drv_en === 1'b0 && samp === 1'b0))
       fail({"not parked: ", why});
@@ -353,21 +365,11 @@ module tb_sar;
     wait_ph(7, "START low pulse");
     #3 start = 1'b0;
     #100 start = 1'b1;
-    e0 = n_eoc;
-    wait_ph(12, "START low pulse");
-    #3 start = 1'b0;
-    #(6 * HALF) start = 1'b1;
-    repeat (30) @(posedge clk);
-    expect_eocs(e0, 3, "START low pulses within conversions");
+    start_low_pulse(12, 6 * HALF, "START low pulses within conversions");
 
     // START low across h2: the conversion before it posts; the register
     // parks for that h2 and starts at the next CLK rising edge with START
-    wait_ph(20, "START low across h2");
-    #3 start = 1'b0;
-    e0 = n_eoc;
-    #(4 * HALF) start = 1'b1;
-    repeat (30) @(posedge clk);
-    expect_eocs(e0, 3, "START low across h2");
+    start_low_pulse(20, 4 * HALF, "START low across h2");
 
     // reset mid-conversion (h11 + 7 ns): outputs at their reset values at
     // once, no EOC for the aborted conversion, DOUT cleared; the first EOC
