@@ -204,6 +204,23 @@ class Worst(unittest.TestCase):
             qm.worst_signed([])
 
 
+def search_pairs(threshold, lo, span, below, above, steps=qm.SEARCH_STEPS):
+    """(vin, code) of a bisection as benches/include/search.sv runs it over
+    lo ... lo + span in 256 steps, for a converter whose transition lies at
+    threshold (code `below` under it, `above` at or over it)."""
+    a, b, out = 0, 256, []
+    for _ in range(steps):
+        mid = (a + b) // 2
+        v = lo + mid * span / 256
+        code = above if v >= threshold else below
+        out.append((v, code))
+        if code == above:
+            b = mid
+        else:
+            a = mid
+    return out
+
+
 def ideal_windows(extra):
     """Windows of X levels with unit steps lsbx except transitions in extra
     (k -> extra step in LSB), plus the 0 -> 255 window."""
@@ -291,25 +308,51 @@ class Transition(unittest.TestCase):
             qm.transition(convs, 1)
 
     def test_gain_searches_kept_apart(self):
-        # transition 1 at 1.5 LSB, transition 255 at 255.5 LSB: both searches
-        # narrow; a mix-up of their inputs would fail the bracket test
-        pairs = [(1.4 * LSB, 0), (1.6 * LSB, 1), (255.4 * LSB, 254), (255.6 * LSB, 255)]
+        # transition 1 at 1.5 LSB, transition 255 at 256.5 LSB (both one LSB
+        # late: no gain error); a mix-up of the two searches' inputs would
+        # fail the bracket test
+        pairs = (search_pairs(1.5 * LSB, -0.020, 0.050, 0, 1)
+                 + search_pairs(255.5 * LSB, 255 * LSB - 0.080, 0.160, 254, 255))
         g = qm.figures("gain", conversion_table(pairs), VDD, VREF)["gain_error_pct"]
-        self.assertAlmostEqual(g, 0.0, places=6)
+        self.assertAlmostEqual(g, 0.0, delta=0.06)
+
+    def test_transition_either_order(self):
+        thr = 5.3e-3
+        vins = (0.0, 10e-3, 5e-3, 7.5e-3, 6e-3, 5.5e-3, 5.2e-3)
+        convs = [(0, v, 1 if v >= thr else 0) for v in vins]
+        want = (5.2e-3 + 5.5e-3) / 2
+        self.assertAlmostEqual(qm.transition(convs, 1), want)
+        self.assertAlmostEqual(qm.transition(convs[::-1], 1), want)
 
     def test_offset_sign(self):
-        # transition 1 found 2 mV above its ideal VREF/256
-        convs = [(0, LSB + 1.9e-3, 0), (0, LSB + 2.1e-3, 1)]
-        tab = conversion_table([(v, c) for _, v, c in convs])
-        self.assertAlmostEqual(qm.figures("offset", tab, VDD, VREF)["offset_mv"], 2.0, places=3)
+        # transition 1 found 2 mV above its ideal VREF/256; 2 mV below
+        for shift in (2e-3, -2e-3):
+            pairs = search_pairs(LSB + shift, -0.020, 0.050, 0, 1)
+            tab = conversion_table(pairs)
+            got = qm.figures("offset", tab, VDD, VREF)["offset_mv"]
+            self.assertAlmostEqual(got, shift * 1e3, delta=0.2)
+
+    def test_offset_wrong_count_fails(self):
+        pairs = search_pairs(LSB, -0.020, 0.050, 0, 1)
+        for cut in (pairs[:-1], pairs + [pairs[-1]]):
+            with self.assertRaises(qm.MeasureError):
+                qm.figures("offset", conversion_table(cut), VDD, VREF)
 
     def test_gain_sign(self):
-        # a converter 1 % too steep: transitions closer together
-        g = 1.01
-        t1, t255 = LSB / g, 255 * LSB / g
-        pairs = [(t1 - 1e-5, 0), (t1 + 1e-5, 1), (t255 - 1e-5, 254), (t255 + 1e-5, 255)]
-        tab = conversion_table(pairs)
-        self.assertAlmostEqual(qm.figures("gain", tab, VDD, VREF)["gain_error_pct"], 1.0, places=2)
+        # a converter 1 % too steep (transitions closer together), and 1 %
+        # too shallow
+        for g, want in ((1.01, 1.0), (0.99, -1.0)):
+            t1, t255 = LSB / g, 255 * LSB / g
+            pairs = (search_pairs(t1, -0.020, 0.050, 0, 1)
+                     + search_pairs(t255, 255 * LSB - 0.080, 0.160, 254, 255))
+            got = qm.figures("gain", conversion_table(pairs), VDD, VREF)["gain_error_pct"]
+            self.assertAlmostEqual(got, want, delta=0.06)
+
+    def test_gain_wrong_count_fails(self):
+        pairs = (search_pairs(LSB, -0.020, 0.050, 0, 1)
+                 + search_pairs(255 * LSB, 255 * LSB - 0.080, 0.160, 254, 255))
+        with self.assertRaises(qm.MeasureError):
+            qm.figures("gain", conversion_table(pairs[:-2]), VDD, VREF)
 
 
 class Sndr(unittest.TestCase):
@@ -334,6 +377,33 @@ class Sndr(unittest.TestCase):
     def test_short_fails(self):
         with self.assertRaises(qm.MeasureError):
             qm.sndr_db([1, 2, 3], 1)
+
+
+class SineBench(unittest.TestCase):
+    def record(self, n):
+        k = np.arange(n)
+        v = 0.6 + 0.59 * np.sin(2 * np.pi * qm.SINE_CYCLES * (k - qm.SINE_SKIP) / qm.SINE_POINTS + 0.3)
+        return [(x, qm.predicted_code(x, VREF)) for x in v]
+
+    def test_record_after_the_skipped_codes(self):
+        n = qm.SINE_SKIP + qm.SINE_POINTS
+        pairs = self.record(n)
+        s1 = qm.figures("sine", conversion_table(pairs), VDD, VREF)["sndr_db"]
+        want = qm.sndr_db([c for _, c in pairs[qm.SINE_SKIP:]], qm.SINE_CYCLES)
+        self.assertAlmostEqual(s1, want, places=9)
+
+    def test_wrong_count_fails(self):
+        n = qm.SINE_SKIP + qm.SINE_POINTS
+        for m in (n - 1, n + 1):
+            with self.assertRaises(qm.MeasureError):
+                qm.figures("sine", conversion_table(self.record(m)), VDD, VREF)
+
+
+class DnlMax(unittest.TestCase):
+    def test_largest_magnitude_in_either_order(self):
+        for extra in ({40: 0.1, 100: -0.25}, {40: -0.25, 100: 0.1}):
+            d = qm.dnl_from_windows(ideal_windows(extra))
+            self.assertAlmostEqual(qm.dnl_max(d), 0.25 / (1 - 0.15 / 255), delta=0.005)
 
 
 class Cli(unittest.TestCase):

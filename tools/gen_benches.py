@@ -152,13 +152,17 @@ CONVERT_LSB = [0.4, 255.6, 15.5, 239.5, 16.5, 240.5, 63.3, 191.7,
                127.5, 31.2, 128.5, 223.8, 96.4, 160.6, 4.2, 200.2]
 # sine: full-scale amplitude less 0.5 % (codes 1 .. 254), coherent record
 SINE_AMPL = 0.595          # V, about VCM = 0.6 V
-SINE_SKIP = 2              # posted conversions before the record (start-up)
+
+
+def meas_module():
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import quarc_meas
+    return quarc_meas
 
 
 def meas_params():
-    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-    import quarc_meas
-    return quarc_meas.SINE_POINTS, quarc_meas.SINE_CYCLES
+    quarc_meas = meas_module()
+    return quarc_meas.SINE_POINTS, quarc_meas.SINE_CYCLES, quarc_meas.SINE_SKIP
 
 
 def eoc_time(k):
@@ -241,13 +245,13 @@ def convert_deck():
 
 
 def sine_deck():
-    npts, cycles = meas_params()
+    npts, cycles, skip = meas_params()
     fin = cycles / (npts * T_PERIOD)
-    n = SINE_SKIP + npts
+    n = skip + npts
     return converter_deck(
         "sine", f"coherent sine, {cycles} periods in {npts} conversions, SNDR",
         [f"A {fin/1e3:.4g} kHz sine ({cycles}/{npts} of fs = 2 MS/s, near fs/10) of",
-         f"{SINE_AMPL} V amplitude about VCM; the first {SINE_SKIP} posted codes are left",
+         f"{SINE_AMPL} V amplitude about VCM; the first {skip} posted codes are left",
          f"out, the next {npts} form the record."],
         [f"vins vins 0 sin({{vcm}} {SINE_AMPL} {fin:.6g} 0 0 0)"], n)
 
@@ -271,8 +275,10 @@ def decks():
                                    "CDAC DNL at the fifteen major carries, endpoint LSB"),
         "benches/convert.sp": convert_deck(),
         "benches/sine.sp": sine_deck(),
-        "benches/offset.sp": search_deck("offset", "converter offset at transition 1, by bisection", 8),
-        "benches/gain.sp": search_deck("gain", "full-scale gain from transitions 1 and 255, by bisection", 16),
+        "benches/offset.sp": search_deck("offset", "converter offset at transition 1, by bisection",
+                                         meas_module().SEARCH_STEPS),
+        "benches/gain.sp": search_deck("gain", "full-scale gain from transitions 1 and 255, by bisection",
+                                       2 * meas_module().SEARCH_STEPS),
     }
 
 

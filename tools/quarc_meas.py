@@ -41,6 +41,10 @@ NCODES = 1 << LSB_BITS
 # from the same numbers.
 SINE_POINTS = 64
 SINE_CYCLES = 7
+SINE_SKIP = 2              # posted conversions before the record (start-up)
+# Bisection steps of each search of the offset and gain benches (one search
+# for offset, two for gain); gen_benches.py sizes the decks from it.
+SEARCH_STEPS = 8
 # A search's last bracket must be narrower than this, or the transition lay
 # outside its window (the bracket would then span to a far-off point).
 MAX_BRACKET_V = 1e-3
@@ -258,6 +262,13 @@ def dnl_from_windows(windows):
     return {k: s / lsb - 1 for k, s in sorted(steps.items())}
 
 
+def dnl_max(dnl):
+    """Largest |DNL| over the measured transitions."""
+    if not dnl:
+        raise MeasureError("no transition measured")
+    return max(abs(v) for v in dnl.values())
+
+
 def carry_dnl(dnl):
     carries = [16 * k for k in range(1, 16)]
     missing = [k for k in carries if k not in dnl]
@@ -358,16 +369,20 @@ def figures(bench, table, vdd, vref):
     if bench == "sine":
         cycles, npts = SINE_CYCLES, SINE_POINTS
         convs = conversions(table, vdd)
-        if len(convs) < npts:
-            raise MeasureError(f"{len(convs)} conversions posted, {npts} expected")
-        codes = [c for _, _, c in convs[-npts:]]
+        if len(convs) != SINE_SKIP + npts:
+            raise MeasureError(f"{len(convs)} conversions posted, {SINE_SKIP + npts} expected")
+        codes = [c for _, _, c in convs[SINE_SKIP:]]
         return {"sndr_db": sndr_db(codes, cycles)}
     if bench == "offset":
         convs = conversions(table, vdd)
+        if len(convs) != SEARCH_STEPS:
+            raise MeasureError(f"{len(convs)} conversions posted, {SEARCH_STEPS} expected")
         t1 = transition(convs, 1)
         return {"offset_mv": (t1 - vref / NCODES) * 1e3}
     if bench == "gain":
         convs = conversions(table, vdd)
+        if len(convs) != 2 * SEARCH_STEPS:
+            raise MeasureError(f"{len(convs)} conversions posted, {2 * SEARCH_STEPS} expected")
         # the two searches, told apart by their inputs' half of the range
         t1 = transition([c for c in convs if c[1] < vref / 2], 1)
         t255 = transition([c for c in convs if c[1] >= vref / 2], NCODES - 1)
@@ -379,7 +394,7 @@ def figures(bench, table, vdd, vref):
         if bench == "dnl":
             if len(dnl) != NCODES - 1:
                 raise MeasureError(f"{len(dnl)} transitions measured, 255 expected")
-            out["dnl_max_lsb"] = max(abs(v) for v in dnl.values())
+            out["dnl_max_lsb"] = dnl_max(dnl)
         return out
     raise MeasureError(f"unknown bench {bench}")
 

@@ -1,6 +1,11 @@
 comparator: preamplifier and latch: decisions after saturation (R4)
-* The preamplifier driving the latch, as in the converter: inp is VCM
-* through 1 kOhm; inn is X, driven from a pwl source through 4.3 kOhm onto
+* The preamplifier driving the latch. Stand-ins, not the converter: inp is
+* VCM through 1 kOhm and X is driven resistively (below), where in the
+* converter both inputs float on about 0.6 pF (X behind the array, xr behind
+* the replica of the X reset), so that the latch's kickback is common mode.
+* A mixed version (xr floating, X driven) makes 6 wrong decisions of 16 at
+* tt and ss_cold: the kick must meet equal impedances. The converter benches
+* (convert, sine) judge the real pair. Here inp is VCM through 1 kOhm; inn is X, driven from a pwl source through 4.3 kOhm onto
 * 17 C0 = 0.585 pF (the array's capacitance on X) plus the preamplifier's
 * own input (pX, 66 to 69 fF small-signal over the corners): tau_X =
 * 4.3 kOhm x 0.653 pF = 2.8 ns, the drivers' settling budget (0.05 LSB

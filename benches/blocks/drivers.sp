@@ -61,6 +61,12 @@ xdrv b7 b6 b5 b4 b3 b2 b1 b0 drv_en vref bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vdd
 xsamp vin bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt samp rst_top drv_en vdda 0 sampler
 * rst_y tied to rst_top: Y's earlier opening at h3 has no part in this bench
 xcore x xr bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vcm rst_top rst_top vdda 0 cdac_core
+* X's next stages: the preamplifier (its gate is part of pX; xr is its
+* reference input) and the latch, resting with its clock held low
+xpre xr x pa_p pa_n vdda 0 preamp
+xlat pa_p pa_n clk cmp vdda 0 latch
+vclks clks 0 0
+rclk clks clk 50
 .control
 set num_threads=1
 let lsb = 4.6875e-3

@@ -80,6 +80,12 @@ xbb0 code 0 0 vddd vddd b0 sky130_fd_sc_hd__buf_2
 xsamp vin bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt samp rst_top drv_en vddas 0 sampler
 xdrv b7 b6 b5 b4 b3 b2 b1 b0 drv_en vref bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vdda 0 drivers
 xcore x xr bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vcm rst_top rst_y vdda 0 cdac_core
+* X's next stages: the preamplifier (its gate is part of pX; xr is its
+* reference input) and the latch, resting with its clock held low
+xpre xr x pa_p pa_n vdda 0 preamp
+xlat pa_p pa_n clk cmp vdda 0 latch
+vclks clks 0 0
+rclk clks clk 50
 * on-resistance: a second sampler, parked on (samp high, drv_en low), its
 * nine plates tied through a 0 V sensor to vin + 1 mV
 vron ra 0 0

@@ -182,6 +182,15 @@ wall clock. CI prints each bench's time.
   within 0 LSB at tt but 1 LSB at ff_hot, and they add MOS capacitance on X
   whose channels come and go with X's swing; the replica tracks the X
   reset by construction and was kept.
+- Comparator kickback needs equal input impedances. Symptom: with the
+  comparator bench's reference input moved onto a floating replica reset
+  while X stayed driven through 4.3 kOhm, 6 of 16 decisions went wrong at tt
+  and ss_cold (run: comparator, edited deck, not committed). Cause: the
+  strobe's kick decays on the driven input and stays on the floating one.
+  In the converter both inputs float on about 0.6 pF (X behind the array,
+  xr behind the replica) and every convert input lands on its code at every
+  corner; the comparator bench keeps both inputs driven. Fix for the
+  layout: X and xr must keep matched capacitance (the drawn core's task).
 - Scratch decks against a rebuilt register library. Symptom: three
   experiments in a scratch folder read codes 2 to 6 low after large steps.
   Cause: the scratch decks still listed the register's old twenty outputs
