@@ -39,29 +39,29 @@ tools/ (bench generator and measurement code), tests/, signoff/, docs/
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of this commit's
-parent on this machine (its `signoff run signoff/quarc.toml`: verdict SIGNOFF
-OPEN, 25 min on 8 cores), on the schematic: transistors with estimated wire
+Every figure below comes from `.ci/run` on a clean clone of commit c95e4a2
+on this machine (its `signoff run signoff/quarc.toml`: verdict SIGNOFF OPEN,
+25 min on 8 cores; the commits after it change documentation only), on the schematic: transistors with estimated wire
 loads, no extracted layout yet. "bench" is the bench of signoff/quarc.toml
 that printed it; the run's time of each bench is in the last column (one
 ngspice thread a run; processor seconds over all its runs).
 
 | row | requirement | figure | corner | run (bench) | view | met | bench time |
 |---|---|---|---|---|---|---|---|
-| cdac_dnl | DNL <= 0.3 LSB | 0.025 / 0.016 / 0.019 LSB | tt / ss_cold / ff_hot | dnl | schematic | yes (extracted array: pending) | 497 s, 3 runs |
-| carry_dnl_mismatch | 3 sigma within +-0.5 LSB | -0.029 ... +0.202 LSB | tt, 30 samples | carries | schematic | yes | 1206 s, 30 runs |
+| cdac_dnl | DNL <= 0.3 LSB | 0.025 / 0.016 / 0.019 LSB | tt / ss_cold / ff_hot | dnl | schematic | yes (extracted array: pending) | 540 s, 3 runs |
+| carry_dnl_mismatch | 3 sigma within +-0.5 LSB | -0.029 ... +0.202 LSB | tt, 30 samples | carries | schematic | yes | 1388 s, 30 runs |
 | carry_dnl_mismatch_stretch | 3 sigma within +-0.3 LSB (stretch) | -0.029 ... +0.202 LSB | tt, 30 samples | carries | schematic | yes | (same runs) |
-| offset_mismatch | mean +- 3 sigma within +-12 mV | -8.69 ... +6.91 mV | tt, 30 samples | offset | schematic | yes | 2337 s, 30 runs |
-| gain | within +-0.5 % | -0.070 % | tt | gain | schematic | yes | 156 s |
-| dc_inputs | every input within +-1 LSB | 0 LSB (all sixteen on their predicted code) | tt, ss_cold, ff_hot | convert | schematic | yes | 466 s, 3 runs |
-| sine_tt | SNDR >= 46 dB | 49.9 dB | tt | sine | schematic | yes | 616 s |
+| offset_mismatch | mean +- 3 sigma within +-12 mV | -8.69 ... +6.91 mV | tt, 30 samples | offset | schematic | yes | 2231 s, 30 runs |
+| gain | within +-0.5 % | -0.070 % | tt | gain | schematic | yes | 149 s |
+| dc_inputs | every input within +-1 LSB | 0 LSB (all sixteen on their predicted code) | tt, ss_cold, ff_hot | convert | schematic | yes | 445 s, 3 runs |
+| sine_tt | SNDR >= 46 dB | 49.9 dB | tt | sine | schematic | yes | 599 s |
 | power | <= 300 uW | 100.2 uW | tt | convert | schematic | yes | (convert) |
 | sndr_model, sndr_model_stretch | >= 46 dB, 48 (stretch) | none | - | model | model | no: not built (pending) | - |
 | model_agreement | <= 0.1 LSB | none | - | model | model | no: not built (pending) | - |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | no corner | logic (Icarus) | RTL | yes | 1 s |
 | flow_setup, flow_hold, flow_violations | slack >= 0, no violations | none | - | flow | - | no: not built (pending) | - |
-| sampling_order (own row) | 0 order violations | 0 / 0 / 0 | tt / ss_cold / ff_hot | order | schematic | yes | 199 s, 3 runs |
-| tracking_error (own row) | <= 0.1 LSB | 0.0001 / 0.0020 / 0.0002 LSB | tt / ss_cold / ff_hot | sampler_blk | schematic | yes | 312 s, 3 runs |
+| sampling_order (own row) | 0 order violations | 0 / 0 / 0 | tt / ss_cold / ff_hot | order | schematic | yes | 187 s, 3 runs |
+| tracking_error (own row) | <= 0.1 LSB | 0.0003 / 0.0029 / 0.0002 LSB | tt / ss_cold / ff_hot | sampler_blk | schematic | yes | 336 s, 3 runs |
 
 Y's range over the convert runs (design review R1; convert prints y_min_v
 and y_max_v): 0.009 ... 1.099 V at tt, 0.202 ... 1.127 V at ss_cold,
