@@ -66,7 +66,7 @@ sources at h4, and the charge that Y holds (taken at h3) carries only what
 cancels. The LSB side's share of the input (1/16) is then taken 25 ns
 earlier than the rest: a linear aperture offset (15/16 sin wt + 1/16
 sin w(t - 25 ns) is one sine), no distortion, and nothing at DC. With it:
-sampler_blk at ss_cold 0.0019 LSB (from 2.19), and the same convert run at
+sampler_blk at ss_cold 0.0029 LSB (from 2.19; 0.0019 before the bench loaded X with the preamplifier), and the same convert run at
 ss_cold within {0, +1} code of the prediction (run in a scratch folder with
 the deck's rst_y made from RST_TOP, SAMP and CLK; the committed decks take
 it from the register). Y's range over that run: 0.20 ... 1.13 V, inside the

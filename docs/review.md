@@ -19,5 +19,5 @@ or a command. Where a row says "pending", the part is on signoff/pending.
 | R9 | Offset budget left out the array's attenuation | design notes, offset budget with pX; offset bench (30 samples) | built |
 | R10 | Benches did not fit CI's time | one conversion timed first (design notes, bench budgets); each bench's budget in conversions; CI prints the time of each bench | built |
 | S1 | Sampling order depends on the register's output skew | blocks/sampler.sp interlocks SAMP with RST_TOP and DRV_EN (turns on only after DRV_EN is low, off only after RST_TOP is low); the order bench skews the register outputs by 3 ns the wrong way at ss_cold and ff_hot and counts order violations; rtl/sar.sv drives each output from a flop | fixed |
-| S2 | The Y reset time constant omits chi and the bridge | the charge equations show that an error left on Y cancels exactly, but the current of Y's slow decay through the input's and VCM's resistances does not (design notes, section 2): measured 2.19 LSB (sampler_blk, ss_cold) and 2 LSB of memory (convert, ss_cold). Fixed at the cause with the Y reset opening at h3 on its own register output RST_Y, the switch kept minimum: sampler_blk 0.0019 LSB at ss_cold; convert at every corner; the logic bench checks RST_Y's edges | fixed (the unit stays 4 x 4 um: the case's remedy was not needed) |
+| S2 | The Y reset time constant omits chi and the bridge | the charge equations show that an error left on Y cancels exactly, but the current of Y's slow decay through the input's and VCM's resistances does not (design notes, section 2): measured 2.19 LSB (sampler_blk, ss_cold) and 2 LSB of memory (convert, ss_cold). Fixed at the cause with the Y reset opening at h3 on its own register output RST_Y, the switch kept minimum: sampler_blk 0.0029 LSB at ss_cold; convert at every corner; the logic bench checks RST_Y's edges | fixed (the unit stays 4 x 4 um: the case's remedy was not needed) |
 | S3 | The EOC suppression rule discards a single conversion's valid result | rtl/sar.sv suppresses EOC only at an h1 with no completed conversion behind it, and no such h1 exists (a conversion starts only at h2, where START rising resumes; reset and park never pass an h1); the logic bench's cases "START pulse one conversion long" and "START low pulse within a conversion" | fixed |
