@@ -18,6 +18,12 @@
 * same capacitance (the 0.59 pF MIM inside the preamplifier and its gate),
 * takes the same charge, so the comparator sees it as common mode: -1.2 mV
 * at tt (runs: offset, convert; design notes, section 4).
+* X's mirror: xr floats on 17 units (top plate on xr, bottom plate on vssa),
+* X's 15 units and bridge pair as drawn, so that C_xr follows C_X through
+* corners and extraction (design review R13): the latch's kickback and the
+* replica's charge stay common mode only while the two are equal. X sees
+* 15 C0 + 2 C0 in series with Y's 32 C0 = 16.88 C0 small-signal; the mirror
+* 17 C0: 0.7 % apart, inside the comparator bench's +-10 % sweep.
 * y, the LSB top plate, is internal; the layout labels it.
 * Decks .include this file; it is not a listed cell (its children are).
 .subckt cdac_core x xr bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vcm rst_top rst_y vdda vssa
@@ -25,4 +31,22 @@ xarr x y bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vssa cdac
 xrsty y vcm rst_y vdda vssa topsw w=0.42 $ Y reset: minimum, its junctions are pY (carry DNL pY/2 LSB)
 xrstx x vcm rst_top vdda vssa topsw w=3 $ X reset: (1k + 5.4k at ss_cold) x 19 C0 cap high = 4.7 ns <= 6 ns; pX only attenuates offset
 xrstr xr vcm rst_top vdda vssa topsw w=3 $ replica of the X reset on the reference input: same device, same edge, same charge
+* X's mirror on xr: 17 units, each its own instance (own mismatch draw)
+xcxr_0 xr vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ mirror of X's 17 units: C_xr = C_X by construction
+xcxr_1 xr vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ mirror of X's 17 units: C_xr = C_X by construction
+xcxr_2 xr vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ mirror of X's 17 units: C_xr = C_X by construction
+xcxr_3 xr vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ mirror of X's 17 units: C_xr = C_X by construction
+xcxr_4 xr vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ mirror of X's 17 units: C_xr = C_X by construction
+xcxr_5 xr vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ mirror of X's 17 units: C_xr = C_X by construction
+xcxr_6 xr vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ mirror of X's 17 units: C_xr = C_X by construction
+xcxr_7 xr vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ mirror of X's 17 units: C_xr = C_X by construction
+xcxr_8 xr vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ mirror of X's 17 units: C_xr = C_X by construction
+xcxr_9 xr vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ mirror of X's 17 units: C_xr = C_X by construction
+xcxr_10 xr vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ mirror of X's 17 units: C_xr = C_X by construction
+xcxr_11 xr vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ mirror of X's 17 units: C_xr = C_X by construction
+xcxr_12 xr vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ mirror of X's 17 units: C_xr = C_X by construction
+xcxr_13 xr vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ mirror of X's 17 units: C_xr = C_X by construction
+xcxr_14 xr vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ mirror of X's 17 units: C_xr = C_X by construction
+xcxr_15 xr vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ mirror of X's 17 units: C_xr = C_X by construction
+xcxr_16 xr vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ mirror of X's 17 units: C_xr = C_X by construction
 .ends cdac_core

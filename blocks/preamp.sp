@@ -1,6 +1,6 @@
 * preamp: comparator preamplifier of QUARC, ahead of the latch.
 * Ports: inp (xr in the converter: VCM, held and opened beside X by a
-* replica of the X reset), inn (X, the MSB top plate), outp, outn
+* replica of the X reset, on X's mirror capacitance in cdac_core), inn (X, the MSB top plate), outp, outn
 * (outp - outn > 0 when inp > inn), vdda, vssa.
 * A PMOS differential pair (input common mode 0.6 V) with res_high_po loads
 * to vssa and a PMOS tail mirrored from a diode whose current a res_high_po
@@ -35,12 +35,11 @@ xm1 outn inp vs vs sky130_fd_pr__pfet_01v8 w=10 l=0.2 mult=8 m=8 ad=2.9 as=2.9 p
 xm2 outp inn vs vs sky130_fd_pr__pfet_01v8 w=10 l=0.2 mult=8 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ its pair
 * reference-input balance: the latch's tail jumps about 1 V at each strobe
 * and kicks both preamplifier outputs up ~0.28 V; through the pair's Cgd
-* that kick reaches the inputs. inn (X) holds ~17 C0, inp (VCM through
-* 1 kOhm) held nothing, so inp moved alone and the kick became a
-* differential error of ~+36 mV at the latch (wrong decisions at 0.25 LSB,
-* comparator bench, ss_cold). A MIM like X's on inp makes the kick common
-* mode. Top plate on inp (first terminal), bottom plate on vssa.
-xcb inp vssa sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ ~0.59 pF = X's 17 C0: equal input impedances (kickback common mode); the replica reset's charge lands on it as X's on X
+* that kick reaches the inputs, and it stays common mode only while both
+* inputs float on equal capacitance. X carries the array (about 17 C0); the
+* reference input inp carries X's mirror, 17 units drawn in cdac_core beside
+* X (design review R13: matched by construction, extraction included), so
+* this block has no capacitor of its own on inp.
 * loads to vssa
 xrl1 outn vssa vssa sky130_fd_pr__res_high_po w=0.69 l=60 $ R_L ~28 kOhm: V_R ~0.6 V at tt for gain >= 6 at ss_cold; latch input CM
 xrl2 outp vssa vssa sky130_fd_pr__res_high_po w=0.69 l=60 $ its pair; w=0.69 for matching

@@ -5,7 +5,8 @@ comparator: preamplifier and latch: decisions after saturation (R4)
 * the replica of the X reset), so that the latch's kickback is common mode.
 * A mixed version (xr floating, X driven) makes 6 wrong decisions of 16 at
 * tt and ss_cold: the kick must meet equal impedances. The converter benches
-* (convert, sine) judge the real pair. Here inp is VCM through 1 kOhm; inn is X, driven from a pwl source through 4.3 kOhm onto
+* (convert, sine) judge the real pair. Here inp is VCM through 1 kOhm onto a
+* kit MIM of X's mirror's size; inn is X, driven from a pwl source through 4.3 kOhm onto
 * 17 C0 = 0.585 pF (the array's capacitance on X) plus the preamplifier's
 * own input (pX, 66 to 69 fF small-signal over the corners): tau_X =
 * 4.3 kOhm x 0.653 pF = 2.8 ns, the drivers' settling budget (0.05 LSB
@@ -45,7 +46,8 @@ vxs xs 0 pwl(0 {vcm} 25n {vcm+0*lsb} 26n {vcm+64*lsb} 75n {vcm+64*lsb} 76n {vcm+
 + 625n {vcm-0.25*lsb} 626n {vcm-64*lsb} 675n {vcm-64*lsb} 676n {vcm+0.25*lsb}
 + 725n {vcm+0.25*lsb} 726n {vcm+0.25*lsb} 775n {vcm+0.25*lsb} 776n {vcm+0.25*lsb})
 rx xs x 4.3k $ with cx and pX: tau_X = 2.8 ns
-cx x 0 0.585p $ 17 C0 of the array on X
+xcx x 0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.59 pF: the array's 17 C0 on X
+xcr vcm 0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.59 pF: X's mirror on the reference input (in cdac_core)
 vclk clks 0 pulse(0 {vdd} 50n 1n 1n 24n 50n)
 rclk clks clk 50
 xpre vcm x pa_p pa_n vdda 0 preamp
