@@ -72,19 +72,4 @@ xcchi_10 y vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ compensation chi = 2(16-1) 
 xcchi_11 y vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ compensation chi = 2(16-1) - 16 = 14 units
 xcchi_12 y vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ compensation chi = 2(16-1) - 16 = 14 units
 xcchi_13 y vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ compensation chi = 2(16-1) - 16 = 14 units
-* Estimated wire loads until the array is drawn (the extracted core replaces
-* them): met3 bottom plates to substrate about 0.9 fF a unit plus 1 fF of
-* route a group; top-plate routing on met4, X about 3 fF, Y about 1.5 fF
-* (short, over its own group only).
-cwbp7 bp7 vssa 8.2f $ bottom-plate wiring estimate, 8 unit(s)
-cwbp6 bp6 vssa 4.6f $ bottom-plate wiring estimate, 4 unit(s)
-cwbp5 bp5 vssa 2.8f $ bottom-plate wiring estimate, 2 unit(s)
-cwbp4 bp4 vssa 1.9f $ bottom-plate wiring estimate, 1 unit(s)
-cwbp3 bp3 vssa 8.2f $ bottom-plate wiring estimate, 8 unit(s)
-cwbp2 bp2 vssa 4.6f $ bottom-plate wiring estimate, 4 unit(s)
-cwbp1 bp1 vssa 2.8f $ bottom-plate wiring estimate, 2 unit(s)
-cwbp0 bp0 vssa 1.9f $ bottom-plate wiring estimate, 1 unit(s)
-cwbpt bpt vssa 1.9f $ bottom-plate wiring estimate, 1 unit(s)
-cwx x vssa 3f $ X top-plate wiring estimate
-cwy y vssa 1.5f $ Y top-plate wiring estimate: pY budget 0.3 C0 = 10 fF
 .ends cdac

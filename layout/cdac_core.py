@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+"""cdac_core, drawn: QUARC's split array, X's mirror and the three top-plate resets.
+
+The floorplan is set by couplings first, gradients second (design notes, "The drawn core").
+Every unit is one 4 x 4 um cap_mim_m3_1 (capm over its own met3 bottom plate), on one pitch,
+with the same shapes around it, so that each unit's own fringe scales every weight alike:
+  - met3 plate 0.6 um beyond the capm on every side: the top plate's fringe lands on the
+    unit's own bottom plate, and the ring holds the via to the bottom-plate track below;
+  - a small met4 pad (3 x 3 via3) at the centre and four 0.5 um met4 arms that reach into the
+    gap, 0.3 um short of a facing arm; arms of neighbours on the same top node are joined.
+    Every unit has the same four arms, joined or not, so each sees the same own fringe;
+  - a vssa met2 sheet under the whole array: the straps over the gaps see vssa, never a
+    bottom-plate track; the tracks run on met1 beneath it and come up through holes under
+    the plates' rings.
+Zones (rows from the bottom, columns from the left, inside a ring of dummies):
+  rows 5-8: xr (X's mirror, 17 units) on the left, X's 15 units on the right;
+  row 4:    dummies: no top plate of the LSB side faces X or xr (delta, R8);
+  row 3:    chi and the bridge: the bridge's met3 plate is X, so every neighbour of it has a
+            vssa bottom plate (chi beside and below, dummies above);
+  rows 0-2: the LSB side's 16 binary and terminating units, with chi at the outer columns.
+Each binary group is common-centroid within its zone. Bottom-plate tracks leave to the left
+to one met3 line a group (the ports); the bridge's X track leaves to the right to X's line.
+The resets: X's and its replica's above the array, drawn alike and mirrored about the
+centre line; Y's below the LSB side, beside Y.
+
+Usage: cdac_core.py OUT.gds
+"""
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+LAYER = {"met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+         "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+         "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5), "met4.label": (71, 5)}
+
+CAP = 4.0          # capm side: the unit of the error budget (3 sigma 0.21 LSB at 127/128)
+RING = 0.6         # met3 beyond capm: fringe onto the own plate, room for a via2 0.25 um off capm
+GAP = 1.2          # met3 to met3 between plates: capm.2b (1.2), capm to other met3 1.8 >= 1.34
+PITCH = CAP + 2 * RING + GAP       # 6.4 um
+HALF = CAP / 2 + RING              # 2.6 um: plate half-width
+ARM = 0.5          # met4 arm width (min 0.3): thin, so that it couples little beside the gap
+REACH = HALF + (GAP - 0.3) / 2     # arms reach into the gap, 0.3 um short of a facing arm
+TRACK_W = 0.3      # met1 track width
+SKIRT = HALF + 0.35                # LSB side's met2 skirts: 0.5 um apart (met2.3b, wide: 0.28)
+SLOTS = [-2.3, -1.7, -1.1, 1.1, 1.7, 2.3]   # track heights under a row (via in the left ring)
+
+# Floorplan, top row first. 7 6 5 4: X's groups (bottom plate bp7..bp4, top plate x);
+# 3 2 1 0 T: the LSB side (bp3..bp0, bpt; top plate y); c: chi (y over vssa); B: the bridge
+# (y over x); R: X's mirror (xr over vssa); D: dummy. Dummies also ring the whole.
+# An arm facing another node holds about 0.02 fF less of its own fringe than a joined one, so
+# X's groups sit where their unjoined arms are in proportion to their units (bp7 9 of 8.5,
+# bp6 4 of 4.3, bp5 2 of 2.1, bp4 1 of 1.1), each group's centroid near the zone's centre.
+FLOOR = ["R R R R 6 7 7 7",
+         "R R R R 5 6 7 7",
+         "R R R R 7 7 6 5",
+         "R R R R R 7 4 6",
+         "D D D D D D D D",
+         "c c c B B c c c",
+         "c 3 2 c c 2 3 c",
+         "c 3 1 0 T 1 3 c",
+         "c 3 3 2 2 3 3 c"]
+ROWS, COLS = len(FLOOR), len(FLOOR[0].split())
+NODES = {"7": ("x", "bp7"), "6": ("x", "bp6"), "5": ("x", "bp5"), "4": ("x", "bp4"),
+         "3": ("y", "bp3"), "2": ("y", "bp2"), "1": ("y", "bp1"), "0": ("y", "bp0"),
+         "T": ("y", "bpt"), "c": ("y", "vssa"), "B": ("y", "x"), "R": ("xr", "vssa"),
+         "D": ("vssa", "vssa")}
+LEFT_LINES = ["bp7", "bp6", "bp5", "bp4", "bp3", "bp2", "bp1", "bp0", "bpt", "vssa"]
+EXIT_COL = {"x": 5, "xr": 2, "y": 3}   # the column whose arm leaves the array for each top node
+# xr's twin of the bridge's route to X (C_xr = C_X, design review R13): a met3 line left of the
+# vssa line, beside vssa only (no bottom-plate line is crossed), from this height up
+XR_TWIN_LOW = -PITCH - HALF - 7.5   # down to the cell's bottom edge, as the lines beside it
+
+
+def grid():
+    """code at (row, col) for rows -1..ROWS and cols -1..COLS (the dummy ring included)."""
+    g = {}
+    for r in range(-1, ROWS + 1):
+        for c in range(-1, COLS + 1):
+            inside = 0 <= r < ROWS and 0 <= c < COLS
+            g[r, c] = FLOOR[ROWS - 1 - r].split()[c] if inside else "D"
+    return g
+
+
+def centre(r, c):
+    return c * PITCH, r * PITCH
+
+
+class Drawer:
+    def __init__(self, layout, cell):
+        self.ly, self.cell = layout, cell
+        self.idx = {k: layout.layer(*v) for k, v in LAYER.items()}
+        self.holes = db.Region()       # openings in the vssa met2 sheet
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.idx[layer]).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def sq(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.idx[layer + ".label"]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def stack(self, x, y, hole=True):
+        """met1 -> met3 at one point: via1 and via2 on a met2 island, 0.3 um clear of the sheet
+        (a vssa stack has no hole: it ties the sheet to vssa)."""
+        self.sq("via1", x, y, 0.075)
+        self.sq("met1", x, y, 0.175)   # via1 enclosure 0.1 (>= 0.085)
+        self.sq("met2", x, y, 0.2)     # via1 0.125, via2 0.1 (>= 0.085)
+        self.sq("via2", x, y, 0.1)
+        self.sq("met3", x, y, 0.2)     # via2 enclosure 0.1 (>= 0.065)
+        if hole:
+            self.holes.insert(db.Box(*[round(v * 1000) for v in (x - 0.5, y - 0.5, x + 0.5, y + 0.5)]))
+
+    def via3(self, x, y):
+        """met3 -> met4 cut with landings (met3 0.1 >= 0.09, met4 0.1 >= 0.065)."""
+        self.sq("via3", x, y, 0.1)
+        self.sq("met3", x, y, 0.2)
+        self.sq("met4", x, y, 0.2)
+
+
+def unit(d, x, y, dummy, skirt):
+    """One unit: met3 plate, capm, then either the met4 pad and its four arms, or (a dummy)
+    its top plate tied to its own plate: the pad split left and right of the centre line (an
+    exit wire may cross there), each half stepping down to the ring through via3.
+    On the LSB side (skirt) a met2 square on the unit's own bottom-plate node lies under the
+    plate and 0.35 um into the gap: the fringe of Y's arms lands on the unit's own plate
+    (every unit alike) instead of the substrate, where it would be pY."""
+    d.sq("met3", x, y, HALF)
+    if skirt:
+        d.sq("met2", x, y, SKIRT)
+    d.sq("capm", x, y, CAP / 2)
+    if not dummy:
+        for i in (-0.4, 0, 0.4):
+            for j in (-0.4, 0, 0.4):
+                d.sq("via3", x + i, y + j, 0.1)
+        d.sq("met4", x, y, 0.6)
+        d.box("met4", x - ARM / 2, y - REACH, x + ARM / 2, y + REACH)
+        d.box("met4", x - REACH, y - ARM / 2, x + REACH, y + ARM / 2)
+        return
+    for s in (-1, 1):
+        for j in (-0.4, 0, 0.4):
+            d.sq("via3", x + s * 1.5, y + j, 0.1)      # on the capm
+            d.sq("via3", x + s * 2.4, y + j, 0.1)      # on the ring, 0.3 um off the capm
+        d.box("met4", x + s * 1.3, y - 0.6, x + s * 2.6, y + 0.6)
+
+
+def draw_array(d):
+    g = grid()
+    for (r, c), code in g.items():
+        unit(d, *centre(r, c), code == "D", r <= 3)
+    for (r, c), code in g.items():               # join arms of neighbours on one top node
+        if code == "D":
+            continue
+        x, y = centre(r, c)
+        for dr, dc in ((0, 1), (1, 0)):
+            other = g.get((r + dr, c + dc), "D")
+            if other != "D" and NODES[other][0] == NODES[code][0]:
+                d.box("met4", x + dc * REACH - dr * ARM / 2, y + dr * REACH - dc * ARM / 2,
+                      x + dc * (PITCH - REACH) + dr * ARM / 2, y + dr * (PITCH - REACH) + dc * ARM / 2)
+    return g
+
+
+def draw_tracks(d, g):
+    """Bottom plates: a stack in each plate's left ring at its group's track height, met1
+    tracks along the rows under the vssa sheet. Returns each left line's x and its track
+    heights, and the end of the bridge's X track (right of the array)."""
+    left_x = {name: -PITCH - HALF - 1.6 - k * 1.0 for k, name in enumerate(LEFT_LINES)}
+    ys, x_end = {}, None
+    for r in range(-1, ROWS + 1):
+        row = [NODES[g[r, c]][1] for c in range(-1, COLS + 1)]
+        groups = sorted(set(row), key=lambda b: (b != "vssa", b))
+        assert len(groups) <= len(SLOTS), (r, groups)
+        slot = {b: SLOTS[i] for i, b in enumerate(groups)}
+        for c in range(-1, COLS + 1):
+            x, y = centre(r, c)
+            d.stack(x - HALF + 0.35, y + slot[row[c + 1]], row[c + 1] != "vssa")  # via2 0.25 off capm
+        for b in groups:
+            y = r * PITCH + slot[b]
+            cols = [c for c in range(-1, COLS + 1) if row[c + 1] == b]
+            if b == "x":                          # the bridge's plate: out to the right
+                x_end = ((COLS + 1) * PITCH, y)
+                x1, x2 = centre(r, min(cols))[0] - HALF + 0.2, x_end[0] + 0.175
+                d.stack(*x_end)
+
+            else:
+                x1, x2 = left_x[b] - 0.175, centre(r, max(cols))[0] - HALF + 0.5
+                d.stack(left_x[b], y)
+                ys.setdefault(b, []).append(y)
+            d.box("met1", x1, y - TRACK_W / 2, x2, y + TRACK_W / 2)
+    return left_x, ys, x_end
+
+
+def draw_sheet(d):
+    """The vssa met2 sheet under X's and xr's half (from the dummy row between the halves up):
+    X's and xr's straps see vssa there, never a bottom-plate track. The LSB side has its
+    skirts instead (see unit); under row 3 the bridge's X track runs beneath chi's skirts."""
+    um = lambda *v: db.Box(*[round(a * 1000) for a in v])
+    x0, x1 = -PITCH - HALF, COLS * PITCH + HALF
+    lo, hi = (ROWS - 5) * PITCH - HALF, ROWS * PITCH + HALF
+    d.cell.shapes(d.idx["met2"]).insert(db.Region(um(x0, lo, x1, hi)) - d.holes)
+
+
+def draw_lines(d, left_x, ys, x_end, xr_end, bottom, top):
+    """Vertical met3 lines left of the array, one a bottom-plate group and vssa, from the
+    highest track down to the cell's bottom edge, where each is the port; X's line right of
+    the array, from the bridge's track up to above the array."""
+    for name, x in left_x.items():
+        d.box("met3", x - 0.25, bottom, x + 0.25, max(ys[name]) + 0.2)
+        d.label("met3", name, x, bottom + 0.3)
+    for xt, yt in (x_end, xr_end):              # X's line, and xr's twin of it
+        d.box("met3", xt - 0.25, yt - 0.2, xt + 0.25, top + 0.25)
+        d.via3(xt, top)
+    return x_end[0], xr_end[0]
+
+
+def draw_exits(d, xt, top, bottom):
+    """xt: the x of X's and xr's lines (the bridge's route and its twin)."""
+    """Each top node leaves the array through one column's arm, over a dummy (whose own top
+    plate steps aside, see unit), to where its reset sits."""
+    ends = {}
+    for node, c in EXIT_COL.items():
+        x = centre(0, c)[0]
+        if node == "y":
+            y0, y1 = -REACH, bottom + 1.0
+        else:
+            y0, y1 = (ROWS - 1) * PITCH + REACH, top
+        d.box("met4", x - ARM / 2, min(y0, y1), x + ARM / 2, max(y0, y1))
+        ends[node] = (x, y1)
+    for node, x_line in zip(("x", "xr"), xt):
+        d.box("met4", ends[node][0], top - ARM / 2, x_line, top + ARM / 2)
+    for node, (x, y) in ends.items():
+        d.label("met4", node, x, y)
+    return ends
+
+
+def main(argv):
+    out = argv[1]
+    ly = db.Layout()
+    ly.dbu = 0.001
+    cell = ly.create_cell("cdac_core")
+    d = Drawer(ly, cell)
+    g = draw_array(d)
+    left_x, ys, x_end = draw_tracks(d, g)
+    xr_end = (left_x["vssa"] - 1.0, XR_TWIN_LOW)
+    draw_sheet(d)
+    bottom = -PITCH - HALF - 8.0
+    top = (ROWS + 1) * PITCH + HALF + 3.0
+    xt = draw_lines(d, left_x, ys, x_end, xr_end, bottom, top)
+    draw_exits(d, xt, top, bottom)
+    ly.write(out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
