@@ -12,6 +12,11 @@
 #   make test    the measurement code's tests and the logic bench
 #   make convert the main job: one run of the whole converter at the typical
 #                corner (sixteen DC inputs), through signoff sim
+#   make topsw-layout  draw the top-plate reset (layout/topsw.py, klayout.db)
+#                at w = 0.42 and w = 3 into build/topsw and run its
+#                development configuration layout/topsw_check.toml (DRC in
+#                both decks, LVS, extraction, tp capacitance; KLayout on one
+#                thread)
 #   make clean   remove what these targets build
 #
 # vlnggen names its library after the first argument that ends in ".v", so
@@ -21,6 +26,8 @@
 
 SHELL        := /bin/sh
 PYTHON       ?= python3
+# the Python that has the klayout module (the machine sets PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 VERILATOR_JOBS ?= 2
 
 RTL_BUILD    := build/rtl
@@ -28,7 +35,7 @@ BENCH_BUILD  := build/bench
 SAR_SO       := $(RTL_BUILD)/sar_cosim.so
 SEARCH_SO    := $(BENCH_BUILD)/search_cosim.so
 
-.PHONY: all logic test convert clean
+.PHONY: all logic test convert topsw-layout clean
 
 all: $(SAR_SO) $(SEARCH_SO)
 
@@ -58,5 +65,10 @@ test: logic
 convert: all
 	signoff sim signoff/quarc.toml convert --corner tt
 
+topsw-layout:
+	rm -rf build/topsw
+	$(KLAYOUT_PYTHON) layout/topsw.py build/topsw
+	signoff run layout/topsw_check.toml -j 1
+
 clean:
-	rm -rf $(RTL_BUILD) $(BENCH_BUILD) build/logic
+	rm -rf $(RTL_BUILD) $(BENCH_BUILD) build/logic build/topsw
