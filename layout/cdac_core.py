@@ -31,6 +31,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from topsw import draw_topsw  # noqa: E402  (the reset cell, layout/topsw.py)
 
 LAYER = {"met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
          "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
@@ -71,7 +72,7 @@ LEFT_LINES = ["bp7", "bp6", "bp5", "bp4", "bp3", "bp2", "bp1", "bp0", "bpt", "vs
 EXIT_COL = {"x": 5, "xr": 2, "y": 3}   # the column whose arm leaves the array for each top node
 # xr's twin of the bridge's route to X (C_xr = C_X, design review R13): a met3 line left of the
 # vssa line, beside vssa only (no bottom-plate line is crossed), from this height up
-XR_TWIN_LOW = -PITCH - HALF - 7.5   # down to the cell's bottom edge, as the lines beside it
+XR_TWIN_LOW = -PITCH - HALF - 7.5   # down past the LSB side, as far as the lines beside it
 
 
 def grid():
@@ -115,10 +116,22 @@ class Drawer:
         if hole:
             self.holes.insert(db.Box(*[round(v * 1000) for v in (x - 0.5, y - 0.5, x + 0.5, y + 0.5)]))
 
+    def via2(self, x, y):
+        """met2 -> met3 cut with landings (met3 0.5 um square: its least area, 0.24 um2)."""
+        self.sq("via2", x, y, 0.1)
+        self.sq("met2", x, y, 0.2)
+        self.sq("met3", x, y, 0.25)
+
+    def via1(self, x, y):
+        """met1 -> met2 cut on a met1 pad or strip of the reset cell, with a 0.32 um pad."""
+        self.sq("via1", x, y, 0.075)
+        self.sq("met1", x, y, 0.16)
+        self.sq("met2", x, y, 0.2)
+
     def via3(self, x, y):
-        """met3 -> met4 cut with landings (met3 0.1 >= 0.09, met4 0.1 >= 0.065)."""
+        """met3 -> met4 cut with landings (met3 0.5 um square, met4 0.1 around >= 0.065)."""
         self.sq("via3", x, y, 0.1)
-        self.sq("met3", x, y, 0.2)
+        self.sq("met3", x, y, 0.25)
         self.sq("met4", x, y, 0.2)
 
 
@@ -217,24 +230,84 @@ def draw_lines(d, left_x, ys, x_end, xr_end, bottom, top):
     return x_end[0], xr_end[0]
 
 
-def draw_exits(d, xt, top, bottom):
-    """xt: the x of X's and xr's lines (the bridge's route and its twin)."""
+def place(d, sub, x, y, mirror=False):
+    t = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
+    d.cell.insert(db.DCellInstArray(sub.cell_index(), t))
+    return t
+
+
+def draw_resets(d, top):
+    """The three resets (layout/topsw.py): X's (w = 3) above X's exit, its replica (the same
+    cell, mirrored) above xr's, mirror images about the array's centre line, so that X and
+    xr see the same switch; Y's minimum reset below Y's exit. Returns each one's placed pins
+    and the cell's lowest edge."""
+    sw3, pins3 = draw_topsw(d.ly, "topsw_w3", 3.0, labels=False)
+    sw0, pins0 = draw_topsw(d.ly, "topsw", 0.42, labels=False)
+    y_low = -PITCH - HALF - 3.0 - sw0.dbbox().height()   # 3 um below the dummy row's plates
+    placed = {}
+    for node, sub, pins, y0, mirror in (("x", sw3, pins3, top + 1.0, False),
+                                        ("xr", sw3, pins3, top + 1.0, True),
+                                        ("y", sw0, pins0, y_low, False)):
+        x_exit = centre(0, EXIT_COL[node])[0]
+        tp_x = pins["tp"][1].center().x
+        t = place(d, sub, x_exit + tp_x if mirror else x_exit - tp_x, y0, mirror)
+        placed[node] = {net: t * box for net, (_, box) in pins.items()}
+    return placed, y_low
+
+
+def draw_exits(d, xt, top, placed):
     """Each top node leaves the array through one column's arm, over a dummy (whose own top
-    plate steps aside, see unit), to where its reset sits."""
-    ends = {}
+    plate steps aside, see unit), straight to its reset's tp; X and xr also meet their lines
+    (the bridge's route and its twin) at the top."""
     for node, c in EXIT_COL.items():
-        x = centre(0, c)[0]
-        if node == "y":
-            y0, y1 = -REACH, bottom + 1.0
-        else:
-            y0, y1 = (ROWS - 1) * PITCH + REACH, top
-        d.box("met4", x - ARM / 2, min(y0, y1), x + ARM / 2, max(y0, y1))
-        ends[node] = (x, y1)
+        tp = placed[node]["tp"].center()
+        y0 = -REACH if node == "y" else (ROWS - 1) * PITCH + REACH
+        d.box("met4", tp.x - ARM / 2, min(y0, tp.y), tp.x + ARM / 2, max(y0, tp.y))
+        d.via1(tp.x, tp.y)
+        d.via2(tp.x, tp.y)
+        d.via3(tp.x, tp.y)
+        d.label("met4", node, tp.x, (tp.y + y0) / 2)
     for node, x_line in zip(("x", "xr"), xt):
-        d.box("met4", ends[node][0], top - ARM / 2, x_line, top + ARM / 2)
-    for node, (x, y) in ends.items():
-        d.label("met4", node, x, y)
-    return ends
+        d.box("met4", centre(0, EXIT_COL[node])[0], top - ARM / 2, x_line, top + ARM / 2)
+
+
+def draw_supplies(d, placed, left_x, x_right, bottom):
+    """rst_top joins the two upper resets on met2; vcm and vdda run up a met3 line each right
+    of X's line, vssa up the left vssa line; each port is labelled once."""
+    up, dn = (placed["xr"], placed["x"]), placed["y"]
+    a, b = (p["rst"].center() for p in up)
+    for c in (a, b):
+        d.via1(c.x, c.y)
+    d.box("met2", a.x, a.y - 0.15, b.x, a.y + 0.15)
+    d.label("met2", "rst_top", (a.x + b.x) / 2, a.y)
+    c = dn["rst"].center()                        # rst_y: out to the left, down to the edge
+    d.via1(c.x, c.y)
+    d.box("met2", c.x - 1.5, c.y - 0.15, c.x, c.y + 0.15)
+    d.box("met2", c.x - 1.5, bottom, c.x - 1.2, c.y + 0.15)
+    d.label("met2", "rst_y", c.x - 1.35, bottom + 0.3)
+    x_vcm, x_vdd = x_right + 2.0, x_right + 3.0
+    ys = []
+    for cells in (up, (dn,)):                     # vcm: from each strip's top end to its line
+        y = cells[0]["vcm"].top - 0.3
+        for p in cells:
+            d.via1(p["vcm"].center().x, y)
+        d.box("met2", cells[0]["vcm"].center().x, y - 0.15, x_vcm, y + 0.15)
+        d.via2(x_vcm, y)
+        ys.append(y)
+    d.box("met3", x_vcm - 0.25, min(ys), x_vcm + 0.25, max(ys))
+    d.label("met3", "vcm", x_vcm, min(ys))
+    for net, x_line in (("vdda", x_vdd), ("vssa", left_x["vssa"])):
+        ys = []
+        for cells in (up, (dn,)):                 # rails joined on met1, out to the line
+            r = [p[net] for p in cells]
+            y = r[0].center().y
+            x1, x2 = min(min(q.left for q in r), x_line), max(max(q.right for q in r), x_line)
+            d.box("met1", x1, r[0].bottom, x2, r[0].top)
+            d.stack(x_line, y, hole=False)
+            ys.append(y)
+        d.box("met3", x_line - 0.25, min(ys) - 0.2, x_line + 0.25, max(ys) + 0.2)
+        if net == "vdda":
+            d.label("met3", "vdda", x_line, min(ys))
 
 
 def main(argv):
@@ -247,10 +320,12 @@ def main(argv):
     left_x, ys, x_end = draw_tracks(d, g)
     xr_end = (left_x["vssa"] - 1.0, XR_TWIN_LOW)
     draw_sheet(d)
-    bottom = -PITCH - HALF - 8.0
     top = (ROWS + 1) * PITCH + HALF + 3.0
+    placed, y_low = draw_resets(d, top)
+    bottom = y_low - 2.0
     xt = draw_lines(d, left_x, ys, x_end, xr_end, bottom, top)
-    draw_exits(d, xt, top, bottom)
+    draw_exits(d, xt, top, placed)
+    draw_supplies(d, placed, left_x, x_end[0], bottom)
     ly.write(out)
     return 0
 
