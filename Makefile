@@ -1,7 +1,9 @@
 # QUARC: build the shared libraries that ngspice's d_cosim loads, and run the
 # register's logic bench.
 #
-#   make all     build/rtl/sar_cosim.so (the register, rtl/sar.sv in its
+#   make layout  the drawn core, build/layout/cdac_core.gds (layout/cdac_core.py, klayout.db)
+#   make plots   docs/plots/cdac_core.png from it (tools/plot_layout.py)
+#   make all     the drawn core, build/rtl/sar_cosim.so (the register, rtl/sar.sv in its
 #                d_cosim wrapper rtl/sar_cosim.sv) and
 #                build/bench/search_cosim.so (the same register with the
 #                offset and gain benches' input search beside it,
@@ -35,9 +37,21 @@ BENCH_BUILD  := build/bench
 SAR_SO       := $(RTL_BUILD)/sar_cosim.so
 SEARCH_SO    := $(BENCH_BUILD)/search_cosim.so
 
-.PHONY: all logic test convert topsw-layout clean
+.PHONY: all layout plots logic test convert topsw-layout clean
 
-all: $(SAR_SO) $(SEARCH_SO)
+CORE_GDS     := build/layout/cdac_core.gds
+
+all: $(SAR_SO) $(SEARCH_SO) $(CORE_GDS)
+
+# the drawn core (klayout.db): never committed, built here
+$(CORE_GDS): layout/cdac_core.py layout/topsw.py
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/cdac_core.py $@
+
+layout: $(CORE_GDS)
+
+plots: $(CORE_GDS)
+	$(KLAYOUT_PYTHON) tools/plot_layout.py $(CORE_GDS) docs/plots/cdac_core.png 900
 
 $(SAR_SO): rtl/sar.sv rtl/sar_cosim.sv
 	rm -rf $(RTL_BUILD)
@@ -71,4 +85,4 @@ topsw-layout:
 	signoff run layout/topsw_check.toml -j 1
 
 clean:
-	rm -rf $(RTL_BUILD) $(BENCH_BUILD) build/logic build/topsw
+	rm -rf $(RTL_BUILD) $(BENCH_BUILD) build/logic build/topsw build/layout

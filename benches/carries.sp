@@ -3,7 +3,6 @@ carries: CDAC DNL at the fifteen major carries, endpoint LSB (written by tools/g
 * pwl sources through the kit's buf_2 on VDDD. Each window: top plates reset
 * for 75ns with the drivers holding its first code, then a code every
 * 25ns. tools/quarc_meas.py carries reads carries.dat and prints the figures.
-.include blocks/cdac_core.sp
 .include blocks/quarc.sp
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -72,6 +71,7 @@ xbuf_b0 p_b0 0 0 vddd vddd b0 sky130_fd_sc_hd__buf_2
 xq vin vref vcm clk samp rst_top rst_top drv_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdda 0 quarc
 .tran 0.1n 2030n
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xq.x) v(rst_top) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)

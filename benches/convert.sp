@@ -7,7 +7,6 @@ convert: sixteen DC inputs across the range, code error, power, range of Y (writ
 * through dac_bridge and the kit's buf_2 on VDDD. Bench conditions of the
 * architecture, section 6: sources through their resistances, 1 ns clock edges.
 * tools/quarc_meas.py convert reads convert.dat and prints the figures.
-.include blocks/cdac_core.sp
 .include blocks/quarc.sp
 .include benches/include/register.sp
 vdda vdda 0 {vdd}

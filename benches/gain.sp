@@ -9,7 +9,6 @@ gain: full-scale gain from transitions 1 and 255, by bisection (written by tools
 * through dac_bridge and the kit's buf_2 on VDDD. Bench conditions of the
 * architecture, section 6: sources through their resistances, 1 ns clock edges.
 * tools/quarc_meas.py gain reads gain.dat and prints the figures.
-.include blocks/cdac_core.sp
 .include blocks/quarc.sp
 .include benches/include/register_search.sp
 vdda vdda 0 {vdd}

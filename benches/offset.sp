@@ -9,7 +9,6 @@ offset: converter offset at transition 1, by bisection (written by tools/gen_ben
 * through dac_bridge and the kit's buf_2 on VDDD. Bench conditions of the
 * architecture, section 6: sources through their resistances, 1 ns clock edges.
 * tools/quarc_meas.py offset reads offset.dat and prints the figures.
-.include blocks/cdac_core.sp
 .include blocks/quarc.sp
 .include benches/include/register_search.sp
 vdda vdda 0 {vdd}

@@ -7,7 +7,6 @@ sine: coherent sine, 7 periods in 64 conversions, SNDR (written by tools/gen_ben
 * through dac_bridge and the kit's buf_2 on VDDD. Bench conditions of the
 * architecture, section 6: sources through their resistances, 1 ns clock edges.
 * tools/quarc_meas.py sine reads sine.dat and prints the figures.
-.include blocks/cdac_core.sp
 .include blocks/quarc.sp
 .include benches/include/register.sp
 vdda vdda 0 {vdd}

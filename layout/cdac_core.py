@@ -194,7 +194,8 @@ def draw_tracks(d, g):
         for b in groups:
             y = r * PITCH + slot[b]
             cols = [c for c in range(-1, COLS + 1) if row[c + 1] == b]
-            if b == "x":                          # the bridge's plate: out to the right
+            if b not in left_x:                   # a top-plate node as bottom plate: the bridge's
+                # met3 plate, out to the right
                 x_end = ((COLS + 1) * PITCH, y)
                 x1, x2 = centre(r, min(cols))[0] - HALF + 0.2, x_end[0] + 0.175
                 d.stack(*x_end)

@@ -94,16 +94,28 @@ def wrap(name, text):
     return "\n".join(lines)
 
 
-def deck(bench, windows, about):
+def deck(bench, windows, about, core_only=False, data=None):
+    """core_only: the deck of the drawn core's own configuration (signoff/cdac_core.toml),
+    where cdac_core is the only cell: the other blocks are .included as the core's
+    surroundings, and the register's stand-ins drive them through 50 Ohm (no kit buffer)."""
     rst, bits, tstop = schedule(windows)
+    data = data or bench
     bnames = [f"b{i}" for i in range(7, -1, -1)]
     out = [f"{bench}: {about} (written by tools/gen_benches.py: edit the generator, not this deck)",
            "* The macro with its clock held low; the register's outputs stand in as",
-           "* pwl sources through the kit's buf_2 on VDDD. Each window: top plates reset",
+           ("* pwl sources through 50 Ohm (the register's output resistance)." if core_only else
+            "* pwl sources through the kit's buf_2 on VDDD.") + " Each window: top plates reset",
            f"* for {ns(T_RESET)}s with the drivers holding its first code, then a code every",
-           f"* {ns(T_CODE)}s. tools/quarc_meas.py {bench} reads {bench}.dat and prints the figures.",
-           ".include blocks/cdac_core.sp",
-           ".include blocks/quarc.sp",
+           f"* {ns(T_CODE)}s. tools/quarc_meas.py {data} reads {data}.dat and prints the figures."]
+    if core_only:
+        out += ["* Only cdac_core is a cell here (its extracted layout): the sampler, drivers,",
+                "* preamplifier and latch are its surroundings, from their schematics."]
+        # relative to the deck's folder, which signoff searches first (benches/blocks/ holds
+        # the block benches of the same names)
+        out += [f".include ../blocks/{b}.sp" for b in ("sampler", "drivers", "preamp", "latch", "quarc")]
+    else:
+        out += [".include blocks/quarc.sp"]
+    out += [
            "vdda vdda 0 {vdd}",
            "vddd vddd 0 {vdd}",
            "vrefs vrefs 0 {vref}",
@@ -121,16 +133,20 @@ def deck(bench, windows, about):
         out.append(wrap(f"vp_{name} p_{name} 0 pwl(", w.pwl()) + ")")
     for name in ["samp", "drv", "rst"] + bnames:
         node = {"samp": "samp", "drv": "drv_en", "rst": "rst_top"}.get(name, name)
-        out.append(f"xbuf_{name} p_{name} 0 0 vddd vddd {node} sky130_fd_sc_hd__buf_2")
+        if core_only:
+            out.append(f"rbuf_{name} p_{name} {node} 50")
+        else:
+            out.append(f"xbuf_{name} p_{name} 0 0 vddd vddd {node} sky130_fd_sc_hd__buf_2")
     out += ["* one reset signal for both top plates: no sampling happens here",
             "xq vin vref vcm clk samp rst_top rst_top drv_en " + " ".join(bnames) + " cmp vdda 0 quarc",
             f".tran 0.1n {ns(tstop)}",
             ".control",
+            "set num_threads=1",
             "set wr_singlescale",
             "set wr_vecnames",
             "save v(xq.x) v(rst_top) " + " ".join(f"v({b})" for b in bnames),
             "run",
-            f"wrdata {bench}.dat v(xq.x) v(rst_top) " + " ".join(f"v({b})" for b in bnames),
+            f"wrdata {data}.dat v(xq.x) v(rst_top) " + " ".join(f"v({b})" for b in bnames),
             ".endc",
             ".end", ""]
     return "\n".join(out)
@@ -182,7 +198,6 @@ def converter_deck(bench, about, comment, vin_lines, n_posted, search=False,
             "* through dac_bridge and the kit's buf_2 on VDDD. Bench conditions of the",
             "* architecture, section 6: sources through their resistances, 1 ns clock edges.",
             f"* tools/quarc_meas.py {bench} reads {bench}.dat and prints the figures.",
-            ".include blocks/cdac_core.sp",
             ".include blocks/quarc.sp",
             ".include benches/include/" + ("register_search.sp" if search else "register.sp")]
     out += ["vdda vdda 0 {vdd}",
@@ -273,6 +288,9 @@ def decks():
                                "CDAC DNL over all 255 transitions, endpoint LSB"),
         "benches/carries.sp": deck("carries", carry_windows(),
                                    "CDAC DNL at the fifteen major carries, endpoint LSB"),
+        "benches/core_carries.sp": deck("core_carries", carry_windows(),
+                                        "the drawn core's DNL at the fifteen major carries, endpoint LSB",
+                                        core_only=True, data="carries"),
         "benches/convert.sp": convert_deck(),
         "benches/sine.sp": sine_deck(),
         "benches/offset.sp": search_deck("offset", "converter offset at transition 1, by bisection",

@@ -1,0 +1,87 @@
+core_carries: the drawn core's DNL at the fifteen major carries, endpoint LSB (written by tools/gen_benches.py: edit the generator, not this deck)
+* The macro with its clock held low; the register's outputs stand in as
+* pwl sources through 50 Ohm (the register's output resistance). Each window: top plates reset
+* for 75ns with the drivers holding its first code, then a code every
+* 25ns. tools/quarc_meas.py carries reads carries.dat and prints the figures.
+* Only cdac_core is a cell here (its extracted layout): the sampler, drivers,
+* preamplifier and latch are its surroundings, from their schematics.
+.include ../blocks/sampler.sp
+.include ../blocks/drivers.sp
+.include ../blocks/preamp.sp
+.include ../blocks/latch.sp
+.include ../blocks/quarc.sp
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vrefs vrefs 0 {vref}
+rref vrefs vref 50 $ the reference's source resistance
+vcms vcms 0 {vcm}
+rcm vcms vcm 1k $ the mid-scale source's resistance
+vins vins 0 {vcm}
+rin vins vin 1k $ the input source's resistance (the sampler stays off)
+vclks clks 0 0
+rclk clks clk 50 $ clock held low: the latch rests, the preamplifier loads X
+vsamp p_samp 0 0
+vdrv p_drv 0 pwl(0 0 5n 0 6n {vdd})
+vrst p_rst 0 pwl( 0n {vdd} 95n {vdd} 96n 0 145n 0 146n {vdd} 220n {vdd} 221n 0 270n 0 271n {vdd} 345n
++ {vdd} 346n 0 395n 0 396n {vdd} 470n {vdd} 471n 0 520n 0 521n {vdd} 595n {vdd} 596n 0 645n 0 646n
++ {vdd} 720n {vdd} 721n 0 770n 0 771n {vdd} 845n {vdd} 846n 0 895n 0 896n {vdd} 970n {vdd} 971n 0
++ 1020n 0 1021n {vdd} 1095n {vdd} 1096n 0 1145n 0 1146n {vdd} 1220n {vdd} 1221n 0 1270n 0 1271n {vdd}
++ 1345n {vdd} 1346n 0 1395n 0 1396n {vdd} 1470n {vdd} 1471n 0 1520n 0 1521n {vdd} 1595n {vdd} 1596n 0
++ 1645n 0 1646n {vdd} 1720n {vdd} 1721n 0 1770n 0 1771n {vdd} 1845n {vdd} 1846n 0 1895n 0 1896n {vdd}
++ 1970n {vdd} 1971n 0 2020n 0 2021n {vdd})
+vp_b7 p_b7 0 pwl( 0n 0 120n 0 121n {vdd} 145n {vdd} 146n 0 1120n 0 1121n {vdd})
+vp_b6 p_b6 0 pwl( 0n 0 120n 0 121n {vdd} 145n {vdd} 146n 0 620n 0 621n {vdd} 1120n {vdd} 1121n 0
++ 1620n 0 1621n {vdd})
+vp_b5 p_b5 0 pwl( 0n 0 120n 0 121n {vdd} 145n {vdd} 146n 0 370n 0 371n {vdd} 620n {vdd} 621n 0 870n 0
++ 871n {vdd} 1120n {vdd} 1121n 0 1370n 0 1371n {vdd} 1620n {vdd} 1621n 0 1870n 0 1871n {vdd})
+vp_b4 p_b4 0 pwl( 0n 0 120n 0 121n {vdd} 145n {vdd} 146n 0 245n 0 246n {vdd} 370n {vdd} 371n 0 495n 0
++ 496n {vdd} 620n {vdd} 621n 0 745n 0 746n {vdd} 870n {vdd} 871n 0 995n 0 996n {vdd} 1120n {vdd}
++ 1121n 0 1245n 0 1246n {vdd} 1370n {vdd} 1371n 0 1495n 0 1496n {vdd} 1620n {vdd} 1621n 0 1745n 0
++ 1746n {vdd} 1870n {vdd} 1871n 0 1995n 0 1996n {vdd})
+vp_b3 p_b3 0 pwl( 0n 0 120n 0 121n {vdd} 245n {vdd} 246n 0 270n 0 271n {vdd} 370n {vdd} 371n 0 395n 0
++ 396n {vdd} 495n {vdd} 496n 0 520n 0 521n {vdd} 620n {vdd} 621n 0 645n 0 646n {vdd} 745n {vdd} 746n
++ 0 770n 0 771n {vdd} 870n {vdd} 871n 0 895n 0 896n {vdd} 995n {vdd} 996n 0 1020n 0 1021n {vdd} 1120n
++ {vdd} 1121n 0 1145n 0 1146n {vdd} 1245n {vdd} 1246n 0 1270n 0 1271n {vdd} 1370n {vdd} 1371n 0 1395n
++ 0 1396n {vdd} 1495n {vdd} 1496n 0 1520n 0 1521n {vdd} 1620n {vdd} 1621n 0 1645n 0 1646n {vdd} 1745n
++ {vdd} 1746n 0 1770n 0 1771n {vdd} 1870n {vdd} 1871n 0 1895n 0 1896n {vdd} 1995n {vdd} 1996n 0)
+vp_b2 p_b2 0 pwl( 0n 0 120n 0 121n {vdd} 245n {vdd} 246n 0 270n 0 271n {vdd} 370n {vdd} 371n 0 395n 0
++ 396n {vdd} 495n {vdd} 496n 0 520n 0 521n {vdd} 620n {vdd} 621n 0 645n 0 646n {vdd} 745n {vdd} 746n
++ 0 770n 0 771n {vdd} 870n {vdd} 871n 0 895n 0 896n {vdd} 995n {vdd} 996n 0 1020n 0 1021n {vdd} 1120n
++ {vdd} 1121n 0 1145n 0 1146n {vdd} 1245n {vdd} 1246n 0 1270n 0 1271n {vdd} 1370n {vdd} 1371n 0 1395n
++ 0 1396n {vdd} 1495n {vdd} 1496n 0 1520n 0 1521n {vdd} 1620n {vdd} 1621n 0 1645n 0 1646n {vdd} 1745n
++ {vdd} 1746n 0 1770n 0 1771n {vdd} 1870n {vdd} 1871n 0 1895n 0 1896n {vdd} 1995n {vdd} 1996n 0)
+vp_b1 p_b1 0 pwl( 0n 0 120n 0 121n {vdd} 245n {vdd} 246n 0 270n 0 271n {vdd} 370n {vdd} 371n 0 395n 0
++ 396n {vdd} 495n {vdd} 496n 0 520n 0 521n {vdd} 620n {vdd} 621n 0 645n 0 646n {vdd} 745n {vdd} 746n
++ 0 770n 0 771n {vdd} 870n {vdd} 871n 0 895n 0 896n {vdd} 995n {vdd} 996n 0 1020n 0 1021n {vdd} 1120n
++ {vdd} 1121n 0 1145n 0 1146n {vdd} 1245n {vdd} 1246n 0 1270n 0 1271n {vdd} 1370n {vdd} 1371n 0 1395n
++ 0 1396n {vdd} 1495n {vdd} 1496n 0 1520n 0 1521n {vdd} 1620n {vdd} 1621n 0 1645n 0 1646n {vdd} 1745n
++ {vdd} 1746n 0 1770n 0 1771n {vdd} 1870n {vdd} 1871n 0 1895n 0 1896n {vdd} 1995n {vdd} 1996n 0)
+vp_b0 p_b0 0 pwl( 0n 0 120n 0 121n {vdd} 245n {vdd} 246n 0 270n 0 271n {vdd} 370n {vdd} 371n 0 395n 0
++ 396n {vdd} 495n {vdd} 496n 0 520n 0 521n {vdd} 620n {vdd} 621n 0 645n 0 646n {vdd} 745n {vdd} 746n
++ 0 770n 0 771n {vdd} 870n {vdd} 871n 0 895n 0 896n {vdd} 995n {vdd} 996n 0 1020n 0 1021n {vdd} 1120n
++ {vdd} 1121n 0 1145n 0 1146n {vdd} 1245n {vdd} 1246n 0 1270n 0 1271n {vdd} 1370n {vdd} 1371n 0 1395n
++ 0 1396n {vdd} 1495n {vdd} 1496n 0 1520n 0 1521n {vdd} 1620n {vdd} 1621n 0 1645n 0 1646n {vdd} 1745n
++ {vdd} 1746n 0 1770n 0 1771n {vdd} 1870n {vdd} 1871n 0 1895n 0 1896n {vdd} 1995n {vdd} 1996n 0)
+rbuf_samp p_samp samp 50
+rbuf_drv p_drv drv_en 50
+rbuf_rst p_rst rst_top 50
+rbuf_b7 p_b7 b7 50
+rbuf_b6 p_b6 b6 50
+rbuf_b5 p_b5 b5 50
+rbuf_b4 p_b4 b4 50
+rbuf_b3 p_b3 b3 50
+rbuf_b2 p_b2 b2 50
+rbuf_b1 p_b1 b1 50
+rbuf_b0 p_b0 b0 50
+* one reset signal for both top plates: no sampling happens here
+xq vin vref vcm clk samp rst_top rst_top drv_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdda 0 quarc
+.tran 0.1n 2030n
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xq.x) v(rst_top) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
+run
+wrdata carries.dat v(xq.x) v(rst_top) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
+.endc
+.end
