@@ -9,9 +9,9 @@
 * current does not: it flows through the input's 1 kOhm, the sampler and the
 * X reset and leaves its IR drops in the sampled charge (2 LSB of memory at
 * ss_cold with one reset signal). With Y floating from h3, no current flows
-* at h4; the LSB side's charge is taken at h3 (1/16 of the input's weight,
-* a linear 25 ns aperture offset on that part, no distortion). See the
-* design notes, section 2.
+* at h4. The whole input is still sampled at h4: floating Y follows its
+* plates, which track VIN until h4, and the charge Y holds from h3 cancels
+* in the charge equations (design notes, section 2).
 * Why a replica: X's reset leaves about 2.5 fC on X as it opens (-4.7 mV
 * of converter offset at tt, more at ff_hot). An identical switch on the
 * preamplifier's reference input, opened by the same edge into about the

@@ -21,7 +21,6 @@ drivers_blk: bottom-plate drivers settling the array, and their power
 *   drv_uw         the drivers' average power from their own VDDA over the
 *                  two conversions
 *   drv_vref_uw    average power from VREF (source and its 50 Ohm) there
-.include blocks/cdac_core.sp
 .csparam vddv = {vdd}
 .csparam vrefv = {vref}
 vdda vdda 0 {vdd}

@@ -24,7 +24,6 @@ order: break-before-make between drivers, top-plate resets and sampler
 *   order_violations  windows where a margin is not positive, where the
 *                     sampler is not on 5 ns before h4, or where the sampler
 *                     and any driver are on at the same time point
-.include blocks/cdac_core.sp
 .csparam vddv = {vdd}
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

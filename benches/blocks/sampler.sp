@@ -43,7 +43,6 @@ sampler_blk: input tracking of the bottom-plate sampler into the array
 *                      with 1 mV across: the worst over 0..1.2 V
 *   samp_uw            the sampler's own VDDA power over four conversions from
 *                      conv0's h5 (2 MS/s)
-.include blocks/cdac_core.sp
 .csparam vddv = {vdd}
 .csparam vcmv = {vcm}
 vdda vdda 0 {vdd}

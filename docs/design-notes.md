@@ -62,10 +62,15 @@ The specification wants the reset switch minimum-size, so the switch stays
 and the timing changes: the register drives Y's reset with its own output,
 RST_Y, which falls at h3, 25 ns before RST_TOP (the X reset and the
 sampling instant) at h4. From h3 on Y floats, no current flows through the
-sources at h4, and the charge that Y holds (taken at h3) carries only what
-cancels. The LSB side's share of the input (1/16) is then taken 25 ns
-earlier than the rest: a linear aperture offset (15/16 sin wt + 1/16
-sin w(t - 25 ns) is one sine), no distortion, and nothing at DC. With it:
+sources at h4, and the charge that Y holds (Q_Y, fixed at h3) carries only
+what cancels. The whole input is still sampled at h4: between h3 and h4 the
+LSB side's plates keep tracking VIN and floating Y follows them, so at h4
+y = (Q_Y + 16 VIN(h4) + Cb x)/(32 + pY) with x = 0 (X still held). X's
+charge taken at h4 is -15 VIN(h4) - Cb y(h4); put into the conversion's two
+equations, Q_Y cancels as ey did above and VIN enters only as VIN(h4): no
+part of the input is taken at h3. (An earlier version of this note said the
+LSB side's share was taken 25 ns early; the charge equations say otherwise,
+design review of the first whole circuit, smaller findings.) With it:
 sampler_blk at ss_cold 0.0029 LSB (from 2.19; 0.0019 before the bench loaded X with the preamplifier), and the same convert run at
 ss_cold within {0, +1} code of the prediction (run in a scratch folder with
 the deck's rst_y made from RST_TOP, SAMP and CLK; the committed decks take
@@ -81,6 +86,10 @@ Estimate: the Y switch (0.42/0.15, N and P) brings two drain junctions of
 0.12 um2 and 1.42 um perimeter and two gate overlaps, about 0.6 fF; the Y
 wiring estimate is 1.5 fF; pY ~ 2.1 fF = 0.06 C0, 0.03 LSB of carry DNL,
 well inside the 0.3 C0 (0.15 LSB) line.
+
+On the drawn core (section 6): pY = 0.21 C0 from the extracted matrix, plus
+the Y reset's junctions (0.90 fF, 0.026 C0); the carries stay near +0.03 LSB
+because the LSB side's units extract 0.54 % larger than the MSB side's.
 
 ## 4. Offset budget at the input (R9)
 
@@ -133,7 +142,108 @@ That run took 22 min of wall clock on 8 cores and 92 min of processor time,
 the planted faults included (5 min); the sine, alone at the end, sets the
 wall clock. CI prints each bench's time.
 
-## 6. Design failures
+## 6. The drawn core (layout/cdac_core.py, design review R11 and R13)
+
+### The plan, before drawing
+
+Sensitivities, from the charge equations (carry DNL per C0 of capacitance):
+pY 0.5 LSB, X-Y coupling (delta) 7.5 LSB, X (or xr, with the opposite sign)
+to any switched bottom plate 16 LSB; a coupling from Y to an LSB-side plate
+only adds to that plate's own LSB weight (1 LSB per C0). A fringe that every
+unit of a side has alike scales that side's weights and costs nothing. From
+the kit's figures for lone units (top plate to top plate 0.11 fF, bottom to
+bottom 0.14 fF, top to the other's bottom 0.014 fF, top plate to substrate
+0.45 to 0.57 fF a unit) the floorplan follows:
+- every unit the same: a 4 x 4 um capm on its own met3 plate 0.6 um larger
+  on every side (the top plate's fringe lands on its own plate), a 1.2 um
+  gap (the least between separate plates), pitch 6.4 um, and a small met4
+  pad with four arms rather than a met4 plate over the whole capm;
+- X (15 units) and xr (its mirror, 17) in one half, the LSB side (16 units,
+  chi's 14, the bridge's 2) in the other; no top plate of one side faces
+  the other's (delta), and the bridge, whose met3 plate is X, has only
+  vssa-bottomed neighbours (chi and dummies);
+- bottom plates on tracks below the plates, never under the bridge;
+- a dummy ring (both plates on vssa) so that the outer units see what the
+  inner ones see.
+Expected: delta near 0 (a few facing pairs at most), X's couplings to
+switched plates near 0, pY a few fF from the top plates' straps over the
+gaps plus the Y reset's junctions (about 1 fF): about 0.2 C0, within the
+0.3 C0 line.
+
+### Three drawings against their extractions
+
+Each drawing was signed off for DRC and LVS and extracted (capacitance only)
+in a scratch configuration of the array alone, then its matrix read (the
+tool below) and run through the charge equations in a scratch calculation
+(not committed; the model is to carry that calculation).
+1. Arms to the plate's edge, joined across the gap where the neighbour has
+   the same top node; X's half and the LSB half touching. Per-unit fringe
+   depended on the number of joined arms (0.048 fF an arm): bp6, at the X
+   zone's corners, came out 0.066 fF a unit short of bp4. Three facing pairs
+   of X and chi top plates gave delta = +0.28 fF (0.008 C0); xr's straps over
+   the X groups' tracks gave xr 0.39 fF to X's plates.
+2. Every arm reaching 0.45 um into the gap (0.3 short of the facing one),
+   joined or not; a dummy row between the halves; a vssa met2 sheet under
+   the whole array with the tracks on met1 beneath it. delta fell to
+   -0.02 fF and xr's couplings to 0.09 fF; an arm facing another node still
+   held 0.02 fF less than a joined one; pY rose to 0.41 C0, the sheet
+   catching Y's straps' fringe.
+3. The sheet under X's and xr's half only; under the LSB side each unit has
+   a met2 skirt on its own bottom-plate node 0.35 um into the gap (Y's
+   fringe lands on the unit's own plate); X's groups placed so that their
+   unjoined arms are in proportion to their units (bp7 9 of 8.5, bp6 4 of
+   4.3, bp5 2 of 2.1, bp4 1 of 1.1). The MSB side's units then extract alike
+   within 0.002 fF.
+X's route to the bridge (a met1 track under chi and a met3 line, about
+14 fF) made C_X 2.6 % larger than C_xr; xr's twin of it, first a met1 track
+under the bottom-plate lines, matched C_X but coupled xr 0.2 fF to those
+lines (scratch calculation: worst DNL 0.044 LSB instead of 0.024). The twin
+is now a met3 line beside the vssa line only.
+
+### The drawn core as committed
+
+`python3 tools/capmatrix.py build/signoff/cdac_core/netlists/cdac_core.spice`
+on the extraction of `signoff run signoff/cdac_core.toml` (nominal cap):
+
+| figure | value | budget |
+|---|---|---|
+| fringe_x, fringe_y (own fringe a unit, MSB and LSB side) | 0.0483, 0.0540 C0 | alike within a side |
+| unit_ratio (LSB unit over MSB unit, less 1) | +0.0054 | acts as -pY/32 at the carries |
+| p_y | 0.211 C0 | 0.3 C0 |
+| delta (X-Y) | -0.0007 C0 | 0.01 C0 |
+| p_x | 0.875 C0 | none (offset attenuation only) |
+| x_switched (X to switched plates beyond each unit's own) | 0.0005 C0 | 0.003 C0 |
+| xr_switched (xr to all switched plates) | 0.0025 C0 | (mostly in proportion: 0.02 fF a unit) |
+| C_X against C_xr | +0.29 % | matched (R13) |
+
+pY and the LSB side's larger unit nearly cancel at the carries (0.21/32 =
+0.66 % against 0.54 %), at every cap corner alike since both are wiring.
+The transistors' junctions are devices, not in the matrix: the Y reset's tp
+carries 0.90 fF at tt (topsw_cap bench of layout/topsw_check.toml).
+Runs on the extracted core: `signoff sim signoff/quarc.toml dnl --corner tt`
+dnl_max_lsb 0.0267 (the schematic with estimated wire loads read 0.025);
+`signoff run signoff/cdac_core.toml`: DRC zero in both decks, LVS match,
+core_carry_dnl 0.031 / 0.025 / 0.025 LSB at tt / ss_cold / ff_hot, SIGNOFF
+PASS. Area 7976 um2 (the array 70 x 70 um with its lines and resets).
+
+### LVS and the planted layout fault
+
+LVS tells a MIM's plates apart: the drawn core against a schematic with the
+bridge turned round (x on the top plate) fails ("port x lacks 1
+cap_mim_m3_1 top plate and also has 1 cap_mim_m3_1 bottom plate"; scratch
+configuration, not committed). A physically turned-round bridge (capm on X,
+met3 on Y, both connected) is not a slip this script can make: its top
+plates join their neighbours by adjacency, and the bridge sits among Y's
+units, so turning it round takes a new route for each plate. The slip that
+the script can make is the floorplan legend naming the bridge's nodes the
+wrong way round; then the bridge's top plates join no Y neighbour and its
+met3 route still ends on X's line. That is the planted fault
+(bridge_legend_swapped), caught by lvs in signoff/cdac_core.toml. The
+circuit faults chi13 and chi_sampled now patch the floorplan (a chi unit
+left as a dummy; chi's bottom node given as bpt) with the schematic, and
+their builds draw the GDS again.
+
+## 7. Design failures
 
 - Y reset decay current (cdac_core, register). Symptom: 2 LSB of memory
   after large steps at ss_cold; sampler_blk 2.19 LSB. Cause: the minimum Y
@@ -206,3 +316,27 @@ wall clock. CI prints each bench's time.
   reset at w = 0.84 um. Cause: the complementary switch at VCM = 0.6 V is
   near both thresholds at 1.7 V, -40 C. Fix: w = 3 um (5.4 kOhm, 4.7 ns);
   pX grows, which costs only offset attenuation.
+- Unit fringe varied with the joined arms (drawn core, first drawing).
+  Symptom: bp6's units extracted 0.066 fF short of bp4's. Cause: a strap
+  across the gap adds fringe onto its own plate's edge (0.048 fF an arm), and
+  corner units have fewer. Fix: every arm reaches into the gap alike; X's
+  groups placed with unjoined arms in proportion (section 6).
+- X-Y coupling from facing top plates (first drawing). Symptom: delta =
+  +0.28 fF. Cause: three X units faced chi across one gap. Fix: a dummy row
+  between X's half and the LSB half.
+- pY from a shield (second drawing). Symptom: pY 0.41 C0. Cause: the vssa
+  sheet under the LSB side caught Y's straps' fringe. Fix: the sheet only
+  under X's and xr's half; met2 skirts on each LSB-side unit's own node.
+- xr's matching route coupled to the bottom-plate lines (third drawing).
+  Symptom: worst DNL 0.044 LSB in the scratch calculation (0.024 without).
+  Cause: xr's twin track crossed under the nine lines. Fix: a met3 line
+  beside vssa only.
+- Reset cell abutment (layout/topsw.py). Symptom: implant spacing and tap
+  spacing errors when copies abut or mirror. Cause: implants stopped short
+  of the cell edge, the substrate tap 0.125 um from it. Fix: implants to the
+  edges, the tap 0.14 um in.
+- Block decks that include a block file by a path that also names a bench
+  (the core's own deck). Symptom: "unknown subckt sampler". Cause: signoff
+  resolves an include against the deck's folder first, where
+  benches/blocks/sampler.sp is the sampler's bench. Fix: ../blocks/ paths.
+

@@ -1,8 +1,10 @@
 # QUARC review table
 
 Every finding of the plan's design review (QUARC design review of the plan,
-R1 to R10) and of its second review (cases S1 to S3), with the test or run in
-this project that covers it, or the later work that will. "Runs" name a
+R1 to R10, and its review of the first whole circuit, R11 to R13 with the
+smaller findings) and of the second review (cases S1 to S3, below the table),
+with the test or run in this project that covers it, or the later work that
+will. "Runs" name a
 bench of signoff/quarc.toml (`signoff sim signoff/quarc.toml BENCH --corner C`)
 or a command. Where a row says "pending", the part is on signoff/pending.
 
@@ -18,6 +20,59 @@ or a command. Where a row says "pending", the part is on signoff/pending.
 | R8 | X-Y capacitance adds to the bridge | estimated wire loads in blocks/cdac.sp; the drawn core with its shield and the model's delta from the extracted core: pending (`layout-cdac_core`, `model`) | pending |
 | R9 | Offset budget left out the array's attenuation | design notes, offset budget with pX; offset bench (30 samples) | built |
 | R10 | Benches did not fit CI's time | one conversion timed first (design notes, bench budgets); each bench's budget in conversions; CI prints the time of each bench | built |
+| R11 | X's coupling to any switched plate costs about 16 LSB of carry DNL per C0, unbudgeted | floorplan for couplings (design notes, "The drawn core"): uniform units with arms that reach into the gap alike, X and xr in one half over a vssa met2 sheet, a dummy row between the halves, the bridge among vssa-bottomed units, the LSB side's met2 skirts; `tools/capmatrix.py` (tested) prints every pair of {x, xr, y, bp7..bp0, bpt, vssa} and pY, delta, pX, X's and xr's couplings to switched plates from the extracted core; cdac_dnl, carries and the core's own row core_carry_dnl (signoff/cdac_core.toml) on the extracted core | built and run: X to switched plates 0.0005 C0 (budget 0.003), delta -0.0007 C0, pY 0.21 C0 (capmatrix on the extracted core at the nominal cap) |
+| R12 | The model's agreement can be met by a wrong model | the model's parameters from independent block runs (the capacitance matrix above is the first of them); carry-by-carry comparison and large-answer cases | pending (`model`) |
+| R13 | The comparator's accuracy in its real input configuration is shown nowhere; drawing breaks the X/xr symmetry | xr's capacitance moved from the preamplifier into cdac_core as X's mirror (17 units, same surroundings); xr's twin of the bridge's route; capmatrix prints C_X against C_xr (+0.29 %); comparator bench with both inputs floating on kit MIMs behind the real resets, C_X - C_xr swept +-10 % at three corners; converter's own bisection at codes near 16, 128, 240 against the DNL bench (make transitions) | see the design notes, "Comparator in its real configuration" |
+| R-small | Smaller findings of the first whole circuit's review | design notes section 2: the whole input is sampled at h4 (corrected); blocks/topsw.sp: the PMOS's Vsg is 0.6 V, the switch mostly its NMOS at ss_cold (corrected); README: block figures now in the design notes with their runs; one review folder (docs/); `set num_threads=1` in the dnl and carries decks (generator) and in topsw_blk; START and rst_n synchronous to CLK: the datasheet says so | corrected; the datasheet is pending (`datasheet`) |
 | S1 | Sampling order depends on the register's output skew | blocks/sampler.sp interlocks SAMP with RST_TOP and DRV_EN (turns on only after DRV_EN is low, off only after RST_TOP is low); the order bench skews the register outputs by 3 ns the wrong way at ss_cold and ff_hot and counts order violations; rtl/sar.sv drives each output from a flop | fixed |
 | S2 | The Y reset time constant omits chi and the bridge | the charge equations show that an error left on Y cancels exactly, but the current of Y's slow decay through the input's and VCM's resistances does not (design notes, section 2): measured 2.19 LSB (sampler_blk, ss_cold) and 2 LSB of memory (convert, ss_cold). Fixed at the cause with the Y reset opening at h3 on its own register output RST_Y, the switch kept minimum: sampler_blk 0.0029 LSB at ss_cold; convert at every corner; the logic bench checks RST_Y's edges | fixed (the unit stays 4 x 4 um: the case's remedy was not needed) |
 | S3 | The EOC suppression rule discards a single conversion's valid result | rtl/sar.sv suppresses EOC only at an h1 with no completed conversion behind it, and no such h1 exists (a conversion starts only at h2, where START rising resumes; reset and park never pass an h1); the logic bench's cases "START pulse one conversion long" and "START low pulse within a conversion" | fixed |
+
+## The second review's cases, in this project's words
+
+The second review of the plan raised three cases, by reading the plan and the
+specification. Each was checked here by the shortest run that shows it (rows
+S1 to S3 above name the runs). All three held for the plan, S2 in a different
+form from the one raised.
+
+### S1. Sampling order rested on the register's output skew
+
+The plan made the sampling instant (RST_TOP falling at h4) precede SAMP
+falling, and the drivers' release (DRV_EN falling at h2) precede SAMP rising,
+only by the register's timing. RST_TOP changes on both clock edges and can
+leave the routed register later than SAMP; the sampler would then open while
+the top plates are still held, capturing signal-dependent charge, and no deck
+would show it because d_cosim changes the outputs together.
+
+Fix: the sampler interlocks its gates with RST_TOP and DRV_EN (on only after
+DRV_EN is low, off only after RST_TOP is low), the register drives each
+output from a flop, and the order bench skews the register's outputs the
+wrong way by 3 ns at ss_cold and ff_hot and counts order violations.
+
+### S2. The Y reset was still settling at the sampling instant
+
+The plan budgeted the Y reset with 16 units where Y carries 32 (the binary
+units, the terminating unit, chi and the bridge), and the minimum switch
+gives a time constant near 60 ns at ss_cold. The case reasoned that the
+error left on Y enters the input divided by 8; in fact that error cancels
+in the charge equations. What does not cancel is the current of Y's decay
+at the sampling instant, which leaves IR drops on the bottom plates and on
+X: 2.19 LSB after a full-scale step at ss_cold.
+
+Fix: the register drives the Y reset with its own output, RST_Y, which
+falls at h3, 25 ns before the sampling instant; from then Y floats and no
+current flows. The switch stays minimum and the unit stays 4 x 4 um.
+
+### S3. The EOC suppression rule lost a single conversion's result
+
+The plan suppressed the first EOC after START rising. The register parks just
+after h1 and resumes at h2, so a START pulse one conversion long converts once
+and reaches an h1 whose EOC is that first one: the valid result was dropped
+and a host waiting for EOC waited for ever. A START low pulse within a
+conversion dropped that conversion's EOC too.
+
+Fix: EOC is suppressed only at an h1 with no completed conversion behind it,
+and the register is built so that no such h1 exists: a conversion starts
+only at h2 (START rising resumes there), and neither reset nor the parked
+state passes through an h1, so every EOC posts a whole conversion. The logic bench holds both cases: a START pulse
+one conversion long, and a START low pulse within a conversion.
