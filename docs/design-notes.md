@@ -226,6 +226,15 @@ dnl_max_lsb 0.0267 (the schematic with estimated wire loads read 0.025);
 core_carry_dnl 0.031 / 0.025 / 0.025 LSB at tt / ss_cold / ff_hot, SIGNOFF
 PASS. Area 7976 um2 (the array 70 x 70 um with its lines and resets).
 
+The tracking budget with the drawn core: sampler_blk at ss_cold reads
+samp_tau_ns 6.05 (5.27 on the schematic with estimated loads): the drawn
+bottom plates carry more to vssa and substrate (plates, skirts, tracks), and
+the architecture's design budget of 6 ns (section 5) is missed by 0.05 ns.
+What the budget protects, the tracking error after full-scale steps, reads
+0.0058 LSB there (own row tracking_error, limit 0.1 LSB; run:
+`signoff sim signoff/quarc.toml sampler_blk --corner ss_cold` on the
+extracted core). Kept as it is: the row holds with seventeenfold margin.
+
 ### LVS and the planted layout fault
 
 LVS tells a MIM's plates apart: the drawn core against a schematic with the
