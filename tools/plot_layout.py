@@ -3,7 +3,8 @@
 
 Usage: plot_layout.py IN.gds OUT.png [WIDTH_PX]   (run with the Python that has klayout,
 $PYTHON_EXE; `make plots` runs it on build/layout/cdac_core.gds for docs/plots/cdac_core.png)
-Layers drawn: met1, met2, met3, capm, met4 of sky130, each a colour, met4 on top.
+Layers drawn: met1, met2, met3, capm, met4 of sky130, each a colour, met4 on top; a caption
+above the cell names the drawing script and this generator.
 """
 import sys
 
@@ -24,6 +25,12 @@ def main(argv):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     idx = view.load_layout(argv[1], True)
+    cv = view.cellview(idx)
+    ly, top = cv.layout(), cv.cell
+    note = ly.layer(200, 0)                  # a caption that names what made the plot
+    box = top.dbbox()
+    top.shapes(note).insert(db.DText(f"{top.name}: drawn by layout/{top.name}.py, plotted by tools/plot_layout.py",
+                                     db.DTrans(db.DVector(box.left, box.top + 2.0))))
     view.max_hier()
     view.clear_layers()
     for (layer, dt), colour, name in STYLE:
@@ -34,6 +41,12 @@ def main(argv):
         lp.dither_pattern = 2 if name != "met4" else 5
         lp.name = name
         view.insert_layer(view.end_layers(), lp)
+    lp = lay.LayerProperties()
+    lp.source = f"200/0@{idx + 1}"
+    lp.frame_color = 0x000000
+    lp.name = "caption"
+    view.insert_layer(view.end_layers(), lp)
+    view.set_config("default-text-size", "3")
     view.zoom_fit()
     bbox = view.active_cellview().cell.dbbox()
     height = int(width * bbox.height() / bbox.width())
