@@ -21,6 +21,7 @@ rtx txs tx 1k
 xsy ty vcmy rst vdda 0 topsw w=0.42
 xsx tx vcmx rst vdda 0 topsw w=3
 .control
+set num_threads=1
 set wr_singlescale
 * on: the top-plate source swept over the top plates' range
 dc vty 0.03 1.17 0.57 vtx 0.03 1.17 0.57
