@@ -12,6 +12,14 @@
 #   make test    the measurement code's tests and the logic bench
 #   make convert the main job: one run of the whole converter at the typical
 #                corner (sixteen DC inputs), through signoff sim
+#   make crossings  the block benches and convert at the corners' crossings
+#                (benches/crossings.toml, outside signoff/: CI does not run
+#                it), one `signoff sim` a bench and corner, two at once, each
+#                in its own folder build/signoff/crossings-CORNER.sim.BENCH;
+#                logs in build/crossings/CORNER/BENCH.log, then the table
+#                (tools/crossings_table.py). Fails when a run fails.
+#   make corners the same loop at the three locked corners (tt, ss_cold,
+#                ff_hot), to renew the block benches' figures
 #   make clean   remove what these targets build
 #
 # vlnggen names its library after the first argument that ends in ".v", so
@@ -28,7 +36,15 @@ BENCH_BUILD  := build/bench
 SAR_SO       := $(RTL_BUILD)/sar_cosim.so
 SEARCH_SO    := $(BENCH_BUILD)/search_cosim.so
 
-.PHONY: all logic test convert clean
+# the corners' crossings (benches/crossings.toml) and the locked corners
+CROSSINGS     ?= ss_cold_hv ff_hot_lv ss_passives_low ff_passives_high tt_cold tt_hot
+LOCKED        := tt ss_cold ff_hot
+CROSS_BENCHES ?= sampler_blk drivers_blk order topsw_blk preamp_blk preamp_noise latch_blk comparator convert
+CROSS_LOGS    := build/crossings
+# at most two simulations at once (the machine is shared)
+CROSS_JOBS    := 2
+
+.PHONY: all logic test convert crossings corners cross-runs clean
 
 all: $(SAR_SO) $(SEARCH_SO)
 
@@ -58,5 +74,26 @@ test: logic
 convert: all
 	signoff sim signoff/quarc.toml convert --corner tt
 
+crossings: all
+	$(MAKE) cross-runs CROSS_CORNERS="$(CROSSINGS)"
+
+corners: all
+	$(MAKE) cross-runs CROSS_CORNERS="$(LOCKED)"
+
+# One log a corner and bench; -k runs them all, and the table (failed and
+# missing runs included) is printed before the status of the runs is given.
+cross-runs:
+	test -n "$(CROSS_CORNERS)"
+	rm -rf $(addprefix $(CROSS_LOGS)/,$(CROSS_CORNERS))
+	rc=0; $(MAKE) -k -j$(CROSS_JOBS) --no-print-directory \
+		$(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),$(CROSS_LOGS)/$(c)/$(b).log)) || rc=1; \
+	$(PYTHON) tools/crossings_table.py $(CROSS_LOGS) --corners $(CROSS_CORNERS) \
+		--benches $(CROSS_BENCHES) || rc=1; \
+	exit $$rc
+
+$(CROSS_LOGS)/%.log:
+	mkdir -p $(@D)
+	sh tools/crossings_run $(notdir $(*D)) $(*F) $@
+
 clean:
-	rm -rf $(RTL_BUILD) $(BENCH_BUILD) build/logic
+	rm -rf $(RTL_BUILD) $(BENCH_BUILD) build/logic $(CROSS_LOGS)

@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""Prints the table of `make crossings` (and `make corners`): each bench's
+figures by corner, from the logs that tools/crossings_run writes.
+
+Usage: crossings_table.py LOGDIR --corners C1 C2 ... --benches B1 B2 ...
+
+LOGDIR/CORNER/BENCH.log holds the command, its exit status, its wall-clock
+seconds and what `signoff sim` printed, whose figure line reads
+"BENCH CORNER: name=number, name=number" (a name printed more than once,
+as by a .meas in a loop, shows as "least..greatest"). A row a figure, a column a corner;
+a failed run (non-zero exit, no figure line, a value that is not a number)
+shows as FAIL in its column, a missing log as "not run". Then each run's
+time. Exit status 1 when any run failed or is missing, 2 on bad usage.
+"""
+import math
+import os
+import re
+import sys
+
+
+class LogError(Exception):
+    pass
+
+
+NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+
+
+def parse_log(text, bench, corner):
+    """Returns (figures, seconds): figures in printed order, a list of
+    (name, value). Raises LogError for a failed or garbled run."""
+    head = {}
+    figline = None
+    prefix = f"{bench} {corner}: "
+    for line in text.splitlines():
+        for key in ("command", "exit", "wall_s"):
+            if line.startswith(key + ": ") and key not in head:
+                head[key] = line[len(key) + 2:].strip()
+        if line.startswith(prefix) and figline is None:
+            figline = line[len(prefix):].strip()
+    if "exit" not in head or "wall_s" not in head:
+        raise LogError("no exit status or time in the log")
+    try:
+        rc = int(head["exit"])
+        secs = float(head["wall_s"])
+    except ValueError:
+        raise LogError("garbled exit status or time")
+    if rc != 0:
+        raise LogError(f"exit {rc}" + (f": {figline}" if figline else ""))
+    if figline is None:
+        raise LogError("no figure line")
+    figures = []
+    for item in figline.split(", "):
+        name, sep, value = item.partition("=")
+        name = name.strip()
+        if not sep or not NAME.match(name):
+            raise LogError(f"not a figure: {item!r}")
+        parts = value.split("..")
+        if len(parts) > 2:
+            raise LogError(f"not a number: {item!r}")
+        try:
+            nums = tuple(float(x) for x in parts)
+        except ValueError:
+            raise LogError(f"not a number: {item!r}")
+        if any(math.isnan(x) for x in nums) or (len(nums) == 2 and nums[0] > nums[1]):
+            raise LogError(f"not a number: {item!r}")
+        figures.append((name, nums[0] if len(nums) == 1 else nums))
+    return figures, secs
+
+
+def fmt(v):
+    if isinstance(v, tuple):
+        return "..".join(fmt(x) for x in v)
+    if v == int(v) and abs(v) < 1e6:
+        return str(int(v))
+    return f"{v:.4g}"
+
+
+def collect(logdir, corners, benches):
+    """Returns {(bench, corner): (figures, seconds) or an error string}."""
+    out = {}
+    for b in benches:
+        for c in corners:
+            p = os.path.join(logdir, c, b + ".log")
+            if not os.path.isfile(p):
+                out[(b, c)] = "not run"
+                continue
+            with open(p) as f:
+                text = f.read()
+            try:
+                out[(b, c)] = parse_log(text, b, c)
+            except LogError as e:
+                out[(b, c)] = "FAIL (" + str(e) + ")"
+    return out
+
+
+def table(results, corners, benches):
+    lines = ["| bench | figure | " + " | ".join(corners) + " |",
+             "|---|---|" + "---|" * len(corners)]
+    for b in benches:
+        names = []
+        for c in corners:
+            r = results[(b, c)]
+            if isinstance(r, tuple):
+                for n, _ in r[0]:
+                    if n not in names:
+                        names.append(n)
+        for n in names:
+            cells = []
+            for c in corners:
+                r = results[(b, c)]
+                if isinstance(r, str):
+                    cells.append(r)
+                else:
+                    vals = [v for k, v in r[0] if k == n]
+                    cells.append(" / ".join(fmt(v) for v in vals) if vals else "-")
+            lines.append(f"| {b} | {n} | " + " | ".join(cells) + " |")
+        if not names:
+            lines.append(f"| {b} | (run) | " + " | ".join(results[(b, c)] for c in corners) + " |")
+    lines.append("")
+    lines.append("| bench | wall-clock s | " + " | ".join(corners) + " |")
+    lines.append("|---|---|" + "---|" * len(corners))
+    for b in benches:
+        cells = []
+        for c in corners:
+            r = results[(b, c)]
+            cells.append(fmt(r[1]) if isinstance(r, tuple) else "-")
+        lines.append(f"| {b} | | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    args = argv[1:]
+    if len(args) < 5 or "--corners" not in args or "--benches" not in args:
+        print(__doc__, file=sys.stderr)
+        return 2
+    logdir = args[0]
+    i, j = args.index("--corners"), args.index("--benches")
+    if i > j:
+        corners, benches = args[i + 1:], args[j + 1:i]
+    else:
+        corners, benches = args[i + 1:j], args[j + 1:]
+    if not corners or not benches:
+        print("crossings_table: no corner or no bench given", file=sys.stderr)
+        return 2
+    results = collect(logdir, corners, benches)
+    print("Each run: signoff sim benches/crossings.toml BENCH --corner CORNER -D crossing=CORNER")
+    print()
+    print(table(results, corners, benches))
+    bad = sorted(k for k, r in results.items() if isinstance(r, str))
+    for b, c in bad:
+        print(f"crossings: {b} at {c}: {results[(b, c)]}", file=sys.stderr)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
