@@ -41,6 +41,8 @@ CROSSINGS     ?= ss_cold_hv ff_hot_lv ss_passives_low ff_passives_high tt_cold t
 LOCKED        := tt ss_cold ff_hot
 CROSS_BENCHES ?= sampler_blk drivers_blk order topsw_blk preamp_blk preamp_noise latch_blk comparator convert
 CROSS_LOGS    := build/crossings
+# the decks' intermediate .meas values, left out of the table
+CROSS_HIDE    := rt vs s_y vn qs x20 xf qd qr son
 # at most two simulations at once (the machine is shared)
 CROSS_JOBS    := 2
 
@@ -88,7 +90,7 @@ cross-runs:
 	rc=0; $(MAKE) -k -j$(CROSS_JOBS) --no-print-directory \
 		$(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),$(CROSS_LOGS)/$(c)/$(b).log)) || rc=1; \
 	$(PYTHON) tools/crossings_table.py $(CROSS_LOGS) --corners $(CROSS_CORNERS) \
-		--benches $(CROSS_BENCHES) || rc=1; \
+		--benches $(CROSS_BENCHES) --hide $(CROSS_HIDE) || rc=1; \
 	exit $$rc
 
 $(CROSS_LOGS)/%.log:

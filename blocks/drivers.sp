@@ -20,7 +20,9 @@
 * about 16 kOhm um, so a group's tau is about 8 kOhm x 56 fF (unit, its
 * wiring and the sampler's junctions) = 0.45 ns: 0.05 LSB of a 1.2 V step
 * (8.6 tau) in about 4 ns of the 20 ns budget (with the buffer and predrive
-* delays about 5.7 ns at ss_cold on the drivers_blk bench). The NMOS (Vgs = vdda) is
+* delays: every bottom plate within 0.05 LSB in 7.4 ns at worst over the
+* locked corners and their crossings, 7.0 ns at ss_cold; design notes,
+* "Corners at their crossings"). The NMOS (Vgs = vdda) is
 * stronger at half the width.
 * Junctions: contacted diffusion 0.29 um long beside the gate.
 .subckt drivers b7 b6 b5 b4 b3 b2 b1 b0 drv_en vref bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vdda vssa

@@ -97,9 +97,19 @@ class Table(unittest.TestCase):
             self.assertIn("not run", row)
             self.assertIn("b at ff_hot: not run", err)
 
+    def test_hide(self):
+        with tempfile.TemporaryDirectory() as root:
+            write(root, "tt", "b", log("b", "tt", "x20=0.1..1.1, f=2"))
+            rc, out, _ = run_main([root, "--corners", "tt", "--benches", "b", "--hide", "x20"])
+            self.assertEqual(rc, 0)
+            self.assertNotIn("| x20 |", out)
+            self.assertIn("| b | f | 2 |", out)
+
     def test_bad_usage(self):
-        rc, _, _ = run_main(["x", "--corners", "tt"])
-        self.assertEqual(rc, 2)
+        for args in (["x", "--corners", "tt"], ["x", "tt", "--corners", "tt", "--benches", "b"],
+                     ["x", "--corners", "tt", "--benches", "b", "--corners", "ss_cold"]):
+            rc, _, _ = run_main(args)
+            self.assertEqual(rc, 2, msg=args)
 
 
 if __name__ == "__main__":

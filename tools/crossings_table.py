@@ -2,14 +2,16 @@
 """Prints the table of `make crossings` (and `make corners`): each bench's
 figures by corner, from the logs that tools/crossings_run writes.
 
-Usage: crossings_table.py LOGDIR --corners C1 C2 ... --benches B1 B2 ...
+Usage: crossings_table.py LOGDIR --corners C1 ... --benches B1 ... [--hide N1 ...]
 
 LOGDIR/CORNER/BENCH.log holds the command, its exit status, its wall-clock
 seconds and what `signoff sim` printed, whose figure line reads
 "BENCH CORNER: name=number, name=number" (a name printed more than once,
 as by a .meas in a loop, shows as "least..greatest"). A row a figure, a column a corner;
 a failed run (non-zero exit, no figure line, a value that is not a number)
-shows as FAIL in its column, a missing log as "not run". Then each run's
+shows as FAIL in its column, a missing log as "not run". --hide leaves out
+figures of those names (a deck's intermediate .meas values, which signoff
+prints too); a run is still judged on all it printed. Then each run's
 time. Exit status 1 when any run failed or is missing, 2 on bad usage.
 """
 import math
@@ -93,7 +95,7 @@ def collect(logdir, corners, benches):
     return out
 
 
-def table(results, corners, benches):
+def table(results, corners, benches, hide=()):
     lines = ["| bench | figure | " + " | ".join(corners) + " |",
              "|---|---|" + "---|" * len(corners)]
     for b in benches:
@@ -102,7 +104,7 @@ def table(results, corners, benches):
             r = results[(b, c)]
             if isinstance(r, tuple):
                 for n, _ in r[0]:
-                    if n not in names:
+                    if n not in names and n not in hide:
                         names.append(n)
         for n in names:
             cells = []
@@ -134,18 +136,29 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     logdir = args[0]
-    i, j = args.index("--corners"), args.index("--benches")
-    if i > j:
-        corners, benches = args[i + 1:], args[j + 1:i]
-    else:
-        corners, benches = args[i + 1:j], args[j + 1:]
+    lists = {}
+    key = None
+    for a in args[1:]:
+        if a in ("--corners", "--benches", "--hide"):
+            key = a
+            if key in lists:
+                print(f"crossings_table: {a} given twice", file=sys.stderr)
+                return 2
+            lists[key] = []
+        elif key is None:
+            print(f"crossings_table: unexpected {a}", file=sys.stderr)
+            return 2
+        else:
+            lists[key].append(a)
+    corners, benches = lists.get("--corners", []), lists.get("--benches", [])
+    hide = set(lists.get("--hide", []))
     if not corners or not benches:
         print("crossings_table: no corner or no bench given", file=sys.stderr)
         return 2
     results = collect(logdir, corners, benches)
     print("Each run: signoff sim benches/crossings.toml BENCH --corner CORNER -D crossing=CORNER")
     print()
-    print(table(results, corners, benches))
+    print(table(results, corners, benches, hide))
     bad = sorted(k for k, r in results.items() if isinstance(r, str))
     for b, c in bad:
         print(f"crossings: {b} at {c}: {results[(b, c)]}", file=sys.stderr)
