@@ -206,3 +206,181 @@ wall clock. CI prints each bench's time.
   reset at w = 0.84 um. Cause: the complementary switch at VCM = 0.6 V is
   near both thresholds at 1.7 V, -40 C. Fix: w = 3 um (5.4 kOhm, 4.7 ns);
   pX grows, which costs only offset attenuation.
+
+
+## Corners at their crossings
+
+The nine benches that judge the blocks (sampler_blk, drivers_blk, order,
+topsw_blk, preamp_blk, preamp_noise, latch_blk, comparator) and the
+converter's convert, each run once at the three locked corners and at six
+crossings of them, on the schematic (transistors with estimated wire loads;
+the blocks of commit 0866b51, whose circuits this branch does not change).
+The crossings (benches/crossings.toml, params vref = 1.2, vcm = 0.6):
+
+| crossing | process | vdd | temp | res, cap |
+|---|---|---|---|---|
+| ss_cold_hv | ss | 1.9 V | -40 C | high |
+| ff_hot_lv | ff | 1.7 V | 85 C | low |
+| ss_passives_low | ss | 1.7 V | -40 C | low |
+| ff_passives_high | ff | 1.9 V | 85 C | high |
+| tt_cold | tt | 1.8 V | -40 C | typical |
+| tt_hot | tt | 1.8 V | 85 C | typical |
+
+How it runs. benches/crossings.toml lies outside signoff/, so CI does not
+run it. It includes signoff/quarc.toml (and through it the locked limits):
+included files add up, so it takes the benches, cells, [spice] options and
+the three locked corners from there and adds only the six corners. Its name
+is crossings-$crossing, set per run with -D, so each run has its own folder
+build/signoff/crossings-CORNER.sim.BENCH and no two runs share one. `make
+crossings` (the six) and `make corners` (tt, ss_cold, ff_hot) run one
+`signoff sim` a bench and corner, two at once (tools/crossings_run), and print
+this table (tools/crossings_table.py, with tests). A run fails when signoff
+fails or when the deck printed no figure (signoff sim itself exits 0 then);
+the loop then fails after printing the table. Every run below:
+
+    signoff sim benches/crossings.toml BENCH --corner CORNER -D crossing=CORNER
+
+(run: make corners, then make crossings CROSS_JOBS=1). The tt, ss_cold and
+ff_hot columns are the same simulations as `signoff sim signoff/quarc.toml
+BENCH --corner C`: comparator and latch_blk were also run that way at the
+three corners and printed the same figures. Budgets: QUARC architecture,
+sections 4 and 5, and the own rows; a bold figure misses its budget; "-" is
+information. The decks' intermediate .meas values are left out.
+
+| bench | figure | budget | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv | ss_passives_low | ff_passives_high | tt_cold | tt_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sampler_blk | samp_err_lsb | <= 0.1 | 0.0003483 | 0.002917 | 0.0002133 | 0.001135 | 0.0002557 | 0.0004308 | 0.0008617 | 0.0003258 | 0.0003483 |
+| sampler_blk | samp_plate_err_lsb | - | 0.0002133 | 0.001792 | 0.0002133 | 0.00064 | 0.0002347 | 0.0002773 | 0.00064 | 0.0002133 | 0.0002133 |
+| sampler_blk | samp_topx_err_lsb | - | 0.000128 | 0.001131 | 0 | 0.0004693 | 2.133e-05 | 0.0001493 | 0.0002133 | 0.0001067 | 0.000128 |
+| sampler_blk | samp_tau_ns | <= 6 | 2.197 | 5.033 | 2.098 | 2.522 | 2.004 | 4.186 | 2.3 | 2.409 | 2.197 |
+| sampler_blk | samp_tau_at_v | - | 0.925 | 0.975 | 1.125 | 1.05 | 1.075 | 0.975 | 0.75 | 1.025 | 0.825 |
+| sampler_blk | samp_tau_charge_ns | - | 6.635 | 15.91 | 4.806 | 7.977 | 5.779 | 12.07 | 6.336 | 6.336 | 6.947 |
+| sampler_blk | samp_ron_max_kohm | - | 0.05902 | 1.655 | 0.02107 | 0.2235 | 0.03337 | 1.655 | 0.02107 | 0.239 | 0.03514 |
+| sampler_blk | samp_uw | - | 3.704 | 3.111 | 5.752 | 3.998 | 4.239 | 3.111 | 5.752 | 3.623 | 3.926 |
+| drivers_blk | drv_err_lsb | <= 0.05 | **0.09816** | 0.0001515 | 0.04352 | **0.2779** | 0.005077 | 0.0001579 | **0.09856** | 0.02463 | 0.03157 |
+| drivers_blk | drv_settle_ns | <= 20 | **22.21** | 7.843 | 19.13 | **30.15** | 12.73 | 6.269 | **23.53** | 17.03 | 16.74 |
+| drivers_blk | drv_uw | - | 2.723 | 2.192 | 4.863 | 2.905 | 3.568 | 2.198 | 4.857 | 2.578 | 3.035 |
+| drivers_blk | drv_vref_uw | - | 3.957 | 4.394 | 3.402 | 4.49 | 3.393 | 3.536 | 4.314 | 3.946 | 3.93 |
+| order | margin_drv_off_to_samp_on_ns | - | 1.707 | 2.07 | 1.479 | 1.533 | 1.812 | 2.07 | 1.479 | 1.591 | 1.81 |
+| order | margin_top_off_to_samp_off_ns | - | 1.262 | 1.587 | 1.072 | 1.195 | 1.314 | 1.59 | 1.068 | 1.211 | 1.334 |
+| order | margin_samp_off_to_drv_on_ns | - | 17.78 | 17.5 | 17.98 | 17.83 | 17.74 | 17.52 | 17.99 | 17.82 | 17.77 |
+| order | order_violations | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| topsw_blk | ron_y_kohm | - | 13.1 | 50.07 | 6.309 | 16.43 | 10.35 | 50.07 | 6.309 | 15.03 | 11.71 |
+| topsw_blk | ron_x_kohm | - | 1.848 | 5.419 | 0.8208 | 1.623 | 1.805 | 5.419 | 0.8208 | 2.165 | 1.598 |
+| topsw_blk | ioff_pa | - | 3.51 | 2.844 | 53.36 | 6.211 | 51.64 | 2.844 | 53.36 | 2.994 | 19.78 |
+| topsw_blk | leak_lsb | <= 0.03 | 0.0004834 | 0.0003204 | 0.007347 | 0.0005865 | 0.007111 | 0.0003204 | 0.007347 | 0.0004122 | 0.002724 |
+| preamp_blk | pa_gain | >= 6 | 7.258 | 6.599 | 7.149 | 8.919 | 6.06 | 6.327 | 7.268 | 7.654 | 7.069 |
+| preamp_blk | pa_out_v | - | 0.5942 | 0.4012 | 0.7625 | 0.5758 | 0.5969 | 0.3801 | 0.788 | 0.4915 | 0.6843 |
+| preamp_blk | pa_ua | <= 80 | 47.67 | 29.89 | 67.97 | 42.56 | 53.36 | 37.91 | 52.6 | 40.8 | 52.95 |
+| preamp_blk | pa_offset_mv | - | 5.943e-11 | -1.741e-10 | -2.828e-11 | -7.643e-11 | -9.739e-11 | -3.119e-11 | 4.629e-12 | -1.298e-10 | 2.788e-11 |
+| preamp_noise | pa_noise_uv | <= 400 | 124.5 | 112.1 | 141.2 | 95.14 | 155.2 | 117.8 | 135.7 | 106.2 | 138.2 |
+| preamp_noise | pa_noise_rl_pct | - | 14.91 | 19.53 | 12.25 | 13.32 | 15.93 | 19.75 | 12.36 | 15.29 | 14.15 |
+| latch_blk | latch_read_ok | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 |
+| latch_blk | latch_glitches | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| latch_blk | latch_delay_ns | <= 10 | 1.327 | 4.332 | 0.8392 | 1.708 | 1.081 | 4.332 | 0.8392 | 1.807 | 1.137 |
+| latch_blk | latch_uw | - | 4.684 | 3.537 | 6.703 | 4.765 | 4.923 | 3.537 | 6.703 | 4.207 | 5.071 |
+| comparator | comp_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| comparator | comp_recovery_lsb | <= 0.05 | 0.01856 | 0.04353 | 0.006811 | 0.04681 | 0.005906 | 0.005994 | 0.04703 | 0.01796 | 0.01957 |
+| comparator | comp_gain | - | 7.259 | 6.6 | 7.151 | 8.919 | 6.061 | 6.328 | 7.27 | 7.655 | 7.07 |
+| comparator | comp_x_lsb | - | 0.01041 | 0.02423 | 0.004139 | 0.02699 | 0.003456 | 0.003499 | 0.02696 | 0.01062 | 0.0106 |
+| convert | code_error_max_lsb | <= 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| convert | power_uw | <= 300 (tt) | 100.2 | 63.75 | 148.9 | 96.35 | 106.3 | 76.88 | 120.3 | 87.44 | 110.5 |
+| convert | y_min_v | >= -0.04 | 0.008596 | 0.2024 | -0.02605 | 0.008778 | 0.01037 | 0.1493 | -0.0002906 | 0.003804 | 0.01257 |
+| convert | y_max_v | <= 1.17 | 1.099 | 1.127 | 1.118 | 1.089 | 1.11 | 1.116 | 1.102 | 1.106 | 1.094 |
+
+Wall-clock seconds a run (one ngspice thread a run; the signoff start
+included). The two new rows' benches take 5 to 7 s a corner:
+
+| bench | wall-clock s | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv | ss_passives_low | ff_passives_high | tt_cold | tt_hot |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sampler_blk | | 124 | 101 | 109 | 90 | 96 | 95 | 104 | 161 | 88 |
+| drivers_blk | | 30 | 22 | 21 | 21 | 19 | 19 | 23 | 22 | 23 |
+| order | | 64 | 65 | 67 | 55 | 52 | 55 | 58 | 54 | 54 |
+| topsw_blk | | 1 | 1 | 1 | 1 | 2 | 1 | 1 | 1 | 1 |
+| preamp_blk | | 1 | 1 | 2 | 1 | 2 | 1 | 1 | 2 | 1 |
+| preamp_noise | | 1 | 2 | 1 | 1 | 1 | 1 | 2 | 1 | 1 |
+| latch_blk | | 7 | 6 | 6 | 5 | 7 | 6 | 6 | 6 | 6 |
+| comparator | | 7 | 6 | 6 | 6 | 6 | 6 | 7 | 6 | 7 |
+| convert | | 131 | 142 | 135 | 115 | 125 | 126 | 140 | 127 | 130 |
+
+### Renewed figures at the locked corners (tt / ss_cold / ff_hot)
+
+- Preamplifier gain 7.26 / 6.60 / 7.15 (>= 6); output level 0.594 / 0.401 /
+  0.763 V; current 47.7 / 29.9 / 68.0 uA (<= 80).
+- Preamplifier noise, input-referred, a .noise estimate (no periodic noise
+  analysis; the clocked latch's own noise is not in it): 125 / 112 / 141 uV
+  rms (<= 0.4 mV).
+- Latch delay 1.33 / 4.33 / 0.84 ns (<= 10 ns at ss_cold); 15 of 15 reads,
+  0 glitches at each.
+- Driver settling on X (drivers_blk): 22.2 / 7.84 / 19.1 ns, error at 20 ns
+  0.098 / 0.00015 / 0.044 LSB (budget 20 ns, 0.05 LSB): tt misses, see
+  below.
+- Top-plate switch leakage: 0.00048 / 0.00032 / 0.0073 LSB (<= 0.03 at
+  ff_hot; worst off current 3.5 / 2.8 / 53 pA).
+- Comparator: 0 / 0 / 0 wrong decisions of 16; recovery 0.0186 / 0.0435 /
+  0.0068 LSB (<= 0.05); in-circuit gain 7.26 / 6.60 / 7.15.
+- Order margins, sampler tau and tracking error as before (section 6, and
+  the README's rows): 0 violations; tau_VIN 2.20 / 5.03 / 2.10 ns.
+
+### What the crossings show
+
+- Driver settling on X misses at tt (22.2 ns, 0.098 LSB at 20 ns),
+  ss_cold_hv (30.2 ns, 0.278 LSB) and ff_passives_high (23.5 ns, 0.099 LSB).
+  The drivers are not the cause: every bottom plate is within 0.05 LSB of
+  its final value 7.4 ns after the edge at worst over the nine corners (run:
+  a scratch copy of the drivers_blk deck with more prints, not committed).
+  The slow part is the preamplifier. After the full-scale step that leaves
+  X at 0.07 to 0.10 V (over 100 LSB below the threshold), the X-side input
+  device carries the whole tail current into its 28 kOhm load. Its output,
+  1.18 V at tt, lies above where the device could stay saturated: it sits in
+  triode with its source (vs) 8 mV above its drain, and vs follows the
+  output's R_L x C recovery (about 4 ns) for some 20 ns. Floating X follows
+  vs through the device's whole gate capacitance: at tt X rose 38 mV (8 LSB)
+  after the plates had settled, 0.16 of the output's rise. At ff_hot,
+  ff_passives_high and tt_hot the slow step is the other one (X to 1.10 V;
+  at ff_hot the reference-side device sits 25 mV from its drain and xr rises
+  25 mV with the output). At ss_cold the saturated output reaches only
+  0.89 V, vs stays 0.18 V above it, the device stays saturated and X settles
+  in 7.8 ns.
+  What a decision sees is X - xr, and only near the threshold. In the same
+  scratch deck, with the last step changed to 0000_0000 -> 1000_0000 (X from
+  0.07 V back to VCM), X - xr was within 0.05 LSB 7.1 ns after that step,
+  and 7.8 ns after any step that ends near VCM, at worst over the nine
+  corners. The figure's misses come from steps that end over 100 LSB from
+  the threshold, where no decision can turn; no block was changed.
+  Open for the lead: either the bench judges the drivers on the bottom
+  plates and on X - xr at steps that end near VCM, or the preamplifier's
+  output swing is limited (a clamp) so that its input devices stay out of
+  triode; the second changes gain, offset and noise and needs the offset,
+  sine and convert rows again.
+- Thin margins, all met: preamplifier gain 6.06 at ff_hot_lv (>= 6; the
+  lowest output level of the fast corners, 0.597 V); comparator recovery
+  0.0470 at ff_passives_high and 0.0468 at ss_cold_hv (<= 0.05), next to
+  0.0435 at ss_cold: the three corners with res and cap high, where the
+  bench's X (4.3 kOhm onto kit MIMs) and the loads' R_L x C are slowest;
+  X's own distance from its settled value (comp_x_lsb) is 0.024 to 0.027 LSB
+  of it there. Y's lowest level -0.026 V at ff_hot (>= -0.04, design review
+  R1).
+- The latch bench runs the preamplifier's output levels of the locked
+  corners (0.40, 0.60, 0.76 V); the crossings move that level to 0.380 V
+  (ss_passives_low) and 0.788 V (ff_passives_high). A scratch copy of the
+  latch deck at 0.38, 0.79 and 0.60 V: 15 of 15 reads, 0 glitches, 5.63 ns
+  at ss_cold and ss_passives_low (the 0.79 V run, a level the preamplifier
+  does not reach at ss) and 0.86 ns at ff_hot and ff_passives_high. The
+  comparator bench, with the real preamplifier at each corner, made no
+  wrong decision anywhere.
+- The topsw_blk and latch_blk figures and the sampler's on-resistance are
+  equal at ss_cold and ss_passives_low, and at ff_hot and ff_passives_high:
+  those measurements hold no kit resistor or capacitor, as expected.
+- convert: every one of the sixteen inputs on its predicted code at all nine
+  corners; power 63.8 ... 148.9 uW (100.2 uW at tt, <= 300).
+
+New own rows in signoff/quarc.toml at the three locked corners:
+comparator_decisions (comparator.comp_errors, max 0), latch_decisions
+(latch_blk.latch_read_ok, min 15) and latch_glitches (latch_blk.latch_glitches,
+max 0); each bench takes 5 to 7 s a corner (run: signoff sim
+signoff/quarc.toml comparator latch_blk --corner C, each row met at each).
+
+Not run at the crossings: dnl, carries, offset, gain, sine, register_smoke
+and the logic bench; no mismatch samples; no extracted layout. The
+preamplifier clamp above was not tried.
