@@ -19,6 +19,14 @@
 #                development configuration layout/topsw_check.toml (DRC in
 #                both decks, LVS, extraction, tp capacitance; KLayout on one
 #                thread)
+#   make crossings  the block benches and convert at the corners' crossings
+#                (benches/crossings.toml, outside signoff/: CI does not run
+#                it), one `signoff sim` a bench and corner, two at once, each
+#                in its own folder build/signoff/crossings-CORNER.sim.BENCH;
+#                logs in build/crossings/CORNER/BENCH.log, then the table
+#                (tools/crossings_table.py). Fails when a run fails.
+#   make corners the same loop at the three locked corners (tt, ss_cold,
+#                ff_hot), to renew the block benches' figures
 #   make clean   remove what these targets build
 #
 # vlnggen names its library after the first argument that ends in ".v", so
@@ -37,7 +45,17 @@ BENCH_BUILD  := build/bench
 SAR_SO       := $(RTL_BUILD)/sar_cosim.so
 SEARCH_SO    := $(BENCH_BUILD)/search_cosim.so
 
-.PHONY: all layout plots logic test convert topsw-layout clean
+# the corners' crossings (benches/crossings.toml) and the locked corners
+CROSSINGS     ?= ss_cold_hv ff_hot_lv ss_passives_low ff_passives_high tt_cold tt_hot
+LOCKED        := tt ss_cold ff_hot
+CROSS_BENCHES ?= sampler_blk drivers_blk order topsw_blk preamp_blk preamp_noise latch_blk comparator convert
+CROSS_LOGS    := build/crossings
+# the decks' intermediate .meas values, left out of the table
+CROSS_HIDE    := rt vs s_y vn qs x20 xf qd qr son
+# at most two simulations at once (the machine is shared)
+CROSS_JOBS    := 2
+
+.PHONY: all layout plots logic test convert topsw-layout crossings corners cross-runs clean
 
 CORE_GDS     := build/layout/cdac_core.gds
 
@@ -84,5 +102,26 @@ topsw-layout:
 	$(KLAYOUT_PYTHON) layout/topsw.py build/topsw
 	signoff run layout/topsw_check.toml -j 1
 
+crossings: all
+	$(MAKE) cross-runs CROSS_CORNERS="$(CROSSINGS)"
+
+corners: all
+	$(MAKE) cross-runs CROSS_CORNERS="$(LOCKED)"
+
+# One log a corner and bench; -k runs them all, and the table (failed and
+# missing runs included) is printed before the status of the runs is given.
+cross-runs:
+	test -n "$(CROSS_CORNERS)"
+	rm -rf $(addprefix $(CROSS_LOGS)/,$(CROSS_CORNERS))
+	rc=0; $(MAKE) -k -j$(CROSS_JOBS) --no-print-directory \
+		$(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),$(CROSS_LOGS)/$(c)/$(b).log)) || rc=1; \
+	$(PYTHON) tools/crossings_table.py $(CROSS_LOGS) --corners $(CROSS_CORNERS) \
+		--benches $(CROSS_BENCHES) --hide $(CROSS_HIDE) || rc=1; \
+	exit $$rc
+
+$(CROSS_LOGS)/%.log:
+	mkdir -p $(@D)
+	sh tools/crossings_run $(notdir $(*D)) $(*F) $@
+
 clean:
-	rm -rf $(RTL_BUILD) $(BENCH_BUILD) build/logic build/topsw build/layout
+	rm -rf $(RTL_BUILD) $(BENCH_BUILD) build/logic build/topsw build/layout $(CROSS_LOGS)
