@@ -525,3 +525,15 @@ signoff/quarc.toml comparator latch_blk --corner C, each row met at each).
 Not run at the crossings: dnl, carries, offset, gain, sine, register_smoke
 and the logic bench; no mismatch samples; no extracted layout. The
 preamplifier clamp above was not tried.
+
+Unmet in this table, and listed in signoff/pending (drivers-settling-x): the
+drivers bench's settling figure on X at tt, ss_cold_hv and ff_passives_high.
+The bottom plates settle within 7.4 ns at every corner; the miss is on X
+after a full-scale step that leaves X more than 100 LSB from the threshold,
+where the preamplifier's input device on that side takes the whole tail
+current into its load, leaves saturation, and its tail node's slow recovery
+reaches floating X through the gate capacitance (38 mV at tt; runs in a
+scratch copy of the deck). For steps that end near VCM, X - xr settles to
+0.05 LSB within 7.8 ns at every corner (same scratch runs), and no decision
+was wrong in comparator or convert at the nine corners. Not mended yet.
+
