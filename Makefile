@@ -10,6 +10,14 @@
 #   make logic   the register's self-checking bench in Icarus
 #                (benches/logic/run: prints failures and reset_unknowns)
 #   make test    the measurement code's tests and the logic bench
+#   make transitions  too long for CI (about 15 min a corner, two corners at
+#                once): the transitions near codes 16, 128 and 240 and at both
+#                ends by the converter's own bisection (bench transitions) and
+#                the dnl bench, at ss_cold and ff_hot, through signoff sim; then
+#                tools/quarc_meas.py compare prints the converter's DNL beside
+#                the DNL bench's at each corner. Fails when a run fails or a
+#                difference exceeds 0.1 LSB. Output also in
+#                build/transitions/compare.log.
 #   make convert the main job: one run of the whole converter at the typical
 #                corner (sixteen DC inputs), through signoff sim
 #   make clean   remove what these targets build
@@ -27,10 +35,18 @@ RTL_BUILD    := build/rtl
 BENCH_BUILD  := build/bench
 SAR_SO       := $(RTL_BUILD)/sar_cosim.so
 SEARCH_SO    := $(BENCH_BUILD)/search_cosim.so
+TBENCH_BUILD := build/tbench
+TSEARCH_SO   := $(TBENCH_BUILD)/tsearch_cosim.so
+TR_OUT       := build/transitions
+# the corners' supplies, as the locked limits give them (quarc_meas compare
+# reads the tables' logic levels against vdd/2)
+VDD_ss_cold  := 1.7
+VDD_ff_hot   := 1.9
+VREF         := 1.2
 
-.PHONY: all logic test convert clean
+.PHONY: all logic test convert transitions clean
 
-all: $(SAR_SO) $(SEARCH_SO)
+all: $(SAR_SO) $(SEARCH_SO) $(TSEARCH_SO)
 
 $(SAR_SO): rtl/sar.sv rtl/sar_cosim.sv
 	rm -rf $(RTL_BUILD)
@@ -49,6 +65,17 @@ $(SEARCH_SO): rtl/sar.sv rtl/sar_cosim.sv benches/include/search.sv benches/incl
 		search_cosim.v
 	test -f $@
 
+$(TSEARCH_SO): rtl/sar.sv rtl/sar_cosim.sv benches/include/tsearch.sv benches/include/tsearch_cosim.sv
+	rm -rf $(TBENCH_BUILD)
+	mkdir -p $(TBENCH_BUILD)
+	ln -s ../../benches/include/tsearch_cosim.sv $(TBENCH_BUILD)/tsearch_cosim.v
+	cd $(TBENCH_BUILD) && ngspice vlnggen -- -sv -Wall --top-module tsearch_cosim \
+		-j $(VERILATOR_JOBS) ../../rtl/sar.sv ../../rtl/sar_cosim.sv ../../benches/include/tsearch.sv \
+		tsearch_cosim.v
+	# the instance in register_tsearch.sp lists srch_v's nodes, then dout_v's
+	test "$$(grep -o 'VL_DATA([0-9]*,[a-z_]*' $(TBENCH_BUILD)/tsearch_cosim_obj_dir/outputs.h | cut -d, -f2 | tr '\n' ' ')" = "srch_v dout_v "
+	test -f $@
+
 logic:
 	sh benches/logic/run
 
@@ -58,5 +85,27 @@ test: logic
 convert: all
 	signoff sim signoff/quarc.toml convert --corner tt
 
+# Each corner runs in its own signoff folder (two runs at once); a run that
+# fails leaves its table missing and the comparison fails on it.
+transitions: all
+	rm -rf $(TR_OUT)
+	mkdir -p $(TR_OUT)
+	status=0; \
+	signoff sim signoff/quarc.toml transitions dnl --corner ss_cold -j 1 --out $(TR_OUT)/ss_cold \
+		> $(TR_OUT)/ss_cold.log 2>&1 & p1=$$!; \
+	signoff sim signoff/quarc.toml transitions dnl --corner ff_hot -j 1 --out $(TR_OUT)/ff_hot \
+		> $(TR_OUT)/ff_hot.log 2>&1 & p2=$$!; \
+	wait $$p1 || status=1; wait $$p2 || status=1; \
+	cat $(TR_OUT)/ss_cold.log $(TR_OUT)/ff_hot.log; \
+	for c in ss_cold ff_hot; do \
+		echo "== $$c: converter's own bisection (transitions) against the dnl bench"; \
+		vdd=$$(case $$c in ss_cold) echo $(VDD_ss_cold);; ff_hot) echo $(VDD_ff_hot);; esac); \
+		SIGNOFF_VDD=$$vdd SIGNOFF_VREF=$(VREF) $(PYTHON) tools/quarc_meas.py compare \
+			$(TR_OUT)/$$c/spec/dnl/$$c/dnl.dat $(TR_OUT)/$$c/spec/transitions/$$c/transitions.dat \
+			|| echo "FAILED: $$c"; \
+	done 2>&1 | tee $(TR_OUT)/compare.log; \
+	if grep -q "^FAILED" $(TR_OUT)/compare.log; then status=1; fi; \
+	exit $$status
+
 clean:
-	rm -rf $(RTL_BUILD) $(BENCH_BUILD) build/logic
+	rm -rf $(RTL_BUILD) $(BENCH_BUILD) $(TBENCH_BUILD) build/logic $(TR_OUT)

@@ -435,6 +435,123 @@ class GeneratedDecks(unittest.TestCase):
         self.assertEqual([w[1] for w in gb.carry_windows()[1:]], [16 * k for k in range(1, 16)])
 
 
+def tsearch_pairs(trans, targets=None, steps=qm.SEARCH_STEPS):
+    """(vin, code) of the transitions bench's searches as
+    benches/include/tsearch.sv runs them (for each target k: 256 steps of
+    1/64 LSB from k - 2 LSB, eight conversions), for a converter whose
+    transition j lies at trans[j] volts (code = number of transitions at or
+    below the input)."""
+    targets = qm.TRANSITION_TARGETS if targets is None else targets
+    t = np.array([trans[j] for j in range(1, 256)])
+    out = []
+    for k in targets:
+        a, b = 0, 256
+        for i in range(steps):
+            mid = (a + b) // 2
+            v = (k - 2 + mid / 64) * LSB
+            code = int(np.sum(t <= v))
+            out.append((v, code))
+            if i < steps - 1:
+                if code >= k:
+                    b = mid
+                else:
+                    a = mid
+    return out
+
+
+def ideal_transitions(shift=None, gain=1.0, offset=0.0):
+    """Transition j at (j * gain + offset + shift[j]) LSB, in volts."""
+    shift = shift or {}
+    return {j: (j * gain + offset + shift.get(j, 0.0)) * LSB for j in range(1, 256)}
+
+
+class TransitionsBench(unittest.TestCase):
+    def convs(self, trans, **kw):
+        return [(0.0, v, c) for v, c in tsearch_pairs(trans, **kw)]
+
+    def test_known_dnl_and_signs(self):
+        # transition 16 late by 0.3 LSB: code 15 wider (DNL at 16 = +0.3),
+        # code 16 narrower (DNL at 17 = -0.3); transition 128 early by 0.2
+        tr = qm.search_transitions(self.convs(ideal_transitions({16: 0.3, 128: -0.2})), VREF)
+        lsb_c, dnl = qm.converter_dnl(tr)
+        self.assertAlmostEqual(lsb_c, LSB, delta=0.001 * LSB)
+        want = {16: 0.3, 17: -0.3, 128: -0.2, 129: 0.2, 240: 0.0, 241: 0.0}
+        for k, v in want.items():
+            self.assertAlmostEqual(dnl[k], v, delta=0.02, msg=f"DNL at {k}")
+
+    def test_endpoint_lsb_from_transitions_1_and_255(self):
+        # gain 1.005 and 0.5 LSB of offset: every code as wide as the others
+        tab = conversion_table(tsearch_pairs(ideal_transitions(gain=1.005, offset=0.5)))
+        figs = qm.figures("transitions", tab, VDD, VREF)
+        self.assertAlmostEqual(figs["lsb_ep_mv"], 1.005 * LSB * 1e3, delta=0.0005)
+        self.assertAlmostEqual(figs["t1_err_lsb"], 0.505, delta=0.016)
+        self.assertAlmostEqual(figs["t255_err_lsb"], 255 * 0.005 + 0.5, delta=0.016)
+        for k in qm.COMPARED_TRANSITIONS:
+            # two transitions each within 1/128 LSB (half a window step)
+            self.assertAlmostEqual(figs[f"dnl{k}_lsb"], 0.0, delta=0.02)
+
+    def test_wrong_count_fails(self):
+        convs = self.convs(ideal_transitions())
+        for c in (convs[:-1], convs + convs[-1:]):
+            with self.assertRaises(qm.MeasureError):
+                qm.search_transitions(c, VREF)
+
+    def test_input_outside_its_window_fails(self):
+        # phases out of order (the search's targets and the list disagree)
+        convs = self.convs(ideal_transitions())
+        swapped = convs[8:16] + convs[:8] + convs[16:]
+        with self.assertRaises(qm.MeasureError):
+            qm.search_transitions(swapped, VREF)
+
+    def test_transition_outside_window_fails(self):
+        # transitions 128 and 129 three LSB late: the search for 128 never
+        # brackets it
+        with self.assertRaises(qm.MeasureError):
+            qm.search_transitions(self.convs(ideal_transitions({128: 3.0, 129: 3.0})), VREF)
+
+    def test_missing_transition_fails(self):
+        tr = qm.search_transitions(self.convs(ideal_transitions()), VREF)
+        del tr[127]
+        with self.assertRaises(qm.MeasureError):
+            qm.converter_dnl(tr)
+
+    def test_targets_match_the_search(self):
+        sv = open(os.path.join(os.path.dirname(__file__), "..", "benches", "include", "tsearch.sv")).read()
+        import re
+        got = [int(m) for m in re.findall(r"target = 8'd(\d+);", sv)]
+        self.assertEqual(got, qm.TRANSITION_TARGETS)
+
+
+class CompareDnl(unittest.TestCase):
+    def test_difference_sign_and_tolerance(self):
+        rows, worst, ok = qm.compare_dnl({16: 0.05, 128: -0.02}, {16: -0.03, 128: 0.01, 5: 0.2})
+        self.assertEqual([r[0] for r in rows], [16, 128])
+        self.assertAlmostEqual(worst, 0.08)
+        self.assertTrue(ok)
+        _, worst, ok = qm.compare_dnl({16: 0.0, 128: 0.0}, {16: 0.0, 128: 0.11})
+        self.assertAlmostEqual(worst, -0.11)
+        self.assertFalse(ok)
+
+    def test_worst_in_either_order(self):
+        for a, b in ((0.05, -0.12), (-0.12, 0.05)):
+            _, worst, ok = qm.compare_dnl({16: a, 240: b}, {16: 0.0, 240: 0.0})
+            self.assertAlmostEqual(worst, -0.12)
+            self.assertFalse(ok)
+
+    def test_transition_missing_on_the_bench_side_fails(self):
+        with self.assertRaises(qm.MeasureError):
+            qm.compare_dnl({16: 0.0}, {17: 0.0})
+
+    def test_cli_missing_table_fails(self):
+        import subprocess
+        p = write("time a\n0 1\n1e-9 2\n")
+        env = dict(os.environ, SIGNOFF_VDD="1.8", SIGNOFF_VREF="1.2")
+        r = subprocess.run([sys.executable, gen_path().replace("gen_benches.py", "quarc_meas.py"),
+                            "compare", "/nonexistent/dnl.dat", p], capture_output=True, text=True, env=env)
+        self.assertEqual(r.returncode, 1)
+        self.assertNotIn("within", r.stdout)
+
+
 def gen_path():
     return os.path.join(os.path.dirname(__file__), "..", "tools", "gen_benches.py")
 

@@ -184,7 +184,8 @@ def converter_deck(bench, about, comment, vin_lines, n_posted, search=False,
             f"* tools/quarc_meas.py {bench} reads {bench}.dat and prints the figures.",
             ".include blocks/cdac_core.sp",
             ".include blocks/quarc.sp",
-            ".include benches/include/" + ("register_search.sp" if search else "register.sp")]
+            ".include benches/include/" + {False: "register.sp", True: "register_search.sp",
+                                           "tsearch": "register_tsearch.sp"}[search]]
     out += ["vdda vdda 0 {vdd}",
             "vddd vddd 0 {vdd}",
             "vrefs vrefs 0 {vref}",
@@ -198,7 +199,8 @@ def converter_deck(bench, about, comment, vin_lines, n_posted, search=False,
             f"vrstn rst_n 0 pwl(0 0 {ns(T_RSTN)} 0 {ns(T_RSTN + T_EDGE)} {{vdd}})",
             "vstart start 0 {vdd}",
             "xreg clk rst_n start cmp samp rst_top rst_y drv_en " + " ".join(bnames) + " "
-            + " ".join(dnames) + (" eoc vins vddd 0 sar_reg_search" if search else " eoc vddd 0 sar_reg"),
+            + " ".join(dnames) + {False: " eoc vddd 0 sar_reg", True: " eoc vins vddd 0 sar_reg_search",
+                                  "tsearch": " eoc vins vddd 0 sar_reg_tsearch"}[search],
             "xq vin vref vcm clk samp rst_top rst_y drv_en " + " ".join(bnames) + " cmp vdda 0 quarc"]
     cols = ["v(vins)", "v(eoc)", "v(rst_top)"] + [f"v({d})" for d in dnames] + list(extra_save)
     saves = list(cols)
@@ -267,6 +269,19 @@ def search_deck(bench, about, n_steps):
         [], n_steps, search=True)
 
 
+def transitions_deck():
+    n = len(meas_module().TRANSITION_TARGETS) * meas_module().SEARCH_STEPS
+    return converter_deck(
+        "transitions", "transitions near codes 16, 128 and 240 and at both ends, by bisection",
+        ["The input comes from benches/include/tsearch.sv, bench equipment built",
+         "into one d_cosim library with the register (benches/include/register_tsearch.sp):",
+         "eleven bisections of eight conversions each, over 4 LSB in steps of 1/64 LSB",
+         "about the ideal transitions 1, 255, 15, 16, 17, 127, 128, 129, 239, 240, 241;",
+         "it sets the next input at each EOC, 75 ns before the next sampling instant.",
+         "Too long for CI: `make transitions` runs it with the dnl bench and compares."],
+        [], n, search="tsearch")
+
+
 def decks():
     return {
         "benches/dnl.sp": deck("dnl", dnl_windows(),
@@ -277,6 +292,7 @@ def decks():
         "benches/sine.sp": sine_deck(),
         "benches/offset.sp": search_deck("offset", "converter offset at transition 1, by bisection",
                                          meas_module().SEARCH_STEPS),
+        "benches/transitions.sp": transitions_deck(),
         "benches/gain.sp": search_deck("gain", "full-scale gain from transitions 1 and 255, by bisection",
                                        2 * meas_module().SEARCH_STEPS),
     }

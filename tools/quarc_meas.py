@@ -45,6 +45,17 @@ SINE_SKIP = 2              # posted conversions before the record (start-up)
 # Bisection steps of each search of the offset and gain benches (one search
 # for offset, two for gain); gen_benches.py sizes the decks from it.
 SEARCH_STEPS = 8
+# The transitions bench (benches/include/tsearch.sv): one bisection of
+# SEARCH_STEPS conversions for each target transition k, in this order, over
+# k - 2 ... k + 2 - 1/64 LSB (of VREF/256) in steps of 1/64 LSB.
+TRANSITION_TARGETS = [1, 255, 15, 16, 17, 127, 128, 129, 239, 240, 241]
+TRANSITION_HALF_WINDOW_LSB = 2.0
+TRANSITION_STEP_LSB = 1.0 / 64
+# The transitions that `make transitions` compares with the DNL bench: those
+# whose code below was searched too (DNL at k: code k-1's width).
+COMPARED_TRANSITIONS = [16, 17, 128, 129, 240, 241]
+# The comparison's tolerance, in endpoint LSB (design review R13).
+COMPARE_TOL_LSB = 0.1
 # A search's last bracket must be narrower than this, or the transition lay
 # outside its window (the bracket would then span to a far-off point).
 MAX_BRACKET_V = 1e-3
@@ -298,6 +309,58 @@ def transition(convs, k, max_bracket=MAX_BRACKET_V):
     return 0.5 * (lo + hi)
 
 
+def search_transitions(convs, vref, targets=TRANSITION_TARGETS, steps=SEARCH_STEPS,
+                       half_window=TRANSITION_HALF_WINDOW_LSB, step_lsb=TRANSITION_STEP_LSB):
+    """Transition voltages {k: T_k} from the transitions bench's conversions.
+
+    The conversions come as the search made them: `steps` for each target, in
+    the order of `targets`. Each conversion's input must lie in its target's
+    window (k - half_window ... k + half_window LSB), or the run is garbled;
+    T_k is the middle of the bracket (transition()), which must be at most
+    1.5 window steps wide."""
+    lsb = vref / NCODES
+    if len(convs) != steps * len(targets):
+        raise MeasureError(f"{len(convs)} conversions posted, {steps * len(targets)} expected")
+    out = {}
+    for i, k in enumerate(targets):
+        part = convs[i * steps:(i + 1) * steps]
+        lo, hi = (k - half_window - 0.5 * step_lsb) * lsb, (k + half_window) * lsb
+        for _, vin, _ in part:
+            if not lo <= vin <= hi:
+                raise MeasureError(f"search for transition {k}: input {vin*1e3:.3f} mV "
+                                   f"outside its window")
+        out[k] = transition(part, k, max_bracket=1.5 * step_lsb * lsb)
+    return out
+
+
+def converter_dnl(trans, ks=COMPARED_TRANSITIONS):
+    """DNL at transition k from the converter's own transitions, in endpoint
+    LSB: (T_k - T_(k-1)) / LSB_c - 1, with LSB_c = (T_255 - T_1) / 254 (the
+    endpoint LSB of the converter's transfer). Returns (LSB_c, {k: DNL})."""
+    for need in [1, NCODES - 1] + [k for k in ks] + [k - 1 for k in ks]:
+        if need not in trans:
+            raise MeasureError(f"transition {need} not measured")
+    lsb_c = (trans[NCODES - 1] - trans[1]) / (NCODES - 2)
+    if lsb_c <= 0:
+        raise MeasureError("transition 255 not above transition 1")
+    return lsb_c, {k: (trans[k] - trans[k - 1]) / lsb_c - 1 for k in ks}
+
+
+def compare_dnl(conv_dnl, bench_dnl, tol=COMPARE_TOL_LSB):
+    """Rows (k, converter DNL, DNL bench, difference) for every k of
+    conv_dnl, the difference of largest magnitude (signed), and whether every
+    difference lies within tol."""
+    rows = []
+    for k in sorted(conv_dnl):
+        if k not in bench_dnl:
+            raise MeasureError(f"the DNL bench did not measure transition {k}")
+        rows.append((k, conv_dnl[k], bench_dnl[k], conv_dnl[k] - bench_dnl[k]))
+    if not rows:
+        raise MeasureError("no transition to compare")
+    worst = worst_signed(r[3] for r in rows)
+    return rows, worst, abs(worst) <= tol
+
+
 def average_power(table, t0, t1, names=("p_vdda", "p_vref", "p_vcm")):
     """Sum over the sources of |mean delivered power| between t0 and t1."""
     if not t1 > t0:
@@ -388,6 +451,16 @@ def figures(bench, table, vdd, vref):
         t255 = transition([c for c in convs if c[1] >= vref / 2], NCODES - 1)
         slope = (t255 - t1) / ((NCODES - 2) * vref / NCODES)
         return {"gain_error_pct": (1 / slope - 1) * 100}
+    if bench == "transitions":
+        trans = search_transitions(conversions(table, vdd), vref)
+        lsb_c, dnl = converter_dnl(trans)
+        out = {"lsb_ep_mv": lsb_c * 1e3}
+        for k in TRANSITION_TARGETS:
+            # the transition's distance from its ideal place, in LSB of VREF/256
+            out[f"t{k}_err_lsb"] = trans[k] / (vref / NCODES) - k
+        for k, v in dnl.items():
+            out[f"dnl{k}_lsb"] = v
+        return out
     if bench in ("dnl", "carries"):
         dnl = dnl_from_windows(window_levels(table, vdd))
         out = {"carry_dnl_worst_lsb": carry_dnl(dnl)}
@@ -399,7 +472,38 @@ def figures(bench, table, vdd, vref):
     raise MeasureError(f"unknown bench {bench}")
 
 
+def compare_main(argv):
+    """quarc_meas.py compare DNL_TABLE TRANSITIONS_TABLE: the converter's DNL
+    at COMPARED_TRANSITIONS against the DNL bench's at the same corner.
+    Exit status 1 when either table cannot be measured or a difference
+    exceeds COMPARE_TOL_LSB."""
+    if len(argv) != 4:
+        print("usage: quarc_meas.py compare DNL_TABLE TRANSITIONS_TABLE", file=sys.stderr)
+        return 2
+    try:
+        vdd = env_float("SIGNOFF_VDD")
+        vref = env_float("SIGNOFF_VREF")
+        bench = dnl_from_windows(window_levels(read_table(argv[2]), vdd))
+        if len(bench) != NCODES - 1:
+            raise MeasureError(f"the DNL bench measured {len(bench)} transitions, 255 expected")
+        trans = search_transitions(conversions(read_table(argv[3]), vdd), vref)
+        lsb_c, conv = converter_dnl(trans)
+        rows, worst, ok = compare_dnl(conv, bench)
+    except MeasureError as e:
+        print(f"quarc_meas compare: {e}", file=sys.stderr)
+        return 1
+    print(f"endpoint LSB of the converter: {lsb_c*1e3:.5f} mV")
+    print(f"{'k':>4} {'converter':>10} {'dnl bench':>10} {'difference':>11}   (DNL at k, LSB)")
+    for k, c, b, d in rows:
+        print(f"{k:>4} {c:>+10.4f} {b:>+10.4f} {d:>+11.4f}")
+    print(f"largest difference = {worst:+.4f} LSB: "
+          + ("within" if ok else "OUTSIDE") + f" {COMPARE_TOL_LSB} LSB")
+    return 0 if ok else 1
+
+
 def main(argv):
+    if len(argv) >= 2 and argv[1] == "compare":
+        return compare_main(argv)
     if len(argv) < 2:
         print("usage: quarc_meas.py BENCH [TABLE]", file=sys.stderr)
         return 2
