@@ -56,8 +56,10 @@ comparator_float: the comparator with both inputs floating on kit MIMs, C_X - C_
 * falling within 3 ns after its CLK edge, X or xr off VCM by more than
 * 2 mV at the end of a reset, an undecided cmp in a bisection run, a flip
 * outside the window, C_xr/C_X off its set point (from the devices).
-* full (a parameter, default 1): 0 runs the matched point alone (signoff's
-* `at = {full = 0}`: the own row's run, about 40 s a corner).
+* full (a parameter, default 1): 0 runs the matched point alone, as the own
+* row comparator_decisions does (its `at = {full = 0}`, about 40 s a corner;
+* `signoff sim` takes the row's at too). The sweep, about 170 s a corner:
+*   signoff sim signoff/quarc.toml comparator_float --corner C --at full=1
 * Prints, for each point P in m10 m5 0 p5 p10 (dcx in %):
 *   float_errors_P       wrong decisions of 16
 *   float_flip_first_P   flip points in LSB at the input (see 2.)
