@@ -12,6 +12,14 @@
 #   make logic   the register's self-checking bench in Icarus
 #                (benches/logic/run: prints failures and reset_unknowns)
 #   make test    the measurement code's tests and the logic bench
+#   make transitions  too long for CI (about 15 min a corner, two corners at
+#                once): the transitions near codes 16, 128 and 240 and at both
+#                ends by the converter's own bisection (bench transitions) and
+#                the dnl bench, at ss_cold and ff_hot, through signoff sim; then
+#                tools/quarc_meas.py compare prints the converter's DNL beside
+#                the DNL bench's at each corner. Fails when a run fails or a
+#                difference exceeds 0.1 LSB. Output also in
+#                build/transitions/compare.log.
 #   make convert the main job: one run of the whole converter at the typical
 #                corner (sixteen DC inputs), through signoff sim
 #   make topsw-layout  draw the top-plate reset (layout/topsw.py, klayout.db)
@@ -44,6 +52,14 @@ RTL_BUILD    := build/rtl
 BENCH_BUILD  := build/bench
 SAR_SO       := $(RTL_BUILD)/sar_cosim.so
 SEARCH_SO    := $(BENCH_BUILD)/search_cosim.so
+TBENCH_BUILD := build/tbench
+TSEARCH_SO   := $(TBENCH_BUILD)/tsearch_cosim.so
+TR_OUT       := build/transitions
+# the corners' supplies, as the locked limits give them (quarc_meas compare
+# reads the tables' logic levels against vdd/2)
+VDD_ss_cold  := 1.7
+VDD_ff_hot   := 1.9
+VREF         := 1.2
 
 # the corners' crossings (benches/crossings.toml) and the locked corners
 CROSSINGS     ?= ss_cold_hv ff_hot_lv ss_passives_low ff_passives_high tt_cold tt_hot
@@ -55,11 +71,11 @@ CROSS_HIDE    := rt vs s_y vn qs x20 xf qd qr son
 # at most two simulations at once (the machine is shared)
 CROSS_JOBS    := 2
 
-.PHONY: all layout plots logic test convert topsw-layout crossings corners cross-runs clean
+.PHONY: all layout plots logic test convert topsw-layout crossings corners cross-runs transitions clean
 
 CORE_GDS     := build/layout/cdac_core.gds
 
-all: $(SAR_SO) $(SEARCH_SO) $(CORE_GDS)
+all: $(SAR_SO) $(SEARCH_SO) $(TSEARCH_SO) $(CORE_GDS)
 
 # the drawn core (klayout.db): never committed, built here
 $(CORE_GDS): layout/cdac_core.py layout/topsw.py
@@ -86,6 +102,17 @@ $(SEARCH_SO): rtl/sar.sv rtl/sar_cosim.sv benches/include/search.sv benches/incl
 	cd $(BENCH_BUILD) && ngspice vlnggen -- -sv -Wall --top-module search_cosim \
 		-j $(VERILATOR_JOBS) ../../rtl/sar.sv ../../rtl/sar_cosim.sv ../../benches/include/search.sv \
 		search_cosim.v
+	test -f $@
+
+$(TSEARCH_SO): rtl/sar.sv rtl/sar_cosim.sv benches/include/tsearch.sv benches/include/tsearch_cosim.sv
+	rm -rf $(TBENCH_BUILD)
+	mkdir -p $(TBENCH_BUILD)
+	ln -s ../../benches/include/tsearch_cosim.sv $(TBENCH_BUILD)/tsearch_cosim.v
+	cd $(TBENCH_BUILD) && ngspice vlnggen -- -sv -Wall --top-module tsearch_cosim \
+		-j $(VERILATOR_JOBS) ../../rtl/sar.sv ../../rtl/sar_cosim.sv ../../benches/include/tsearch.sv \
+		tsearch_cosim.v
+	# the instance in register_tsearch.sp lists srch_v's nodes, then dout_v's
+	test "$$(grep -o 'VL_DATA([0-9]*,[a-z_]*' $(TBENCH_BUILD)/tsearch_cosim_obj_dir/outputs.h | cut -d, -f2 | tr '\n' ' ')" = "srch_v dout_v "
 	test -f $@
 
 logic:
@@ -123,5 +150,27 @@ $(CROSS_LOGS)/%.log:
 	mkdir -p $(@D)
 	sh tools/crossings_run $(notdir $(*D)) $(*F) $@
 
+# Each corner runs in its own signoff folder (two runs at once); a run that
+# fails leaves its table missing and the comparison fails on it.
+transitions: all
+	rm -rf $(TR_OUT)
+	mkdir -p $(TR_OUT)
+	status=0; \
+	signoff sim signoff/quarc.toml transitions dnl --corner ss_cold -j 1 --out $(TR_OUT)/ss_cold \
+		> $(TR_OUT)/ss_cold.log 2>&1 & p1=$$!; \
+	signoff sim signoff/quarc.toml transitions dnl --corner ff_hot -j 1 --out $(TR_OUT)/ff_hot \
+		> $(TR_OUT)/ff_hot.log 2>&1 & p2=$$!; \
+	wait $$p1 || status=1; wait $$p2 || status=1; \
+	cat $(TR_OUT)/ss_cold.log $(TR_OUT)/ff_hot.log; \
+	for c in ss_cold ff_hot; do \
+		echo "== $$c: converter's own bisection (transitions) against the dnl bench"; \
+		vdd=$$(case $$c in ss_cold) echo $(VDD_ss_cold);; ff_hot) echo $(VDD_ff_hot);; esac); \
+		SIGNOFF_VDD=$$vdd SIGNOFF_VREF=$(VREF) $(PYTHON) tools/quarc_meas.py compare \
+			$(TR_OUT)/$$c/spec/dnl/$$c/dnl.dat $(TR_OUT)/$$c/spec/transitions/$$c/transitions.dat \
+			|| echo "FAILED: $$c"; \
+	done 2>&1 | tee $(TR_OUT)/compare.log; \
+	if grep -q "^FAILED" $(TR_OUT)/compare.log; then status=1; fi; \
+	exit $$status
+
 clean:
-	rm -rf $(RTL_BUILD) $(BENCH_BUILD) build/logic build/topsw build/layout $(CROSS_LOGS)
+	rm -rf $(RTL_BUILD) $(BENCH_BUILD) $(TBENCH_BUILD) build/logic build/topsw build/layout $(CROSS_LOGS) $(TR_OUT)
