@@ -349,6 +349,20 @@ their builds draw the GDS again.
   resolves an include against the deck's folder first, where
   benches/blocks/sampler.sp is the sampler's bench. Fix: ../blocks/ paths.
 
+- Comparator kickback depends on the inputs' impedance and on history
+  (comparator_float, first cut). Symptom: 4 of 16 decisions wrong at tt, the
+  flip near -0.9 LSB after a large input. Cause: with a 1 kOhm stand-in for
+  the drivers X jumped 59 mV at the strobe while xr (units to vssa) jumped
+  14 mV. Fix in the bench: the drivers' measured resistance and junctions.
+  What remains in the design: the 0.17 to 0.31 LSB memory of section 9.
+- d_cosim port wider than 32 bits (the transitions search). Symptom: a
+  38-bit output vector scrambled the register's codes. Cause: ngspice's
+  Verilator shim masks each bit with an int 1 << i. Fix: two output ports of
+  at most 32 bits; the Makefile checks their order in vlnggen's outputs.h.
+- ngspice control language, more: vector(n) holds 0 ... n-1, not zeros;
+  vectors made after an analysis are lost at destroy all. signoff sim
+  refuses two runs of one bench at once in one folder: use --out.
+
 ## 8. Corners at their crossings
 
 The nine benches that judge the blocks (sampler_blk, drivers_blk, order,
@@ -536,4 +550,56 @@ reaches floating X through the gate capacitance (38 mV at tt; runs in a
 scratch copy of the deck). For steps that end near VCM, X - xr settles to
 0.05 LSB within 7.8 ns at every corner (same scratch runs), and no decision
 was wrong in comparator or convert at the nine corners. Not mended yet.
+
+## 9. The comparator in its real configuration (design review R13)
+
+### Both inputs floating (comparator_float)
+
+benches/blocks/comparator_float.sp: the preamplifier and latch with X on 17
+kit MIM units whose bottom plates a source moves through the drivers' own
+output resistance at the corner (293 / 548 / 209 Ohm at tt / ss_cold /
+ff_hot) onto 0.2 pF of driver and sampler junctions and 17.5 fF of wiring
+(those values from scratch AC runs of the drivers and sampler blocks), and
+xr on 17 units to vssa scaled so that C_xr = (1 - dcx) C_X; both behind
+topsw w = 3 on one RST_TOP that falls at a CLK rising edge (as at h4)
+through the kit's buf_2. 16 decisions at +-0.25 and +-0.5 LSB, each after a
++-64 LSB one of the same sign and of the other; the flip point by a 7-step
+bisection over +-1 LSB (0.016 LSB bracket) at the first decision after the
+plates open ("first"), after +64 ("pos") and after -64 ("neg"). Errors of
+16, flips in LSB at the converter's input; dcx = (C_X - C_xr)/C_X (run:
+`signoff sim signoff/quarc.toml comparator_float --corner C --at full=1`,
+schematic, 166 to 181 s a corner):
+
+| corner | | dcx -10 % | -5 % | 0 | +5 % | +10 % |
+|---|---|---|---|---|---|---|
+| tt | errors | 0 | 0 | 0 | 0 | **2** |
+| tt | flip first / pos / neg | +0.32 / -0.02 / -0.02 | +0.26 / -0.07 / -0.07 | +0.18 / -0.13 / -0.13 | +0.10 / -0.20 / -0.20 | +0.01 / -0.27 / -0.26 |
+| ss_cold | errors | 0 | 0 | 0 | 0 | 0 |
+| ss_cold | flip | +0.13 / -0.04 / -0.05 | +0.10 / -0.05 / -0.09 | +0.09 / -0.09 / -0.10 | +0.05 / -0.10 / -0.12 | +0.02 / -0.13 / -0.13 |
+| ff_hot | errors | 0 | 0 | 0 | **2** | **3** |
+| ff_hot | flip | +0.34 / +0.04 / +0.13 | +0.21 / -0.07 / +0.02 | +0.07 / -0.20 / -0.12 | -0.09 / -0.35 / -0.26 | -0.27 / -0.51 / -0.43 |
+
+The flip point moves about -0.016 LSB a percent of dcx at tt, -0.005 at
+ss_cold, -0.03 at ff_hot. The drawn core puts C_X 0.29 % above C_xr
+(section 6): on this slope 0.01 LSB, and no wrong decision at any corner
+(own row comparator_float_decisions, the matched point, every corner). What
+the sweep also shows is a memory: at the matched point the first decision
+after the plates open flips 0.17 to 0.31 LSB higher than one that follows a
+saturating decision. The strobe's kick reaches both inputs through the
+pair's gate-drain capacitance; X sits behind driven bottom plates and xr's
+units go straight to vssa, so equal capacitance is not equal impedance at
+the kick's timescale, and the kick grows when the latch's tail starts from
+0.46 V (after a saturating decision) rather than 0.86 V. Candidates, not
+tried: xr's mirror plates behind a replica of the drivers' impedance, a
+fixed tail voltage before each strobe, or a shield against the kick.
+
+### The converter's own transitions against the DNL bench
+
+`make transitions`: benches/transitions.sp finds transitions near codes 16,
+128 and 240 (with their neighbours: 11 bisections of 8 conversions, steps of
+1/64 LSB over the ideal transition +-2 LSB) with the converter's own
+register and a search built into one d_cosim library; converter DNL_k =
+(T_k - T_(k-1))/LSB_c - 1 with LSB_c = (T_255 - T_1)/254; the DNL bench's
+DNL_k = (X(k) - X(k-1))/LSB_d - 1 with LSB_d = (X(255) - X(0))/255 (clock
+held low). Limit of the check: within 0.1 LSB.
 
