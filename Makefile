@@ -95,21 +95,21 @@ $(SAR_SO): rtl/sar.sv rtl/sar_cosim.sv
 		-j $(VERILATOR_JOBS) ../../rtl/sar.sv sar_cosim.v
 	test -f $@
 
-$(SEARCH_SO): rtl/sar.sv rtl/sar_cosim.sv benches/include/search.sv benches/include/search_cosim.sv
+$(SEARCH_SO): rtl/sar.sv rtl/sar_cosim.sv benches/include/bisect.sv benches/include/search.sv benches/include/search_cosim.sv
 	rm -rf $(BENCH_BUILD)
 	mkdir -p $(BENCH_BUILD)
 	ln -s ../../benches/include/search_cosim.sv $(BENCH_BUILD)/search_cosim.v
 	cd $(BENCH_BUILD) && ngspice vlnggen -- -sv -Wall --top-module search_cosim \
-		-j $(VERILATOR_JOBS) ../../rtl/sar.sv ../../rtl/sar_cosim.sv ../../benches/include/search.sv \
+		-j $(VERILATOR_JOBS) ../../rtl/sar.sv ../../rtl/sar_cosim.sv ../../benches/include/bisect.sv ../../benches/include/search.sv \
 		search_cosim.v
 	test -f $@
 
-$(TSEARCH_SO): rtl/sar.sv rtl/sar_cosim.sv benches/include/tsearch.sv benches/include/tsearch_cosim.sv
+$(TSEARCH_SO): rtl/sar.sv rtl/sar_cosim.sv benches/include/bisect.sv benches/include/tsearch.sv benches/include/tsearch_cosim.sv
 	rm -rf $(TBENCH_BUILD)
 	mkdir -p $(TBENCH_BUILD)
 	ln -s ../../benches/include/tsearch_cosim.sv $(TBENCH_BUILD)/tsearch_cosim.v
 	cd $(TBENCH_BUILD) && ngspice vlnggen -- -sv -Wall --top-module tsearch_cosim \
-		-j $(VERILATOR_JOBS) ../../rtl/sar.sv ../../rtl/sar_cosim.sv ../../benches/include/tsearch.sv \
+		-j $(VERILATOR_JOBS) ../../rtl/sar.sv ../../rtl/sar_cosim.sv ../../benches/include/bisect.sv ../../benches/include/tsearch.sv \
 		tsearch_cosim.v
 	# the instance in register_tsearch.sp lists srch_v's nodes, then dout_v's
 	test "$$(grep -o 'VL_DATA([0-9]*,[a-z_]*' $(TBENCH_BUILD)/tsearch_cosim_obj_dir/outputs.h | cut -d, -f2 | tr '\n' ' ')" = "srch_v dout_v "

@@ -161,6 +161,9 @@ xcr_14 xr 0 sky130_fd_pr__cap_mim_m3_1 w=4 l={lxr} $ mirror unit
 xcr_15 xr 0 sky130_fd_pr__cap_mim_m3_1 w=4 l={lxr} $ mirror unit
 xcr_16 xr 0 sky130_fd_pr__cap_mim_m3_1 w=4 l={lxr} $ mirror unit
 * the real resets: the X reset and its replica, on one RST_TOP
+* the resets' schematic (topsw is inside the drawn core, not a cell of its own; the
+* path is the deck folder's, which signoff searches first)
+.include ../../blocks/topsw.sp
 xrstx x vcm rst_top vdda 0 topsw w=3 $ the X reset of cdac_core
 xrstr xr vcm rst_top vdda 0 topsw w=3 $ its replica on xr
 xpre xr x pa_p pa_n vdda 0 preamp

@@ -3,7 +3,8 @@
 // (benches/include/search_cosim.sv). It is bench equipment, not part of QUARC.
 //
 // Two bisections, one after the other, each of eight steps over 256 input
-// window steps (0.195 mV a step for transition 1, 0.625 mV for 255):
+// window steps (0.195 mV a step for transition 1, 0.625 mV for 255), by the
+// shared bisection (benches/include/bisect.sv):
 //   phase 0: transition 1   (code 0 to 1),     window -20 ... +30 mV
 //   phase 1: transition 255 (code 254 to 255), window 255 LSB - 80 mV ... + 80 mV
 // The deck turns {phase, idx} into the input voltage; at each rising edge of
@@ -23,32 +24,13 @@ module search (
   logic [7:0] code;
   assign {eoc, code} = din;
 
-  logic [8:0] lo, hi;       // interval ends, in window steps 0 .. 256
-  logic       phase, done;
-  logic [2:0] step;         // steps taken in this phase, 0 .. 7
-  wire  [8:0] mid = (lo + hi) >> 1;
-  wire        at_or_above = phase ? (code == 8'd255) : (code != 8'd0);
+  logic [7:0] idx;
+  logic [3:0] phase;
+  logic       done;
+  wire        second = (phase == 4'd1);   // transition 255
+  wire        at_or_above = second ? (code == 8'd255) : (code != 8'd0);
 
-  initial begin
-    lo = 9'd0; hi = 9'd256; phase = 1'b0; done = 1'b0; step = 3'd0;
-  end
+  bisect #(.NPHASE(2)) bisection (.eoc, .at_or_above, .idx, .phase, .done);
 
-  always @(posedge eoc) begin
-    if (!done) begin
-      if (step == 3'd7) begin
-        // eighth step of this phase: start the next phase, or finish
-        lo <= 9'd0;
-        hi <= 9'd256;
-        step <= 3'd0;
-        if (phase) done <= 1'b1;
-        phase <= 1'b1;
-      end else begin
-        if (at_or_above) hi <= mid;
-        else lo <= mid;
-        step <= step + 3'd1;
-      end
-    end
-  end
-
-  assign dout_v = {done, phase, mid[7:0]};
+  assign dout_v = {done, second, idx};
 endmodule

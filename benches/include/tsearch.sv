@@ -13,7 +13,8 @@
 // transition is at or below the input) and sets the next input, which the
 // sampler tracks from the next h2 on and samples at h4, 75 ns after EOC. The
 // eighth conversion of a phase only closes its bracket (the measurement
-// takes the bracket from all eight), and the next phase starts.
+// takes the bracket from all eight), and the next phase starts: the shared
+// bisection, benches/include/bisect.sv.
 //
 // One input vector and one output vector, as tsearch_cosim connects them:
 //   din[8:0]     = {eoc, dout[7:0]}
@@ -27,11 +28,9 @@ module tsearch (
   logic [7:0] code;
   assign {eoc, code} = din;
 
-  logic [8:0] lo, hi;       // interval ends, in window steps 0 .. 256
+  logic [7:0] idx;
   logic [3:0] phase;        // 0 .. NPHASE-1
   logic       done;
-  logic [2:0] step;         // conversions taken in this phase, 0 .. 7
-  wire  [8:0] mid = (lo + hi) >> 1;
 
   function automatic logic [7:0] target(input logic [3:0] p);
     case (p)
@@ -52,26 +51,7 @@ module tsearch (
   wire [7:0] k = target(phase);
   wire       at_or_above = (code >= k);
 
-  initial begin
-    lo = 9'd0; hi = 9'd256; phase = 4'd0; done = 1'b0; step = 3'd0;
-  end
+  bisect #(.NPHASE(NPHASE)) bisection (.eoc, .at_or_above, .idx, .phase, .done);
 
-  always @(posedge eoc) begin
-    if (!done) begin
-      if (step == 3'd7) begin
-        // eighth conversion of this phase: start the next phase, or finish
-        lo <= 9'd0;
-        hi <= 9'd256;
-        step <= 3'd0;
-        if (phase == 4'(NPHASE - 1)) done <= 1'b1;
-        else phase <= phase + 4'd1;
-      end else begin
-        if (at_or_above) hi <= mid;
-        else lo <= mid;
-        step <= step + 3'd1;
-      end
-    end
-  end
-
-  assign dout_v = {done, k, mid[7:0]};
+  assign dout_v = {done, k, idx};
 endmodule
