@@ -603,3 +603,42 @@ register and a search built into one d_cosim library; converter DNL_k =
 DNL_k = (X(k) - X(k-1))/LSB_d - 1 with LSB_d = (X(255) - X(0))/255 (clock
 held low). Limit of the check: within 0.1 LSB.
 
+Runs (endpoint LSB; "diff" = converter less DNL bench):
+
+| k | ss_cold, schematic core: conv / bench / diff | ff_hot, schematic core | ss_cold, extracted core | ff_hot, extracted core |
+|---|---|---|---|---|
+| 16 | +0.031 / +0.016 / +0.015 | +0.031 / +0.020 / +0.011 | +0.031 / +0.018 / +0.013 | +0.047 / +0.021 / +0.026 |
+| 17 | -0.000 / -0.011 / +0.010 | -0.001 / -0.015 / +0.014 | +0.015 / -0.010 / +0.025 | +0.015 / -0.014 / +0.030 |
+| 128 | +0.093 / +0.012 / +0.081 | +0.124 / +0.019 / **+0.105** | +0.078 / +0.012 / +0.066 | +0.172 / +0.013 / **+0.158** |
+| 129 | -0.063 / -0.010 / -0.053 | -0.079 / -0.015 / -0.064 | -0.047 / -0.010 / -0.037 | -0.078 / -0.014 / -0.064 |
+| 240 | +0.062 / +0.016 / +0.046 | +0.078 / +0.020 / +0.058 | +0.078 / +0.018 / +0.060 | +0.062 / +0.021 / +0.041 |
+| 241 | -0.016 / -0.010 / -0.006 | -0.016 / -0.015 / -0.001 | -0.032 / -0.010 / -0.022 | -0.000 / -0.014 / +0.014 |
+
+The schematic columns are `make transitions` in a work tree of the
+comparator bench's branch (the core with estimated wire loads, before the
+drawn core joined quarc.toml); the extracted columns are `make transitions`
+on this tree (build/transitions, about 14 minutes). At ss_cold the two agree
+within 0.066 LSB; at ff_hot transition 128 lands 0.158 LSB late against its
+neighbours, outside the check's 0.1 LSB: listed in signoff/pending
+(transitions-ff_hot). The converter's own DNL there, +0.17 LSB, is no row of
+the specification (cdac_dnl judges the array, 0.013 LSB there), but the
+converter's transfer has it.
+
+Attempt 1 (not kept): the latch's tail node held at vssa while clk is low
+(an NMOS like the other resets), so that every strobe starts from one state.
+comparator_float: the memory went (tt flips first / pos / neg +0.055 /
++0.039 / +0.023 LSB, ss_cold +0.023 alike, ff_hot -0.23 / -0.24 / -0.23), and
+tt had no wrong decision over the whole +-10 % sweep (2 at +10 % before); at
+ff_hot 2 and 4 wrong at +5 and +10 % (against a constant -0.23 LSB offset).
+But the transitions at ff_hot did not follow: converter DNL at 16 +0.170 and
+at 128 +0.139 LSB against the DNL bench's 0.02 (`signoff sim
+signoff/quarc.toml transitions dnl --corner ff_hot`, extracted core), and the
+comparator row's bench (comparator, design review R4) made 1 wrong decision
+of 16 at ss_cold: -0.25 LSB right after +64 LSB on the other side, the latch
+starting from an empty tail against the preamplifier's remaining recovery.
+So the comparator's memory is not the whole cause of the transitions' miss,
+and the change fails a row: reverted. Not yet tried: the converter's
+transitions with the comparator alone replaced (to split the comparator's
+share from the sampling's and the reference's), and xr's mirror behind a
+replica of the drivers' impedance.
+
