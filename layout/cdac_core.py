@@ -9,16 +9,17 @@ with the same shapes around it, so that each unit's own fringe scales every weig
   - a small met4 pad (3 x 3 via3) at the centre and four 0.5 um met4 arms that reach into the
     gap, 0.3 um short of a facing arm; arms of neighbours on the same top node are joined.
     Every unit has the same four arms, joined or not, so each sees the same own fringe;
-  - a vssa met2 sheet under the whole array: the straps over the gaps see vssa, never a
-    bottom-plate track; the tracks run on met1 beneath it and come up through holes under
-    the plates' rings.
+  - bottom-plate tracks on met1 below the plates, up through a via stack in each plate's
+    ring. Under X's and xr's half a vssa met2 sheet lies between the tracks and the straps
+    (those straps see vssa, never a track); under the LSB side each unit has a met2 skirt
+    on its own bottom-plate node instead, which catches Y's fringe (pY).
 Zones (rows from the bottom, columns from the left, inside a ring of dummies):
   rows 5-8: xr (X's mirror, 17 units) on the left, X's 15 units on the right;
   row 4:    dummies: no top plate of the LSB side faces X or xr (delta, R8);
   row 3:    chi and the bridge: the bridge's met3 plate is X, so every neighbour of it has a
             vssa bottom plate (chi beside and below, dummies above);
   rows 0-2: the LSB side's 16 binary and terminating units, with chi at the outer columns.
-Each binary group is common-centroid within its zone. Bottom-plate tracks leave to the left
+Each binary group has its centroid at or near its zone's centre. Bottom-plate tracks leave to the left
 to one met3 line a group (the ports); the bridge's X track leaves to the right to X's line.
 The resets: X's and its replica's above the array, drawn alike and mirrored about the
 centre line; Y's below the LSB side, beside Y.
