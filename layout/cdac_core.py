@@ -39,7 +39,7 @@ LAYER = {"met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
          "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5), "met4.label": (71, 5)}
 
 CAP = 4.0          # capm side: the unit of the error budget (3 sigma 0.21 LSB at 127/128)
-RING = 0.6         # met3 beyond capm: fringe onto the own plate, room for a via2 0.25 um off capm
+RING = 0.6         # met3 beyond capm: fringe onto the own plate, room for a via2 0.15 um off capm
 GAP = 1.2          # met3 to met3 between plates: capm.2b (1.2), capm to other met3 1.8 >= 1.34
 PITCH = CAP + 2 * RING + GAP       # 6.4 um
 HALF = CAP / 2 + RING              # 2.6 um: plate half-width
@@ -180,7 +180,7 @@ def draw_array(d):
 
 def draw_tracks(d, g):
     """Bottom plates: a stack in each plate's left ring at its group's track height, met1
-    tracks along the rows under the vssa sheet. Returns each left line's x and its track
+    tracks along the rows (under the vssa sheet in X's and xr's half). Returns each left line's x and its track
     heights, and the end of the bridge's X track (right of the array)."""
     left_x = {name: -PITCH - HALF - 1.6 - k * 1.0 for k, name in enumerate(LEFT_LINES)}
     ys, x_end = {}, None
@@ -191,7 +191,7 @@ def draw_tracks(d, g):
         slot = {b: SLOTS[i] for i, b in enumerate(groups)}
         for c in range(-1, COLS + 1):
             x, y = centre(r, c)
-            d.stack(x - HALF + 0.35, y + slot[row[c + 1]], row[c + 1] != "vssa")  # via2 0.25 off capm
+            d.stack(x - HALF + 0.35, y + slot[row[c + 1]], row[c + 1] != "vssa")  # via2 0.15 off capm (capm.8: 0.1)
         for b in groups:
             y = r * PITCH + slot[b]
             cols = [c for c in range(-1, COLS + 1) if row[c + 1] == b]
