@@ -200,7 +200,6 @@ def draw_tracks(d, g):
                 x_end = ((COLS + 1) * PITCH, y)
                 x1, x2 = centre(r, min(cols))[0] - HALF + 0.2, x_end[0] + 0.175
                 d.stack(*x_end)
-
             else:
                 x1, x2 = left_x[b] - 0.175, centre(r, max(cols))[0] - HALF + 0.5
                 d.stack(left_x[b], y)
