@@ -14,15 +14,16 @@ SystemVerilog run inside ngspice through d_cosim with Verilator.
 ## Block diagram
 
 ```
-        VIN (1 kOhm)                                              VCM (1 kOhm)
-          |                                                          |
-   +------+------+  BP7..BP4  +---------------------------+   X   +--+------+ OUTP/N +-------------+  CMP
+        VIN (1 kOhm)                                     VCM (1 kOhm): to the resets in the core
+          |
+   +------+------+  BP7..BP4  +---------------------------+   X   +---------+ OUTP/N +-------------+  CMP
    | sampler     |----------->| X: 8 4 2 1  + bridge 2     |------>| preamp  |------->| StrongARM   |---+
    | 9 TGs +     |  BP3..BP0  |    (met3 plate on X)       |       | PMOS in |        | + NOR SR    |   |
    | interlock   |----------->| Y: 8 4 2 1, term. 1,       |       +---------+        +------^------+   |
    +--^---^---^--+    BPT     |    chi 14 to VSSA          |                               | CLK      |
-      |   |   |               | X reset (RST_TOP), Y reset |                                          |
- SAMP RST_TOP DRV_EN          | (RST_Y, minimum switch)    |                                          |
+      |   |   |               | xr: X's mirror, 17 units;  |---xr--->^ (preamp's reference input)   |
+ SAMP RST_TOP DRV_EN          | resets to VCM: X, replica  |                                          |
+      |   |   |               | on xr (RST_TOP), Y (RST_Y) |                                          |
       |   |   |               +------------^---------------+                                          |
       |   |   |          drivers (VREF / VSSA / off) <- B7..B0, DRV_EN                                 |
    +--+---+---+-----------------------------------------------------------------------------+        |
@@ -31,51 +32,93 @@ SystemVerilog run inside ngspice through d_cosim with Verilator.
    +------------------------------------------------------------------------------------------+
 ```
 
-Files: blocks/ (one .subckt a file: sampler, drivers, cdac, topsw, cdac_core,
-preamp, latch, and quarc, the wiring-only top), rtl/ (the register and its
-d_cosim wrapper), benches/ (converter decks, block benches, the logic bench),
-tools/ (bench generator and measurement code), tests/, signoff/, docs/
-(design notes, review table), doc/ (second-review cases that held).
+The array with X's mirror and the three resets is cdac_core, the drawn core
+(docs/plots/cdac_core.png); the preamplifier compares X with xr.
+
+Files, one view a folder:
+- blocks/: the schematics, one .subckt a file (sampler, drivers, cdac, topsw,
+  cdac_core, preamp, latch, and quarc, the wiring-only top);
+- layout/: the drawn core, `cdac_core.py` (klayout.db; its floorplan and the
+  reasons for it in its docstring) with the reset cell `topsw.py`; `make
+  layout` writes build/layout/cdac_core.gds (never committed), which
+  signoff extracts; docs/plots/cdac_core.png is its picture (`make plots`);
+- rtl/: the register and its d_cosim wrapper;
+- benches/: converter decks (written by tools/gen_benches.py), block benches,
+  the logic bench, and benches/crossings.toml (the corners' crossings);
+- tools/: the bench generator, measurement code (quarc_meas.py), the core's
+  capacitance matrix (capmatrix.py), bench times, the crossings' table, the
+  layout plot; tests/ (with tests/faults/, the planted faults);
+- signoff/: quarc.toml (every row; the drawn core simulated from its
+  extraction), cdac_core.toml (the drawn core alone: DRC, LVS, its row),
+  the locked limits, pending;
+- docs/: design-notes.md (budgets, the drawn core, design failures, the
+  crossings, the comparator in its real configuration), review.md (every
+  finding of the design review and its test or run), plots/.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit c95e4a2
-on this machine (its `signoff run signoff/quarc.toml`: verdict SIGNOFF OPEN,
-25 min on 8 cores; the commits after it change documentation only), on the schematic: transistors with estimated wire
-loads, no extracted layout yet. "bench" is the bench of signoff/quarc.toml
-that printed it; the run's time of each bench is in the last column (one
-ngspice thread a run; processor seconds over all its runs).
+Every figure below comes from `.ci/run` on a clean clone of commit c46a333
+on this machine (empty HOME, CI=true: exit 0, 1412 s on 8 cores); the
+commits after it change documentation and comments only (the layout
+script's comments: every layer of the GDS it draws XORs empty against the
+one built before). "view" says what was simulated: since the core is drawn,
+every converter and CDAC row simulates the extracted cdac_core (Magic,
+capacitance only) with the other blocks as schematics (transistors; their
+wire loads are estimates; signoff's table calls such a run "met on the
+schematic", and its notes list the blocks taken from their SPICE). Bench
+time: processor seconds over the bench's runs in that run (one ngspice
+thread a run), from tools/bench_times.py.
 
 | row | requirement | figure | corner | run (bench) | view | met | bench time |
 |---|---|---|---|---|---|---|---|
-| cdac_dnl | DNL <= 0.3 LSB | 0.025 / 0.016 / 0.019 LSB | tt / ss_cold / ff_hot | dnl | schematic | yes (extracted array: pending) | 540 s, 3 runs |
-| carry_dnl_mismatch | 3 sigma within +-0.5 LSB | -0.029 ... +0.202 LSB | tt, 30 samples | carries | schematic | yes | 1388 s, 30 runs |
-| carry_dnl_mismatch_stretch | 3 sigma within +-0.3 LSB (stretch) | -0.029 ... +0.202 LSB | tt, 30 samples | carries | schematic | yes | (same runs) |
-| offset_mismatch | mean +- 3 sigma within +-12 mV | -8.69 ... +6.91 mV | tt, 30 samples | offset | schematic | yes | 2231 s, 30 runs |
-| gain | within +-0.5 % | -0.070 % | tt | gain | schematic | yes | 149 s |
-| dc_inputs | every input within +-1 LSB | 0 LSB (all sixteen on their predicted code) | tt, ss_cold, ff_hot | convert | schematic | yes | 445 s, 3 runs |
-| sine_tt | SNDR >= 46 dB | 49.9 dB | tt | sine | schematic | yes | 599 s |
-| power | <= 300 uW | 100.2 uW | tt | convert | schematic | yes | (convert) |
+| cdac_dnl | DNL <= 0.3 LSB | 0.027 / 0.018 / 0.022 LSB | tt / ss_cold / ff_hot | quarc: dnl | extracted core | yes | 484 s, 3 runs |
+| core_carry_dnl (own row, cdac_core.toml) | worst carry DNL within +-0.3 LSB | +0.031 / +0.025 / +0.025 LSB | tt / ss_cold / ff_hot | cdac_core: core_carries | extracted core | yes | 166 s, 3 runs |
+| drawn core: DRC, LVS | zero errors in both decks, match | 0 errors, match | - | cdac_core: drc, lvs | layout | yes (SIGNOFF PASS) | 128 s, whole run |
+| carry_dnl_mismatch | 3 sigma within +-0.5 LSB | -0.142 ... +0.239 LSB | tt, 30 samples | quarc: carries | extracted core | yes | 1151 s, 30 runs |
+| carry_dnl_mismatch_stretch | 3 sigma within +-0.3 LSB (stretch) | -0.142 ... +0.239 LSB | tt, 30 samples | quarc: carries | extracted core | yes | (same runs) |
+| offset_mismatch | mean +- 3 sigma within +-12 mV | -9.79 ... +8.54 mV | tt, 30 samples | quarc: offset | extracted core | yes | 1805 s, 30 runs |
+| gain | within +-0.5 % | -0.038 % | tt | quarc: gain | extracted core | yes | 125 s |
+| dc_inputs | every input within +-1 LSB | 0 LSB (all sixteen on their predicted code) | tt, ss_cold, ff_hot | quarc: convert | extracted core | yes | 388 s, 3 runs |
+| sine_tt | SNDR >= 46 dB | 49.8 dB | tt | quarc: sine | extracted core | yes | 498 s |
+| power | <= 300 uW | 101.2 uW | tt | quarc: convert | extracted core | yes | (convert) |
 | sndr_model, sndr_model_stretch | >= 46 dB, 48 (stretch) | none | - | model | model | no: not built (pending) | - |
 | model_agreement | <= 0.1 LSB | none | - | model | model | no: not built (pending) | - |
-| logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | no corner | logic (Icarus) | RTL | yes | 1 s |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | no corner | quarc: logic (Icarus) | RTL | yes | under 1 s |
 | flow_setup, flow_hold, flow_violations | slack >= 0, no violations | none | - | flow | - | no: not built (pending) | - |
-| sampling_order (own row) | 0 order violations | 0 / 0 / 0 | tt / ss_cold / ff_hot | order | schematic | yes | 187 s, 3 runs |
-| tracking_error (own row) | <= 0.1 LSB | 0.0003 / 0.0029 / 0.0002 LSB | tt / ss_cold / ff_hot | sampler_blk | schematic | yes | 336 s, 3 runs |
+| sampling_order (own row) | 0 order violations | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: order | extracted core | yes | 161 s, 3 runs |
+| tracking_error (own row) | <= 0.1 LSB | 0.0008 / 0.0058 / 0.0004 LSB | tt / ss_cold / ff_hot | quarc: sampler_blk | extracted core | yes | 318 s, 3 runs |
+| comparator_decisions (own row) | 0 wrong of 16 | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator | schematic | yes | 19 s, 3 runs |
+| latch_decisions, latch_glitches (own rows) | 15 right reads, 0 glitches | 15, 0 at each | tt / ss_cold / ff_hot | quarc: latch_blk | schematic | yes | 16 s, 3 runs |
+| comparator_float_decisions (own row) | 0 wrong of 16, inputs floating, C_X = C_xr | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator_float | schematic | yes | 112 s, 3 runs |
 
-Y's range over the convert runs (design review R1; convert prints y_min_v
-and y_max_v): 0.009 ... 1.099 V at tt, 0.202 ... 1.127 V at ss_cold,
--0.026 ... 1.118 V at ff_hot, inside -0.04 ... 1.17 V. Power at the other
-corners (convert, not a row): 63.7 uW at ss_cold, 148.9 uW at ff_hot. Block figures (preamplifier gain and noise,
+Y's range over the convert runs (design review R1): 0.018 ... 1.091 V at
+tt, 0.216 ... 1.121 V at ss_cold, -0.014 ... 1.112 V at ff_hot, inside
+-0.04 ... 1.17 V. Power at the other corners (convert, not a row): 64.7 uW
+at ss_cold, 149.9 uW at ff_hot. The planted faults are caught in the same
+run: in quarc.toml the register's trial bits in the wrong order (logic),
+chi drawn with 13 units (cdac_dnl) and chi drawn on the sampled plate
+(gain), 3 of 3 in 320 s; in cdac_core.toml the bridge's nodes swapped in
+the layout script's legend (lvs), 1 of 1.
+
+The drawn core's capacitance matrix (tools/capmatrix.py on that
+extraction, nominal cap): pY 0.211 C0 (budget 0.3), X-Y coupling -0.0007 C0
+(budget 0.01), X to switched plates beyond each unit's own 0.0005 C0
+(budget 0.003), C_X 0.29 % above C_xr; docs/design-notes.md, section 6.
+Block figures (preamplifier gain, noise as a .noise estimate and current,
 latch delay, driver settling, gate orderings, switch resistances and
-leakage) are in docs/design-notes.md with the runs that made them.
+leakage), at the three corners and six crossings of them, are in
+docs/design-notes.md, section 8, with the command that made each (`make
+corners`, `make crossings`: on the schematic core, before the drawn core
+joined); the comparator with both inputs floating and the converter's own
+transitions against the DNL bench (`make transitions`) in section 9.
 
-The verdict of that run is SIGNOFF OPEN: what fails is on signoff/pending,
-which CI prints (the model, the register's flow, the drawn core, one planted
-fault that needs the layout, the datasheet). SIGNOFF OPEN is not a sign-off.
-The three planted faults built so far (tests/faults: the register's trial
-bits in the wrong order, chi built with 13 units, chi wired to the sampler)
-are each caught by their row in the same run.
+The verdicts of that run: cdac_core SIGNOFF PASS; quarc SIGNOFF OPEN. What
+fails in quarc stands on signoff/pending, which CI prints: the model, the
+register's flow, the model's planted fault and the datasheet (not built
+yet). Pending also names two checks of the project's own that are not met:
+the drivers bench's settling figure on X at three corners, and the
+converter's transitions against the DNL bench at ff_hot (0.158 LSB at code
+128 against 0.1; attempt 1 of 3 recorded). SIGNOFF OPEN is not a sign-off.
 
 ## Tools this project needs
 
@@ -86,14 +129,24 @@ are each caught by their row in the same run.
   signoff/pending with its reason.
 - ngspice 45 with XSPICE d_cosim and its `vlnggen` script, Verilator 5,
   Icarus Verilog (iverilog 13), GNU make, a C++ compiler, Python 3 with
-  numpy, and the sky130A kit under $PDK_ROOT.
+  numpy, a Python with the klayout module for the layout scripts
+  ($PYTHON_EXE, else the klayout package: make reads KLAYOUT_PYTHON), and
+  the sky130A kit under $PDK_ROOT. signoff runs KLayout, Magic and netgen
+  for the drawn core's DRC, LVS and extraction.
 
 ## Two commands from a fresh clone
 
-    make convert      # builds the register, then one conversion run at typical:
-                      # signoff sim signoff/quarc.toml convert --corner tt
-    make test         # the project's tests: measurement code and the logic bench
+    make convert      # builds the register and the drawn core, then one conversion
+                      # run at typical: signoff sim signoff/quarc.toml convert --corner tt
+    make test         # the project's tests: measurement code, the capacitance
+                      # matrix, the crossings' table, the reset cell's bench, the logic bench
+
+Longer runs, not in CI, whose results are recorded in docs/design-notes.md:
+`make crossings` and `make corners` (block benches at the corners and their
+crossings), `make transitions` (about 14 minutes), `make topsw-layout` (the
+reset cell alone: DRC, LVS, its tp capacitance).
 
 CI (`.ci/run`) installs what it uses, runs `make all` and `make test`, then
-`signoff run` on every configuration in signoff/, and prints signoff/pending
-and the time of each run.
+`signoff run` on every configuration in signoff/ (cdac_core.toml with
+KLayout on one thread), and prints signoff/pending and the time of each
+bench.
