@@ -119,6 +119,8 @@ about 6 fF) and the X wiring estimate (3 fF): about 2.2 C0, a factor 1.19.
 - |mean| + 3 sigma, budget: 1.2 + 7.1 = 8.3 mV <= 12, margin 3.7 mV.
   Measured (run: offset, 30 samples at tt, in `signoff run`): -8.69 ...
   +6.91 mV, mean -0.89 mV, 3 sigma 7.8 mV.
+  On the extracted core (`.ci/run` on a clean clone of c46a333): -9.79 ...
+  +8.54 mV, mean -0.63 mV, 3 sigma 9.17 mV: 9.8 mV <= 12.
 
 ## 5. Bench budgets in conversions (R10)
 
