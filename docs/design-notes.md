@@ -505,7 +505,7 @@ included). The two new rows' benches take 5 to 7 s a corner:
   and 7.8 ns after any step that ends near VCM, at worst over the nine
   corners. The figure's misses come from steps that end over 100 LSB from
   the threshold, where no decision can turn; no block was changed.
-  Open for the lead: either the bench judges the drivers on the bottom
+  Open (signoff/pending, drivers-settling-x): either the bench judges the drivers on the bottom
   plates and on X - xr at steps that end near VCM, or the preamplifier's
   output swing is limited (a clamp) so that its input devices stay out of
   triode; the second changes gain, offset and noise and needs the offset,
