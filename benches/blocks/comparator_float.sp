@@ -18,7 +18,14 @@ comparator_float: the comparator with both inputs floating on kit MIMs, C_X - C_
 * the register's new trial through buf_2 and the drivers' predrive) with a
 * 1 ns edge, through the drivers' output resistance at the corner and onto
 * the drivers' and sampler's junctions (below): the kick of the latch's
-* strobe meets X through that impedance, xr through vssa. At h2 they return to
+* strobe meets X through that impedance, xr through vssa.
+* Stand-in, stated: the drivers and the sampler are not in this deck. X's
+* plates hang on a pwl source through the drivers' output resistance and an
+* ideal capacitor for their junctions, both from a scratch AC run of those
+* blocks, and X and xr are kit MIM units, not the drawn core. The real
+* drivers, sampler and extracted core meet the comparator in the converter
+* decks (convert, sine, offset, transitions); this bench on them is still
+* to be built (signoff/pending, comparator-float-standin). At h2 they return to
 * their sampled level (the sampler tracking VIN = VCM). Each conversion:
 * reset to h4, eight decisions at h6, h8, ..., h20, read in the middle of
 * the CLK-low half after each (as the register reads CMP at CLK falling,
@@ -122,7 +129,7 @@ vbs bs 0 pwl(0 {vb0} 127n {vb0} 128n {vb0+u1*dvb} 177n {vb0+u1*dvb} 178n {vb0+u2
 .param rdrv = {vdd < 1.75 ? 550 : (vdd > 1.85 ? 210 : 295)}
 rbs bs bpx {rdrv} $ the drivers' output resistance (above)
 cbj bpx 0 0.2p $ the drivers' and sampler's X-side junctions on the bottom plates: 0.19 ... 0.23 pF over the corners (same AC run)
-cwb bpx 0 17.5f $ bottom-plate wiring estimate of X's groups (cdac: 8.2 + 4.6 + 2.8 + 1.9 fF)
+cwb bpx 0 17.5f $ bottom-plate wiring of X's groups: the estimate the schematic carried before the core was drawn (8.2 + 4.6 + 2.8 + 1.9 fF)
 * X: 17 units, top plate (c0) on x, bottom plate (c1) on the driven plates
 xcx_0 x bpx sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ X's 17 units (15 binary + the bridge pair), each its own instance
 xcx_1 x bpx sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ X unit
@@ -141,7 +148,7 @@ xcx_13 x bpx sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ X unit
 xcx_14 x bpx sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ X unit
 xcx_15 x bpx sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ X unit
 xcx_16 x bpx sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ X unit
-cwx x 0 3f $ X top-plate wiring estimate (cdac)
+cwx x 0 3f $ X's top-plate wiring: the schematic's former estimate; dcx = 0 is then C_X 0.5 % above C_xr, near the drawn core's +0.29 % (tools/capmatrix.py)
 * xr: X's mirror, 17 units to vssa, each scaled by (1 - dcx) in area
 xcr_0 xr 0 sky130_fd_pr__cap_mim_m3_1 w=4 l={lxr} $ X's mirror (cdac_core), scaled for the sweep
 xcr_1 xr 0 sky130_fd_pr__cap_mim_m3_1 w=4 l={lxr} $ mirror unit

@@ -561,7 +561,8 @@ benches/blocks/comparator_float.sp: the preamplifier and latch with X on 17
 kit MIM units whose bottom plates a source moves through the drivers' own
 output resistance at the corner (293 / 548 / 209 Ohm at tt / ss_cold /
 ff_hot) onto 0.2 pF of driver and sampler junctions and 17.5 fF of wiring
-(those values from scratch AC runs of the drivers and sampler blocks), and
+(those values from scratch AC runs of the drivers and sampler blocks: a
+stand-in for those blocks, listed in signoff/pending), and
 xr on 17 units to vssa scaled so that C_xr = (1 - dcx) C_X; both behind
 topsw w = 3 on one RST_TOP that falls at a CLK rising edge (as at h4)
 through the kit's buf_2. 16 decisions at +-0.25 and +-0.5 LSB, each after a
