@@ -8,6 +8,7 @@ convert: sixteen DC inputs across the range, code error, power, range of Y (writ
 * architecture, section 6: sources through their resistances, 1 ns clock edges.
 * tools/quarc_meas.py convert reads convert.dat and prints the figures.
 .include blocks/quarc.sp
+.include benches/include/register_io.sp
 .include benches/include/register.sp
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

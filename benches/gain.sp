@@ -10,6 +10,7 @@ gain: full-scale gain from transitions 1 and 255, by bisection (written by tools
 * architecture, section 6: sources through their resistances, 1 ns clock edges.
 * tools/quarc_meas.py gain reads gain.dat and prints the figures.
 .include blocks/quarc.sp
+.include benches/include/register_io.sp
 .include benches/include/register_search.sp
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

@@ -10,6 +10,7 @@ offset: converter offset at transition 1, by bisection (written by tools/gen_ben
 * architecture, section 6: sources through their resistances, 1 ns clock edges.
 * tools/quarc_meas.py offset reads offset.dat and prints the figures.
 .include blocks/quarc.sp
+.include benches/include/register_io.sp
 .include benches/include/register_search.sp
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

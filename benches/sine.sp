@@ -8,6 +8,7 @@ sine: coherent sine, 7 periods in 64 conversions, SNDR (written by tools/gen_ben
 * architecture, section 6: sources through their resistances, 1 ns clock edges.
 * tools/quarc_meas.py sine reads sine.dat and prints the figures.
 .include blocks/quarc.sp
+.include benches/include/register_io.sp
 .include benches/include/register.sp
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

@@ -11,6 +11,7 @@ transitions: transitions near codes 16, 128 and 240 and at both ends, by bisecti
 * architecture, section 6: sources through their resistances, 1 ns clock edges.
 * tools/quarc_meas.py transitions reads transitions.dat and prints the figures.
 .include blocks/quarc.sp
+.include benches/include/register_io.sp
 .include benches/include/register_tsearch.sp
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

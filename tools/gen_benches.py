@@ -199,6 +199,7 @@ def converter_deck(bench, about, comment, vin_lines, n_posted, search=False,
             "* architecture, section 6: sources through their resistances, 1 ns clock edges.",
             f"* tools/quarc_meas.py {bench} reads {bench}.dat and prints the figures.",
             ".include blocks/quarc.sp",
+            ".include benches/include/register_io.sp",
             ".include benches/include/" + {False: "register.sp", True: "register_search.sp",
                                            "tsearch": "register_tsearch.sp"}[search]]
     out += ["vdda vdda 0 {vdd}",

@@ -21,6 +21,7 @@ register_smoke: the register alone in d_cosim, two conversions against an ideal 
 * SAMP low at the end). No figure when SAMP did not rise twice (the
 * register did not run: d_cosim could not load it, or the run stopped) or
 * RST_Y did not fall twice (the Y reset did not open in each conversion).
+.include benches/include/register_io.sp
 .include benches/include/register.sp
 vddd vddd 0 {vdd}
 vclks clks 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
