@@ -57,39 +57,40 @@ Files, one view a folder:
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit c46a333
-on this machine (empty HOME, CI=true: exit 0, 1412 s on 8 cores); the
-commits after it change documentation and comments only (the layout
-script's comments: every layer of the GDS it draws XORs empty against the
-one built before). "view" says what was simulated: since the core is drawn,
-every converter and CDAC row simulates the extracted cdac_core (Magic,
-capacitance only) with the other blocks as schematics (transistors; their
-wire loads are estimates; signoff's table calls such a run "met on the
-schematic", and its notes list the blocks taken from their SPICE). Bench
-time: processor seconds over the bench's runs in that run (one ngspice
-thread a run), from tools/bench_times.py.
+Every figure below comes from `.ci/run` on a clean clone of commit 737e75d
+on this machine (empty HOME, CI=true: exit 0, 1847 s on 8 cores, with one
+other simulation running beside it; an earlier clean-clone run of c46a333,
+before the register wrappers shared their analog side, gave every figure
+below to the last digit in 1412 s); the commits after 737e75d change
+documentation only. "view" says what was simulated: since the core is
+drawn, every converter and CDAC row simulates the extracted cdac_core
+(Magic, capacitance only) with the other blocks as schematics (transistors;
+their wire loads are estimates; signoff's table calls such a run "met on
+the schematic", and its notes list the blocks taken from their SPICE).
+Bench time: processor seconds over the bench's runs in the run of 737e75d
+(one ngspice thread a run), from tools/bench_times.py.
 
 | row | requirement | figure | corner | run (bench) | view | met | bench time |
 |---|---|---|---|---|---|---|---|
-| cdac_dnl | DNL <= 0.3 LSB | 0.027 / 0.018 / 0.022 LSB | tt / ss_cold / ff_hot | quarc: dnl | extracted core | yes | 484 s, 3 runs |
-| core_carry_dnl (own row, cdac_core.toml) | worst carry DNL within +-0.3 LSB | +0.031 / +0.025 / +0.025 LSB | tt / ss_cold / ff_hot | cdac_core: core_carries | extracted core | yes | 166 s, 3 runs |
-| drawn core: DRC, LVS | zero errors in both decks, match | 0 errors, match | - | cdac_core: drc, lvs | layout | yes (SIGNOFF PASS) | 128 s, whole run |
-| carry_dnl_mismatch | 3 sigma within +-0.5 LSB | -0.142 ... +0.239 LSB | tt, 30 samples | quarc: carries | extracted core | yes | 1151 s, 30 runs |
+| cdac_dnl | DNL <= 0.3 LSB | 0.027 / 0.018 / 0.022 LSB | tt / ss_cold / ff_hot | quarc: dnl | extracted core | yes | 691 s, 3 runs |
+| core_carry_dnl (own row, cdac_core.toml) | worst carry DNL within +-0.3 LSB | +0.031 / +0.025 / +0.025 LSB | tt / ss_cold / ff_hot | cdac_core: core_carries | extracted core | yes | 192 s, 3 runs |
+| drawn core: DRC, LVS | zero errors in both decks, match | 0 errors, match | - | cdac_core: drc, lvs | layout | yes (SIGNOFF PASS) | 152 s, whole run |
+| carry_dnl_mismatch | 3 sigma within +-0.5 LSB | -0.142 ... +0.239 LSB | tt, 30 samples | quarc: carries | extracted core | yes | 1586 s, 30 runs |
 | carry_dnl_mismatch_stretch | 3 sigma within +-0.3 LSB (stretch) | -0.142 ... +0.239 LSB | tt, 30 samples | quarc: carries | extracted core | yes | (same runs) |
-| offset_mismatch | mean +- 3 sigma within +-12 mV | -9.79 ... +8.54 mV | tt, 30 samples | quarc: offset | extracted core | yes | 1805 s, 30 runs |
-| gain | within +-0.5 % | -0.038 % | tt | quarc: gain | extracted core | yes | 125 s |
-| dc_inputs | every input within +-1 LSB | 0 LSB (all sixteen on their predicted code) | tt, ss_cold, ff_hot | quarc: convert | extracted core | yes | 388 s, 3 runs |
-| sine_tt | SNDR >= 46 dB | 49.8 dB | tt | quarc: sine | extracted core | yes | 498 s |
+| offset_mismatch | mean +- 3 sigma within +-12 mV | -9.79 ... +8.54 mV | tt, 30 samples | quarc: offset | extracted core | yes | 2626 s, 30 runs |
+| gain | within +-0.5 % | -0.038 % | tt | quarc: gain | extracted core | yes | 184 s |
+| dc_inputs | every input within +-1 LSB | 0 LSB (all sixteen on their predicted code) | tt, ss_cold, ff_hot | quarc: convert | extracted core | yes | 539 s, 3 runs |
+| sine_tt | SNDR >= 46 dB | 49.8 dB | tt | quarc: sine | extracted core | yes | 656 s |
 | power | <= 300 uW | 101.2 uW | tt | quarc: convert | extracted core | yes | (convert) |
 | sndr_model, sndr_model_stretch | >= 46 dB, 48 (stretch) | none | - | model | model | no: not built (pending) | - |
 | model_agreement | <= 0.1 LSB | none | - | model | model | no: not built (pending) | - |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | no corner | quarc: logic (Icarus) | RTL | yes | under 1 s |
 | flow_setup, flow_hold, flow_violations | slack >= 0, no violations | none | - | flow | - | no: not built (pending) | - |
-| sampling_order (own row) | 0 order violations | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: order | extracted core | yes | 161 s, 3 runs |
-| tracking_error (own row) | <= 0.1 LSB | 0.0008 / 0.0058 / 0.0004 LSB | tt / ss_cold / ff_hot | quarc: sampler_blk | extracted core | yes | 318 s, 3 runs |
-| comparator_decisions (own row) | 0 wrong of 16 | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator | schematic | yes | 19 s, 3 runs |
-| latch_decisions, latch_glitches (own rows) | 15 right reads, 0 glitches | 15, 0 at each | tt / ss_cold / ff_hot | quarc: latch_blk | schematic | yes | 16 s, 3 runs |
-| comparator_float_decisions (own row) | 0 wrong of 16, inputs floating, C_X = C_xr | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator_float | schematic | yes | 112 s, 3 runs |
+| sampling_order (own row) | 0 order violations | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: order | extracted core | yes | 233 s, 3 runs |
+| tracking_error (own row) | <= 0.1 LSB | 0.0008 / 0.0058 / 0.0004 LSB | tt / ss_cold / ff_hot | quarc: sampler_blk | extracted core | yes | 401 s, 3 runs |
+| comparator_decisions (own row) | 0 wrong of 16 | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator | schematic | yes | 21 s, 3 runs |
+| latch_decisions, latch_glitches (own rows) | 15 right reads, 0 glitches | 15, 0 at each | tt / ss_cold / ff_hot | quarc: latch_blk | schematic | yes | 18 s, 3 runs |
+| comparator_float_decisions (own row) | 0 wrong of 16, inputs floating, C_X = C_xr | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator_float | schematic | yes | 139 s, 3 runs |
 
 Y's range over the convert runs (design review R1): 0.018 ... 1.091 V at
 tt, 0.216 ... 1.121 V at ss_cold, -0.014 ... 1.112 V at ff_hot, inside
@@ -97,7 +98,7 @@ tt, 0.216 ... 1.121 V at ss_cold, -0.014 ... 1.112 V at ff_hot, inside
 at ss_cold, 149.9 uW at ff_hot. The planted faults are caught in the same
 run: in quarc.toml the register's trial bits in the wrong order (logic),
 chi drawn with 13 units (cdac_dnl) and chi drawn on the sampled plate
-(gain), 3 of 3 in 320 s; in cdac_core.toml the bridge's nodes swapped in
+(gain), 3 of 3 in 381 s; in cdac_core.toml the bridge's nodes swapped in
 the layout script's legend (lvs), 1 of 1.
 
 The drawn core's capacitance matrix (tools/capmatrix.py on that
