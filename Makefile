@@ -35,6 +35,13 @@
 #                (tools/crossings_table.py). Fails when a run fails.
 #   make corners the same loop at the three locked corners (tt, ss_cold,
 #                ff_hot), to renew the block benches' figures
+#   make model   the model bench (benches/model/run.py: block runs, the transistors' X
+#                levels, model/quarc.py) at MODEL_CORNER (default tt), through signoff sim,
+#                in build/model/CORNER
+#   make model-agreement  too long for CI: the model bench on 30 mismatch samples, on chi
+#                drawn with 13 units and on a coupling probe from X to bp3
+#                (tools/model_cases; logs in build/model-agreement). Fails when a run fails
+#                or a case misses
 #   make clean   remove what these targets build
 #
 # vlnggen names its library after the first argument that ends in ".v", so
@@ -71,7 +78,7 @@ CROSS_HIDE    := rt vs s_y vn qs x20 xf qd qr son
 # at most two simulations at once (the machine is shared)
 CROSS_JOBS    := 2
 
-.PHONY: all layout plots logic test convert topsw-layout crossings corners cross-runs transitions clean
+.PHONY: all layout plots logic test convert topsw-layout crossings corners cross-runs transitions model model-agreement clean
 
 CORE_GDS     := build/layout/cdac_core.gds
 
@@ -172,5 +179,14 @@ transitions: all
 	if grep -q "^FAILED" $(TR_OUT)/compare.log; then status=1; fi; \
 	exit $$status
 
+# The model bench at one corner (MODEL_CORNER, default tt), in its own folder.
+MODEL_CORNER ?= tt
+model: $(CORE_GDS)
+	signoff sim signoff/quarc.toml model --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER)
+
+# Too long for CI: the model's agreement on cases with large answers (design review R12).
+model-agreement: $(CORE_GDS)
+	sh tools/model_cases
+
 clean:
-	rm -rf $(RTL_BUILD) $(BENCH_BUILD) $(TBENCH_BUILD) build/logic build/topsw build/layout $(CROSS_LOGS) $(TR_OUT)
+	rm -rf $(RTL_BUILD) $(BENCH_BUILD) $(TBENCH_BUILD) build/logic build/topsw build/layout $(CROSS_LOGS) $(TR_OUT) build/model build/model-agreement

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Writes QUARC's bench decks: the CDAC linearity decks benches/dnl.sp and
-benches/carries.sp, and the whole-converter decks benches/convert.sp,
+benches/carries.sp (and the model bench's benches/model/levels.sp), and the whole-converter decks benches/convert.sp,
 benches/sine.sp, benches/offset.sp and benches/gain.sp.
 
 Both hold the whole macro (sampler, drivers, cdac_core, preamplifier and
@@ -38,6 +38,13 @@ def dnl_windows():
 
 def carry_windows():
     return [[0, 255]] + [[16 * w - 1, 16 * w] for w in range(1, 16)]
+
+
+def model_windows():
+    """The carries, and the sixteen transitions 16k+7 to 16k+8 where bp3 alone rises over
+    bp2..bp0 falling: X's couplings to the LSB side's plates show there with the opposite
+    sign to the carries (design review R11, R12)."""
+    return carry_windows() + [[16 * w + 7, 16 * w + 8] for w in range(16)]
 
 
 def ns(t):
@@ -100,13 +107,14 @@ def deck(bench, windows, about, core_only=False, data=None):
     surroundings, and the register's stand-ins drive them through 50 Ohm (no kit buffer)."""
     rst, bits, tstop = schedule(windows)
     data = data or bench
+    reader = "benches/model/run.py" if bench == "model_levels" else f"tools/quarc_meas.py {data}"
     bnames = [f"b{i}" for i in range(7, -1, -1)]
     out = [f"{bench}: {about} (written by tools/gen_benches.py: edit the generator, not this deck)",
            "* The macro with its clock held low; the register's outputs stand in as",
            ("* pwl sources through 50 Ohm (the register's output resistance)." if core_only else
             "* pwl sources through the kit's buf_2 on VDDD.") + " Each window: top plates reset",
            f"* for {ns(T_RESET)}s with the drivers holding its first code, then a code every",
-           f"* {ns(T_CODE)}s. tools/quarc_meas.py {data} reads {data}.dat and prints the figures."]
+           f"* {ns(T_CODE)}s. {reader} reads {data}.dat and prints the figures."]
     if core_only:
         out += ["* Only cdac_core is a cell here (its extracted layout): the sampler, drivers,",
                 "* preamplifier and latch are its surroundings, from their schematics."]
@@ -307,6 +315,10 @@ def decks():
         "benches/core_carries.sp": deck("core_carries", carry_windows(),
                                         "the drawn core's DNL at the fifteen major carries, endpoint LSB",
                                         core_only=True, data="carries"),
+        "benches/model/levels.sp": deck("model_levels", model_windows(),
+                                        "X levels at the carries and at 16k+7 to 16k+8, endpoint LSB, for the "
+                                        "model bench (benches/model/run.py adds the kit's header and the cells)",
+                                        data="levels"),
         "benches/convert.sp": convert_deck(),
         "benches/sine.sp": sine_deck(),
         "benches/offset.sp": search_deck("offset", "converter offset at transition 1, by bisection",
