@@ -1,0 +1,349 @@
+#!/usr/bin/env python3
+"""QUARC behavioural model: the charge equations of the array (architecture, section 2), a
+conversion at a time, general over a capacitance matrix.
+
+One conversion. At the sampling instant the top plates x, y and the comparator's reference
+input xr sit at VCM and the sampled bottom plates bp7..bp0, bpt at VIN; the fixed nodes sit at
+their sampling voltages (the resets' gates high). Each floating node n then keeps its charge
+    Q_n = sum_m C_nm (V_n - V_m)                       (+ a kT/C draw when ktc is on)
+while the fixed nodes move to their converting voltages (what the resets leave) and the
+drivers force each bottom plate to VREF or VSSA (bpt to VSSA). A trial solves
+    sum_m C_nm (V_n - V_m) + q_y(V_y) = Q_n + integral of the leakage since the sampling instant
+for x, y, xr (q_y: Y's junction charge beyond its value at VCM, a few Newton steps), and keeps
+its bit when x - xr < offset (+ a seeded noise draw). Eight trials, MSB first.
+
+Figures, in endpoint LSB (tools/quarc_meas.py's conventions: DNL at k is the step from code
+k-1 to k):
+  dac levels    x - xr at every code with VIN = VCM fixed, as the DNL bench reads X levels;
+  transitions   V_k, k = 1..255, by bisection on VIN (SEARCH_STEPS halvings, no noise);
+                LSB = (V_255 - V_1)/254, DNL at k = 2..255, INL at k = 1..255;
+  carries       DNL at 16k (k = 1..15) and the worst, the signed value of largest magnitude;
+  SNDR          a coherent record of N codes (J periods, J prime to N, near fs/10), centred on
+                VREF/2, amplitude VREF/2 less AMPLITUDE_MARGIN_LSB, with the comparator's
+                noise, kT/C and leakage on (numpy default_rng(seed));
+  mismatch      seed s draws every unit of every group on its own (default_rng(s)).
+
+Usage: quarc.py PARAMS.json [--seed N] [--points N] [--seeds S] [--out DIR]
+"""
+import argparse
+import csv
+import math
+import os
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+import quarc_meas as qm  # noqa: E402
+from quarc_params import FLOATING, PLATES, ParamError, ideal_params, load, pair  # noqa: E402,F401
+
+NCODES = qm.NCODES
+BITS = 8
+CARRIES = [16 * k for k in range(1, 16)]
+SEARCH_STEPS = 48              # halvings of the 2 VREF search range: about 1e-14 V
+SEARCH_RANGE = (-0.5, 1.5)     # in VREF
+NEWTON_STEPS = 4               # Y's junction charge: a few percent of Y's capacitance at most
+RECORD_POINTS = 4096
+AMPLITUDE_MARGIN_LSB = 1.0
+RECORD_PHASE = 0.25            # rad: no sample of the record falls on mid-scale
+K_BOLTZMANN = 1.380649e-23
+
+
+def build(p, cm=None):
+    """The array's matrices from checked parameters (cm: a perturbed pair matrix)."""
+    cm = p["cmatrix_f"] if cm is None else cm
+    fixed = sorted(p["fixed_v_sample"])
+    idx = {n: i for i, n in enumerate(FLOATING)}
+    k = np.zeros((3, 3))
+    bp = np.zeros((3, len(PLATES)))
+    bf = np.zeros((3, len(fixed)))
+    for (a, b), c in cm.items():
+        for n, m in ((a, b), (b, a)):
+            if n not in idx:
+                continue
+            i = idx[n]
+            k[i, i] += c
+            if m in idx:
+                k[i, idx[m]] -= c
+            elif m in PLATES:
+                bp[i, PLATES.index(m)] += c
+            else:
+                bf[i, fixed.index(m)] += c
+    if np.linalg.cond(k) > 1e12:
+        raise ParamError("a floating node has no capacitance to a driven or fixed node")
+    dfix = np.array([p["fixed_v_convert"][n] - p["fixed_v_sample"][n] for n in fixed])
+    ydc = np.array(p["y_dc_f"], float)
+    leak = {n: np.array(p["leak_a"][n], float) for n in FLOATING}
+    return {"k": k, "kinv": np.linalg.inv(k), "bp": bp,
+            "base": k @ np.full(3, p["vcm"]) + bf @ dfix,
+            "vref": p["vref"], "vss": p["fixed_v_convert"]["vssa"], "vcm": p["vcm"],
+            "ydc": ydc, "ynl": bool(np.any(ydc[:, 1] != 0)),
+            "leak": leak, "leaky": any(np.any(t[:, 1] != 0) for t in leak.values()),
+            "t": np.array(p["t_decide_s"]), "offset": p["comparator"]["offset_v"],
+            "noise": p["comparator"]["noise_v_rms"], "ktc": p["ktc"],
+            "kt": K_BOLTZMANN * (p["temp_c"] + 273.15)}
+
+
+def pwl_integral(table, v, v0):
+    """Integral from v0 to v of the table's piecewise-linear function (constant beyond it)."""
+    tv, tc = table[:, 0], table[:, 1]
+    slope = np.append(np.diff(tc) / np.diff(tv), 0.0)
+    g = np.concatenate(([0.0], np.cumsum(0.5 * (tc[1:] + tc[:-1]) * np.diff(tv))))
+
+    def prim(u):
+        u = np.asarray(u, float)
+        i = np.clip(np.searchsorted(tv, u, side="right") - 1, 0, len(tv) - 1)
+        du = u - tv[i]
+        inside = u >= tv[0]
+        return np.where(inside, g[i] + tc[i] * du + 0.5 * slope[i] * du * du, tc[0] * (u - tv[0]))
+
+    return prim(v) - prim(v0)
+
+
+def solve(a, rhs):
+    """Voltages of x, y, xr (columns) for charges rhs (rows: conversions)."""
+    v = rhs @ a["kinv"].T
+    if not a["ynl"]:
+        return v
+    ydc = a["ydc"]
+    for _ in range(NEWTON_STEPS):
+        f = v @ a["k"].T - rhs
+        f[:, 1] += pwl_integral(ydc, v[:, 1], a["vcm"])
+        jac = np.broadcast_to(a["k"], (len(v), 3, 3)).copy()
+        jac[:, 1, 1] += np.interp(v[:, 1], ydc[:, 0], ydc[:, 1])
+        v = v - np.linalg.solve(jac, f[:, :, None])[:, :, 0]
+    return v
+
+
+def drive(a, codes):
+    """Charge the drivers put on x, y, xr through the bottom plates, for each code."""
+    bits = (np.asarray(codes)[:, None] >> np.arange(BITS - 1, -1, -1)) & 1
+    lv = a["vss"] + (a["vref"] - a["vss"]) * bits
+    lv = np.hstack([lv, np.full((len(lv), 1), a["vss"])])      # bpt to VSSA
+    return lv @ a["bp"].T
+
+
+def sampled(a, vin):
+    """Charge terms of the sampling instant (all plates at VIN) for each input."""
+    vin = np.atleast_1d(np.asarray(vin, float))
+    return a["base"][None, :] - vin[:, None] * a["bp"].sum(axis=1)[None, :]
+
+
+def leak_current(a, v):
+    return np.column_stack([np.interp(v[:, i], a["leak"][n][:, 0], a["leak"][n][:, 1])
+                            for i, n in enumerate(FLOATING)])
+
+
+def convert(a, vin, rng=None):
+    """Codes for the inputs vin; rng (numpy Generator) draws kT/C (when ktc is on) and the
+    comparator's noise; None converts without noise."""
+    q0 = sampled(a, vin)
+    n = len(q0)
+    cn = np.zeros((n, BITS))
+    if rng is not None:
+        if a["ktc"]:
+            q0 = q0 + rng.standard_normal((n, 3)) * np.sqrt(a["kt"] * np.diag(a["k"]))[None, :]
+        cn = rng.standard_normal((n, BITS)) * a["noise"]
+    code = np.zeros(n, dtype=int)
+    qleak = np.zeros((n, 3))
+    tprev = 0.0
+    for i in range(BITS):
+        trial = code | (1 << (BITS - 1 - i))
+        q = q0 + drive(a, trial)
+        v = solve(a, q + qleak)
+        if a["leaky"]:                      # the trial's interval, at its own voltages
+            qleak = qleak + leak_current(a, v) * (a["t"][i] - tprev)
+            v = solve(a, q + qleak)
+        tprev = a["t"][i]
+        code = np.where(v[:, 0] - v[:, 2] < a["offset"] + cn[:, i], trial, code)
+    return code
+
+
+def dac_levels(a, vin=None):
+    """x - xr for codes 0..255 with the sampled input fixed (VCM unless given)."""
+    codes = np.arange(NCODES)
+    vin = a["vcm"] if vin is None else vin
+    v = solve(a, sampled(a, np.full(NCODES, vin)) + drive(a, codes))
+    return v[:, 0] - v[:, 2]
+
+
+def level_dnl(p, cm=None):
+    """{k: DNL} for k = 1..255 from the dac levels, endpoint LSB (as the DNL bench)."""
+    lv = dac_levels(build(p, cm))
+    windows = [[(c, float(lv[c])) for c in range(NCODES)],
+               [(0, float(lv[0])), (NCODES - 1, float(lv[-1]))]]
+    return qm.dnl_from_windows(windows)
+
+
+def transitions(a):
+    """{k: V_k} for k = 1..255: the lowest input that converts to k or above (no noise)."""
+    ks = np.arange(1, NCODES)
+    lo = np.full(ks.size, SEARCH_RANGE[0] * a["vref"])
+    hi = np.full(ks.size, SEARCH_RANGE[1] * a["vref"])
+    if np.any(convert(a, lo) >= ks) or np.any(convert(a, hi) < ks):
+        raise qm.MeasureError("the search range does not bracket every transition")
+    for _ in range(SEARCH_STEPS):
+        mid = 0.5 * (lo + hi)
+        up = convert(a, mid) >= ks
+        hi = np.where(up, mid, hi)
+        lo = np.where(up, lo, mid)
+    return {int(k): float(v) for k, v in zip(ks, 0.5 * (lo + hi))}
+
+
+def linearity(trans):
+    """DNL at k = 2..255 and INL at k = 1..255 from the transitions, endpoint LSB."""
+    lsb, dnl = qm.converter_dnl(trans, ks=range(2, NCODES))
+    inl = {k: (trans[k] - trans[1]) / lsb - (k - 1) for k in range(1, NCODES)}
+    return dnl, inl
+
+
+def carries(dnl):
+    """({16k: DNL}, worst signed carry DNL); a carry not in dnl fails."""
+    worst = qm.carry_dnl(dnl)
+    return {k: dnl[k] for k in CARRIES}, worst
+
+
+def worst_abs(values):
+    """Largest magnitude among the values (fails on none)."""
+    values = list(values)
+    if not values:
+        raise qm.MeasureError("no values to pick a worst from")
+    return max(abs(v) for v in values)
+
+
+def record_cycles(points):
+    """Periods in a coherent record of `points` codes: prime to it, near points/10."""
+    j0 = points // 10
+    for d in range(points):
+        for j in (j0 - d, j0 + d):
+            if 0 < j < points / 2 and math.gcd(j, points) == 1:
+                return j
+    raise qm.MeasureError(f"no coherent record of {points} points")
+
+
+def sine_record(p, seed, points=RECORD_POINTS, a=None):
+    """(vin, codes, cycles) of the coherent record, noise, kT/C and leakage on, seeded."""
+    a = build(p) if a is None else a
+    j = record_cycles(points)
+    amp = p["vref"] / 2 - AMPLITUDE_MARGIN_LSB * p["vref"] / NCODES
+    n = np.arange(points)
+    vin = p["vref"] / 2 + amp * np.sin(2 * np.pi * j * n / points + RECORD_PHASE)
+    return vin, convert(a, vin, np.random.default_rng(seed)), j
+
+
+def sigma_unit(p):
+    """One unit's relative mismatch sigma (the kit's MIM rule)."""
+    area = (p["unit_w_um"] + p["mim_dw_um"]) * (p["unit_l_um"] + p["mim_dw_um"])
+    return p["mim_sigma_pct_um"] / 100.0 / math.sqrt(area)
+
+
+def mismatched(p, seed):
+    """The pair matrix with every unit of every group drawn on its own (default_rng(seed))."""
+    rng = np.random.default_rng(seed)
+    cm = dict(p["cmatrix_f"])
+    s = sigma_unit(p) * p["c0_f"]
+    for g in p["groups"]:
+        k = pair(g["top"], g["bottom"])
+        cm[k] = cm[k] + s * float(rng.standard_normal(g["units"]).sum())
+    return cm
+
+
+def mismatch(p, seeds):
+    """[(seed, dnl_max, inl_max, worst carry)] over the seeds, transitions without noise."""
+    rows = []
+    for s in seeds:
+        dnl, inl = linearity(transitions(build(p, mismatched(p, s))))
+        rows.append((s, qm.dnl_max(dnl), worst_abs(inl.values()), carries(dnl)[1]))
+    return rows
+
+
+def three_sigma(values):
+    """(mean, mean - 3 sigma, mean + 3 sigma), sample sigma; fails on fewer than 2 values."""
+    v = np.asarray(list(values), float)
+    if v.size < 2:
+        raise qm.MeasureError("a 3-sigma bound needs at least 2 samples")
+    m, s = float(v.mean()), float(v.std(ddof=1))
+    return m, m - 3 * s, m + 3 * s
+
+
+def summaries(p):
+    """The matrix in C0, for the record, each beyond the units the groups place there:
+    p_y, p_x  Y's and X's capacitance to the fixed nodes and xr (chi's units taken out),
+    delta     X to Y (the bridge's units taken out),
+    N_to_bpM  X's and Y's capacitance to each bottom plate (not in p_x, p_y)."""
+    cm, c0 = p["cmatrix_f"], p["c0_f"]
+    own = {}
+    for g in p["groups"]:
+        k = pair(g["top"], g["bottom"])
+        own[k] = own.get(k, 0) + g["units"]
+    fixed = list(p["fixed_v_sample"])
+
+    def beyond(a, bs):
+        return sum(cm.get(pair(a, b), 0.0) / c0 - own.get(pair(a, b), 0) for b in bs)
+
+    out = {"p_y_c0": beyond("y", fixed + ["xr"]), "delta_c0": beyond("x", ["y"]),
+           "p_x_c0": beyond("x", fixed + ["xr"])}
+    for node in ("x", "y"):
+        for b in PLATES:
+            out[f"{node}_to_{b}_c0"] = beyond(node, [b])
+    return out
+
+
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(header)
+        w.writerows(rows)
+
+
+def run(p, seed=1, points=RECORD_POINTS, seeds=0, out=None):
+    """The CLI's figures as an ordered dict name -> number (files into out when given)."""
+    if points < RECORD_POINTS:
+        raise qm.MeasureError(f"the record needs at least {RECORD_POINTS} points")
+    a = build(p)
+    vin, codes, j = sine_record(p, seed, points, a)
+    dnl, inl = linearity(transitions(a))
+    each, worst = carries(dnl)
+    fig = {"sndr_db": qm.sndr_db(codes, j), "carry_dnl_model_lsb": worst,
+           "dnl_max_lsb": qm.dnl_max(dnl), "inl_max_lsb": worst_abs(inl.values()),
+           "carry_dnl_levels_lsb": carries(level_dnl(p))[1]}
+    fig.update({f"carry{k:03d}_lsb": v for k, v in each.items()})
+    if seeds:
+        rows = mismatch(p, range(1, seeds + 1))
+        mean, lo, hi = three_sigma(r[3] for r in rows)
+        fig.update({"carry_dnl_mismatch_mean_lsb": mean, "carry_dnl_mismatch_lo_lsb": lo,
+                    "carry_dnl_mismatch_hi_lsb": hi,
+                    "dnl_max_mismatch_lsb": max(r[1] for r in rows),
+                    "inl_max_mismatch_lsb": max(r[2] for r in rows)})
+    fig.update(summaries(p))
+    if out:
+        os.makedirs(out, exist_ok=True)
+        write_csv(os.path.join(out, "model_record.csv"), ["n", "vin_v", "code"],
+                  [(i, f"{v:.9g}", int(c)) for i, (v, c) in enumerate(zip(vin, codes))])
+        write_csv(os.path.join(out, "model_linearity.csv"), ["k", "dnl_lsb", "inl_lsb"],
+                  [(k, f"{dnl[k]:.6g}", f"{inl[k]:.6g}") for k in sorted(dnl)])
+    return fig
+
+
+def main(argv):
+    ap = argparse.ArgumentParser(prog="quarc.py", description="QUARC behavioural model")
+    ap.add_argument("params")
+    ap.add_argument("--seed", type=int, default=1, help="seed of the record's noise draws")
+    ap.add_argument("--points", type=int, default=RECORD_POINTS)
+    ap.add_argument("--seeds", type=int, default=0, help="mismatch seeds 1..S (S >= 2)")
+    ap.add_argument("--out", help="folder for model_record.csv and model_linearity.csv")
+    args = ap.parse_args(argv[1:])
+    try:
+        fig = run(load(args.params), args.seed, args.points, args.seeds, args.out)
+    except (ParamError, qm.MeasureError, OSError) as e:
+        print(f"quarc model: {e}", file=sys.stderr)
+        return 1
+    for k, v in fig.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
