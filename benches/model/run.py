@@ -43,7 +43,8 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, ROOT)
 
 import quarc_meas as qmeas          # noqa: E402
-from model import quarc as qm      # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import quarc as qm                 # noqa: E402
 
 FLOAT = ["x", "xr", "y"]
 DRIVEN = ["bp7", "bp6", "bp5", "bp4", "bp3", "bp2", "bp1", "bp0", "bpt"]
@@ -55,6 +56,8 @@ Y_ENDS = (-0.04, 1.17)          # Y's range (architecture, section 2)
 X_ENDS = (0.03, 1.17)           # X's range
 T_DECIDE = [50e-9 * (k + 1) for k in range(8)]   # h4 to the decisions at h6 .. h20
 RECORD = 4096
+MIM_DW_UM = 0.15                # the kit's MIM plate edge growth (sw_cap_mim_dw)
+MIM_SIGMA_PCT_UM = 0.47         # the kit's MIM mismatch, % um (sw_mm_cmim)
 SNDR_SEED = 1                   # the model's own noise draws: fixed
 
 
@@ -186,7 +189,9 @@ def pair_matrix(c, tag_nodes=NODES):
             seen += c[(a, b)]
         if a in FLOAT:
             pairs[f"{a}|other"] = max(-own - seen, 0.0)
-    return pairs
+    # only a floating node's pairs enter the charge equations (those between driven or
+    # fixed nodes carry the supplies' small-signal currents, not capacitance)
+    return {k: v for k, v in pairs.items() if set(k.split("|")) & set(FLOAT)}
 
 
 def unit_values(log, path, units):
@@ -198,6 +203,16 @@ def unit_values(log, path, units):
     if missing:
         raise BenchError(f"unit values not printed for {missing[:4]}")
     return vals
+
+
+def groups(units):
+    """The array's MIM groups from the extracted units: one group a pair of plates (the
+    dummies, both plates on vssa, are none)."""
+    count = {}
+    for _, a, b, _, _ in units:
+        if a != b:
+            count[(a, b)] = count.get((a, b), 0) + 1
+    return [{"name": f"{a}|{b}", "top": a, "bottom": b, "units": n} for (a, b), n in sorted(count.items())]
 
 
 def figures_line(name, value):
@@ -240,11 +255,11 @@ def main():
 
     # 3. the comparator: the preamplifier's offset and noise, its own block benches
     comp = {}
-    for deck, names in (("preamp", ("pa_offset_mv", "pa_gain")), ("preamp_noise", ("pa_noise_uv",))):
+    for deck, wanted in (("preamp", ("pa_offset_mv", "pa_gain")), ("preamp_noise", ("pa_noise_uv",))):
         with open(os.path.join(ROOT, "benches", "blocks", deck + ".sp")) as f:
             body = f.read().split("\n", 1)[1]
         out = ngspice(deck, [body.replace(".end\n", "").rstrip()], folder)
-        for n in names:
+        for n in wanted:
             mm = re.search(rf"^{n} = (\S+)\s*$", out, re.M)
             if not mm:
                 raise BenchError(f"{deck}: {n} not printed")
@@ -268,43 +283,42 @@ def main():
             pairs[key] = pairs.get(key, 0.0) + drawn[inst] - in_ac[inst]
     c_unit = sorted(in_ac.values())[len(in_ac) // 2]
 
-    params = qm.params_from_bench(
-        corner=env("SIGNOFF_CORNER"), vref=vref, vcm=vcm, vdd=vdd, temp_c=temp, c0_f=c_unit,
-        unit_w_um=units[0][3], unit_l_um=units[0][4], cmatrix_f=pairs,
-        groups=qm.groups_from_units([(a, b) for _, a, b, _, _ in units]),
-        fixed_v={"vcm": vcm, "rst_top": 0.0, "rst_y": 0.0, "vdda": vdd, "vssa": 0.0, "other": 0.0},
-        y_dc_f=y_dc, leak_a=leak_a, t_decide_s=T_DECIDE,
-        comparator={"offset_v": comp["pa_offset_mv"] * 1e-3, "noise_v_rms": comp["pa_noise_uv"] * 1e-6},
-        ktc=True)
-    with open(os.path.join(folder, "params.json"), "w") as f:
+    fixed_v = {"vcm": vcm, "rst_top": 0.0, "rst_y": 0.0, "vdda": vdd, "vssa": 0.0, "other": 0.0}
+    params = {
+        "corner": env("SIGNOFF_CORNER"), "vref": vref, "vcm": vcm, "vdd": vdd, "temp_c": temp,
+        "c0_f": c_unit, "unit_w_um": units[0][3], "unit_l_um": units[0][4],
+        "mim_dw_um": MIM_DW_UM, "mim_sigma_pct_um": MIM_SIGMA_PCT_UM,
+        "cmatrix_f": pairs, "groups": groups(units),
+        # the resets' charge injection is an offset that xr's replica turns into common
+        # mode; the model leaves it out (the offset bench measures the converter's)
+        "fixed_v_sample": fixed_v, "fixed_v_convert": fixed_v,
+        "y_dc_f": y_dc, "leak_a": leak_a, "t_decide_s": T_DECIDE,
+        "comparator": {"offset_v": comp["pa_offset_mv"] * 1e-3,
+                       "noise_v_rms": comp["pa_noise_uv"] * 1e-6},
+        "ktc": True}
+    path = os.path.join(folder, "params.json")
+    with open(path, "w") as f:
         json.dump(params, f, indent=1, sort_keys=True)
-    p = qm.load_params(os.path.join(folder, "params.json"))
+    p = qm.load(path)
 
     dnl_m = qm.level_dnl(p)
-    carries = [16 * k for k in range(1, 16)]
-    compared = sorted(dnl_t)
     print(f"{'k':>4} {'model':>9} {'transistors':>12} {'difference':>11}   (DNL at k, endpoint LSB)")
     worst = 0.0
-    for k in compared:
+    for k in sorted(dnl_t):
         d = dnl_m[k] - dnl_t[k]
         worst = max(worst, abs(d))
         print(f"{k:>4} {dnl_m[k]:>+9.4f} {dnl_t[k]:>+12.4f} {d:>+11.4f}")
-    rec = qm.record(p, points=RECORD, seed=SNDR_SEED)
-    qm.write_record(rec, os.path.join(folder, "model_record.csv"))
-    qm.write_linearity(p, os.path.join(folder, "model_linearity.csv"))
-    for name, value in qm.summary(p).items():
+    fig = qm.run(p, seed=SNDR_SEED, points=RECORD, out=folder)
+    fig["noise_uv"] = comp["pa_noise_uv"]
+    fig["offset_mv"] = comp["pa_offset_mv"]
+    fig["carry_dnl_transistor_lsb"] = qmeas.carry_dnl(dnl_t)
+    fig["carry_agreement_lsb"] = worst
+    for name, value in fig.items():
         figures_line(name, value)
-    figures_line("noise_uv", comp["pa_noise_uv"])
-    figures_line("offset_mv", comp["pa_offset_mv"])
-    figures_line("sndr_db", rec["sndr_db"])
-    figures_line("carry_dnl_model_lsb", qmeas.carry_dnl({k: dnl_m[k] for k in carries}))
-    figures_line("carry_dnl_transistor_lsb", qmeas.carry_dnl(dnl_t))
-    figures_line("carry_agreement_lsb", worst)
-
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, qmeas.MeasureError, OSError, ValueError, KeyError) as e:
+    except (BenchError, qmeas.MeasureError, qm.ParamError, OSError, ValueError, KeyError) as e:
         print(f"model bench: {e}", file=sys.stderr)
         sys.exit(1)
