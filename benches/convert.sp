@@ -36,11 +36,11 @@ xq vin vref vcm clk samp rst_top rst_y drv_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdda 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vins) v(eoc) v(rst_top) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xq.xcore.y) v(vdda) v(vrefs) v(vcms) i(vdda) i(vrefs) i(vcms)
+save v(vins) v(eoc) v(rst_top) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xq.xcore.y) v(xq.x) v(xq.xr) v(clk) v(cmp) v(samp) v(rst_y) v(drv_en) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(vdda) v(vrefs) v(vcms) i(vdda) i(vrefs) i(vcms)
 run
 let p_vdda = -v(vdda)*i(vdda)
 let p_vref = -v(vrefs)*i(vrefs)
 let p_vcm = -v(vcms)*i(vcms)
-wrdata convert.dat v(vins) v(eoc) v(rst_top) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xq.xcore.y) p_vdda p_vref p_vcm
+wrdata convert.dat v(vins) v(eoc) v(rst_top) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xq.xcore.y) v(xq.x) v(xq.xr) v(clk) v(cmp) v(samp) v(rst_y) v(drv_en) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) p_vdda p_vref p_vcm
 .endc
 .end

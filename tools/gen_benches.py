@@ -166,6 +166,14 @@ T_EOC_AFTER_S = 425e-9     # sampling instant (h4) to its EOC (next h1)
 # carries, one within an LSB of VREF (255.6), the largest steps first.
 CONVERT_LSB = [0.4, 255.6, 15.5, 239.5, 16.5, 240.5, 63.3, 191.7,
                127.5, 31.2, 128.5, 223.8, 96.4, 160.6, 4.2, 200.2]
+# convert's columns beyond what every converter deck writes: Y (its range is
+# a figure), and for the datasheet's conversion plot (tools/datasheet.py) the
+# top plate X, its mirror xr (the preamplifier's reference input), CLK, CMP,
+# the register's control outputs and the trial code b7..b0 as the macro gets
+# them (after the buffers). quarc_meas convert reads none of the latter.
+CONVERT_EXTRA = (["v(xq.xcore.y)", "v(xq.x)", "v(xq.xr)", "v(clk)", "v(cmp)",
+                  "v(samp)", "v(rst_y)", "v(drv_en)"]
+                 + [f"v(b{i})" for i in range(7, -1, -1)])
 # sine: full-scale amplitude less 0.5 % (codes 1 .. 254), coherent record
 SINE_AMPL = 0.595          # V, about VCM = 0.6 V
 
@@ -259,7 +267,7 @@ def convert_deck():
         ["Inputs in LSB: " + " ".join(str(v) for v in CONVERT_LSB) + ";",
          "each is held from the middle of the conversion before its own (the",
          "first from the start)."],
-        [vin], len(CONVERT_LSB), extra_save=["v(xq.xcore.y)"], power=True)
+        [vin], len(CONVERT_LSB), extra_save=CONVERT_EXTRA, power=True)
 
 
 def sine_deck():
