@@ -35,6 +35,14 @@
 #                (tools/crossings_table.py). Fails when a run fails.
 #   make corners the same loop at the three locked corners (tt, ss_cold,
 #                ff_hot), to renew the block benches' figures
+#   make datasheet  the datasheet's plots (docs/plots/dnl_inl.png, conversion.png,
+#                spectrum.png) and its figures table (docs/datasheet.md, between its
+#                markers) from a sign-off run's folder: RUN (default build/signoff/quarc,
+#                left by `signoff run signoff/quarc.toml`; make datasheet RUN=/path).
+#                RUN_LABEL names the run in the captions; CONVERT_RUN with CONVERT_LABEL,
+#                and MODEL_RECORD with MODEL_LABEL, take the conversion's table or the
+#                spectrum's record from elsewhere (tools/datasheet.py --help). Fails,
+#                writing nothing, when an input is missing or garbled. Needs matplotlib.
 #   make clean   remove what these targets build
 #
 # vlnggen names its library after the first argument that ends in ".v", so
@@ -71,7 +79,7 @@ CROSS_HIDE    := rt vs s_y vn qs x20 xf qd qr son
 # at most two simulations at once (the machine is shared)
 CROSS_JOBS    := 2
 
-.PHONY: all layout plots logic test convert topsw-layout crossings corners cross-runs transitions clean
+.PHONY: all layout plots logic test convert topsw-layout crossings corners cross-runs transitions datasheet clean
 
 CORE_GDS     := build/layout/cdac_core.gds
 
@@ -171,6 +179,20 @@ transitions: all
 	done 2>&1 | tee $(TR_OUT)/compare.log; \
 	if grep -q "^FAILED" $(TR_OUT)/compare.log; then status=1; fi; \
 	exit $$status
+
+# the datasheet: a sign-off run's folder and the words its captions use
+RUN          ?= build/signoff/quarc
+RUN_LABEL    ?=
+CONVERT_RUN  ?=
+CONVERT_LABEL ?=
+MODEL_RECORD ?=
+MODEL_LABEL  ?=
+
+datasheet:
+	$(PYTHON) tools/datasheet.py $(RUN) --plots docs/plots --sheet docs/datasheet.md \
+		$(if $(RUN_LABEL),--run-label "$(RUN_LABEL)") \
+		$(if $(CONVERT_RUN),--convert-run $(CONVERT_RUN) --convert-label "$(CONVERT_LABEL)") \
+		$(if $(MODEL_RECORD),--model-record $(MODEL_RECORD) --model-label "$(MODEL_LABEL)")
 
 clean:
 	rm -rf $(RTL_BUILD) $(BENCH_BUILD) $(TBENCH_BUILD) build/logic build/topsw build/layout $(CROSS_LOGS) $(TR_OUT)

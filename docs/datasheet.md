@@ -1,0 +1,269 @@
+# QUARC datasheet
+
+8-bit, 2 MS/s single-ended SAR ADC macro on the sky130 kit. Status: not
+signed off. The last whole sign-off run (CI of commit 737e75d) ends SIGNOFF
+OPEN: the behavioural model, the register's OpenROAD flow and the rows that
+need them are not built yet (section 7, "Not met"). Every figure below says
+what it was simulated on (its view) and which run made it.
+
+The figures table (section 7) and the plots (section 8) are written by
+`make datasheet` (tools/datasheet.py) from a sign-off run's folder; the rest
+of this sheet is written by hand.
+
+## 1. What QUARC is
+
+QUARC converts one analog input, 0 to VREF = 1.2 V, to an 8-bit code at up
+to 2 MS/s (one conversion every ten cycles of a 20 MHz clock), for the
+general-purpose analog inputs of a microcontroller. It samples the input on
+the bottom plates of a 4+4 split capacitor array whose bridge is exactly two
+unit capacitors, with a 14-unit compensation capacitor on the LSB side, so
+that the weights are binary without a fractional bridge or any trim (QUARC
+specification, "The technique"). A PMOS-input preamplifier with resistor
+loads and a StrongARM latch compare the MSB top plate X with its mirror xr;
+the successive-approximation register is synthesisable SystemVerilog
+(rtl/sar.sv). The macro (blocks/quarc.sp) holds the sampler, the bottom-plate
+drivers, the drawn core cdac_core (array, top-plate resets, X's mirror), the
+preamplifier and the latch; the register sits outside it on the digital
+supply. No block is trimmed; there is no feedback amplifier and no
+self-biased block (section 10).
+
+## 2. Pins
+
+### 2.1 The macro (subcircuit quarc)
+
+Logic levels of the macro's control inputs are those of VDDA; in every run
+they come from the register through the kit's sky130_fd_sc_hd__buf_2 on
+VDDD, with VDDD = VDDA. Other VDDD and VDDA pairings were not run.
+
+| pin | direction | domain | meaning |
+|---|---|---|---|
+| vin | in | analog, 0 ... VREF | The input. Its source charges the 31 sampled units (31 C0: 1.07 pF typical, 1.19 pF at cap high) and the sampler's junctions from h2 to h4 (50 ns); every figure is run with a 1 kOhm source. |
+| vref | in | analog, 1.2 V | The reference: the drivers pull each bottom plate to VREF or VSSA at every trial. The macro has no decoupling; every figure is run with a 50 Ohm source. |
+| vcm | in | analog, 0.6 V | Mid-scale: the top-plate resets hold X, Y and xr at VCM from h1 to h3 (Y) or h4 (X, xr); xr then floats as the preamplifier's reference. Every figure is run with a 1 kOhm source. |
+| clk | in | CLK, 20 MHz | The latch evaluates while CLK is high and holds CMP while it is low; one minimum inverter loads the pin (the latch's clock buffer). The same CLK clocks the register. |
+| samp | in | register output | Sampler on request, h2 to h4. The sampler's own interlock opens its gates only after DRV_EN has been low for a delay, and closes them only after RST_TOP has been low for a delay (QUARC architecture, section 4). |
+| rst_top | in | register output | High: X and xr held at VCM. Its fall at h4 is the sampling instant. |
+| rst_y | in | register output | High: Y (the LSB top plate, inside cdac_core) held at VCM. Falls at h3, one half cycle before rst_top. |
+| drv_en | in | register output | High: the drivers hold every bottom plate at VREF or VSSA (h5 to the next h2); low: all driver outputs off. |
+| b7 ... b0 | in | register output | The trial code, MSB first: bK = 1 puts group K's bottom plates at VREF (8 4 2 1 units on X for b7..b4, on Y for b3..b0). |
+| cmp | out | VDDA logic | The decision, held by a NOR SR latch from one CLK rising edge to the next: 1 when X < VCM (keep the trial bit). |
+| vdda, vssa | supply | analog | 1.7 to 1.9 V. Supplies the sampler's and drivers' logic, the resets' gate inverters, the preamplifier and the latch. |
+
+### 2.2 The register (module sar, rtl/sar.sv)
+
+| pin | direction | domain | meaning |
+|---|---|---|---|
+| clk | in | CLK | 20 MHz, 50 % duty; half cycles h0 ... h19 of 25 ns, h0 a rising edge. |
+| rst_n | in | CLK (release) | Asynchronous reset, active low: parks the register (RST_TOP 1, RST_Y 1, DRV_EN 0, SAMP 0, B 0, DOUT 0, EOC 0). Its release must come from logic clocked by CLK and meet recovery to a CLK rising edge. |
+| start | in | CLK | Synchronous to CLK: read at the CLK rising edge that would be h2. High there: a conversion begins (back to back while it stays high); low: the register parks and reads START again at every rising edge. |
+| cmp | in | from the macro | The latch's decision, read at the CLK falling edges h7 ... h19 and h1. |
+| samp, rst_top, rst_y, drv_en, b[7:0] | out | to the macro | As in 2.1; each comes straight from a flip-flop or from a two-input gate of two flip-flops clocked on opposite edges (one clean transition an edge). |
+| dout[7:0] | out | to the host | The last converted code; changes at h1 with EOC and then holds until the next EOC. |
+| eoc | out | to the host | High for one clock cycle (50 ns) from h1: DOUT is new. Every h1 of a running register posts a whole conversion. |
+| vddd, vssd | supply | digital | The register and its output buffers, 1.7 to 1.9 V; not in the power figure. |
+
+## 3. Timing
+
+CLK 20 MHz, ten clock cycles a conversion, half cycles h0 ... h19 of 25 ns
+(QUARC architecture, section 3; rtl/sar.sv). A conversion begins at h2 and
+posts its code at the next conversion's h1 (here called h21): 425 ns after
+its sampling instant h4. With START held high the register converts back to
+back at 2 MS/s.
+
+| edge | what happens |
+|---|---|
+| h0, CLK rising | the latch decides the previous conversion's last trial (B0) |
+| h1, CLK falling | the register reads it: DOUT and EOC (high for one cycle) change; RST_TOP and RST_Y rise while the drivers still hold the bottom plates |
+| h2, CLK rising | START is read; DRV_EN falls, SAMP rises; the sampler's gates open after its interlock delay: the bottom plates track VIN |
+| h3, CLK falling | RST_Y falls (Y floats); the first trial code 1000_0000 is set, drivers still off |
+| h4, CLK rising | RST_TOP falls: the sampling instant; SAMP falls, and the sampler opens after its interlock delay |
+| h5, CLK falling | DRV_EN rises with the trial 1000_0000 |
+| h6, h8, ... h20, CLK rising | the latch evaluates while CLK is high; the NOR SR latch holds CMP through the low half |
+| h7, h9, ... h19, CLK falling | the register reads CMP (keep the trial bit when 1) and sets the next trial |
+
+Host side:
+
+- START and rst_n are synchronous to CLK (QUARC design review of the plan,
+  "Review of the first whole circuit"): the register reads START at the CLK
+  rising edge that would be h2, and the release of rst_n must meet recovery
+  to a CLK rising edge. After the release, the first rising edge that finds
+  START high is h2 of the first conversion, whose EOC is the first posted.
+- START falling inside a conversion lets it finish through h1 and post its
+  EOC; a START pulse one conversion long gives one conversion.
+- EOC is high for one clock cycle from h1 (a CLK falling edge), and DOUT is
+  valid from that edge until the next EOC: a host clocked by CLK reads DOUT
+  at the rising edge h2 while EOC is high.
+- Setup, hold and recovery figures of the register come from its OpenROAD
+  flow, which is not built yet (rows flow_setup, flow_hold). In the
+  converter benches, where the register runs in d_cosim with bridge delays
+  and the kit's output buffers, EOC and DOUT change 0.36 ns after the CLK
+  falling edge and RST_TOP falls 0.5 ns after the CLK rising edge (run:
+  convert, tt); these are bench delays, not the synthesised register's.
+
+## 4. Supply, temperature and references
+
+| quantity | range or value | as run |
+|---|---|---|
+| VDDA (analog), VDDD (register) | 1.7 to 1.9 V | VDDD = VDDA at every corner |
+| temperature | -40 to 85 C | the corners of section 6 |
+| VREF | 1.2 V | through 50 Ohm, no decoupling |
+| VCM | 0.6 V | through 1 kOhm |
+| VIN source | - | 1 kOhm |
+| CLK | 20 MHz, 0 to VDDA | 1 ns edges through 50 Ohm |
+
+Power (row power) is the average that VDDA, VREF and VCM deliver at 2 MS/s,
+the register excluded (section 7). The convert bench also printed 64.7 uW at
+ss_cold and 149.9 uW at ff_hot in the run of 737e75d; the row judges tt
+alone.
+
+## 5. Input range and transfer
+
+Input 0 to VREF, single-ended against VSSA. The code is
+
+    D = floor(256 VIN / VREF), clipped to 0 ... 255
+
+with LSB = VREF/256 = 4.6875 mV, transition k (code k-1 to k) at
+k VREF/256 and a derived full-scale gain of exactly 1 (QUARC architecture,
+section 2). The figures table gives the measured gain error, offset (mean
++- 3 sigma of 30 mismatch samples) and DNL; the dc_inputs row converts
+sixteen inputs, some beside the 16-code carries, each within +-1 LSB of D
+at every corner. The offset is untrimmed.
+
+## 6. Corners
+
+The corners are those of the locked limits; every row holds at each, unless
+the row names fewer (gain, power and sine_tt at tt; the register's rows on
+no corner).
+
+| corner | process | VDDA | temperature | resistors, capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | nominal |
+| ss_cold | ss | 1.7 V | -40 C | high, high |
+| ff_hot | ff | 1.9 V | 85 C | low, low |
+
+Mismatch rows run 30 fixed-seed samples at tt. The block benches were also
+run at six crossings of these corners on the schematic core (QUARC design
+notes, section 8); those runs are not rows.
+
+## 7. Figures
+
+The table below is written by tools/datasheet.py from a sign-off run's
+values table and report; do not edit it by hand. View "extracted core,
+other blocks schematic": the drawn cdac_core simulated from its extraction
+(capacitance only), with the sampler, drivers, preamplifier, latch and the
+kit's buffers from their transistor schematics with estimated wire loads.
+
+<!-- figures: written by tools/datasheet.py -->
+
+From the CI run of commit 737e75d (signoff run signoff/quarc.toml, clean clone). Each figure is the sign-off's own (its values table); "view" says what was simulated: since cdac_core is drawn, every deck that holds it simulates its extraction (capacitance only) with the other blocks from their schematics, whatever signoff's netlist label says. Values are given at each corner of the group in the order of the corner(s) column; "worst" is the one nearest its limit.
+
+| row | limit | value(s) | corner(s) | worst | unit | view | run, bench | status |
+|---|---|---|---|---|---|---|---|---|
+| cdac_dnl | <= 0.3 | 0.02668 / 0.01841 / 0.02168 | tt / ss_cold / ff_hot | 0.02668 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench dnl | met |
+| carry_dnl_mismatch | mean +- 3 sigma of 30 samples within +-0.5 | -0.1417 ... +0.2394 | tt, 3sigma of 30 samples | +0.2394 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench carries | met |
+| carry_dnl_mismatch_stretch (stretch) | mean +- 3 sigma of 30 samples within +-0.3 (stretch: gates nothing) | -0.1417 ... +0.2394 | tt, 3sigma of 30 samples | +0.2394 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench carries | met (stretch) |
+| offset_mismatch | mean +- 3 sigma of 30 samples within +-12 | -9.791 ... +8.541 | tt, 3sigma of 30 samples | -9.791 at tt | mV | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench offset | met |
+| gain | within +-0.5 | -0.03772 | tt | -0.03772 at tt | % | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench gain | met |
+| dc_inputs | <= 1 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench convert | met |
+| sine_tt | >= 46 | 49.84 | tt | 49.84 at tt | dB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench sine | met |
+| sndr_model | >= 46 | not measured | - | - | dB | model | signoff run signoff/quarc.toml, bench model | not measured: the behavioural model (model/quarc.py) and its command bench are not built yet: no figure |
+| sndr_model_stretch (stretch) | >= 48 (stretch: gates nothing) | not measured | - | - | dB | model | signoff run signoff/quarc.toml, bench model | not measured: there is no [[bench]] named model yet |
+| power | <= 300 | 101.2 | tt | 101.2 at tt | uW | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench convert | met |
+| model_agreement | <= 0.1 | not measured | - | - | LSB | model | signoff run signoff/quarc.toml, bench model | not measured: the behavioural model is not built yet: no carry DNL from the model to compare with the transistors' (carries at tt on the extracted core: worst carry DNL, mean +- 3 sigma of 30 samples, -0.142 ... +0.239 LSB) |
+| logic_bench | <= 0 | 0 | no corner (command) | 0 | - | RTL (Icarus) | signoff run signoff/quarc.toml, bench logic | met |
+| logic_reset | <= 0 | 0 | no corner (command) | 0 | - | RTL (Icarus) | signoff run signoff/quarc.toml, bench logic | met |
+| flow_setup | >= 0 | not measured | - | - | ns | RTL/flow | signoff run signoff/quarc.toml, bench flow | not measured: the register's OpenROAD flow (sky130hd, slow and fast Liberty, 5 % derate) is not built yet |
+| flow_hold | >= 0 | not measured | - | - | ns | RTL/flow | signoff run signoff/quarc.toml, bench flow | not measured: the register's OpenROAD flow is not built yet |
+| flow_violations | <= 0 | not measured | - | - | - | RTL/flow | signoff run signoff/quarc.toml, bench flow | not measured: the register's OpenROAD flow is not built yet |
+| sampling_order (project's own row) | <= 0 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | - | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench order | met |
+| tracking_error (project's own row) | <= 0.1 | 0.0007642 / 0.005773 / 0.0004492 | tt / ss_cold / ff_hot | 0.005773 at ss_cold | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench sampler_blk | met |
+| comparator_decisions (project's own row) | <= 0 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | - | schematic | signoff run signoff/quarc.toml, bench comparator | met |
+| latch_decisions (project's own row) | >= 15 | 15 / 15 / 15 | tt / ss_cold / ff_hot | 15 at tt | - | schematic | signoff run signoff/quarc.toml, bench latch_blk | met |
+| latch_glitches (project's own row) | <= 0 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | - | schematic | signoff run signoff/quarc.toml, bench latch_blk | met |
+| comparator_float_decisions (project's own row) | <= 0 | 0 / 0 / 0 | tt / ss_cold / ff_hot, full=0 | 0 at tt | - | schematic | signoff run signoff/quarc.toml, bench comparator_float | met |
+
+Verdict of that run: SIGNOFF OPEN. SIGNOFF OPEN is not a sign-off: what fails stands on the list below.
+
+Not met, or not built yet (the project's pending list, each item with its reason):
+
+- row sndr_model: the behavioural model (model/quarc.py) and its command bench are not built yet: no figure
+- row model_agreement: the behavioural model is not built yet: no carry DNL from the model to compare with the transistors' (carries at tt on the extracted core: worst carry DNL, mean +- 3 sigma of 30 samples, -0.142 ... +0.239 LSB)
+- row flow_setup: the register's OpenROAD flow (sky130hd, slow and fast Liberty, 5 % derate) is not built yet
+- row flow_hold: the register's OpenROAD flow is not built yet
+- row flow_violations: the register's OpenROAD flow is not built yet
+- model (the project's own item): model/quarc.py: 4096-point SNDR and the carries from block-run parameters (pY, delta, pX, comparator offset and noise, leakage); not built yet
+- fault-model (the project's own item): the circuit fault that must move a figure of the model (chi of 13 units, drawn, failing a row on the model's own worst carry DNL): needs the model; not built yet
+- flow (the project's own item): flow/: the register through the stock OpenROAD flow, CORNERS = slow fast; not built yet
+- datasheet (the project's own item): docs/datasheet.md and its plots (docs/plots/*.png): not written yet
+- drivers-settling-x (the project's own item): drivers_blk's settling figure on X misses its 20 ns budget (architecture, section 4: 0.05 LSB in 20 ns) at tt (22.2 ns, 0.098 LSB), ss_cold_hv (30.2 ns, 0.278 LSB) and ff_passives_high (23.5 ns, 0.099 LSB), schematic: the bottom plates settle within 7.4 ns at every corner; after a full-scale step that leaves X over 100 LSB from the threshold, the preamplifier's input device on that side leaves saturation and its tail node's slow recovery reaches floating X through the gate (design notes, section 8). No decision is affected in the runs made (comparator, convert at nine corners); not mended: a clamp on the preamplifier's swing, or a bench that judges the plates and X - xr on steps that end near VCM, are the candidates
+- transitions-ff_hot (the project's own item): make transitions (design review R13): the converter's own DNL at code 128 at ff_hot is +0.172 LSB where the DNL bench reads +0.013, a difference of 0.158 LSB against the check's 0.1 (extracted core; ss_cold within, 0.066). Attempt 1 of 3 (a reset on the latch's tail) removed the comparator's decision memory but not this difference (0.14 at 128, 0.15 at 16) and failed the comparator row at ss_cold: reverted (design notes, section 9). Cause not yet split between comparator, sampling and reference
+- comparator-float-standin (the project's own item): comparator_float (design review R13) drives X's bottom plates by a stand-in of the drivers (pwl source, their measured output resistance, an ideal capacitor for their and the sampler's junctions) on kit MIM units, not by the drivers block on the drawn core: the bench on the real blocks is not built yet. The converter decks judge the real ones
+
+<!-- end of figures -->
+
+## 8. Plots
+
+Each plot carries a caption that names the run, bench, corners and view it
+was made from.
+
+- docs/plots/dnl_inl.png: DNL and INL against code at tt, ss_cold and
+  ff_hot, from the dnl bench of the run of 737e75d (extracted core). DNL is
+  the cdac_dnl figure's own; INL is its running sum against the line through
+  the sum's ends. The running sum closes at -0.83, -1.93 and -3.10 LSB at
+  code 255 against the bench's direct 0 -> 255 step, which takes X to about
+  1.57 V, beyond its range in a conversion; the endpoint LSB of the DNL
+  figures comes from that step.
+- docs/plots/conversion.png: one conversion at tt (input 127.5 LSB, code
+  127) with X and xr, the trial code, CLK, CMP and the register's controls,
+  half cycles h0 ... h21 marked; from a run of the convert bench at tt
+  (`signoff sim signoff/quarc.toml convert --corner tt`) with the deck that
+  writes these nodes, on 737e75d's circuit: the run of 737e75d did not
+  write them.
+- docs/plots/spectrum.png: today a test record, not the model's output (an
+  ideal 8-bit quantiser of a coherent sine, 409 cycles in 4096 points); its
+  caption and title say so. The model's record (bench model) is not built
+  yet.
+- docs/plots/cdac_core.png: the drawn core (`make plots`).
+
+## 9. Noise
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient run: no transient figure here (sine_tt's SNDR, the DNL, the
+decisions) contains device noise or kT/C noise. The noise figures are
+estimates from .noise: the preamplifier's input-referred noise is 125 / 112
+/ 141 uV rms at tt / ss_cold / ff_hot (run: preamp_noise, schematic; the
+clocked latch's own noise is not in it; QUARC design notes, section 8),
+against an architecture budget of 0.4 mV rms (QUARC architecture, section
+4). kT/C of the 31-unit sampled array is about 0.06 mV rms at 27 C by hand
+(sqrt(kT/1.07 pF)), not simulated.
+
+## 10. Stability and start-up
+
+The specification asks each feedback amplifier's stability and each
+self-biased block's start-up to be shown; QUARC has neither, so no such row
+applies (QUARC specification, "The specification table"; QUARC
+architecture, section 4). Block by block, from each block's schematic:
+
+- sampler (blocks/sampler.sp): nine transmission gates and their interlock,
+  static CMOS gates and inverters (long-channel delays). No bias, no
+  amplifier: every node is set by its logic inputs.
+- cdac_core (blocks/cdac_core.sp, cdac.sp, topsw.sp): MIM capacitors and
+  three complementary reset switches, each with one gate inverter. Passive
+  but for the switches; no bias, no loop.
+- drivers (blocks/drivers.sp): tri-state inverters with a break-before-make
+  predrive (NAND3 and NOR3 whose third inputs are the other device's gate,
+  inverted). That loop is logic, not an amplifier: for each value of bK and
+  DRV_EN it has one state (bK = 1: PMOS on; bK = 0: NMOS on; DRV_EN low:
+  both off), with no second stable state to start from.
+- preamp (blocks/preamp.sp): open loop, no feedback. Its tail mirrors a
+  diode whose current a res_high_po resistor to VSSA sets: a
+  resistor-referenced bias with one operating point, I = (VDDA - Vsg) / R_B,
+  which flows as soon as VDDA rises. It is not self-biased, so it has no
+  zero-current state and needs no start-up circuit.
+- latch (blocks/latch.sp): a StrongARM, regenerative on purpose and reset
+  every cycle (both outputs and both input-pair drains pulled to VSSA while
+  CLK is low), so each decision starts from the same state; the NOR SR latch
+  after it is storage, written at every decision; the clock buffer is three
+  inverters. None of it is a bias.
+- register (rtl/sar.sv): digital; rst_n puts it in its parked reset state,
+  and every flip-flop resets to 0.
