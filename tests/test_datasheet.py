@@ -617,8 +617,16 @@ class Table(unittest.TestCase):
             ds.check_views(conf, self.p.dir, {"comparator"})
         ds.check_views(conf, self.p.dir, {"dnl", "logic"})
 
+    def test_the_projects_decks_agree_with_the_mapping(self):
+        root = os.path.join(HERE, "..")
+        conf = ds.load_config(os.path.join(root, "signoff", "quarc.toml"), root)
+        benches = set(conf["benches"]) | {s["figure"].split(".")[0] for s in conf["specs"]}
+        ds.check_views(conf, root, benches)
+        self.assertEqual(ds.bench_view("dnl"), ds.VIEW_EXTRACTED)
+        self.assertEqual(ds.bench_view("comparator"), ds.VIEW_SCHEMATIC)
+
     def test_pending_in_plain_words(self):
-        words = ds.pending_words(ds.read_pending(os.path.join(self.p.dir, "signoff/pending")), "q")
+        words = ds.pending_words(ds.read_pending(os.path.join(self.p.dir, "signoff/pending")))
         self.assertEqual(words, ["- row sndr_model: the model is not built yet",
                                  "- model (the project's own item): the model and its bench: not built yet"])
 

@@ -212,7 +212,7 @@ def deck_holds(path, root, cells):
     """True when the deck (with its includes) instantiates one of cells."""
     for ln in deck_lines(path, root):
         words = ln.split()
-        if not words[0][0] in "xX":
+        if words[0][0] not in "xX":
             continue
         plain = [w for w in words[1:] if "=" not in w]
         if plain and plain[-1] in cells:
@@ -398,7 +398,6 @@ def table_lines(conf, values, report, pending, config_label):
     corner_order = [c["name"] for c in conf["corners"]]
     lines = ["| row | limit | value(s) | corner(s) | worst | unit | view | run, bench | status |",
              "|---|---|---|---|---|---|---|---|---|"]
-    used = set()
     for spec in conf["specs"]:
         name = spec["name"]
         bench = spec["figure"].split(".", 1)[0]
@@ -469,11 +468,10 @@ def table_lines(conf, values, report, pending, config_label):
             lines.append(f"| {cell(label)} | {cell(limit_text(spec))} | {cell(' / '.join(vals))} | "
                          f"{cell(corner_text)} | {cell(worst_text)} | {cell(unit or '-')} | "
                          f"{cell(view)} | {cell(run)} | {cell(status)} |")
-        used.add(name)
     return lines
 
 
-def pending_words(pending, name):
+def pending_words(pending):
     """The pending file in plain words, one item a line."""
     out = []
     for key, reason in pending:
@@ -502,7 +500,7 @@ def figures_section(conf, values, report, pending, run_label, config_label):
               + (" SIGNOFF OPEN is not a sign-off: what fails stands on the list below."
                  if verdict == "OPEN" else ""), ""]
     lines += ["Not met, or not built yet (the project's pending list, each item with its reason):", ""]
-    lines += pending_words(pending, conf["name"]) or ["- nothing"]
+    lines += pending_words(pending) or ["- nothing"]
     lines += ["", FIGURES_END]
     return lines
 
@@ -677,7 +675,7 @@ def plot_conversion(conv, vdd, vref, label):
         a3.text(-0.008, off + 0.4, name, fontsize=6.5, ha="right", va="center",
                 transform=a3.get_yaxis_transform())
     a3.set_yticks([])
-    a3.set_xlabel(f"time from h0 (ns); h4 = sampling instant, EOC at h21")
+    a3.set_xlabel("time from h0 (ns); h4 = sampling instant, EOC at h21")
     a3.set_xlim((t0 - hs[0]) * 1e9, (t1 - hs[0]) * 1e9)
     for a in (a1, a2, a3):
         for i, h in enumerate(hs):
@@ -786,11 +784,7 @@ def build(args):
     outputs = {}
     root = args.root
     run = args.run_dir
-    conf = None
-    try:
-        conf = load_config(args.config, root)
-    except SheetError as e:
-        raise SheetError(str(e))
+    conf = load_config(args.config, root)
     run_label = args.run_label or f"the run of signoff run {args.config_label} in {run}"
     vref = None
     for c in conf["corners"]:
@@ -865,7 +859,8 @@ def build(args):
         if values is None or report is None:
             raise SheetError("no values or no report (above)")
         pending = read_pending(args.pending)
-        benches = {s["figure"].split(".", 1)[0] for s in conf["specs"]}
+        # the rows' benches and the plots' (dnl, convert)
+        benches = {s["figure"].split(".", 1)[0] for s in conf["specs"]} | {"dnl", "convert"}
         check_views(conf, root, benches)
         section = figures_section(conf, values, report, pending, run_label, args.config_label)
         if not os.path.isfile(args.sheet):
@@ -887,8 +882,8 @@ def parse_args(argv):
     ap.add_argument("--sheet", default=os.path.join(ROOT, "docs", "datasheet.md"))
     ap.add_argument("--pending", default=os.path.join(ROOT, "signoff", "pending"))
     ap.add_argument("--config", default=os.path.join(ROOT, "signoff", "quarc.toml"))
-    ap.add_argument("--config-label", default="signoff/quarc.toml",
-                    help="the configuration as the sheet names it")
+    ap.add_argument("--config-label",
+                    help="the configuration as the sheet names it (default: its path from --root)")
     ap.add_argument("--root", default=ROOT, help="the project's root (decks, limits)")
     ap.add_argument("--run-label", help="the run as captions name it (default: its folder)")
     ap.add_argument("--convert-run", help="take convert.dat from this folder's spec/convert/tt/")
@@ -896,6 +891,8 @@ def parse_args(argv):
     ap.add_argument("--model-record", help="take the spectrum's record from this file")
     ap.add_argument("--model-label", help="the caption's words for --model-record")
     args = ap.parse_args(argv)
+    if args.config_label is None:
+        args.config_label = os.path.relpath(args.config, args.root)
     if args.convert_run and not args.convert_label:
         ap.error("--convert-run needs --convert-label")
     if args.model_record and not args.model_label:
@@ -905,6 +902,13 @@ def parse_args(argv):
 
 def main(argv):
     args = parse_args(argv)
+    try:
+        import matplotlib  # noqa: F401
+        import PIL  # noqa: F401
+    except ImportError as e:
+        print(f"datasheet: {e.name} is not installed (pip install matplotlib); nothing written",
+              file=sys.stderr)
+        return 1
     try:
         outputs, sheet = build(args)
     except SheetError as e:
