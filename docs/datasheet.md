@@ -41,12 +41,12 @@ VDDD, with VDDD = VDDA. Other VDDD and VDDA pairings were not run.
 | vref | in | analog, 1.2 V | The reference: the drivers pull each bottom plate to VREF or VSSA at every trial. The macro has no decoupling; every figure is run with a 50 Ohm source. |
 | vcm | in | analog, 0.6 V | Mid-scale: the top-plate resets hold X, Y and xr at VCM from h1 to h3 (Y) or h4 (X, xr); xr then floats as the preamplifier's reference. Every figure is run with a 1 kOhm source. |
 | clk | in | CLK, 20 MHz | The latch evaluates while CLK is high and holds CMP while it is low; one minimum inverter loads the pin (the latch's clock buffer). The same CLK clocks the register. |
-| samp | in | register output | Sampler on request, h2 to h4. The sampler's own interlock opens its gates only after DRV_EN has been low for a delay, and closes them only after RST_TOP has been low for a delay (QUARC architecture, section 4). |
+| samp | in | register output | Sampler on, h2 to h4. The sampler's own interlock opens its gates only after DRV_EN has been low for a delay, and closes them only after RST_TOP has been low for a delay (QUARC architecture, section 4). |
 | rst_top | in | register output | High: X and xr held at VCM. Its fall at h4 is the sampling instant. |
 | rst_y | in | register output | High: Y (the LSB top plate, inside cdac_core) held at VCM. Falls at h3, one half cycle before rst_top. |
 | drv_en | in | register output | High: the drivers hold every bottom plate at VREF or VSSA (h5 to the next h2); low: all driver outputs off. |
 | b7 ... b0 | in | register output | The trial code, MSB first: bK = 1 puts group K's bottom plates at VREF (8 4 2 1 units on X for b7..b4, on Y for b3..b0). |
-| cmp | out | VDDA logic | The decision, held by a NOR SR latch from one CLK rising edge to the next: 1 when X < VCM (keep the trial bit). |
+| cmp | out | VDDA logic | The decision, set while CLK is high and held by a NOR SR latch until the next decision: 1 when X < VCM (keep the trial bit). |
 | vdda, vssa | supply | analog | 1.7 to 1.9 V. Supplies the sampler's and drivers' logic, the resets' gate inverters, the preamplifier and the latch. |
 
 ### 2.2 The register (module sar, rtl/sar.sv)
