@@ -35,6 +35,11 @@
 #                (tools/crossings_table.py). Fails when a run fails.
 #   make corners the same loop at the three locked corners (tt, ss_cold,
 #                ff_hot), to renew the block benches' figures
+#   make flow    the register through the stock OpenROAD flow for sky130hd
+#                ($FLOW_HOME; flow/config.mk, flow/sar.sdc), slow and fast
+#                Liberty corners, in build/flow (emptied first): flow/run
+#                prints setup_slack_ns, hold_slack_ns and violations (about
+#                1.5 min, two cores)
 #   make clean   remove what these targets build
 #
 # vlnggen names its library after the first argument that ends in ".v", so
@@ -71,7 +76,7 @@ CROSS_HIDE    := rt vs s_y vn qs x20 xf qd qr son
 # at most two simulations at once (the machine is shared)
 CROSS_JOBS    := 2
 
-.PHONY: all layout plots logic test convert topsw-layout crossings corners cross-runs transitions clean
+.PHONY: all layout plots logic test convert flow topsw-layout crossings corners cross-runs transitions clean
 
 CORE_GDS     := build/layout/cdac_core.gds
 
@@ -124,6 +129,9 @@ test: logic
 convert: all
 	signoff sim signoff/quarc.toml convert --corner tt
 
+flow:
+	sh flow/run
+
 topsw-layout:
 	rm -rf build/topsw
 	$(KLAYOUT_PYTHON) layout/topsw.py build/topsw
@@ -173,4 +181,4 @@ transitions: all
 	exit $$status
 
 clean:
-	rm -rf $(RTL_BUILD) $(BENCH_BUILD) $(TBENCH_BUILD) build/logic build/topsw build/layout $(CROSS_LOGS) $(TR_OUT)
+	rm -rf $(RTL_BUILD) $(BENCH_BUILD) $(TBENCH_BUILD) build/logic build/topsw build/layout build/flow $(CROSS_LOGS) $(TR_OUT)
