@@ -50,6 +50,11 @@
 #                and MODEL_RECORD with MODEL_LABEL, take the conversion's table or the
 #                spectrum's record from elsewhere (tools/datasheet.py --help). Fails,
 #                writing nothing, when an input is missing or garbled. Needs matplotlib.
+#   make flow    the register through the stock OpenROAD flow for sky130hd
+#                ($FLOW_HOME; flow/config.mk, flow/sar.sdc), slow and fast
+#                Liberty corners, in build/flow (emptied first): flow/run
+#                prints setup_slack_ns, hold_slack_ns and violations (about
+#                1.5 min, two cores)
 #   make clean   remove what these targets build
 #
 # vlnggen names its library after the first argument that ends in ".v", so
@@ -86,7 +91,7 @@ CROSS_HIDE    := rt vs s_y vn qs x20 xf qd qr son
 # at most two simulations at once (the machine is shared)
 CROSS_JOBS    := 2
 
-.PHONY: all layout plots logic test convert topsw-layout crossings corners cross-runs transitions model model-agreement datasheet clean
+.PHONY: all layout plots logic test convert topsw-layout crossings corners cross-runs transitions model model-agreement datasheet flow clean
 
 CORE_GDS     := build/layout/cdac_core.gds
 
@@ -138,6 +143,9 @@ test: logic
 
 convert: all
 	signoff sim signoff/quarc.toml convert --corner tt
+
+flow:
+	sh flow/run
 
 topsw-layout:
 	rm -rf build/topsw
@@ -210,4 +218,4 @@ datasheet:
 		$(if $(MODEL_RECORD),--model-record $(MODEL_RECORD) --model-label "$(MODEL_LABEL)")
 
 clean:
-	rm -rf $(RTL_BUILD) $(BENCH_BUILD) $(TBENCH_BUILD) build/logic build/topsw build/layout $(CROSS_LOGS) $(TR_OUT) build/model build/model-agreement
+	rm -rf $(RTL_BUILD) $(BENCH_BUILD) $(TBENCH_BUILD) build/logic build/topsw build/layout build/flow $(CROSS_LOGS) $(TR_OUT) build/model build/model-agreement
