@@ -291,6 +291,43 @@ def summaries(p):
     return out
 
 
+def carry_split(p):
+    """The worst carry's DNL split into its sources (design review R7): for each class of
+    the matrix, how much of it goes when that class alone is made ideal, in endpoint LSB.
+    Ideal means each group at its units times one unit of the LSB side (bp3's group over its
+    units, its own fringe included, so that a fringe every unit shares scales all alike), and
+    no coupling beyond the groups. Classes: p_y (Y to the fixed nodes and xr), delta (X to Y),
+    x_to_lsb (X to bp3..bp0, bpt), y_to_msb (Y to bp7..bp4), y_groups and x_groups (each
+    group's departure from its share). Returns ({class: LSB}, carry k, its DNL)."""
+    cm = p["cmatrix_f"]
+    own = {pair(g["top"], g["bottom"]): g["units"] for g in p["groups"]}
+    b3 = pair("y", "bp3")
+    if b3 not in own:
+        raise ParamError("carry_split: no group on y|bp3 to take the unit from")
+    u = cm[b3] / own[b3]
+    fixed = set(p["fixed_v_sample"]) | {"xr"}
+
+    def ideal(key):
+        return own.get(key, 0) * u
+
+    classes = {"p_y": [k for k in cm if "y" in k and (set(k) - {"y"}) <= fixed],
+               "delta": [pair("x", "y")],
+               "x_to_lsb": [pair("x", b) for b in ("bp3", "bp2", "bp1", "bp0", "bpt")],
+               "y_to_msb": [pair("y", b) for b in ("bp7", "bp6", "bp5", "bp4")],
+               "y_groups": [k for k in own if "y" in k and k != b3 and set(k) & set(PLATES)],
+               "x_groups": [k for k in own if "x" in k and set(k) & set(PLATES)]}
+    full = level_dnl(p)
+    k, worst = max(((c, full[c]) for c in CARRIES), key=lambda t: abs(t[1]))
+    out = {}
+    for name, keys in classes.items():
+        alt = dict(cm)
+        for key in keys:
+            if key in alt or own.get(key):
+                alt[key] = ideal(key)
+        out[name] = worst - level_dnl(p, alt)[k]
+    return out, k, worst
+
+
 def write_csv(path, header, rows):
     with open(path, "w", newline="") as f:
         w = csv.writer(f)

@@ -255,6 +255,37 @@ class Pieces(unittest.TestCase):
             self.assertAlmostEqual(s[k], v, delta=1e-9, msg=k)
 
 
+class CarrySplit(unittest.TestCase):
+    """Each source alone lands in its own class, with the carry it gives alone."""
+
+    def test_each_source_in_its_class(self):
+        cases = ((dict(pY=1.0), "p_y", 0.457), (dict(delta=0.01), "delta", -0.0705),
+                 (dict(x_to={"bp3": 0.01}), "x_to_lsb", -0.1605),
+                 (dict(y_to={"bp5": 0.01}), "y_to_msb", None))
+        for kw, name, want in cases:
+            split, k, worst = Q.carry_split(params(**kw))
+            for cls, v in split.items():
+                if cls != name:
+                    self.assertAlmostEqual(v, 0.0, delta=1e-9, msg=f"{kw}: {cls}")
+            self.assertAlmostEqual(split[name], worst, delta=1e-9, msg=str(kw))
+            if want is not None:
+                self.assertAlmostEqual(worst, want, delta=0.001, msg=str(kw))
+
+    def test_sources_of_both_signs_add_up(self):
+        split, k, worst = Q.carry_split(params(pY=0.4, delta=0.01))
+        self.assertGreater(split["p_y"], 0.15)
+        self.assertLess(split["delta"], -0.05)
+        self.assertAlmostEqual(sum(split.values()), worst, delta=0.005)
+
+    def test_larger_x_units_read_as_x_groups(self):
+        p = ideal_params()
+        for b, n in (("bp7", 8), ("bp6", 4), ("bp5", 2), ("bp4", 1)):
+            p["cmatrix_f"][f"x|{b}"] = n * C0 * 1.005      # X's units 0.5 % over Y's
+        split, k, worst = Q.carry_split(check(p))
+        self.assertGreater(worst, 0.05)                    # the MSB steps larger: carries long (about 16 x 0.5 %)
+        self.assertAlmostEqual(split["x_groups"], worst, delta=1e-9)
+
+
 def write(obj_or_text):
     f = tempfile.NamedTemporaryFile("w", suffix=".json", delete=False)
     f.write(obj_or_text if isinstance(obj_or_text, str) else json.dumps(obj_or_text))

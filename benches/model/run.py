@@ -28,8 +28,8 @@ nominal ones), the junction table, the leakage, the comparator and kT/C, and giv
 SNDR on a coherent record and its DNL at the transitions that the transistors measured.
 The model's parameters never come from the figure they are compared with (design review
 R12). Prints sndr_db, carry_dnl_model_lsb, carry_dnl_transistor_lsb, carry_agreement_lsb
-(the largest |model - transistors| over the compared transitions) and the parameters'
-summaries; exits non-zero when a simulation or a measurement fails.
+(the largest |model - transistors| over the compared transitions), the parameters'
+summaries and the split of the model's worst carry into its sources (design review R7); exits non-zero when a simulation or a measurement fails.
 """
 import json
 import math
@@ -309,6 +309,10 @@ def main():
         worst = max(worst, abs(d))
         print(f"{k:>4} {dnl_m[k]:>+9.4f} {dnl_t[k]:>+12.4f} {d:>+11.4f}")
     fig = qm.run(p, seed=SNDR_SEED, points=RECORD, out=folder)
+    # the worst carry's DNL split into its sources (design review R7)
+    split, k, _ = qm.carry_split(p)
+    fig["split_carry"] = k
+    fig.update({f"split_{name}_lsb": v for name, v in split.items()})
     fig["noise_uv"] = comp["pa_noise_uv"]
     fig["offset_mv"] = comp["pa_offset_mv"]
     fig["carry_dnl_transistor_lsb"] = qmeas.carry_dnl(dnl_t)
