@@ -43,17 +43,28 @@ Files, one view a folder:
   layout` writes build/layout/cdac_core.gds (never committed), which
   signoff extracts; docs/plots/cdac_core.png is its picture (`make plots`);
 - rtl/: the register and its d_cosim wrapper;
+- model/: the behavioural model, `quarc.py` (the charge equations over the
+  extracted core's capacitance matrix; SNDR, linearity, carries, mismatch)
+  with its parameters' checks, `quarc_params.py`;
+- flow/: the register through the stock OpenROAD flow (`flow/run`, its
+  config.mk and constraints with their reasons);
 - benches/: converter decks (written by tools/gen_benches.py), block benches,
-  the logic bench, and benches/crossings.toml (the corners' crossings);
+  the logic bench, the model bench (benches/model/run.py: the block runs that
+  feed the model, and the transistors' side it is compared with),
+  benches/crossings.toml (the corners' crossings) and
+  benches/model/agreement.toml (the model on 30 mismatch samples);
 - tools/: the bench generator, measurement code (quarc_meas.py), the core's
   capacitance matrix (capmatrix.py), bench times, the crossings' table, the
-  layout plot; tests/ (with tests/faults/, the planted faults);
+  flow's figures, the datasheet's generator (datasheet.py), the layout plot;
+  tests/ (with tests/faults/, the planted faults, and tests/cases/);
 - signoff/: quarc.toml (every row; the drawn core simulated from its
   extraction), cdac_core.toml (the drawn core alone: DRC, LVS, its row),
   the locked limits, pending;
-- docs/: design-notes.md (budgets, the drawn core, design failures, the
-  crossings, the comparator in its real configuration), review.md (every
-  finding of the design review and its test or run), plots/.
+- docs/: datasheet.md (pins, timing, figures with their views and runs,
+  plots), design-notes.md (budgets, the drawn core, design failures, the
+  crossings, the comparator in its real configuration, the model and its
+  agreement, the register's flow), review.md (every finding of the design
+  review and its test or run), plots/.
 
 ## Results
 
@@ -130,22 +141,30 @@ converter's transitions against the DNL bench at ff_hot (0.158 LSB at code
   signoff/pending with its reason.
 - ngspice 45 with XSPICE d_cosim and its `vlnggen` script, Verilator 5,
   Icarus Verilog (iverilog 13), GNU make, a C++ compiler, Python 3 with
-  numpy, a Python with the klayout module for the layout scripts
-  ($PYTHON_EXE, else the klayout package: make reads KLAYOUT_PYTHON), and
-  the sky130A kit under $PDK_ROOT. signoff runs KLayout, Magic and netgen
-  for the drawn core's DRC, LVS and extraction.
+  numpy (and matplotlib for the datasheet's plots), a Python with the
+  klayout module for the layout scripts ($PYTHON_EXE, else the klayout
+  package: make reads KLAYOUT_PYTHON), the sky130A kit under $PDK_ROOT, and
+  the stock OpenROAD flow in $FLOW_HOME with openroad and yosys (the
+  register's flow). signoff runs KLayout, Magic and netgen for the drawn
+  core's DRC, LVS and extraction.
 
 ## Two commands from a fresh clone
 
     make convert      # builds the register and the drawn core, then one conversion
                       # run at typical: signoff sim signoff/quarc.toml convert --corner tt
-    make test         # the project's tests: measurement code, the capacitance
-                      # matrix, the crossings' table, the reset cell's bench, the logic bench
+    make test         # the project's tests: measurement code, the model, the capacitance
+                      # matrix, the flow's figures, the datasheet's generator, the
+                      # crossings' table, the reset cell's bench, the logic bench
 
 Longer runs, not in CI, whose results are recorded in docs/design-notes.md:
 `make crossings` and `make corners` (block benches at the corners and their
 crossings), `make transitions` (about 14 minutes), `make topsw-layout` (the
-reset cell alone: DRC, LVS, its tp capacitance).
+reset cell alone: DRC, LVS, its tp capacitance), `make model-agreement` (the
+model against the transistors on 30 mismatch samples, chi drawn with 13
+units and a coupling probe). Also `make model` (the model bench at one
+corner), `make flow` (the register's flow alone, about 80 s) and `make
+datasheet` (the datasheet's plots and figures table from a sign-off run's
+folder, RUN=build/signoff/quarc by default).
 
 CI (`.ci/run`) installs what it uses, runs `make all` and `make test`, then
 `signoff run` on every configuration in signoff/ (cdac_core.toml with

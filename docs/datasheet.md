@@ -93,9 +93,14 @@ Host side:
 - EOC is high for one clock cycle from h1 (a CLK falling edge), and DOUT is
   valid from that edge until the next EOC: a host clocked by CLK reads DOUT
   at the rising edge h2 while EOC is high.
-- Setup, hold and recovery figures of the register come from its OpenROAD
-  flow, which is not built yet (rows flow_setup, flow_hold). In the
-  converter benches, where the register runs in d_cosim with bridge delays
+- The register's own timing comes from its stock OpenROAD flow (flow/run;
+  flow/sar.sdc gives each constraint's reason): START and rst_n may change
+  up to 10 ns after a CLK rising edge (rst_n's release keeps its recovery and
+  removal checks); DOUT and EOC are valid 10 ns before the CLK rising edge
+  after h1; CMP may settle up to 4.34 ns after CLK rises; B within 5 ns and
+  DRV_EN, SAMP, RST_TOP, RST_Y within 3 ns of their edges. The figures table
+  gives the slack at the slow and fast Liberty corners with a 5 % derate
+  (rows flow_setup, flow_hold). In the converter benches, where the register runs in d_cosim with bridge delays
   and the kit's output buffers, EOC and DOUT change 0.36 ns after the CLK
   falling edge and RST_TOP falls 0.5 ns after the CLK rising edge (run:
   convert, tt); these are bench delays, not the synthesised register's.
@@ -235,7 +240,11 @@ estimates from .noise: the preamplifier's input-referred noise is 125 / 112
 clocked latch's own noise is not in it; QUARC design notes, section 8),
 against an architecture budget of 0.4 mV rms (QUARC architecture, section
 4). kT/C of the 31-unit sampled array is about 0.06 mV rms at 27 C by hand
-(sqrt(kT/1.07 pF)), not simulated.
+(sqrt(kT/1.07 pF)). The behavioural model (row sndr_model) carries both:
+the preamplifier's .noise figure as a seeded draw at each decision, and
+kT/C of each floating node's sampled charge from its capacitance in the
+extracted core's AC run; its SNDR is therefore the only figure here with
+noise in it, and its noise part is an estimate.
 
 ## 10. Stability and start-up
 

@@ -645,3 +645,153 @@ transitions with the comparator alone replaced (to split the comparator's
 share from the sampling's and the reference's), and xr's mirror behind a
 replica of the drivers' impedance.
 
+
+## 10. The behavioural model and its agreement (design review R7, R11, R12)
+
+### What it carries
+
+model/quarc.py solves the charge equations of the architecture, section 2,
+over a capacitance matrix, one conversion at a time: at the sampling instant
+x, y and xr sit at VCM and the nine sampled bottom plates at VIN; each trial
+then solves the three floating nodes' charge balance with the drivers'
+levels on the plates, Y's junction charge (a table of Y's capacitance against
+its voltage, a few Newton steps), the leakage integrated from the sampling
+instant to each decision (h6 ... h20), kT/C of each floating node's sampled
+charge, and the comparator's offset and noise at x - xr. Its parameters come
+from block runs at the corner, in the model bench (benches/model/run.py,
+a command bench; every deck gets the corner's header and cells):
+
+- cmatrix: AC runs (1 MHz) of the extracted core with Y brought out as a
+  port, the preamplifier and latch on X and xr, every node held by a source
+  and every switch open: one run a driven node, the currents in all sources
+  give every pair's capacitance; then Y alone at -0.04 and 1.17 V (the Y
+  switch's junctions at the ends of Y's range). The unit values are printed
+  by each run itself.
+- leak: operating points, X, xr and Y at the ends of their ranges and at VCM.
+  At tt and ss_cold the currents (2 to 3 pA at 0.57 V across, 0.5 to 0.6 pA at
+  VCM) are at the level of ngspice's gmin across the junctions, an upper
+  bound; at ff_hot 25 pA into X at 0.03 V, 14 pA into Y at -0.04 V.
+- preamp and preamp_noise: the block benches as they stand, for the
+  comparator's offset (X - VCM where the outputs cross) and its
+  input-referred noise (a .noise estimate: ngspice has no periodic noise
+  analysis; the latch's own noise and offset, divided by the gain, are not
+  in it).
+- levels (benches/model/levels.sp, generated): the macro's X levels at the
+  fifteen carries and at the sixteen transitions 16k+7 to 16k+8 (where bp3
+  rises alone over bp2..bp0 falling, so that X's couplings to the LSB side's
+  plates show with the opposite sign), and the value of every MIM unit as
+  that run drew it. On a mismatch sample the model takes the levels run's
+  own unit values in place of the AC run's, so that both sides carry the
+  same draws.
+
+Left out, with their reasons: the resets' charge injection (an offset, which
+xr's replica turns into common mode; the offset bench judges the
+converter's), X's junctions (X's charge on them is zero at VCM, where the
+decisions are made, so they move no decision), and the drivers' and
+preamplifier's unfinished settling (the transistors' benches judge them).
+
+Known answers (tests/test_model.py, 33 tests; endpoint LSB, no mismatch, no
+noise): pY = delta = 0 gives no DNL and the ideal quantiser's SNDR on the
+same record (49.74 dB both); pY = C0 +0.457 at every carry; delta = 0.01 C0
+-0.0705; X to bp3 0.01 C0 -0.1605 (and +0.16 at 16k+8); X to bp4 0.01 C0
++0.159 and -0.1605 alternating; chi of 13 units -0.4848; pX alone none; an
+offset v moves the transitions by -v (16.875 + pX)/16; each source of the
+carry split alone lands in its own class. A missing key, garbled JSON, a NaN
+or a pair missing from the matrix each fail.
+
+### Figures at the corners (model bench, extracted core)
+
+`make model MODEL_CORNER=C` (signoff sim signoff/quarc.toml model --corner
+C; about 70 s at tt, of which the levels transient is 66 s):
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sndr_db (4096 points, 409 periods) | 49.63 | 49.67 | 49.57 |
+| model's worst carry DNL (transitions), LSB | +0.037 | +0.033 | +0.042 |
+| transistors' worst carry DNL (X levels), LSB | +0.031 | +0.025 | +0.025 |
+| carry_agreement_lsb (worst of 31 transitions) | 0.007 | 0.009 | 0.019 |
+| model's dnl_max / inl_max, LSB | 0.037 / 0.032 | 0.033 / 0.028 | 0.042 / 0.037 |
+| comparator noise (preamp_noise, estimate), uV rms | 125 | 112 | 141 |
+| pY / delta / pX beyond the kit's unit (C0) | 0.99 / 0.107 / 2.93 | 0.85 / 0.092 / 2.50 | 1.17 / 0.126 / 3.46 |
+
+The summaries count capacitance beyond the kit model's unit (34.4 fF at
+tt), so they hold each unit's own fringe (about 0.05 C0 a unit), which scales
+its group alike; the split below takes one unit of the LSB side, fringe
+included, as its reference instead.
+
+The split of the worst carry (code 64 at all three) into its sources,
+`carry_split` (each class made ideal alone; the classes add up to the total
+within 0.0003 LSB):
+
+| class | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| p_y: Y to fixed nodes and xr beyond chi's units | +0.114 | +0.099 | +0.132 |
+| delta: X to Y beyond the bridge | +0.003 | +0.003 | +0.004 |
+| x_to_lsb: X to bp3..bp0, bpt (R11) | -0.001 | -0.001 | -0.002 |
+| y_groups: the LSB side's groups against bp3's unit | -0.000 | -0.000 | -0.001 |
+| x_groups: X's groups against the LSB side's unit | -0.078 | -0.068 | -0.091 |
+| total | +0.037 | +0.032 | +0.042 |
+
+So the systematic carry error at tt is +0.04 LSB against its budget of 0.2
+(architecture, section 5; design review R7), and pY alone is 0.114 LSB (0.23
+C0 of the LSB side's unit) against its 0.2. X's units come out 0.5 % smaller
+than the LSB side's, because part of each X unit's fringe lands on the vssa
+met2 sheet under X's half (pX, no linearity cost) where the LSB side's lands
+on its own plates; that shortens every MSB step and takes 0.078 LSB off the
+carries, the sign opposite to pY's. It is a property of the drawing, not a
+trim; the drawing could equalise the two sides' fringe, and the carries
+would then read pY's +0.11.
+
+The transistors' DNL takes its endpoint LSB from a direct 0 -> 255 step, which
+drives X to about 1.57 V, beyond the 0.03 ... 1.17 V it spans in a conversion;
+that step is larger than the sum of the unit steps by 0.33 % (tt), 0.76 %
+(ss_cold) and 1.22 % (ff_hot) (read from the dnl bench's tables of the CI run
+of 737e75d), which puts a common -0.003 / -0.008 / -0.012 LSB on every DNL
+figure of the transistors' benches; the likely cause is X's
+voltage-dependent capacitance (the X reset's junctions and the
+preamplifier's input), not run. The model's levels are linear, so this is
+most of the agreement's residual at ff_hot (0.019 LSB). The cdac_dnl figures
+stay far inside their limit either way; the datasheet's INL plot draws INL
+against the line through the running sum's own ends and states the closure.
+
+### Cases with large answers (make model-agreement, tools/model_cases)
+
+Each is the model bench at tt, its agreement row held to 0.1 LSB:
+
+| case | model's worst carry | transistors' | agreement (worst of 31) |
+|---|---|---|---|
+| chi drawn with 13 units (tests/faults/chi13.patch on a copy) | -0.457 | -0.443 ... -0.457 (carries) | 0.0075 |
+| 0.344 fF (0.01 C0) from X to bp3 (tests/cases/probe_x_bp3.patch on a copy) | -0.130 (carries), +0.150 at 16k+8 | -0.132, +0.151 | 0.0072 |
+
+The two answers are those of the known-answer tests moved by the extracted
+core's own +0.03: chi of 13 units -0.485 + 0.03, the probe -0.16 + 0.03 at the
+carries and +0.16 - 0.001 at 16k+8. The 30 mismatch samples: see the last
+table of this section.
+
+### The fault that moves the model
+
+The planted fault chi13_model is the drawn slip "chi of 13 units" (the same
+patch as chi13), judged on the model's own row model_carry_dnl (the model's
+worst carry within 0.3 LSB at every corner, as the transistors' is held):
+the model sees it only through the AC run of the extracted core, and reads
+-0.457 LSB at tt.
+
+## 11. The register through the stock flow (flow/)
+
+flow/run takes rtl/sar.sv through the kit's stock OpenROAD flow for
+sky130hd at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty
+corners with a 5 % derate; flow/sar.sdc gives each input and output delay
+its reason (CMP from the latch's delay at ss_cold and ff_hot; B within 5 ns
+of its edge, the drivers' 20 ns of the 25 ns half cycle; DRV_EN, SAMP,
+RST_TOP and RST_Y within 3 ns, the skew the order bench was run with; the
+host's 10 ns for START, rst_n, DOUT and EOC). Each corner is then timed
+again in its own OpenROAD session and must agree with the flow's figure.
+Run (`signoff sim signoff/quarc.toml flow --corner tt`, 76 s): setup slack
+0.707 ns (slow: the falling-edge flip-flop of RST_TOP through its XNOR and
+the flow's port buffer, 2.29 ns after CLK falls against 3 ns), hold slack
+0.272 ns (fast: DOUT's enable loop), 0 routed DRC errors, 0 antenna nets.
+
+Design failure: with the stock 1 um margin between core and die, detailed
+routing took 31 iterations and 162 s, with met3 spacing errors between the
+pins at the die's edge and the core's VSS rail. Cause: pins too close to the
+core's power rails. Fix: CORE_MARGIN = 4 um; routing clears in 3 iterations.

@@ -15,15 +15,15 @@ or a command. Where a row says "pending", the part is on signoff/pending.
 | R3 | A NAND SR latch cannot hold a PMOS-input StrongARM's decision | blocks/latch.sp uses a NOR SR latch; latch_blk reads CMP mid-way through the CLK-low half after both decisions | built and run |
 | R4 | Preamplifier settling left decision memory | comparator bench: +64 LSB then +0.25 LSB and -0.25 LSB, decided right, at ss_cold | built and run |
 | R5 | Leakage of the floating top plates in no budget | topsw_blk at ff_hot: off current at 0.6 V and the leakage it integrates over 400 ns (leak_lsb); the dnl and carries decks reset the top plates at least once every 17 codes (no window floats longer than a conversion) | built and run |
-| R6 | START and reset changes corrupted outputs or left the top plates floating | rtl/sar.sv finishes through h1 on START falling and parks with RST_TOP = 1, DRV_EN = 0; no EOC can post a stale DOUT, since every h1 closes a whole conversion (see S3). The logic bench (benches/logic/run, Icarus): reset mid-conversion, START rising, START falling mid-conversion, back-to-back conversions, first EOC after reset | built and run; the OpenROAD flow of the register: pending (`flow`) |
-| R7 | The two carry budgets contradicted each other | unit 4 x 4 um (design notes, error budget); carries bench, 30 samples; the model's split of the carry DNL: pending (`model`) | carries built; model pending |
-| R8 | X-Y capacitance adds to the bridge | estimated wire loads in blocks/cdac.sp; the drawn core with its shield and the model's delta from the extracted core: pending (`layout-cdac_core`, `model`) | pending |
+| R6 | START and reset changes corrupted outputs or left the top plates floating | rtl/sar.sv finishes through h1 on START falling and parks with RST_TOP = 1, DRV_EN = 0; no EOC can post a stale DOUT, since every h1 closes a whole conversion (see S3). The logic bench (benches/logic/run, Icarus): reset mid-conversion, START rising, START falling mid-conversion, back-to-back conversions, first EOC after reset | built and run; the register also goes through the stock OpenROAD flow (flow/run: rows flow_setup, flow_hold, flow_violations) |
+| R7 | The two carry budgets contradicted each other | unit 4 x 4 um (design notes, error budget); carries bench, 30 samples (row carry_dnl_mismatch); the model's split of its worst carry into its sources (`carry_split` in model/quarc.py with its tests, printed by the model bench at every corner: design notes, section 10: systematic +0.037 LSB at tt, pY's share +0.114) | built and run |
+| R8 | X-Y capacitance adds to the bridge | the drawn core (layout/cdac_core.py: the bridge among vssa-bottomed units, a dummy row between the halves); tools/capmatrix.py on the extracted core; the model bench's AC run of the extracted core gives delta at every corner (0.107 C0 beyond the kit's unit at tt, +0.003 LSB in the carry split); cdac_dnl on the extracted core | built and run |
 | R9 | Offset budget left out the array's attenuation | design notes, offset budget with pX; offset bench (30 samples) | built |
 | R10 | Benches did not fit CI's time | one conversion timed first (design notes, bench budgets); each bench's budget in conversions; CI prints the time of each bench | built |
 | R11 | X's coupling to any switched plate costs about 16 LSB of carry DNL per C0, unbudgeted | floorplan for couplings (design notes, "The drawn core"): uniform units with arms that reach into the gap alike, X and xr in one half over a vssa met2 sheet, a dummy row between the halves, the bridge among vssa-bottomed units, the LSB side's met2 skirts; `tools/capmatrix.py` (tested) prints every pair of {x, xr, y, bp7..bp0, bpt, vssa} and pY, delta, pX, X's and xr's couplings to switched plates from the extracted core; cdac_dnl, carries and the core's own row core_carry_dnl (signoff/cdac_core.toml) on the extracted core | built and run: X to switched plates 0.0005 C0 (budget 0.003), delta -0.0007 C0, pY 0.21 C0 (capmatrix on the extracted core at the nominal cap) |
-| R12 | The model's agreement can be met by a wrong model | the model's parameters from independent block runs (the capacitance matrix above is the first of them); carry-by-carry comparison and large-answer cases | pending (`model`) |
+| R12 | The model's agreement can be met by a wrong model | the model bench (benches/model/run.py): parameters from AC and operating-point runs of the extracted core (Y brought out), the preamplifier's block benches (offset, .noise), never from the transistors' DNL; the transistors' side a transient of the macro on the extracted core; signed DNL compared at the fifteen carries and at the sixteen 16k+7 to 16k+8 transitions (row model_agreement, every corner); the model's known answers (tests/test_model.py); `make model-agreement`: chi of 13 units drawn, a 0.01 C0 probe from X to bp3 and 30 mismatch samples (design notes, section 10); the planted fault chi13_model on the model's own row | built and run |
 | R13 | The comparator's accuracy in its real input configuration is shown nowhere; drawing breaks the X/xr symmetry | xr's capacitance moved from the preamplifier into cdac_core as X's mirror (17 units, same surroundings) with a twin of the bridge's route; capmatrix prints C_X against C_xr (+0.29 % on the extracted core); comparator_float (both inputs floating on kit MIMs behind the real resets, opened at the strobe edge) with C_X - C_xr swept +-10 % at tt, ss_cold, ff_hot (design notes, section 9) and its own row comparator_float_decisions at the matched point; `make transitions` (the converter's own bisection at codes near 16, 128, 240 against the DNL bench at ss_cold and ff_hot) | run: no wrong decision at the matched point at any corner; wrong decisions at +10 % (tt) and +5, +10 % (ff_hot); a 0.17 to 0.31 LSB memory of the first decision; transitions within 0.1 LSB at ss_cold (0.066), not at ff_hot (0.158 at code 128): pending (transitions-ff_hot), attempt 1 of 3 recorded |
-| R-small | Smaller findings of the first whole circuit's review | design notes section 2: the whole input is sampled at h4 (corrected); blocks/topsw.sp: the PMOS's Vsg is 0.6 V, the switch mostly its NMOS at ss_cold (corrected); README: block figures now in the design notes with their runs; one review folder (docs/); `set num_threads=1` in the dnl and carries decks (generator) and in topsw_blk; START and rst_n synchronous to CLK: the datasheet says so | corrected; the datasheet is pending (`datasheet`) |
+| R-small | Smaller findings of the first whole circuit's review | design notes section 2: the whole input is sampled at h4 (corrected); blocks/topsw.sp: the PMOS's Vsg is 0.6 V, the switch mostly its NMOS at ss_cold (corrected); README: block figures now in the design notes with their runs; one review folder (docs/); `set num_threads=1` in the dnl and carries decks (generator) and in topsw_blk; START and rst_n synchronous to CLK: the datasheet says so (docs/datasheet.md, pins and timing) | corrected |
 | S1 | Sampling order depends on the register's output skew | blocks/sampler.sp interlocks SAMP with RST_TOP and DRV_EN (turns on only after DRV_EN is low, off only after RST_TOP is low); the order bench skews the register outputs by 3 ns the wrong way at ss_cold and ff_hot and counts order violations; rtl/sar.sv drives each output from a flop | fixed |
 | S2 | The Y reset time constant omits chi and the bridge | the charge equations show that an error left on Y cancels exactly, but the current of Y's slow decay through the input's and VCM's resistances does not (design notes, section 2): measured 2.19 LSB (sampler_blk, ss_cold) and 2 LSB of memory (convert, ss_cold). Fixed at the cause with the Y reset opening at h3 on its own register output RST_Y, the switch kept minimum: sampler_blk 0.0029 LSB at ss_cold; convert at every corner; the logic bench checks RST_Y's edges | fixed (the unit stays 4 x 4 um: the case's remedy was not needed) |
 | S3 | The EOC suppression rule discards a single conversion's valid result | rtl/sar.sv suppresses EOC only at an h1 with no completed conversion behind it, and no such h1 exists (a conversion starts only at h2, where START rising resumes; reset and park never pass an h1); the logic bench's cases "START pulse one conversion long" and "START low pulse within a conversion" | fixed |
