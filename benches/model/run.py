@@ -11,7 +11,8 @@ and runs these decks, each with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspic
           driven node, the currents in all sources give the capacitance between every pair
           (design review R11: X's and Y's couplings to each bottom plate). Then Y driven
           again at -0.04 and 1.17 V, the ends of Y's range (QUARC architecture, section 2):
-          the Y switch's junctions at the voltages Y sits at. Nominal devices.
+          the Y switch's junctions at the voltages Y sits at. The run prints its units'
+          values; on a mismatch sample the levels run's own draws replace them.
  leak     operating points of the same: the current into X, xr and Y at the ends of their
           ranges and at VCM with the switches open (design review R5).
  preamp   benches/blocks/preamp.sp and preamp_noise.sp as they stand: the comparator's
@@ -215,6 +216,21 @@ def groups(units):
     return [{"name": f"{a}|{b}", "top": a, "bottom": b, "units": n} for (a, b), n in sorted(count.items())]
 
 
+def agreement(dnl_model, dnl_transistors):
+    """Largest |model - transistors| over the transitions the transistors measured, and the
+    rows (k, model, transistors, difference). The carries must be among them; a transition
+    the model lacks fails."""
+    missing = [k for k in range(16, 256, 16) if k not in dnl_transistors]
+    if missing:
+        raise BenchError(f"the transistors' run lacks the carries {missing}")
+    rows = []
+    for k in sorted(dnl_transistors):
+        if k not in dnl_model:
+            raise BenchError(f"the model gives no DNL at {k}")
+        rows.append((k, dnl_model[k], dnl_transistors[k], dnl_model[k] - dnl_transistors[k]))
+    return max(abs(r[3]) for r in rows), rows
+
+
 def figures_line(name, value):
     if not math.isfinite(value):
         raise BenchError(f"{name} is not finite")
@@ -302,12 +318,10 @@ def main():
     p = qm.load(path)
 
     dnl_m = qm.level_dnl(p)
+    worst, rows = agreement(dnl_m, dnl_t)
     print(f"{'k':>4} {'model':>9} {'transistors':>12} {'difference':>11}   (DNL at k, endpoint LSB)")
-    worst = 0.0
-    for k in sorted(dnl_t):
-        d = dnl_m[k] - dnl_t[k]
-        worst = max(worst, abs(d))
-        print(f"{k:>4} {dnl_m[k]:>+9.4f} {dnl_t[k]:>+12.4f} {d:>+11.4f}")
+    for k, m_k, t_k, d in rows:
+        print(f"{k:>4} {m_k:>+9.4f} {t_k:>+12.4f} {d:>+11.4f}")
     fig = qm.run(p, seed=SNDR_SEED, points=RECORD, out=folder)
     # the worst carry's DNL split into its sources (design review R7)
     split, k, _ = qm.carry_split(p)
