@@ -59,6 +59,7 @@ T_DECIDE = [50e-9 * (k + 1) for k in range(8)]   # h4 to the decisions at h6 .. 
 RECORD = 4096
 MIM_DW_UM = 0.15                # the kit's MIM plate edge growth (sw_cap_mim_dw)
 MIM_SIGMA_PCT_UM = 0.47         # the kit's MIM mismatch, % um (sw_mm_cmim)
+MODEL_SEEDS = 30                # the model's own mismatch draws: full linearity, seeds 1..30
 SNDR_SEED = 1                   # the model's own noise draws: fixed
 
 
@@ -322,7 +323,7 @@ def main():
     print(f"{'k':>4} {'model':>9} {'transistors':>12} {'difference':>11}   (DNL at k, endpoint LSB)")
     for k, m_k, t_k, d in rows:
         print(f"{k:>4} {m_k:>+9.4f} {t_k:>+12.4f} {d:>+11.4f}")
-    fig = qm.run(p, seed=SNDR_SEED, points=RECORD, out=folder)
+    fig = qm.run(p, seed=SNDR_SEED, points=RECORD, seeds=MODEL_SEEDS, out=folder)
     # the worst carry's DNL split into its sources (design review R7)
     split, k, _ = qm.carry_split(p)
     fig["split_carry"] = k
