@@ -765,8 +765,18 @@ Each is the model bench at tt, its agreement row held to 0.1 LSB:
 
 The two answers are those of the known-answer tests moved by the extracted
 core's own +0.03: chi of 13 units -0.485 + 0.03, the probe -0.16 + 0.03 at the
-carries and +0.16 - 0.001 at 16k+8. The 30 mismatch samples: see the last
-table of this section.
+carries and +0.16 - 0.001 at 16k+8.
+
+The 30 mismatch samples (benches/model/agreement.toml, row
+model_agreement_samples; 1542 s, two runs at once): the transistors' worst
+carry over the samples spans -0.140 ... +0.164 LSB, the model's, with each
+sample's unit values read from the transistors' own run, -0.139 ... +0.166;
+the agreement of each sample lies between 0.0047 and 0.0085 LSB, all 30
+within 0.1. The model's own mismatch draws (its 30 seeds, the kit's sigma on
+every unit, at tt on the nominal extracted matrix) give a worst carry of
+mean +0.080, mean - 3 sigma -0.133, mean + 3 sigma +0.293 LSB, against the
+carries row's -0.142 ... +0.239 on the transistors (the CI run of 737e75d):
+both inside 0.5, the model's spread a little wider.
 
 ### The fault that moves the model
 
