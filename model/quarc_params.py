@@ -1,7 +1,7 @@
 """QUARC behavioural model: its parameters (one JSON file a corner), their checks, and the
 ideal array's parameters.
 
-The lead's model bench writes the file from block runs at one corner; model/quarc.py reads
+The model bench (benches/model/run.py) writes the file from block runs at one corner; model/quarc.py reads
 it. Every key below is required, and no other is accepted:
 
   corner                 name of the corner (text)

@@ -68,69 +68,81 @@ Files, one view a folder:
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 737e75d
-on this machine (empty HOME, CI=true: exit 0, 1847 s on 8 cores, with one
-other simulation running beside it; an earlier clean-clone run of c46a333,
-before the register wrappers shared their analog side, gave every figure
-below to the last digit in 1412 s); the commits after 737e75d change
-documentation only. "view" says what was simulated: since the core is
-drawn, every converter and CDAC row simulates the extracted cdac_core
+Every figure below comes from `.ci/run` on a clean clone of commit 304dbca
+on this machine (empty HOME, CI=true: exit 0, 1350 s on 8 cores; both
+configurations SIGNOFF PASS). "view" says what was simulated: since the core
+is drawn, every converter and CDAC row simulates the extracted cdac_core
 (Magic, capacitance only) with the other blocks as schematics (transistors;
-their wire loads are estimates; signoff's table calls such a run "met on
-the schematic", and its notes list the blocks taken from their SPICE).
-Bench time: processor seconds over the bench's runs in the run of 737e75d
-(one ngspice thread a run), from tools/bench_times.py.
+their wire loads are estimates; signoff's table calls such a run "met on the
+schematic", and its notes list the blocks taken from their SPICE); the
+model's rows run model/quarc.py on parameters from block runs of that same
+extracted core at the corner. Bench time: processor seconds over the bench's
+runs in that CI run (one ngspice thread a run), from tools/bench_times.py.
 
 | row | requirement | figure | corner | run (bench) | view | met | bench time |
 |---|---|---|---|---|---|---|---|
-| cdac_dnl | DNL <= 0.3 LSB | 0.027 / 0.018 / 0.022 LSB | tt / ss_cold / ff_hot | quarc: dnl | extracted core | yes | 691 s, 3 runs |
-| core_carry_dnl (own row, cdac_core.toml) | worst carry DNL within +-0.3 LSB | +0.031 / +0.025 / +0.025 LSB | tt / ss_cold / ff_hot | cdac_core: core_carries | extracted core | yes | 192 s, 3 runs |
-| drawn core: DRC, LVS | zero errors in both decks, match | 0 errors, match | - | cdac_core: drc, lvs | layout | yes (SIGNOFF PASS) | 152 s, whole run |
-| carry_dnl_mismatch | 3 sigma within +-0.5 LSB | -0.142 ... +0.239 LSB | tt, 30 samples | quarc: carries | extracted core | yes | 1586 s, 30 runs |
+| cdac_dnl | DNL <= 0.3 LSB | 0.027 / 0.018 / 0.022 LSB | tt / ss_cold / ff_hot | quarc: dnl | extracted core | yes | 464 s, 3 runs |
+| core_carry_dnl (own row, cdac_core.toml) | worst carry DNL within +-0.3 LSB | +0.031 / +0.025 / +0.025 LSB | tt / ss_cold / ff_hot | cdac_core: core_carries | extracted core | yes | 143 s, 3 runs |
+| drawn core: DRC, LVS | zero errors in both decks, match | 0 errors, match | - | cdac_core: drc, lvs | layout | yes (SIGNOFF PASS) | 114 s, whole run |
+| carry_dnl_mismatch | 3 sigma within +-0.5 LSB | -0.142 ... +0.239 LSB | tt, 30 samples | quarc: carries | extracted core | yes | 1100 s, 30 runs |
 | carry_dnl_mismatch_stretch | 3 sigma within +-0.3 LSB (stretch) | -0.142 ... +0.239 LSB | tt, 30 samples | quarc: carries | extracted core | yes | (same runs) |
-| offset_mismatch | mean +- 3 sigma within +-12 mV | -9.79 ... +8.54 mV | tt, 30 samples | quarc: offset | extracted core | yes | 2626 s, 30 runs |
-| gain | within +-0.5 % | -0.038 % | tt | quarc: gain | extracted core | yes | 184 s |
-| dc_inputs | every input within +-1 LSB | 0 LSB (all sixteen on their predicted code) | tt, ss_cold, ff_hot | quarc: convert | extracted core | yes | 539 s, 3 runs |
-| sine_tt | SNDR >= 46 dB | 49.8 dB | tt | quarc: sine | extracted core | yes | 656 s |
+| offset_mismatch | mean +- 3 sigma within +-12 mV | -9.79 ... +8.54 mV | tt, 30 samples | quarc: offset | extracted core | yes | 1762 s, 30 runs |
+| gain | within +-0.5 % | -0.038 % | tt | quarc: gain | extracted core | yes | 117 s |
+| dc_inputs | every input within +-1 LSB | 0 LSB (all sixteen on their predicted code) | tt, ss_cold, ff_hot | quarc: convert | extracted core | yes | 337 s, 3 runs |
+| sine_tt | SNDR >= 46 dB | 49.8 dB | tt | quarc: sine | extracted core | yes | 488 s |
 | power | <= 300 uW | 101.2 uW | tt | quarc: convert | extracted core | yes | (convert) |
-| sndr_model, sndr_model_stretch | >= 46 dB, 48 (stretch) | none | - | model | model | no: not built (pending) | - |
-| model_agreement | <= 0.1 LSB | none | - | model | model | no: not built (pending) | - |
+| sndr_model | SNDR >= 46 dB (4096 points) | 49.63 / 49.67 / 49.57 dB | tt / ss_cold / ff_hot | quarc: model | model (parameters from the extracted core and the preamplifier's runs) | yes | 258 s, 3 runs |
+| sndr_model_stretch | >= 48 dB (stretch) | 49.63 / 49.67 / 49.57 dB | tt / ss_cold / ff_hot | quarc: model | model | yes | (same runs) |
+| model_agreement | \|model - transistors\| <= 0.1 LSB (worst of 31 transitions, carry by carry) | 0.007 / 0.009 / 0.019 LSB | tt / ss_cold / ff_hot | quarc: model | model and extracted core | yes | (same runs) |
+| model_carry_dnl (own row) | model's worst carry within +-0.3 LSB | +0.037 / +0.033 / +0.042 LSB | tt / ss_cold / ff_hot | quarc: model | model | yes | (same runs) |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | no corner | quarc: logic (Icarus) | RTL | yes | under 1 s |
-| flow_setup, flow_hold, flow_violations | slack >= 0, no violations | none | - | flow | - | no: not built (pending) | - |
-| sampling_order (own row) | 0 order violations | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: order | extracted core | yes | 233 s, 3 runs |
-| tracking_error (own row) | <= 0.1 LSB | 0.0008 / 0.0058 / 0.0004 LSB | tt / ss_cold / ff_hot | quarc: sampler_blk | extracted core | yes | 401 s, 3 runs |
-| comparator_decisions (own row) | 0 wrong of 16 | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator | schematic | yes | 21 s, 3 runs |
-| latch_decisions, latch_glitches (own rows) | 15 right reads, 0 glitches | 15, 0 at each | tt / ss_cold / ff_hot | quarc: latch_blk | schematic | yes | 18 s, 3 runs |
-| comparator_float_decisions (own row) | 0 wrong of 16, inputs floating, C_X = C_xr | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator_float | schematic | yes | 139 s, 3 runs |
+| flow_setup, flow_hold | slack >= 0 at slow and fast, 5 % derate | 0.707 ns, 0.272 ns | no corner (slow, fast Liberty) | quarc: flow | RTL through the stock flow | yes | 78 s |
+| flow_violations | no routed DRC or antenna violation | 0 | no corner | quarc: flow | routed | yes | (same run) |
+| sampling_order (own row) | 0 order violations | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: order | extracted core | yes | 160 s, 3 runs |
+| tracking_error (own row) | <= 0.1 LSB | 0.0008 / 0.0058 / 0.0004 LSB | tt / ss_cold / ff_hot | quarc: sampler_blk | extracted core | yes | 290 s, 3 runs |
+| comparator_decisions (own row) | 0 wrong of 16 | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator | schematic | yes | 16 s, 3 runs |
+| latch_decisions, latch_glitches (own rows) | 15 right reads, 0 glitches | 15, 0 at each | tt / ss_cold / ff_hot | quarc: latch_blk | schematic | yes | 14 s, 3 runs |
+| comparator_float_decisions (own row) | 0 wrong of 16, inputs floating, C_X = C_xr | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator_float | schematic | yes | 105 s, 3 runs |
 
 Y's range over the convert runs (design review R1): 0.018 ... 1.091 V at
 tt, 0.216 ... 1.121 V at ss_cold, -0.014 ... 1.112 V at ff_hot, inside
 -0.04 ... 1.17 V. Power at the other corners (convert, not a row): 64.7 uW
 at ss_cold, 149.9 uW at ff_hot. The planted faults are caught in the same
 run: in quarc.toml the register's trial bits in the wrong order (logic),
-chi drawn with 13 units (cdac_dnl) and chi drawn on the sampled plate
-(gain), 3 of 3 in 381 s; in cdac_core.toml the bridge's nodes swapped in
-the layout script's legend (lvs), 1 of 1.
+chi drawn with 13 units (cdac_dnl, and through the model's own AC run of the
+extracted core, model_carry_dnl: -0.457 LSB at tt) and chi drawn on the
+sampled plate (gain), 4 of 4 in 287 s; in cdac_core.toml the bridge's nodes
+swapped in the layout script's legend (lvs), 1 of 1.
 
-The drawn core's capacitance matrix (tools/capmatrix.py on that
-extraction, nominal cap): pY 0.211 C0 (budget 0.3), X-Y coupling -0.0007 C0
-(budget 0.01), X to switched plates beyond each unit's own 0.0005 C0
-(budget 0.003), C_X 0.29 % above C_xr; docs/design-notes.md, section 6.
-Block figures (preamplifier gain, noise as a .noise estimate and current,
-latch delay, driver settling, gate orderings, switch resistances and
-leakage), at the three corners and six crossings of them, are in
-docs/design-notes.md, section 8, with the command that made each (`make
-corners`, `make crossings`: on the schematic core, before the drawn core
-joined); the comparator with both inputs floating and the converter's own
-transitions against the DNL bench (`make transitions`) in section 9.
+The model (docs/design-notes.md, section 10): its worst carry split into
+its sources at tt (pY +0.114 LSB, X's units 0.5 % smaller than the LSB
+side's -0.078, the rest under 0.004), its full linearity over 30 mismatch
+seeds (datasheet, section 5), and `make model-agreement` (not in CI; run on
+earlier states of this tree, between 1c88ea4 and 250946d: the bench's later
+additions print more figures and change none of these): chi drawn with 13 units
+(model -0.457 LSB, agreement 0.0075), a 0.01 C0 probe from X to bp3
+(-0.130 at the carries, +0.150 at 16k+8, agreement 0.0072), and 30 mismatch
+samples, each model reading that sample's unit values (transistors' worst
+carry -0.140 ... +0.164 LSB; agreement 0.0047 ... 0.0085, all 30 within
+0.1). The drawn core's capacitance matrix (tools/capmatrix.py, nominal cap):
+pY 0.211 C0 (budget 0.3), X-Y coupling -0.0007 C0 (budget 0.01), X to
+switched plates beyond each unit's own 0.0005 C0 (budget 0.003), C_X 0.29 %
+above C_xr; section 6. Block figures (preamplifier gain, noise as a .noise
+estimate and current, latch delay, driver settling, gate orderings, switch
+resistances and leakage), at the three corners and six crossings of them,
+are in section 8, with the command that made each (`make corners`, `make
+crossings`: on the schematic core, before the drawn core joined); the
+comparator with both inputs floating and the converter's own transitions
+against the DNL bench (`make transitions`) in section 9.
 
-The verdicts of that run: cdac_core SIGNOFF PASS; quarc SIGNOFF OPEN. What
-fails in quarc stands on signoff/pending, which CI prints: the model, the
-register's flow, the model's planted fault and the datasheet (not built
-yet). Pending also names two checks of the project's own that are not met:
-the drivers bench's settling figure on X at three corners, and the
-converter's transitions against the DNL bench at ff_hot (0.158 LSB at code
-128 against 0.1; attempt 1 of 3 recorded). SIGNOFF OPEN is not a sign-off.
+The verdicts of that run: cdac_core SIGNOFF PASS; quarc SIGNOFF PASS. Only
+SIGNOFF PASS is signed off. signoff/pending, which CI prints, holds three
+checks of the project's own, no row of the specification: the drivers
+bench's settling figure on X at three corners, the converter's transitions
+against the DNL bench at ff_hot (0.158 LSB at code 128 against 0.1; attempt
+1 of 3 recorded), and comparator_float's stand-in for the drivers. The
+datasheet (docs/datasheet.md) gives every figure with its view and run
+(`make datasheet` wrote its table and plots from the run of 304dbca).
 
 ## Tools this project needs
 

@@ -1,10 +1,12 @@
 # QUARC datasheet
 
-8-bit, 2 MS/s single-ended SAR ADC macro on the sky130 kit. Status: not
-signed off. The last whole sign-off run (CI of commit 737e75d) ends SIGNOFF
-OPEN: the behavioural model, the register's OpenROAD flow and the rows that
-need them are not built yet (section 7, "Not met"). Every figure below says
-what it was simulated on (its view) and which run made it.
+8-bit, 2 MS/s single-ended SAR ADC macro on the sky130 kit. Status: the
+last whole sign-off run (the CI run of commit 304dbca on a clean clone) ends
+SIGNOFF PASS for both configurations (signoff/quarc.toml, every row of the
+specification; signoff/cdac_core.toml, the drawn core's DRC, LVS and its
+row). Three checks of the project's own stand open on its pending list
+(section 7, "Not met"); they are no row of the specification. Every figure
+below says what it was simulated on (its view) and which run made it.
 
 The figures table (section 7) and the plots (section 8) are written by
 `make datasheet` (tools/datasheet.py) from a sign-off run's folder; the rest
@@ -118,7 +120,7 @@ Host side:
 
 Power (row power) is the average that VDDA, VREF and VCM deliver at 2 MS/s,
 the register excluded (section 7). The convert bench also printed 64.7 uW at
-ss_cold and 149.9 uW at ff_hot in the run of 737e75d; the row judges tt
+ss_cold and 149.9 uW at ff_hot in the run of 304dbca; the row judges tt
 alone.
 
 ## 5. Input range and transfer
@@ -133,6 +135,23 @@ section 2). The figures table gives the measured gain error, offset (mean
 +- 3 sigma of 30 mismatch samples) and DNL; the dc_inputs row converts
 sixteen inputs, some beside the 16-code carries, each within +-1 LSB of D
 at every corner. The offset is untrimmed.
+
+Full linearity comes from the behavioural model (bench model of the run of
+304dbca, view: model, its capacitances from the extracted core at each
+corner; QUARC design notes, section 10), since a transistor run of every
+transition is too long for CI:
+
+| model, endpoint LSB | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| DNL, largest over the 254 transitions 2 ... 255, nominal | 0.037 | 0.033 | 0.042 |
+| INL, largest over transitions 1 ... 255, nominal | 0.032 | 0.028 | 0.037 |
+| DNL, largest over 30 mismatch seeds | 0.260 | 0.259 | 0.261 |
+| INL, largest over 30 mismatch seeds | 0.131 | 0.130 | 0.131 |
+| worst carry, mean and mean -/+ 3 sigma of 30 seeds | +0.080, -0.133 ... +0.293 | +0.072, -0.159 ... +0.303 | +0.088, -0.110 ... +0.285 |
+
+The model's seeds draw every unit of the array on its own with the kit's
+sigma; the specification's mismatch row (carry_dnl_mismatch, section 7) is
+judged on the transistors.
 
 ## 6. Corners
 
@@ -160,7 +179,7 @@ kit's buffers from their transistor schematics with estimated wire loads.
 
 <!-- figures: written by tools/datasheet.py -->
 
-From the CI run of commit 737e75d (signoff run signoff/quarc.toml, clean clone). Each figure is the sign-off's own (its values table); "view" says what was simulated: since cdac_core is drawn, every deck that holds it simulates its extraction (capacitance only) with the other blocks from their schematics, whatever signoff's netlist label says. Values are given at each corner of the group in the order of the corner(s) column; "worst" is the one nearest its limit.
+From the CI run of commit 304dbca (clean clone). Each figure is the sign-off's own (its values table); "view" says what was simulated: since cdac_core is drawn, every deck that holds it simulates its extraction (capacitance only) with the other blocks from their schematics, whatever signoff's netlist label says. Values are given at each corner of the group in the order of the corner(s) column; "worst" is the one nearest its limit.
 
 | row | limit | value(s) | corner(s) | worst | unit | view | run, bench | status |
 |---|---|---|---|---|---|---|---|---|
@@ -171,35 +190,27 @@ From the CI run of commit 737e75d (signoff run signoff/quarc.toml, clean clone).
 | gain | within +-0.5 | -0.03772 | tt | -0.03772 at tt | % | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench gain | met |
 | dc_inputs | <= 1 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench convert | met |
 | sine_tt | >= 46 | 49.84 | tt | 49.84 at tt | dB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench sine | met |
-| sndr_model | >= 46 | not measured | - | - | dB | model | signoff run signoff/quarc.toml, bench model | not measured: the behavioural model (model/quarc.py) and its command bench are not built yet: no figure |
-| sndr_model_stretch (stretch) | >= 48 (stretch: gates nothing) | not measured | - | - | dB | model | signoff run signoff/quarc.toml, bench model | not measured: there is no [[bench]] named model yet |
+| sndr_model | >= 46 | 49.63 / 49.67 / 49.57 | tt / ss_cold / ff_hot | 49.57 at ff_hot | dB | model | signoff run signoff/quarc.toml, bench model | met |
+| sndr_model_stretch (stretch) | >= 48 (stretch: gates nothing) | 49.63 / 49.67 / 49.57 | tt / ss_cold / ff_hot | 49.57 at ff_hot | dB | model | signoff run signoff/quarc.toml, bench model | met (stretch) |
 | power | <= 300 | 101.2 | tt | 101.2 at tt | uW | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench convert | met |
-| model_agreement | <= 0.1 | not measured | - | - | LSB | model | signoff run signoff/quarc.toml, bench model | not measured: the behavioural model is not built yet: no carry DNL from the model to compare with the transistors' (carries at tt on the extracted core: worst carry DNL, mean +- 3 sigma of 30 samples, -0.142 ... +0.239 LSB) |
+| model_agreement | <= 0.1 | 0.007115 / 0.008772 / 0.01874 | tt / ss_cold / ff_hot | 0.01874 at ff_hot | LSB | model | signoff run signoff/quarc.toml, bench model | met |
 | logic_bench | <= 0 | 0 | no corner (command) | 0 | - | RTL (Icarus) | signoff run signoff/quarc.toml, bench logic | met |
 | logic_reset | <= 0 | 0 | no corner (command) | 0 | - | RTL (Icarus) | signoff run signoff/quarc.toml, bench logic | met |
-| flow_setup | >= 0 | not measured | - | - | ns | RTL/flow | signoff run signoff/quarc.toml, bench flow | not measured: the register's OpenROAD flow (sky130hd, slow and fast Liberty, 5 % derate) is not built yet |
-| flow_hold | >= 0 | not measured | - | - | ns | RTL/flow | signoff run signoff/quarc.toml, bench flow | not measured: the register's OpenROAD flow is not built yet |
-| flow_violations | <= 0 | not measured | - | - | - | RTL/flow | signoff run signoff/quarc.toml, bench flow | not measured: the register's OpenROAD flow is not built yet |
+| flow_setup | >= 0 | 0.7068 | no corner (command) | 0.7068 | ns | RTL/flow | signoff run signoff/quarc.toml, bench flow | met |
+| flow_hold | >= 0 | 0.2718 | no corner (command) | 0.2718 | ns | RTL/flow | signoff run signoff/quarc.toml, bench flow | met |
+| flow_violations | <= 0 | 0 | no corner (command) | 0 | - | RTL/flow | signoff run signoff/quarc.toml, bench flow | met |
 | sampling_order (project's own row) | <= 0 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | - | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench order | met |
 | tracking_error (project's own row) | <= 0.1 | 0.0007642 / 0.005773 / 0.0004492 | tt / ss_cold / ff_hot | 0.005773 at ss_cold | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench sampler_blk | met |
 | comparator_decisions (project's own row) | <= 0 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | - | schematic | signoff run signoff/quarc.toml, bench comparator | met |
 | latch_decisions (project's own row) | >= 15 | 15 / 15 / 15 | tt / ss_cold / ff_hot | 15 at tt | - | schematic | signoff run signoff/quarc.toml, bench latch_blk | met |
 | latch_glitches (project's own row) | <= 0 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | - | schematic | signoff run signoff/quarc.toml, bench latch_blk | met |
 | comparator_float_decisions (project's own row) | <= 0 | 0 / 0 / 0 | tt / ss_cold / ff_hot, full=0 | 0 at tt | - | schematic | signoff run signoff/quarc.toml, bench comparator_float | met |
+| model_carry_dnl (project's own row) | within +-0.3 | +0.03739 / +0.03256 / +0.04246 | tt / ss_cold / ff_hot | +0.04246 at ff_hot | LSB | model | signoff run signoff/quarc.toml, bench model | met |
 
-Verdict of that run: SIGNOFF OPEN. SIGNOFF OPEN is not a sign-off: what fails stands on the list below.
+Verdict of that run: SIGNOFF PASS.
 
 Not met, or not built yet (the project's pending list, each item with its reason):
 
-- row sndr_model: the behavioural model (model/quarc.py) and its command bench are not built yet: no figure
-- row model_agreement: the behavioural model is not built yet: no carry DNL from the model to compare with the transistors' (carries at tt on the extracted core: worst carry DNL, mean +- 3 sigma of 30 samples, -0.142 ... +0.239 LSB)
-- row flow_setup: the register's OpenROAD flow (sky130hd, slow and fast Liberty, 5 % derate) is not built yet
-- row flow_hold: the register's OpenROAD flow is not built yet
-- row flow_violations: the register's OpenROAD flow is not built yet
-- model (the project's own item): model/quarc.py: 4096-point SNDR and the carries from block-run parameters (pY, delta, pX, comparator offset and noise, leakage); not built yet
-- fault-model (the project's own item): the circuit fault that must move a figure of the model (chi of 13 units, drawn, failing a row on the model's own worst carry DNL): needs the model; not built yet
-- flow (the project's own item): flow/: the register through the stock OpenROAD flow, CORNERS = slow fast; not built yet
-- datasheet (the project's own item): docs/datasheet.md and its plots (docs/plots/*.png): not written yet
 - drivers-settling-x (the project's own item): drivers_blk's settling figure on X misses its 20 ns budget (architecture, section 4: 0.05 LSB in 20 ns) at tt (22.2 ns, 0.098 LSB), ss_cold_hv (30.2 ns, 0.278 LSB) and ff_passives_high (23.5 ns, 0.099 LSB), schematic: the bottom plates settle within 7.4 ns at every corner; after a full-scale step that leaves X over 100 LSB from the threshold, the preamplifier's input device on that side leaves saturation and its tail node's slow recovery reaches floating X through the gate (design notes, section 8). No decision is affected in the runs made (comparator, convert at nine corners); not mended: a clamp on the preamplifier's swing, or a bench that judges the plates and X - xr on steps that end near VCM, are the candidates
 - transitions-ff_hot (the project's own item): make transitions (design review R13): the converter's own DNL at code 128 at ff_hot is +0.172 LSB where the DNL bench reads +0.013, a difference of 0.158 LSB against the check's 0.1 (extracted core; ss_cold within, 0.066). Attempt 1 of 3 (a reset on the latch's tail) removed the comparator's decision memory but not this difference (0.14 at 128, 0.15 at 16) and failed the comparator row at ss_cold: reverted (design notes, section 9). Cause not yet split between comparator, sampling and reference
 - comparator-float-standin (the project's own item): comparator_float (design review R13) drives X's bottom plates by a stand-in of the drivers (pwl source, their measured output resistance, an ideal capacitor for their and the sampler's junctions) on kit MIM units, not by the drivers block on the drawn core: the bench on the real blocks is not built yet. The converter decks judge the real ones
@@ -212,7 +223,7 @@ Each plot carries a caption that names the run, bench, corners and view it
 was made from.
 
 - docs/plots/dnl_inl.png: DNL and INL against code at tt, ss_cold and
-  ff_hot, from the dnl bench of the run of 737e75d (extracted core). DNL is
+  ff_hot, from the dnl bench of the run of 304dbca (extracted core). DNL is
   the cdac_dnl figure's own; INL is its running sum against the line through
   the sum's ends. The running sum closes at -0.83, -1.93 and -3.10 LSB at
   code 255 against the bench's direct 0 -> 255 step, which takes X to about
@@ -220,14 +231,12 @@ was made from.
   figures comes from that step.
 - docs/plots/conversion.png: one conversion at tt (input 127.5 LSB, code
   127) with X and xr, the trial code, CLK, CMP and the register's controls,
-  half cycles h0 ... h21 marked; from a run of the convert bench at tt
-  (`signoff sim signoff/quarc.toml convert --corner tt`) with the deck that
-  writes these nodes, on 737e75d's circuit: the run of 737e75d did not
-  write them.
-- docs/plots/spectrum.png: today a test record, not the model's output (an
-  ideal 8-bit quantiser of a coherent sine, 409 cycles in 4096 points); its
-  caption and title say so. The model's record (bench model) is not built
-  yet.
+  half cycles h0 ... h21 marked; from the convert bench of the run of
+  304dbca (extracted core, the register in d_cosim).
+- docs/plots/spectrum.png: the model's output spectrum at tt (bench model of
+  the run of 304dbca): 4096 conversions of a coherent sine, 409 periods,
+  with the comparator's noise (a .noise estimate), kT/C and leakage drawn
+  with fixed seeds; SNDR 49.63 dB.
 - docs/plots/cdac_core.png: the drawn core (`make plots`).
 
 ## 9. Noise

@@ -775,7 +775,7 @@ the agreement of each sample lies between 0.0047 and 0.0085 LSB, all 30
 within 0.1. The model's own mismatch draws (its 30 seeds, the kit's sigma on
 every unit, at tt on the nominal extracted matrix) give a worst carry of
 mean +0.080, mean - 3 sigma -0.133, mean + 3 sigma +0.293 LSB, against the
-carries row's -0.142 ... +0.239 on the transistors (the CI run of 737e75d):
+carries row's -0.142 ... +0.239 on the transistors (the CI runs of 737e75d and 304dbca):
 both inside 0.5, the model's spread a little wider.
 
 ### The fault that moves the model
