@@ -79,12 +79,14 @@ class PairMatrix(unittest.TestCase):
         for first, second in ((2 * f, 3 * f), (3 * f, 2 * f)):
             c = currents({("x", "y"): 0.0}, R.NODES)
             c[("x", "y")], c[("y", "x")] = first, second
+            c[("x", "x")], c[("y", "y")] = -first, -second     # all each sees
             self.assertAlmostEqual(R.pair_matrix(c)["x|y"], 2.5 * f, delta=1e-21)
 
     def test_driven_to_floating_taken_at_the_floating_node(self):
         f = 1e-15
         c = currents({("bp7", "x"): 8 * f}, R.NODES)
         c[("x", "bp7")] = 9 * f          # measured at the driven plate's source: not taken
+        c[("x", "x")] = -9 * f
         self.assertAlmostEqual(R.pair_matrix(c)["bp7|x"], 8 * f, delta=1e-21)
 
     def test_missing_run_or_current_fails(self):
@@ -94,6 +96,22 @@ class PairMatrix(unittest.TestCase):
             R.pair_matrix(c)
         c = currents({}, R.NODES)
         del c[("bp7", "x")]
+        with self.assertRaises(R.BenchError):
+            R.pair_matrix(c)
+
+
+class FreshPlots(unittest.TestCase):
+    def test_each_analysis_its_own_plot(self):
+        R.fresh_plots("plot c x ac1\nplot c y ac2\nplot cy-0.04 y ac3\n", 3)
+        for log in ("plot c x ac1\nplot c y ac1\nplot c xr ac2\n",      # a failed run: ac1 stays
+                    "plot c x ac1\nplot c y ac2\n",                      # one missing
+                    ""):
+            with self.assertRaises(R.BenchError):
+                R.fresh_plots(log, 3)
+
+    def test_remainder_beyond_pairs_must_not_be_negative(self):
+        c = currents({("bp7", "x"): 8e-15}, R.NODES)
+        c[("x", "x")] = -7e-15          # x sees less in all than its one pair: garbled currents
         with self.assertRaises(R.BenchError):
             R.pair_matrix(c)
 

@@ -57,6 +57,7 @@ Y_ENDS = (-0.04, 1.17)          # Y's range (architecture, section 2)
 X_ENDS = (0.03, 1.17)           # X's range
 T_DECIDE = [50e-9 * (k + 1) for k in range(8)]   # h4 to the decisions at h6 .. h20
 RECORD = 4096
+OTHER_TOL_F = 1e-17             # roundoff allowed in what a floating node sees beyond its pairs
 MIM_DW_UM = 0.15                # the kit's MIM plate edge growth (sw_cap_mim_dw)
 MIM_SIGMA_PCT_UM = 0.47         # the kit's MIM mismatch, % um (sw_mm_cmim)
 MODEL_SEEDS = 30                # the model's own mismatch draws: full linearity, seeds 1..30
@@ -134,7 +135,8 @@ def cmatrix_deck(vdd, vcm, units):
     w = 2 * math.pi * F_AC
 
     def drive(n, tag):
-        out = [f"alter @vs_{n}[acmag] = 1", f"ac lin 1 {F_AC:g} {F_AC:g}"]
+        out = [f"alter @vs_{n}[acmag] = 1", f"ac lin 1 {F_AC:g} {F_AC:g}",
+               f'echo "plot {tag} {n} $curplot"']
         for s in NODES:
             out += [f"let c = imag(i(vs_{s}))/{w:.9g}", f'echo "{tag} {n} {s} = $&c"']
         return out + [f"alter @vs_{n}[acmag] = 0"]
@@ -150,10 +152,19 @@ def leak_deck(vdd, vcm):
     lines = fixture(vdd, vcm) + [".control", "set num_threads=1"]
     for n, ends in (("x", X_ENDS), ("xr", X_ENDS), ("y", Y_ENDS)):
         for v in (ends[0], vcm, ends[1]):
-            lines += [f"alter @vs_{n}[dc] = {v}", "op", f"let i = i(vs_{n})",
+            lines += [f"alter @vs_{n}[dc] = {v}", "op", f'echo "plot leak {n}{v:.4g} $curplot"',
+                      f"let i = i(vs_{n})",
                       f'echo "leak {n} {v:.4g} = $&i"']
         lines += [f"alter @vs_{n}[dc] = {vcm}"]
     return lines + [".endc"]
+
+
+def fresh_plots(log, expected):
+    """Each analysis of a deck must make its own plot: a failed one leaves the previous
+    plot current, and its echoed values would be stale."""
+    plots = re.findall(r"^plot \S+ \S+ (\S+)\s*$", log, re.M)
+    if len(plots) != expected or len(set(plots)) != expected:
+        raise BenchError(f"{len(set(plots))} fresh analyses of {expected}: one failed")
 
 
 def echoes(log, tag):
@@ -190,7 +201,10 @@ def pair_matrix(c, tag_nodes=NODES):
                 pairs[key] = 0.5 * (pairs[key] + c[(a, b)])
             seen += c[(a, b)]
         if a in FLOAT:
-            pairs[f"{a}|other"] = max(-own - seen, 0.0)
+            rest = -own - seen
+            if rest < -OTHER_TOL_F:
+                raise BenchError(f"{a} sees {rest:.3g} F beyond its pairs: the AC currents do not add up")
+            pairs[f"{a}|other"] = max(rest, 0.0)
     # only a floating node's pairs enter the charge equations (those between driven or
     # fixed nodes carry the supplies' small-signal currents, not capacitance)
     return {k: v for k, v in pairs.items() if set(k.split("|")) & set(FLOAT)}
@@ -250,6 +264,7 @@ def main():
     # 1. the capacitance matrix, nominal devices, and Y's junctions over its range
     names = [u[0] for u in units]
     log = ngspice("cmatrix", cmatrix_deck(vdd, vcm, names), folder)
+    fresh_plots(log, len(NODES) + len(Y_ENDS))
     in_ac = unit_values(log, "xc", names)
     pairs = pair_matrix(echoes(log, "c"))
     y_vcm = -echoes(log, "c")[("y", "y")]
@@ -262,7 +277,9 @@ def main():
     y_dc.sort()
 
     # 2. leakage of the open switches
-    leaks = echoes(ngspice("leak", leak_deck(vdd, vcm), folder), "leak")
+    log = ngspice("leak", leak_deck(vdd, vcm), folder)
+    fresh_plots(log, 3 * len(FLOAT))
+    leaks = echoes(log, "leak")
     leak_a = {}
     for n in FLOAT:
         pts = sorted((float(v), i) for (node, v), i in leaks.items() if node == n)
