@@ -1,99 +1,45 @@
-# QUARC: build the shared libraries that ngspice's d_cosim loads, and run the
-# register's logic bench.
-#
-#   make layout  the drawn core, build/layout/cdac_core.gds (layout/cdac_core.py, klayout.db)
-#   make plots   docs/plots/cdac_core.png from it (tools/plot_layout.py)
-#   make all     the drawn core, build/rtl/sar_cosim.so (the register, rtl/sar.sv in its
-#                d_cosim wrapper rtl/sar_cosim.sv) and
-#                build/bench/search_cosim.so (the same register with the
-#                offset and gain benches' input search beside it,
-#                benches/include/search_cosim.sv: one ngspice run loads one
-#                d_cosim library only), each by `ngspice vlnggen` (Verilator)
-#   make logic   the register's self-checking bench in Icarus
-#                (benches/logic/run: prints failures and reset_unknowns)
-#   make test    the measurement code's tests and the logic bench
-#   make transitions  too long for CI (about 15 min a corner, two corners at
-#                once): the transitions near codes 16, 128 and 240 and at both
-#                ends by the converter's own bisection (bench transitions) and
-#                the dnl bench, at ss_cold and ff_hot, through signoff sim; then
-#                tools/quarc_meas.py compare prints the converter's DNL beside
-#                the DNL bench's at each corner. Fails when a run fails or a
-#                difference exceeds 0.1 LSB. Output also in
-#                build/transitions/compare.log.
-#   make convert the main job: one run of the whole converter at the typical
-#                corner (sixteen DC inputs), through signoff sim
-#   make topsw-layout  draw the top-plate reset (layout/topsw.py, klayout.db)
-#                at w = 0.42 and w = 3 into build/topsw and run its
-#                development configuration layout/topsw_check.toml (DRC in
-#                both decks, LVS, extraction, tp capacitance; KLayout on one
-#                thread)
-#   make crossings  the block benches and convert at the corners' crossings
-#                (benches/crossings.toml, outside signoff/: CI does not run
-#                it), one `signoff sim` a bench and corner, two at once, each
-#                in its own folder build/signoff/crossings-CORNER.sim.BENCH;
-#                logs in build/crossings/CORNER/BENCH.log, then the table
-#                (tools/crossings_table.py). Fails when a run fails.
-#   make corners the same loop at the three locked corners (tt, ss_cold,
-#                ff_hot), to renew the block benches' figures
-#   make model   the model bench (benches/model/run.py: block runs, the transistors' X
-#                levels, model/quarc.py) at MODEL_CORNER (default tt), through signoff sim,
-#                in build/model/CORNER
-#   make model-agreement  too long for CI: the model bench on 30 mismatch samples, on chi
-#                drawn with 13 units and on a coupling probe from X to bp3
-#                (tools/model_cases; logs in build/model-agreement). Fails when a run fails
-#                or a case misses
-#   make datasheet  the datasheet's plots (docs/plots/dnl_inl.png, conversion.png,
-#                spectrum.png) and its figures table (docs/datasheet.md, between its
-#                markers) from a sign-off run's folder: RUN (default build/signoff/quarc,
-#                left by `signoff run signoff/quarc.toml`; make datasheet RUN=/path).
-#                RUN_LABEL names the run in the captions; CONVERT_RUN with CONVERT_LABEL,
-#                and MODEL_RECORD with MODEL_LABEL, take the conversion's table or the
-#                spectrum's record from elsewhere (tools/datasheet.py --help). Fails,
-#                writing nothing, when an input is missing or garbled. Needs matplotlib.
-#   make flow    the register through the stock OpenROAD flow for sky130hd
-#                ($FLOW_HOME; flow/config.mk, flow/sar.sdc), slow and fast
-#                Liberty corners, in build/flow (emptied first): flow/run
-#                prints setup_slack_ns, hold_slack_ns and violations (about
-#                1.5 min, two cores)
-#   make clean   remove what these targets build
-#
-# vlnggen names its library after the first argument that ends in ".v", so
-# each top SystemVerilog file is linked there under a .v name; -sv makes
-# Verilator read every file as SystemVerilog. No -march flags (the machine's
-# gcc miscompiles under -march=native on some hosts).
+# ==============================================================================
+# Makefile
+# QUARC's libraries, layout, benches, flow and datasheet
+# ==============================================================================
+# `make help` lists the targets
 
-SHELL        := /bin/sh
-PYTHON       ?= python3
+# --- tools and build folders --------------------------------------------------
+SHELL          := /bin/sh
+PYTHON         ?= python3
 # the Python that has the klayout module (the machine sets PYTHON_EXE)
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 VERILATOR_JOBS ?= 2
 
-RTL_BUILD    := build/rtl
-BENCH_BUILD  := build/bench
-SAR_SO       := $(RTL_BUILD)/sar_cosim.so
-SEARCH_SO    := $(BENCH_BUILD)/search_cosim.so
-TBENCH_BUILD := build/tbench
-TSEARCH_SO   := $(TBENCH_BUILD)/tsearch_cosim.so
-TR_OUT       := build/transitions
-# the corners' supplies, as the locked limits give them (quarc_meas compare
-# reads the tables' logic levels against vdd/2)
-VDD_ss_cold  := 1.7
-VDD_ff_hot   := 1.9
-VREF         := 1.2
+RTL_BUILD      := build/rtl
+BENCH_BUILD    := build/bench
+SAR_SO         := $(RTL_BUILD)/sar_cosim.so
+SEARCH_SO      := $(BENCH_BUILD)/search_cosim.so
+TBENCH_BUILD   := build/tbench
+TSEARCH_SO     := $(TBENCH_BUILD)/tsearch_cosim.so
+TR_OUT         := build/transitions
+
+# --- corners ------------------------------------------------------------------
+# the supplies as the locked limits give them: quarc_meas compare reads the
+# tables' logic levels against vdd/2
+VDD_ss_cold    := 1.7
+VDD_ff_hot     := 1.9
+VREF           := 1.2
 
 # the corners' crossings (benches/crossings.toml) and the locked corners
-CROSSINGS     ?= ss_cold_hv ff_hot_lv ss_passives_low ff_passives_high tt_cold tt_hot
-LOCKED        := tt ss_cold ff_hot
-CROSS_BENCHES ?= sampler_blk drivers_blk order topsw_blk preamp_blk preamp_noise latch_blk comparator convert
-CROSS_LOGS    := build/crossings
+CROSSINGS      ?= ss_cold_hv ff_hot_lv ss_passives_low ff_passives_high tt_cold tt_hot
+LOCKED         := tt ss_cold ff_hot
+CROSS_BENCHES  ?= sampler_blk drivers_blk order topsw_blk preamp_blk preamp_noise latch_blk comparator convert
+CROSS_LOGS     := build/crossings
 # the decks' intermediate .meas values, left out of the table
-CROSS_HIDE    := rt vs s_y vn qs x20 xf qd qr son
+CROSS_HIDE     := rt vs s_y vn qs x20 xf qd qr son
 # at most two simulations at once (the machine is shared)
-CROSS_JOBS    := 2
+CROSS_JOBS     := 2
 
-.PHONY: all layout plots logic test convert topsw-layout crossings corners cross-runs transitions model model-agreement datasheet flow clean
+.PHONY: all layout plots logic test convert topsw-layout crossings corners cross-runs transitions model model-agreement datasheet flow clean help
 
-CORE_GDS     := build/layout/cdac_core.gds
+# --- the drawn core and the d_cosim libraries ---------------------------------
+CORE_GDS       := build/layout/cdac_core.gds
 
 all: $(SAR_SO) $(SEARCH_SO) $(TSEARCH_SO) $(CORE_GDS)
 
@@ -107,6 +53,10 @@ layout: $(CORE_GDS)
 plots: $(CORE_GDS)
 	$(KLAYOUT_PYTHON) tools/plot_layout.py $(CORE_GDS) docs/plots/cdac_core.png 900
 
+# vlnggen names its library after the first argument that ends in .v, so each
+# top file is linked there under a .v name; -sv reads every file as
+# SystemVerilog. No -march flags: the machine's gcc miscompiles under
+# -march=native on some hosts.
 $(SAR_SO): rtl/sar.sv rtl/sar_cosim.sv
 	rm -rf $(RTL_BUILD)
 	mkdir -p $(RTL_BUILD)
@@ -115,6 +65,7 @@ $(SAR_SO): rtl/sar.sv rtl/sar_cosim.sv
 		-j $(VERILATOR_JOBS) ../../rtl/sar.sv sar_cosim.v
 	test -f $@
 
+# the register and an input search in one library: one d_cosim library a run
 $(SEARCH_SO): rtl/sar.sv rtl/sar_cosim.sv benches/include/bisect.sv benches/include/search.sv benches/include/search_cosim.sv
 	rm -rf $(BENCH_BUILD)
 	mkdir -p $(BENCH_BUILD)
@@ -135,6 +86,7 @@ $(TSEARCH_SO): rtl/sar.sv rtl/sar_cosim.sv benches/include/bisect.sv benches/inc
 	test "$$(grep -o 'VL_DATA([0-9]*,[a-z_]*' $(TBENCH_BUILD)/tsearch_cosim_obj_dir/outputs.h | cut -d, -f2 | tr '\n' ' ')" = "srch_v dout_v "
 	test -f $@
 
+# --- benches and flow ---------------------------------------------------------
 logic:
 	sh benches/logic/run
 
@@ -152,6 +104,7 @@ topsw-layout:
 	$(KLAYOUT_PYTHON) layout/topsw.py build/topsw
 	signoff run layout/topsw_check.toml -j 1
 
+# --- corners' crossings -------------------------------------------------------
 crossings: all
 	$(MAKE) cross-runs CROSS_CORNERS="$(CROSSINGS)"
 
@@ -173,6 +126,7 @@ $(CROSS_LOGS)/%.log:
 	mkdir -p $(@D)
 	sh tools/crossings_run $(notdir $(*D)) $(*F) $@
 
+# --- long runs, not in CI -----------------------------------------------------
 # Each corner runs in its own signoff folder (two runs at once); a run that
 # fails leaves its table missing and the comparison fails on it.
 transitions: all
@@ -195,21 +149,24 @@ transitions: all
 	if grep -q "^FAILED" $(TR_OUT)/compare.log; then status=1; fi; \
 	exit $$status
 
-# The model bench at one corner (MODEL_CORNER, default tt), in its own folder.
-MODEL_CORNER ?= tt
+# the model bench at one corner, in its own folder
+MODEL_CORNER   ?= tt
 model: $(CORE_GDS)
 	signoff sim signoff/quarc.toml model --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER)
 
-# Too long for CI: the model's agreement on cases with large answers (design review R12).
+# the model's agreement on cases with large answers (design review R12)
 model-agreement: $(CORE_GDS)
 	sh tools/model_cases
-# the datasheet: a sign-off run's folder and the words its captions use
-RUN          ?= build/signoff/quarc
-RUN_LABEL    ?=
-CONVERT_RUN  ?=
-CONVERT_LABEL ?=
-MODEL_RECORD ?=
-MODEL_LABEL  ?=
+
+# --- datasheet ----------------------------------------------------------------
+# a sign-off run's folder and the words its captions use; CONVERT_RUN and
+# MODEL_RECORD take the conversion or the spectrum from elsewhere
+RUN            ?= build/signoff/quarc
+RUN_LABEL      ?=
+CONVERT_RUN    ?=
+CONVERT_LABEL  ?=
+MODEL_RECORD   ?=
+MODEL_LABEL    ?=
 
 datasheet:
 	$(PYTHON) tools/datasheet.py $(RUN) --plots docs/plots --sheet docs/datasheet.md \
@@ -217,5 +174,25 @@ datasheet:
 		$(if $(CONVERT_RUN),--convert-run $(CONVERT_RUN) --convert-label "$(CONVERT_LABEL)") \
 		$(if $(MODEL_RECORD),--model-record $(MODEL_RECORD) --model-label "$(MODEL_LABEL)")
 
+# --- clean and help -----------------------------------------------------------
 clean:
 	rm -rf $(RTL_BUILD) $(BENCH_BUILD) $(TBENCH_BUILD) build/logic build/topsw build/layout build/flow $(CROSS_LOGS) $(TR_OUT) build/model build/model-agreement
+
+help:
+	@echo "make all              the drawn core and the d_cosim libraries (register, searches)"
+	@echo "make layout           the drawn core, build/layout/cdac_core.gds (klayout.db)"
+	@echo "make plots            docs/plots/cdac_core.png from the drawn core"
+	@echo "make logic            the register's self-checking bench in Icarus"
+	@echo "make test             the measurement code's tests and the logic bench"
+	@echo "make convert          the whole converter at tt, sixteen DC inputs (signoff sim)"
+	@echo "make flow             the register through the stock OpenROAD flow, about 1.5 min"
+	@echo "make topsw-layout     topsw drawn at w = 0.42 and 3, layout/topsw_check.toml run"
+	@echo "make crossings        block benches and convert at the crossings, then the table"
+	@echo "make corners          the same at the three locked corners"
+	@echo "make cross-runs       the loop behind both (CROSS_CORNERS)"
+	@echo "make transitions      converter's DNL against the dnl bench, ss_cold and ff_hot (long)"
+	@echo "make model            the model bench at MODEL_CORNER (default tt)"
+	@echo "make model-agreement  the model on large-answer cases, tools/model_cases (long)"
+	@echo "make datasheet        plots and figures table from RUN (tools/datasheet.py --help)"
+	@echo "make clean            remove what these targets build"
+	@echo "make help             this list"

@@ -1,21 +1,21 @@
-convert: sixteen DC inputs across the range, code error, power, range of Y (written by tools/gen_benches.py: edit the generator, not this deck)
-* Inputs in LSB: 0.4 255.6 15.5 239.5 16.5 240.5 63.3 191.7 127.5 31.2 128.5 223.8 96.4 160.6 4.2 200.2;
-* each is held from the middle of the conversion before its own (the
-* first from the start).
-* The register runs in d_cosim with START high from reset: it converts
-* back to back, one conversion every 500 ns; its outputs reach the macro
-* through dac_bridge and the kit's buf_2 on VDDD. Bench conditions of the
-* architecture, section 6: sources through their resistances, 1 ns clock edges.
-* tools/quarc_meas.py convert reads convert.dat and prints the figures.
+* ==============================================================================
+* convert.sp
+* Sixteen DC inputs: code error, power, range of Y
+* ==============================================================================
+* Written by tools/gen_benches.py; edit the generator, not this deck
 .include blocks/quarc.sp
+* the register in d_cosim, its bridges and the kit's buf_2 on VDDD
 .include benches/include/register_io.sp
 .include benches/include/register.sp
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-vrefs vrefs 0 {vref}
-rref vrefs vref 50 $ the reference's source resistance
-vcms vcms 0 {vcm}
-rcm vcms vcm 1k $ the mid-scale source's resistance
+
+* --- supplies and sources -----------------------------------------------------
+vdda  vdda  0    {vdd}
+vddd  vddd  0    {vdd}
+vrefs vrefs 0    {vref}
+rref  vrefs vref 50 $ the reference's source resistance
+vcms  vcms  0    {vcm}
+rcm   vcms  vcm  1k $ the mid-scale source's resistance
+* DC inputs in LSB, each from mid-way through the conversion before its own
 vins vins 0 pwl( 0 {0.4*vref/256} 400n {0.4*vref/256} 401n {255.6*vref/256} 900n {255.6*vref/256}
 + 901n {15.5*vref/256} 1400n {15.5*vref/256} 1401n {239.5*vref/256} 1900n {239.5*vref/256} 1901n
 + {16.5*vref/256} 2400n {16.5*vref/256} 2401n {240.5*vref/256} 2900n {240.5*vref/256} 2901n
@@ -24,13 +24,20 @@ vins vins 0 pwl( 0 {0.4*vref/256} 400n {0.4*vref/256} 401n {255.6*vref/256} 900n
 + {128.5*vref/256} 5400n {128.5*vref/256} 5401n {223.8*vref/256} 5900n {223.8*vref/256} 5901n
 + {96.4*vref/256} 6400n {96.4*vref/256} 6401n {160.6*vref/256} 6900n {160.6*vref/256} 6901n
 + {4.2*vref/256} 7400n {4.2*vref/256} 7401n {200.2*vref/256})
-rin vins vin 1k $ the input source's resistance
+rin   vins  vin  1k $ the input source's resistance
 vclks clks 0 pulse(0 {vdd} 99.500n 1n 1n 24n 50n)
-rclk clks clk 50 $ the clock source's resistance
+rclk  clks  clk  50 $ the clock source's resistance
+
+* --- register -----------------------------------------------------------------
 vrstn rst_n 0 pwl(0 0 60n 0 61n {vdd})
-vstart start 0 {vdd}
+vstart start 0 {vdd} $ START high: back to back from reset
 xreg clk rst_n start cmp samp rst_top rst_y drv_en b7 b6 b5 b4 b3 b2 b1 b0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc vddd 0 sar_reg
+
+* --- macro --------------------------------------------------------------------
 xq vin vref vcm clk samp rst_top rst_y drv_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdda 0 quarc
+
+* --- analysis -----------------------------------------------------------------
+* waveforms for tools/quarc_meas.py convert (convert.dat)
 .tran 0.5n 8105n
 .control
 set num_threads=1

@@ -1,25 +1,30 @@
-core_carries: the drawn core's DNL at the fifteen major carries, endpoint LSB (written by tools/gen_benches.py: edit the generator, not this deck)
-* The macro with its clock held low; the register's outputs stand in as
-* pwl sources through 50 Ohm (the register's output resistance). Each window: top plates reset
-* for 75ns with the drivers holding its first code, then a code every
-* 25ns. tools/quarc_meas.py carries reads carries.dat and prints the figures.
-* Only cdac_core is a cell here (its extracted layout): the sampler, drivers,
-* preamplifier and latch are its surroundings, from their schematics.
+* ==============================================================================
+* core_carries.sp
+* Drawn core's DNL at the fifteen major carries
+* ==============================================================================
+* Written by tools/gen_benches.py; edit the generator, not this deck
+* cdac_core from its extracted layout, the other blocks from their schematics
+* ../blocks/: relative to benches/, whose blocks/ holds the block benches
 .include ../blocks/sampler.sp
 .include ../blocks/drivers.sp
 .include ../blocks/preamp.sp
 .include ../blocks/latch.sp
 .include ../blocks/quarc.sp
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-vrefs vrefs 0 {vref}
-rref vrefs vref 50 $ the reference's source resistance
-vcms vcms 0 {vcm}
-rcm vcms vcm 1k $ the mid-scale source's resistance
-vins vins 0 {vcm}
-rin vins vin 1k $ the input source's resistance (the sampler stays off)
-vclks clks 0 0
-rclk clks clk 50 $ clock held low: the latch rests, the preamplifier loads X
+
+* --- supplies and sources -----------------------------------------------------
+vdda  vdda  0    {vdd}
+vddd  vddd  0    {vdd}
+vrefs vrefs 0    {vref}
+rref  vrefs vref 50 $ the reference's source resistance
+vcms  vcms  0    {vcm}
+rcm   vcms  vcm  1k $ the mid-scale source's resistance
+vins  vins  0    {vcm}
+rin   vins  vin  1k $ the input source's resistance (the sampler stays off)
+vclks clks  0    0
+rclk  clks  clk  50 $ clock held low: the latch rests, the preamplifier loads X
+
+* --- register stand-ins -------------------------------------------------------
+* a window: top plates reset 75ns on its first code, then a code every 25ns
 vsamp p_samp 0 0
 vdrv p_drv 0 pwl(0 0 5n 0 6n {vdd})
 vrst p_rst 0 pwl( 0n {vdd} 95n {vdd} 96n 0 145n 0 146n {vdd} 220n {vdd} 221n 0 270n 0 271n {vdd} 345n
@@ -62,6 +67,7 @@ vp_b0 p_b0 0 pwl( 0n 0 120n 0 121n {vdd} 245n {vdd} 246n 0 270n 0 271n {vdd} 370
 + {vdd} 1121n 0 1145n 0 1146n {vdd} 1245n {vdd} 1246n 0 1270n 0 1271n {vdd} 1370n {vdd} 1371n 0 1395n
 + 0 1396n {vdd} 1495n {vdd} 1496n 0 1520n 0 1521n {vdd} 1620n {vdd} 1621n 0 1645n 0 1646n {vdd} 1745n
 + {vdd} 1746n 0 1770n 0 1771n {vdd} 1870n {vdd} 1871n 0 1895n 0 1896n {vdd} 1995n {vdd} 1996n 0)
+* the register's output resistance
 rbuf_samp p_samp samp 50
 rbuf_drv p_drv drv_en 50
 rbuf_rst p_rst rst_top 50
@@ -73,8 +79,13 @@ rbuf_b3 p_b3 b3 50
 rbuf_b2 p_b2 b2 50
 rbuf_b1 p_b1 b1 50
 rbuf_b0 p_b0 b0 50
+
+* --- macro --------------------------------------------------------------------
 * one reset signal for both top plates: no sampling happens here
 xq vin vref vcm clk samp rst_top rst_top drv_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdda 0 quarc
+
+* --- analysis -----------------------------------------------------------------
+* waveforms for tools/quarc_meas.py carries (carries.dat)
 .tran 0.1n 2030n
 .control
 set num_threads=1

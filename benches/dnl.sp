@@ -1,19 +1,24 @@
-dnl: CDAC DNL over all 255 transitions, endpoint LSB (written by tools/gen_benches.py: edit the generator, not this deck)
-* The macro with its clock held low; the register's outputs stand in as
-* pwl sources through the kit's buf_2 on VDDD. Each window: top plates reset
-* for 75ns with the drivers holding its first code, then a code every
-* 25ns. tools/quarc_meas.py dnl reads dnl.dat and prints the figures.
+* ==============================================================================
+* dnl.sp
+* CDAC DNL over all 255 transitions, endpoint LSB
+* ==============================================================================
+* Written by tools/gen_benches.py; edit the generator, not this deck
 .include blocks/quarc.sp
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-vrefs vrefs 0 {vref}
-rref vrefs vref 50 $ the reference's source resistance
-vcms vcms 0 {vcm}
-rcm vcms vcm 1k $ the mid-scale source's resistance
-vins vins 0 {vcm}
-rin vins vin 1k $ the input source's resistance (the sampler stays off)
-vclks clks 0 0
-rclk clks clk 50 $ clock held low: the latch rests, the preamplifier loads X
+
+* --- supplies and sources -----------------------------------------------------
+vdda  vdda  0    {vdd}
+vddd  vddd  0    {vdd}
+vrefs vrefs 0    {vref}
+rref  vrefs vref 50 $ the reference's source resistance
+vcms  vcms  0    {vcm}
+rcm   vcms  vcm  1k $ the mid-scale source's resistance
+vins  vins  0    {vcm}
+rin   vins  vin  1k $ the input source's resistance (the sampler stays off)
+vclks clks  0    0
+rclk  clks  clk  50 $ clock held low: the latch rests, the preamplifier loads X
+
+* --- register stand-ins -------------------------------------------------------
+* a window: top plates reset 75ns on its first code, then a code every 25ns
 vsamp p_samp 0 0
 vdrv p_drv 0 pwl(0 0 5n 0 6n {vdd})
 vrst p_rst 0 pwl( 0n {vdd} 95n {vdd} 96n 0 145n 0 146n {vdd} 220n {vdd} 221n 0 445n 0 446n {vdd} 520n
@@ -132,6 +137,7 @@ vp_b0 p_b0 0 pwl( 0n 0 120n 0 121n {vdd} 145n {vdd} 146n 0 245n 0 246n {vdd} 270
 + 7845n 0 7846n {vdd} 7870n {vdd} 7871n 0 7895n 0 7896n {vdd} 7920n {vdd} 7921n 0 8045n 0 8046n {vdd}
 + 8070n {vdd} 8071n 0 8095n 0 8096n {vdd} 8120n {vdd} 8121n 0 8145n 0 8146n {vdd} 8170n {vdd} 8171n 0
 + 8195n 0 8196n {vdd})
+* the register's output stage, the kit's buf_2 on VDDD
 xbuf_samp p_samp 0 0 vddd vddd samp sky130_fd_sc_hd__buf_2
 xbuf_drv p_drv 0 0 vddd vddd drv_en sky130_fd_sc_hd__buf_2
 xbuf_rst p_rst 0 0 vddd vddd rst_top sky130_fd_sc_hd__buf_2
@@ -143,8 +149,13 @@ xbuf_b3 p_b3 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
 xbuf_b2 p_b2 0 0 vddd vddd b2 sky130_fd_sc_hd__buf_2
 xbuf_b1 p_b1 0 0 vddd vddd b1 sky130_fd_sc_hd__buf_2
 xbuf_b0 p_b0 0 0 vddd vddd b0 sky130_fd_sc_hd__buf_2
+
+* --- macro --------------------------------------------------------------------
 * one reset signal for both top plates: no sampling happens here
 xq vin vref vcm clk samp rst_top rst_top drv_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdda 0 quarc
+
+* --- analysis -----------------------------------------------------------------
+* waveforms for tools/quarc_meas.py dnl (dnl.dat)
 .tran 0.1n 8230n
 .control
 set num_threads=1

@@ -1,29 +1,37 @@
-sine: coherent sine, 7 periods in 64 conversions, SNDR (written by tools/gen_benches.py: edit the generator, not this deck)
-* A 218.8 kHz sine (7/64 of fs = 2 MS/s, near fs/10) of
-* 0.595 V amplitude about VCM; the first 2 posted codes are left
-* out, the next 64 form the record.
-* The register runs in d_cosim with START high from reset: it converts
-* back to back, one conversion every 500 ns; its outputs reach the macro
-* through dac_bridge and the kit's buf_2 on VDDD. Bench conditions of the
-* architecture, section 6: sources through their resistances, 1 ns clock edges.
-* tools/quarc_meas.py sine reads sine.dat and prints the figures.
+* ==============================================================================
+* sine.sp
+* Coherent sine, 7 periods in 64 conversions, SNDR
+* ==============================================================================
+* Written by tools/gen_benches.py; edit the generator, not this deck
 .include blocks/quarc.sp
+* the register in d_cosim, its bridges and the kit's buf_2 on VDDD
 .include benches/include/register_io.sp
 .include benches/include/register.sp
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-vrefs vrefs 0 {vref}
-rref vrefs vref 50 $ the reference's source resistance
-vcms vcms 0 {vcm}
-rcm vcms vcm 1k $ the mid-scale source's resistance
+
+* --- supplies and sources -----------------------------------------------------
+vdda  vdda  0    {vdd}
+vddd  vddd  0    {vdd}
+vrefs vrefs 0    {vref}
+rref  vrefs vref 50 $ the reference's source resistance
+vcms  vcms  0    {vcm}
+rcm   vcms  vcm  1k $ the mid-scale source's resistance
+* input: 218.8 kHz (7/64 of fs, near fs/10), 0.595 V about VCM
+* record: 64 codes after the first 2 posted
 vins vins 0 sin({vcm} 0.595 218750 0 0 0)
-rin vins vin 1k $ the input source's resistance
+rin   vins  vin  1k $ the input source's resistance
 vclks clks 0 pulse(0 {vdd} 99.500n 1n 1n 24n 50n)
-rclk clks clk 50 $ the clock source's resistance
+rclk  clks  clk  50 $ the clock source's resistance
+
+* --- register -----------------------------------------------------------------
 vrstn rst_n 0 pwl(0 0 60n 0 61n {vdd})
-vstart start 0 {vdd}
+vstart start 0 {vdd} $ START high: back to back from reset
 xreg clk rst_n start cmp samp rst_top rst_y drv_en b7 b6 b5 b4 b3 b2 b1 b0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc vddd 0 sar_reg
+
+* --- macro --------------------------------------------------------------------
 xq vin vref vcm clk samp rst_top rst_y drv_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdda 0 quarc
+
+* --- analysis -----------------------------------------------------------------
+* waveforms for tools/quarc_meas.py sine (sine.dat)
 .tran 0.5n 33105n
 .control
 set num_threads=1

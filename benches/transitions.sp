@@ -1,31 +1,35 @@
-transitions: transitions near codes 16, 128 and 240 and at both ends, by bisection (written by tools/gen_benches.py: edit the generator, not this deck)
-* The input comes from benches/include/tsearch.sv, bench equipment built
-* into one d_cosim library with the register (benches/include/register_tsearch.sp):
-* eleven bisections of eight conversions each, over 4 LSB in steps of 1/64 LSB
-* about the ideal transitions 1, 255, 15, 16, 17, 127, 128, 129, 239, 240, 241;
-* it sets the next input at each EOC, 75 ns before the next sampling instant.
-* Too long for CI: `make transitions` runs it with the dnl bench and compares.
-* The register runs in d_cosim with START high from reset: it converts
-* back to back, one conversion every 500 ns; its outputs reach the macro
-* through dac_bridge and the kit's buf_2 on VDDD. Bench conditions of the
-* architecture, section 6: sources through their resistances, 1 ns clock edges.
-* tools/quarc_meas.py transitions reads transitions.dat and prints the figures.
+* ==============================================================================
+* transitions.sp
+* Bisected transitions near codes 16, 128, 240, both ends
+* ==============================================================================
+* Written by tools/gen_benches.py; edit the generator, not this deck
 .include blocks/quarc.sp
+* the register in d_cosim, its bridges and the kit's buf_2 on VDDD
 .include benches/include/register_io.sp
 .include benches/include/register_tsearch.sp
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-vrefs vrefs 0 {vref}
-rref vrefs vref 50 $ the reference's source resistance
-vcms vcms 0 {vcm}
-rcm vcms vcm 1k $ the mid-scale source's resistance
-rin vins vin 1k $ the input source's resistance
+
+* --- supplies and sources -----------------------------------------------------
+vdda  vdda  0    {vdd}
+vddd  vddd  0    {vdd}
+vrefs vrefs 0    {vref}
+rref  vrefs vref 50 $ the reference's source resistance
+vcms  vcms  0    {vcm}
+rcm   vcms  vcm  1k $ the mid-scale source's resistance
+* no input source: the search beside the register drives vins (tsearch.sv)
+rin   vins  vin  1k $ the input source's resistance
 vclks clks 0 pulse(0 {vdd} 99.500n 1n 1n 24n 50n)
-rclk clks clk 50 $ the clock source's resistance
+rclk  clks  clk  50 $ the clock source's resistance
+
+* --- register -----------------------------------------------------------------
 vrstn rst_n 0 pwl(0 0 60n 0 61n {vdd})
-vstart start 0 {vdd}
+vstart start 0 {vdd} $ START high: back to back from reset
 xreg clk rst_n start cmp samp rst_top rst_y drv_en b7 b6 b5 b4 b3 b2 b1 b0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc vins vddd 0 sar_reg_tsearch
+
+* --- macro --------------------------------------------------------------------
 xq vin vref vcm clk samp rst_top rst_y drv_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdda 0 quarc
+
+* --- analysis -----------------------------------------------------------------
+* waveforms for tools/quarc_meas.py transitions (transitions.dat)
 .tran 0.5n 44105n
 .control
 set num_threads=1

@@ -1,30 +1,16 @@
 #!/usr/bin/env python3
-"""cdac_core, drawn: QUARC's split array, X's mirror and the three top-plate resets.
+# ==============================================================================
+# cdac_core.py
+# Drawn split array, X's mirror and top-plate resets
+# ==============================================================================
+"""Floorplan (design notes, section 6), rows from the bottom, inside a ring of dummies:
 
-The floorplan is set by couplings first, gradients second (design notes, "The drawn core").
-Every unit is one 4 x 4 um cap_mim_m3_1 (capm over its own met3 bottom plate), on one pitch,
-with the same shapes around it, so that each unit's own fringe scales every weight alike:
-  - met3 plate 0.6 um beyond the capm on every side: the top plate's fringe lands on the
-    unit's own bottom plate, and the ring holds the via to the bottom-plate track below;
-  - a small met4 pad (3 x 3 via3) at the centre and four 0.5 um met4 arms that reach into the
-    gap, 0.3 um short of a facing arm; arms of neighbours on the same top node are joined.
-    Every unit has the same four arms, joined or not, so each sees the same own fringe;
-  - bottom-plate tracks on met1 below the plates, up through a via stack in each plate's
-    ring. Under X's and xr's half a vssa met2 sheet lies between the tracks and the straps
-    (those straps see vssa, never a track); under the LSB side each unit has a met2 skirt
-    on its own bottom-plate node instead, which catches Y's fringe (pY).
-Zones (rows from the bottom, columns from the left, inside a ring of dummies):
-  rows 5-8: xr (X's mirror, 17 units) on the left, X's 15 units on the right;
-  row 4:    dummies: no top plate of the LSB side faces X or xr (delta, R8);
-  row 3:    chi and the bridge: the bridge's met3 plate is X, so every neighbour of it has a
-            vssa bottom plate (chi beside and below, dummies above);
-  rows 0-2: the LSB side's 16 binary and terminating units, with chi at the outer columns.
-Each binary group has its centroid at or near its zone's centre. Bottom-plate tracks leave to the left
-to one met3 line a group (the ports); the bridge's X track leaves to the right to X's line.
-The resets: X's and its replica's above the array, drawn alike and mirrored about the
-centre line; Y's below the LSB side, beside Y.
-
-Usage: cdac_core.py OUT.gds
+  rows 5-8   xr (X's mirror, 17 units) on the left, X's 15 units on the right
+  row 4      dummies between the halves
+  row 3      chi and the bridge (met3 plate on X, vssa-bottomed neighbours only)
+  rows 0-2   the LSB side's binary and terminating units, chi at the outer columns
+  above      X's reset and its mirrored replica, for xr
+  below      Y's reset, beside Y's exit
 """
 import os
 import sys
@@ -34,6 +20,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from topsw import draw_topsw  # noqa: E402  (the reset cell, layout/topsw.py)
 
+# --- layers and sizes ---------------------------------------------------------
 LAYER = {"met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
          "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
          "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5), "met4.label": (71, 5)}
@@ -49,12 +36,11 @@ TRACK_W = 0.3      # met1 track width
 SKIRT = HALF + 0.35                # LSB side's met2 skirts: 0.5 um apart (met2.3b, wide: 0.28)
 SLOTS = [-2.3, -1.7, -1.1, 1.1, 1.7, 2.3]   # track heights under a row (via in the left ring)
 
-# Floorplan, top row first. 7 6 5 4: X's groups (bottom plate bp7..bp4, top plate x);
-# 3 2 1 0 T: the LSB side (bp3..bp0, bpt; top plate y); c: chi (y over vssa); B: the bridge
-# (y over x); R: X's mirror (xr over vssa); D: dummy. Dummies also ring the whole.
-# An arm facing another node holds about 0.02 fF less of its own fringe than a joined one, so
-# X's groups sit where their unjoined arms are in proportion to their units (bp7 9 of 8.5,
-# bp6 4 of 4.3, bp5 2 of 2.1, bp4 1 of 1.1), each group's centroid near the zone's centre.
+# --- floorplan ----------------------------------------------------------------
+# top row first. 7 6 5 4: X's groups (bottom plate bp7..bp4, top plate x);
+# 3 2 1 0 T: the LSB side (bp3..bp0, bpt; top plate y); c: chi (y over vssa);
+# B: the bridge (y over x); R: X's mirror (xr over vssa); D: dummy, also the ring.
+# X's groups placed by their unjoined arms (design notes, section 6)
 FLOOR = ["R R R R 6 7 7 7",
          "R R R R 5 6 7 7",
          "R R R R 7 7 6 5",
@@ -71,13 +57,12 @@ NODES = {"7": ("x", "bp7"), "6": ("x", "bp6"), "5": ("x", "bp5"), "4": ("x", "bp
          "D": ("vssa", "vssa")}
 LEFT_LINES = ["bp7", "bp6", "bp5", "bp4", "bp3", "bp2", "bp1", "bp0", "bpt", "vssa"]
 EXIT_COL = {"x": 5, "xr": 2, "y": 3}   # the column whose arm leaves the array for each top node
-# xr's twin of the bridge's route to X (C_xr = C_X, design review R13): a met3 line left of the
-# vssa line, beside vssa only (no bottom-plate line is crossed), from this height up
+# xr's twin of X's route, beside vssa only (design notes, section 6)
 XR_TWIN_LOW = -PITCH - HALF - 7.5   # down past the LSB side, as far as the lines beside it
 
 
 def grid():
-    """code at (row, col) for rows -1..ROWS and cols -1..COLS (the dummy ring included)."""
+    """Code at (row, col), the dummy ring included."""
     g = {}
     for r in range(-1, ROWS + 1):
         for c in range(-1, COLS + 1):
@@ -107,8 +92,8 @@ class Drawer:
         self.cell.shapes(self.idx[layer + ".label"]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
     def stack(self, x, y, hole=True):
-        """met1 -> met3 at one point: via1 and via2 on a met2 island, 0.3 um clear of the sheet
-        (a vssa stack has no hole: it ties the sheet to vssa)."""
+        """met1 -> met3 on a met2 island 0.3 um clear of the sheet (a vssa stack has no
+        hole: it ties the sheet to vssa)."""
         self.sq("via1", x, y, 0.075)
         self.sq("met1", x, y, 0.175)   # via1 enclosure 0.1 (>= 0.085)
         self.sq("met2", x, y, 0.2)     # via1 0.125, via2 0.1 (>= 0.085)
@@ -118,31 +103,27 @@ class Drawer:
             self.holes.insert(db.Box(*[round(v * 1000) for v in (x - 0.5, y - 0.5, x + 0.5, y + 0.5)]))
 
     def via2(self, x, y):
-        """met2 -> met3 cut with landings (met3 0.5 um square: its least area, 0.24 um2)."""
+        """met2 -> met3 cut; met3 0.5 um square for its least area, 0.24 um2."""
         self.sq("via2", x, y, 0.1)
         self.sq("met2", x, y, 0.2)
         self.sq("met3", x, y, 0.25)
 
     def via1(self, x, y):
-        """met1 -> met2 cut on a met1 pad or strip of the reset cell, with a 0.32 um pad."""
+        """met1 -> met2 cut on a reset cell's met1, with a 0.32 um pad."""
         self.sq("via1", x, y, 0.075)
         self.sq("met1", x, y, 0.16)
         self.sq("met2", x, y, 0.2)
 
     def via3(self, x, y):
-        """met3 -> met4 cut with landings (met3 0.5 um square, met4 0.1 around >= 0.065)."""
+        """met3 -> met4 cut; met3 0.5 um square, met4 0.1 around (>= 0.065)."""
         self.sq("via3", x, y, 0.1)
         self.sq("met3", x, y, 0.25)
         self.sq("met4", x, y, 0.2)
 
 
 def unit(d, x, y, dummy, skirt):
-    """One unit: met3 plate, capm, then either the met4 pad and its four arms, or (a dummy)
-    its top plate tied to its own plate: the pad split left and right of the centre line (an
-    exit wire may cross there), each half stepping down to the ring through via3.
-    On the LSB side (skirt) a met2 square on the unit's own bottom-plate node lies under the
-    plate and 0.35 um into the gap: the fringe of Y's arms lands on the unit's own plate
-    (every unit alike) instead of the substrate, where it would be pY."""
+    """One unit: met3 plate, capm, then the met4 pad and four arms, or a dummy's tie-down.
+    The LSB side's met2 skirt takes Y's fringe off pY (design notes, section 6)."""
     d.sq("met3", x, y, HALF)
     if skirt:
         d.sq("met2", x, y, SKIRT)
@@ -155,6 +136,7 @@ def unit(d, x, y, dummy, skirt):
         d.box("met4", x - ARM / 2, y - REACH, x + ARM / 2, y + REACH)
         d.box("met4", x - REACH, y - ARM / 2, x + REACH, y + ARM / 2)
         return
+    # dummy: top plate tied down either side of the centre line, where an exit may cross
     for s in (-1, 1):
         for j in (-0.4, 0, 0.4):
             d.sq("via3", x + s * 1.5, y + j, 0.1)      # on the capm
@@ -179,9 +161,8 @@ def draw_array(d):
 
 
 def draw_tracks(d, g):
-    """Bottom plates: a stack in each plate's left ring at its group's track height, met1
-    tracks along the rows (under the vssa sheet in X's and xr's half). Returns each left line's x and its track
-    heights, and the end of the bridge's X track (right of the array)."""
+    """Bottom-plate tracks on met1, a stack in each plate's left ring. Returns each left
+    line's x, its track heights and the end of the bridge's X track."""
     left_x = {name: -PITCH - HALF - 1.6 - k * 1.0 for k, name in enumerate(LEFT_LINES)}
     ys, x_end = {}, None
     for r in range(-1, ROWS + 1):
@@ -195,8 +176,7 @@ def draw_tracks(d, g):
         for b in groups:
             y = r * PITCH + slot[b]
             cols = [c for c in range(-1, COLS + 1) if row[c + 1] == b]
-            if b not in left_x:                   # a top-plate node as bottom plate: the bridge's
-                # met3 plate, out to the right
+            if b not in left_x:                   # the bridge's met3 plate (X), out to the right
                 x_end = ((COLS + 1) * PITCH, y)
                 x1, x2 = centre(r, min(cols))[0] - HALF + 0.2, x_end[0] + 0.175
                 d.stack(*x_end)
@@ -209,9 +189,8 @@ def draw_tracks(d, g):
 
 
 def draw_sheet(d):
-    """The vssa met2 sheet under X's and xr's half (from the dummy row between the halves up):
-    X's and xr's straps see vssa there, never a bottom-plate track. The LSB side has its
-    skirts instead (see unit); under row 3 the bridge's X track runs beneath chi's skirts."""
+    """The vssa met2 sheet under X's and xr's half, from the dummy row up
+    (design notes, section 6)."""
     um = lambda *v: db.Box(*[round(a * 1000) for a in v])
     x0, x1 = -PITCH - HALF, COLS * PITCH + HALF
     lo, hi = (ROWS - 5) * PITCH - HALF, ROWS * PITCH + HALF
@@ -219,9 +198,8 @@ def draw_sheet(d):
 
 
 def draw_lines(d, left_x, ys, x_end, xr_end, bottom, top):
-    """Vertical met3 lines left of the array, one a bottom-plate group and vssa, from the
-    highest track down to the cell's bottom edge, where each is the port; X's line right of
-    the array, from the bridge's track up to above the array."""
+    """Met3 lines: one a bottom-plate group and vssa on the left, down to the ports at
+    the bottom edge; X's and its twin up to above the array."""
     for name, x in left_x.items():
         d.box("met3", x - 0.25, bottom, x + 0.25, max(ys[name]) + 0.2)
         d.label("met3", name, x, bottom + 0.3)
@@ -238,10 +216,8 @@ def place(d, sub, x, y, mirror=False):
 
 
 def draw_resets(d, top):
-    """The three resets (layout/topsw.py): X's (w = 3) above X's exit, its replica (the same
-    cell, mirrored) above xr's, mirror images about the array's centre line, so that X and
-    xr see the same switch; Y's minimum reset below Y's exit. Returns each one's placed pins
-    and the cell's lowest edge."""
+    """The three resets (layout/topsw.py); xr's mirrors X's so both see the same switch.
+    Returns each one's placed pins and the lowest edge."""
     sw3, pins3 = draw_topsw(d.ly, "topsw_w3", 3.0, labels=False)
     sw0, pins0 = draw_topsw(d.ly, "topsw", 0.42, labels=False)
     y_low = -PITCH - HALF - 3.0 - sw0.dbbox().height()   # 3 um below the dummy row's plates
@@ -257,9 +233,8 @@ def draw_resets(d, top):
 
 
 def draw_exits(d, xt, top, placed):
-    """Each top node leaves the array through one column's arm, over a dummy (whose own top
-    plate steps aside, see unit), straight to its reset's tp; X and xr also meet their lines
-    (the bridge's route and its twin) at the top."""
+    """Each top node's exit arm over a dummy to its reset's tp; X and xr also meet their
+    lines at the top."""
     for node, c in EXIT_COL.items():
         tp = placed[node]["tp"].center()
         y0 = -REACH if node == "y" else (ROWS - 1) * PITCH + REACH
@@ -273,8 +248,8 @@ def draw_exits(d, xt, top, placed):
 
 
 def draw_supplies(d, placed, left_x, x_right, bottom):
-    """rst_top joins the two upper resets on met2; vcm and vdda run up a met3 line each right
-    of X's line, vssa up the left vssa line; each port is labelled once."""
+    """rst_top, rst_y, vcm, vdda and vssa to their lines, each port labelled once."""
+    # rst_top: the two upper resets joined on met2
     up, dn = (placed["xr"], placed["x"]), placed["y"]
     a, b = (p["rst"].center() for p in up)
     for c in (a, b):
@@ -286,7 +261,7 @@ def draw_supplies(d, placed, left_x, x_right, bottom):
     d.box("met2", c.x - 1.5, c.y - 0.15, c.x, c.y + 0.15)
     d.box("met2", c.x - 1.5, bottom, c.x - 1.2, c.y + 0.15)
     d.label("met2", "rst_y", c.x - 1.35, bottom + 0.3)
-    x_vcm, x_vdd = x_right + 2.0, x_right + 3.0
+    x_vcm, x_vdd = x_right + 2.0, x_right + 3.0     # right of X's line
     ys = []
     for cells in (up, (dn,)):                     # vcm: from each strip's top end to its line
         y = cells[0]["vcm"].top - 0.3
@@ -312,7 +287,7 @@ def draw_supplies(d, placed, left_x, x_right, bottom):
 
 
 def main(argv):
-    out = argv[1]
+    out = argv[1]                                 # the GDS to write
     ly = db.Layout()
     ly.dbu = 0.001
     cell = ly.create_cell("cdac_core")

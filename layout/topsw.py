@@ -1,9 +1,8 @@
-"""Layout of topsw, QUARC's top-plate reset switch, drawn with klayout.db.
-
-One cell: the complementary switch between tp and vcm (nfet_01v8 gate rst,
-pfet_01v8 gate rstb, both w x 0.15), the inverter that makes rstb from rst
-(nfet 0.42/0.15, pfet 0.84/0.15), a substrate tap to vssa along the bottom
-and an n-well tap to vdda along the top. Floor plan, bottom to top:
+# ==============================================================================
+# topsw.py
+# Top-plate reset switch with its rstb inverter
+# ==============================================================================
+"""Floorplan, bottom to top; columns rstb | rst gate | vssa/vdda || vcm | switch gates | tp:
 
     vdda rail (met1 over the n-well tap)
     [ inverter pfet ]  [ switch pfet ]         n-well
@@ -11,26 +10,13 @@ and an n-well tap to vdda along the top. Floor plan, bottom to top:
     rst pad ----- rst bar (li1) -> rst pad     between the two rows
     [ inverter nfet ]  [ switch nfet ]
     vssa rail (met1 over the substrate tap)
-
-    columns, left to right: rstb | rst gate | vssa/vdda || vcm | switch gates | tp
-
-tp is the right-hand column: one li1 strip joins the two drains, with one
-met1 pad for the port. Each drain is the least contacted diffusion,
-0.29 x w beside the gate, as blocks/topsw.sp gives (ad = 0.29 w). The cell
-draws nothing on met2 or above, so the level above can drop a via stack to
-met4 onto the tp pad and route met2/met3 across the cell.
-
-Sizes are integers in nm (the GDS database unit is 1 nm).
-
-    $PYTHON_EXE layout/topsw.py OUTDIR
-writes OUTDIR/topsw.gds (w = 0.42, the Y reset) and OUTDIR/topsw_w3.gds
-(w = 3, the X reset and its replica), every port labelled on met1.
 """
 import os
 import sys
 
 import klayout.db as db
 
+# --- layers -------------------------------------------------------------------
 # GDS layer, datatype (the kit's KLayout deck and Magic's calma lines)
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -39,7 +25,7 @@ LAYERS = {
 }
 LABEL = {"met1": (68, 5)}  # label datatype that Magic reads as a port
 
-# --- rules used (nm), each the kit's minimum unless said ---------------------
+# --- rules used (nm), each the kit's minimum unless said ----------------------
 GATE_L = 150      # channel length 0.15: least channel charge (blocks/topsw.sp)
 SD = 290          # diffusion beyond the gate: 55 licon-to-gate + 170 licon + 65 (>= 60) diff past licon
 CT = 170          # licon and mcon size
@@ -68,7 +54,7 @@ TAP_EDGE = 140    # substrate tap to the cell's bottom edge: half of the 0.27
                   # tap spacing (difftap.3), so copies mirror about the vssa rail
 M1_PAD = 320      # met1 port pad: room for a via1 with 55/85 of met1 around it
 
-# --- the inverter's fixed sizes (blocks/topsw.sp) ---------------------------
+# --- the inverter's fixed sizes (blocks/topsw.sp) -----------------------------
 INV_WN = 420      # minimum: its load is one PMOS gate
 INV_WP = 840      # twice the NMOS: PMOS mobility, near-equal edges
 
@@ -110,12 +96,8 @@ class _Pen:
 
 
 def _fet(pen, x0, y0, w, source_mcon):
-    """One transistor with a vertical gate: source diffusion on the left,
-    drain on the right, diffusion y0..y0+w. Draws diff, gate poly with its
-    end caps (the caller runs it on to the gate contact) and both contact
-    columns (licon; mcon on the source's with source_mcon). Returns the gate's
-    x, the li1 boxes that the columns need (not drawn: the caller joins them)
-    and the contacts' y."""
+    """One transistor, vertical gate, source left and drain right, diffusion y0..y0+w.
+    Returns the gate's x, both columns' li1 boxes (undrawn) and the contacts' y."""
     gx = x0 + SD
     pen.box("diff", x0, y0, gx + GATE_L + SD, y0 + w)
     pen.box("poly", gx, y0 - ENDCAP, gx + GATE_L, y0 + w + ENDCAP)
@@ -133,8 +115,7 @@ def _fet(pen, x0, y0, w, source_mcon):
 
 
 def _gate_pad(pen, cx, cy):
-    """Poly square with its licon at (cx, cy) and li1 past the licon by
-    LI_EXT above and below (li.5). Returns the li1 box."""
+    """Poly square with its licon at (cx, cy); returns its li1 box."""
     h = PAD_POLY // 2
     pen.box("poly", cx - h, cy - h, cx + h, cy + h)
     pen.cut("licon", cx, cy)
@@ -143,13 +124,8 @@ def _gate_pad(pen, cx, cy):
 
 
 def draw_topsw(layout, name, w, labels=True):
-    """Draw one topsw with switch width w (um) into a new cell `name`.
-
-    Returns (cell, pins): pins maps tp, vcm, rst, vdda, vssa to
-    ((layer, datatype), db.DBox in um), each on met1. The cell holds nothing
-    on met2 or above. With labels, each port is labelled on met1 (68/5) at
-    its box's centre; a cell that the level above places unlabelled lets
-    that level name its own nets."""
+    """One topsw of switch width w (um) in a new cell; returns (cell, pins), each pin
+    ((layer, datatype), DBox in um) on met1. Nothing is drawn on met2 or above."""
     if layout.dbu != 0.001:
         raise ValueError("draw_topsw needs a 1 nm database unit, layout has %g um" % layout.dbu)
     wn = _nm(w)
@@ -267,15 +243,14 @@ def draw_topsw(layout, name, w, labels=True):
     lab = layout.layer(*LABEL["met1"])
     for net, b in ports.items():
         pins[net] = (LAYERS["met1"], b.to_dtype(layout.dbu))
-        if labels:
+        if labels:                              # unlabelled: the level above names the nets
             cell.shapes(lab).insert(db.Text(net, db.Trans(b.center().x, b.center().y)))
     return cell, pins
 
 
 def tp_junction(w):
-    """The tp node's drawn diffusion: the nfet's and the pfet's drains, each
-    SD x w beside its gate. Returns (area um2, perimeter um without the gate
-    edges, perimeter um with them) for the two together."""
+    """tp's two drains, each SD x w: (area um2, perimeter um without the gate edges,
+    perimeter um with them)."""
     sd, wd = SD / 1000.0, float(w)
     return 2 * sd * wd, 2 * (wd + 2 * sd), 2 * (2 * wd + 2 * sd)
 
@@ -286,7 +261,7 @@ def main(argv):
         return 2
     out = argv[1]
     os.makedirs(out, exist_ok=True)
-    for name, w in (("topsw", 0.42), ("topsw_w3", 3.0)):
+    for name, w in (("topsw", 0.42), ("topsw_w3", 3.0)):   # Y's reset; X's and its replica
         layout = db.Layout()
         layout.dbu = 0.001
         cell, pins = draw_topsw(layout, name, w)

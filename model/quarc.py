@@ -1,30 +1,9 @@
 #!/usr/bin/env python3
-"""QUARC behavioural model: the charge equations of the array (architecture, section 2), a
-conversion at a time, general over a capacitance matrix.
-
-One conversion. At the sampling instant the top plates x, y and the comparator's reference
-input xr sit at VCM and the sampled bottom plates bp7..bp0, bpt at VIN; the fixed nodes sit at
-their sampling voltages (the resets' gates high). Each floating node n then keeps its charge
-    Q_n = sum_m C_nm (V_n - V_m)                       (+ a kT/C draw when ktc is on)
-while the fixed nodes move to their converting voltages (what the resets leave) and the
-drivers force each bottom plate to VREF or VSSA (bpt to VSSA). A trial solves
-    sum_m C_nm (V_n - V_m) + q_y(V_y) = Q_n + integral of the leakage since the sampling instant
-for x, y, xr (q_y: Y's junction charge beyond its value at VCM, a few Newton steps), and keeps
-its bit when x - xr < offset (+ a seeded noise draw). Eight trials, MSB first.
-
-Figures, in endpoint LSB (tools/quarc_meas.py's conventions: DNL at k is the step from code
-k-1 to k):
-  dac levels    x - xr at every code with VIN = VCM fixed, as the DNL bench reads X levels;
-  transitions   V_k, k = 1..255, by bisection on VIN (SEARCH_STEPS halvings, no noise);
-                LSB = (V_255 - V_1)/254, DNL at k = 2..255, INL at k = 1..255;
-  carries       DNL at 16k (k = 1..15) and the worst, the signed value of largest magnitude;
-  SNDR          a coherent record of N codes (J periods, J prime to N, near fs/10), centred on
-                VREF/2, amplitude VREF/2 less AMPLITUDE_MARGIN_LSB, with the comparator's
-                noise, kT/C and leakage on (numpy default_rng(seed));
-  mismatch      seed s draws every unit of every group on its own (default_rng(s)).
-
-Usage: quarc.py PARAMS.json [--seed N] [--points N] [--seeds S] [--out DIR]
-"""
+# ==============================================================================
+# quarc.py
+# Behavioural model of the converter over a capacitance matrix
+# ==============================================================================
+"""QUARC behavioural model: the array's charge equations, a conversion at a time."""
 import argparse
 import csv
 import math
@@ -39,6 +18,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "tools"))
 import quarc_meas as qm  # noqa: E402
 from quarc_params import FLOATING, PLATES, ParamError, ideal_params, load, pair  # noqa: E402,F401
 
+# --- constants ----------------------------------------------------------------
 NCODES = qm.NCODES
 BITS = 8
 CARRIES = [16 * k for k in range(1, 16)]
@@ -46,10 +26,12 @@ SEARCH_STEPS = 48              # halvings of the 2 VREF search range: about 1e-1
 SEARCH_RANGE = (-0.5, 1.5)     # in VREF
 NEWTON_STEPS = 4               # Y's junction charge: a few percent of Y's capacitance at most
 RECORD_POINTS = 4096
-AMPLITUDE_MARGIN_LSB = 1.0
+AMPLITUDE_MARGIN_LSB = 1.0     # the record's amplitude: VREF/2 less this
 RECORD_PHASE = 0.25            # rad: no sample of the record falls on mid-scale
 K_BOLTZMANN = 1.380649e-23
 
+
+# --- the charge equations -----------------------------------------------------
 
 def build(p, cm=None):
     """The array's matrices from checked parameters (cm: a perturbed pair matrix)."""
@@ -77,7 +59,7 @@ def build(p, cm=None):
     ydc = np.array(p["y_dc_f"], float)
     leak = {n: np.array(p["leak_a"][n], float) for n in FLOATING}
     return {"k": k, "kinv": np.linalg.inv(k), "bp": bp,
-            "base": k @ np.full(3, p["vcm"]) + bf @ dfix,
+            "base": k @ np.full(3, p["vcm"]) + bf @ dfix,       # fixed nodes to converting levels
             "vref": p["vref"], "vss": p["fixed_v_convert"]["vssa"], "vcm": p["vcm"],
             "ydc": ydc, "ynl": bool(np.any(ydc[:, 1] != 0)),
             "leak": leak, "leaky": any(np.any(t[:, 1] != 0) for t in leak.values()),
@@ -103,7 +85,8 @@ def pwl_integral(table, v, v0):
 
 
 def solve(a, rhs):
-    """Voltages of x, y, xr (columns) for charges rhs (rows: conversions)."""
+    """Voltages of x, y, xr (columns) for charges rhs (rows: conversions), solving
+    sum_m C_nm (V_n - V_m) + q_y(V_y) = rhs_n, q_y (Y's junctions) by Newton steps."""
     v = rhs @ a["kinv"].T
     if not a["ynl"]:
         return v
@@ -126,7 +109,8 @@ def drive(a, codes):
 
 
 def sampled(a, vin):
-    """Charge terms of the sampling instant (all plates at VIN) for each input."""
+    """Charge terms of the sampling instant for each input: x, y, xr at VCM, every
+    bottom plate at VIN; each floating node keeps Q_n = sum_m C_nm (V_n - V_m)."""
     vin = np.atleast_1d(np.asarray(vin, float))
     return a["base"][None, :] - vin[:, None] * a["bp"].sum(axis=1)[None, :]
 
@@ -149,6 +133,7 @@ def convert(a, vin, rng=None):
     code = np.zeros(n, dtype=int)
     qleak = np.zeros((n, 3))
     tprev = 0.0
+    # eight trials, MSB first: keep the bit when x - xr < offset (+ noise)
     for i in range(BITS):
         trial = code | (1 << (BITS - 1 - i))
         q = q0 + drive(a, trial)
@@ -160,6 +145,8 @@ def convert(a, vin, rng=None):
         code = np.where(v[:, 0] - v[:, 2] < a["offset"] + cn[:, i], trial, code)
     return code
 
+
+# --- figures ------------------------------------------------------------------
 
 def dac_levels(a, vin=None):
     """x - xr for codes 0..255 with the sampled input fixed (VCM unless given)."""
@@ -269,10 +256,8 @@ def three_sigma(values):
 
 
 def summaries(p):
-    """The matrix in C0, for the record, each beyond the units the groups place there:
-    p_y, p_x  Y's and X's capacitance to the fixed nodes and xr (chi's units taken out),
-    delta     X to Y (the bridge's units taken out),
-    N_to_bpM  X's and Y's capacitance to each bottom plate (not in p_x, p_y)."""
+    """The matrix in C0 beyond the groups' units: p_y, p_x (to the fixed nodes and xr),
+    delta (X to Y) and N_to_bpM (X and Y to each bottom plate)."""
     cm, c0 = p["cmatrix_f"], p["c0_f"]
     own = {}
     for g in p["groups"]:
@@ -292,13 +277,9 @@ def summaries(p):
 
 
 def carry_split(p):
-    """The worst carry's DNL split into its sources (design review R7): for each class of
-    the matrix, how much of it goes when that class alone is made ideal, in endpoint LSB.
-    Ideal means each group at its units times one unit of the LSB side (bp3's group over its
-    units, its own fringe included, so that a fringe every unit shares scales all alike), and
-    no coupling beyond the groups. Classes: p_y (Y to the fixed nodes and xr), delta (X to Y),
-    x_to_lsb (X to bp3..bp0, bpt), y_to_msb (Y to bp7..bp4), y_groups and x_groups (each
-    group's departure from its share). Returns ({class: LSB}, carry k, its DNL)."""
+    """The worst carry's DNL split into its sources (design review R7, design notes,
+    section 10): what goes when each class alone is made ideal, every group at its units
+    of bp3's unit. Returns ({class: LSB}, carry k, its DNL)."""
     cm = p["cmatrix_f"]
     own = {pair(g["top"], g["bottom"]): g["units"] for g in p["groups"]}
     b3 = pair("y", "bp3")
@@ -327,6 +308,8 @@ def carry_split(p):
         out[name] = worst - level_dnl(p, alt)[k]
     return out, k, worst
 
+
+# --- the command --------------------------------------------------------------
 
 def write_csv(path, header, rows):
     with open(path, "w", newline="") as f:

@@ -1,30 +1,13 @@
-"""QUARC behavioural model: its parameters (one JSON file a corner), their checks, and the
-ideal array's parameters.
-
-The model bench (benches/model/run.py) writes the file from block runs at one corner; model/quarc.py reads
-it. Every key below is required, and no other is accepted:
-
-  corner                 name of the corner (text)
-  vref, vcm, vdd         V; temp_c: degrees C
-  c0_f                   one unit's capacitance at the corner (F)
-  unit_w_um, unit_l_um   the unit's drawn plate; mim_dw_um: its edge growth (kit: 0.15)
-  mim_sigma_pct_um       the kit's MIM mismatch: sigma = this % / sqrt((w+dw)(l+dw)) (kit: 0.47)
-  cmatrix_f              {"a|b": C}: pair capacitances (F) among x, xr, y, the bottom plates
-                         bp7..bp0, bpt, and fixed nodes (every other name)
-  groups                 [{"name", "top", "bottom", "units"}]: where the MIM units sit
-  fixed_v_sample         {node: V} for every fixed node while sampling ...
-  fixed_v_convert        ... and while converting (same nodes; vssa among them)
-  y_dc_f                 [[V, dC], ...]: Y's capacitance to fixed nodes at Y = V less its value
-                         at VCM (F), V rising; linear between points, constant beyond them
-  leak_a                 {"x"|"y"|"xr": [[V, I], ...]}: current into the node at V (A), switches
-                         off; linear between points, constant beyond them
-  t_decide_s             8 rising times from the sampling instant to each trial's decision
-  comparator             {"offset_v", "noise_v_rms"} at the comparator's input (x - xr)
-  ktc                    true: kT/C of the sampled charge on x, y, xr (seeded draws)
-"""
+# ==============================================================================
+# quarc_params.py
+# Behavioural model's parameter file and its checks
+# ==============================================================================
+"""The model's parameters (one JSON file a corner), their checks, and the ideal array's."""
 import json
 import math
 
+# --- the file's keys ----------------------------------------------------------
+# each required, no other accepted (design notes, section 12.20)
 FLOATING = ["x", "y", "xr"]
 PLATES = ["bp7", "bp6", "bp5", "bp4", "bp3", "bp2", "bp1", "bp0", "bpt"]
 NUMBERS = ["vref", "vcm", "vdd", "temp_c", "c0_f", "unit_w_um", "unit_l_um", "mim_dw_um",

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Runs the project's Python tests (tests/test_*.py) and closes with one
-plain line, 'tests: N passed, N failed'. Exit status 1 on any failure or
-error, or when no test ran."""
+# ==============================================================================
+# run.py
+# Runs the project's Python tests
+# ==============================================================================
+"""Runs tests/test_*.py and closes with one line, 'tests: N passed, N failed'."""
 import os
 import sys
 import unittest

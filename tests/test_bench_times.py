@@ -1,5 +1,8 @@
-"""Tests of tools/bench_times.py: known run times, the longest picked in both
-orders, and missing folders or files failing."""
+# ==============================================================================
+# test_bench_times.py
+# Tests of the bench timing tool
+# ==============================================================================
+"""Tests of tools/bench_times.py."""
 import os
 import sys
 import tempfile

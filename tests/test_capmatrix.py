@@ -1,6 +1,8 @@
-"""Tests of tools/capmatrix.py: known matrices from the charge equations' own units (tight
-enough to catch a factor of 2 or a unit counted on the wrong side), either order of a
-capacitor's nodes, and netlists that must fail."""
+# ==============================================================================
+# test_capmatrix.py
+# Tests of the core's capacitance matrix tool
+# ==============================================================================
+"""Tests of tools/capmatrix.py: known matrices and netlists that must fail."""
 import os
 import subprocess
 import sys

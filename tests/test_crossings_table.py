@@ -1,5 +1,8 @@
-"""Tests of tools/crossings_table.py: known figures land in their own
-corner's column (in both orders), and failed, garbled or missing runs fail."""
+# ==============================================================================
+# test_crossings_table.py
+# Tests of the crossings table tool
+# ==============================================================================
+"""Tests of tools/crossings_table.py."""
 import io
 import os
 import sys

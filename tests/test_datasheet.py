@@ -1,18 +1,8 @@
-"""Tests of the datasheet generator (tools/datasheet.py): known answers for
-DNL/INL, the conversion's half cycles and the spectrum, tight enough to catch
-a factor of 2 or a swapped edge or bit order; the figures table's lines,
-with the worst picked alike from the corners in either order; missing and
-garbled inputs fail and write nothing.
-
-Every input here is made by the tests themselves (small synthetic run
-folders in a temporary directory). Run alone: python3 -m pytest
-tests/test_datasheet.py, or with the others: tests/run.py.
-
-`python3 tests/test_datasheet.py --record PATH` writes the test record of
-the spectrum (an ideal 8-bit quantiser of a coherent sine, 409 cycles in
-4096 points): the spectrum plot is developed on it until the model's
-record exists.
-"""
+# ==============================================================================
+# test_datasheet.py
+# Tests of the datasheet generator
+# ==============================================================================
+"""Tests of tools/datasheet.py on synthetic run folders."""
 import csv
 import json
 import os
@@ -36,7 +26,7 @@ VCM = 0.6
 BITS = [f"b{i}" for i in range(7, -1, -1)]
 
 
-# --- synthetic inputs -----------------------------------------------------
+# --- synthetic inputs ---------------------------------------------------------
 
 def ideal_record(n=4096, cycles=409, ampl=0.599):
     """(vin, codes) of an ideal 8-bit quantiser of a coherent sine about VCM."""
@@ -56,10 +46,8 @@ def write_record(path, n=4096, cycles=409, ampl=0.599, header=("n", "vin_v", "co
 
 
 def dnl_table_text(inl_true, gain_full=0.0, vdd=1.8, lsb_v=3.8e-3):
-    """A dnl bench table (time, v(xq.x), v(rst_top), v(b7)..v(b0)) of the
-    bench's own windows (gen_benches.dnl_windows) for a CDAC whose level at
-    code c is c + inl_true[c] LSB, except that the direct 0 -> 255 step is
-    (1 + gain_full) times 255 LSB (the bench's endpoint step)."""
+    """A dnl bench table over the bench's own windows for a CDAC at c + inl_true[c] LSB,
+    its direct 0 -> 255 step (1 + gain_full) times 255 LSB."""
     rows = []
     t = 0.0
 
@@ -94,9 +82,8 @@ def inl_profile():
 
 
 def convert_table(vins, vdd=1.8, invert_clk=False, reverse_bits=False, step=1e-9):
-    """A convert bench table of back-to-back conversions as rtl/sar.sv runs
-    them: frame k's h2 at 100 ns + 500 ns k (a CLK rising edge), outputs 1 ns
-    after their edges, an ideal comparator on X = VCM + (DAC(trial) - VIN)/2."""
+    """Back-to-back conversions as rtl/sar.sv runs them, frame k's h2 at 100 + 500 k ns,
+    an ideal comparator on X = VCM + (DAC(trial) - VIN)/2."""
     h = lambda k, n: 100e-9 + 500e-9 * k + (n - 2) * 25e-9   # noqa: E731
     n_conv = len(vins)
     tstop = h(n_conv, 2) + 60e-9
@@ -366,7 +353,7 @@ def quiet_main(argv):
     return rc, out.getvalue(), err.getvalue()
 
 
-# --- DNL and INL ----------------------------------------------------------
+# --- DNL and INL --------------------------------------------------------------
 
 class DnlInl(unittest.TestCase):
     def setUp(self):
@@ -421,7 +408,7 @@ class DnlInl(unittest.TestCase):
         self.assertLess(len(data), ds.PNG_MAX_BYTES)
 
 
-# --- one conversion -------------------------------------------------------
+# --- one conversion -----------------------------------------------------------
 
 class Conversion(unittest.TestCase):
     VINS = [200.3 * VREF / 256, 100.4 * VREF / 256, 37.7 * VREF / 256]
@@ -460,7 +447,7 @@ class Conversion(unittest.TestCase):
             ds.conversion_data(sig, 1.8, index=3)
 
 
-# --- spectrum -------------------------------------------------------------
+# --- spectrum -----------------------------------------------------------------
 
 class Spectrum(unittest.TestCase):
     def setUp(self):
@@ -512,7 +499,7 @@ class Spectrum(unittest.TestCase):
             ds.read_record(os.path.join(self.tmp, "none.csv"))
 
 
-# --- the figures table ----------------------------------------------------
+# --- the figures table --------------------------------------------------------
 
 class Table(unittest.TestCase):
     def setUp(self):
@@ -631,7 +618,7 @@ class Table(unittest.TestCase):
                                  "- model (the project's own item): the model and its bench: not built yet"])
 
 
-# --- the command ----------------------------------------------------------
+# --- the command --------------------------------------------------------------
 
 class Command(unittest.TestCase):
     def tearDown(self):
@@ -708,6 +695,7 @@ class Command(unittest.TestCase):
         self.assertEqual(rc, 0, err)
 
 
+# --record PATH: the spectrum's test record (ideal quantiser, 409 cycles in 4096 points)
 if __name__ == "__main__":
     if len(sys.argv) == 3 and sys.argv[1] == "--record":
         write_record(sys.argv[2])

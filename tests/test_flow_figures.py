@@ -1,6 +1,8 @@
-"""Tests of tools/flow_figures.py: the known answer of a trimmed report
-(tests/cases/flow), the worst corner picked in both orders, and a missing key,
-a missing file, a garbled file and a wrong unit each failing."""
+# ==============================================================================
+# test_flow_figures.py
+# Tests of the flow figures tool
+# ==============================================================================
+"""Tests of tools/flow_figures.py."""
 import contextlib
 import io
 import json

@@ -1,6 +1,8 @@
-"""Tests of QUARC's measurement code (tools/quarc_meas.py): known answers
-tight enough to catch a factor of 2, a swapped sign or edge; worsts picked in
-both orders; missing or garbled input fails."""
+# ==============================================================================
+# test_meas.py
+# Tests of the converter benches' measurements
+# ==============================================================================
+"""Tests of tools/quarc_meas.py."""
 import math
 import os
 import sys
@@ -205,9 +207,8 @@ class Worst(unittest.TestCase):
 
 
 def search_pairs(threshold, lo, span, below, above, steps=qm.SEARCH_STEPS):
-    """(vin, code) of a bisection as benches/include/search.sv runs it over
-    lo ... lo + span in 256 steps, for a converter whose transition lies at
-    threshold (code `below` under it, `above` at or over it)."""
+    """(vin, code) of a bisection as benches/include/search.sv runs it over lo ... lo + span,
+    the transition at threshold (code `below` under it, `above` at or over it)."""
     a, b, out = 0, 256, []
     for _ in range(steps):
         mid = (a + b) // 2
@@ -436,11 +437,8 @@ class GeneratedDecks(unittest.TestCase):
 
 
 def tsearch_pairs(trans, targets=None, steps=qm.SEARCH_STEPS):
-    """(vin, code) of the transitions bench's searches as
-    benches/include/tsearch.sv runs them (for each target k: 256 steps of
-    1/64 LSB from k - 2 LSB, eight conversions), for a converter whose
-    transition j lies at trans[j] volts (code = number of transitions at or
-    below the input)."""
+    """(vin, code) of the transitions bench's searches as benches/include/tsearch.sv runs
+    them, transition j at trans[j] volts."""
     targets = qm.TRANSITION_TARGETS if targets is None else targets
     t = np.array([trans[j] for j in range(1, 256)])
     out = []

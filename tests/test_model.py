@@ -1,20 +1,8 @@
-"""Tests of QUARC's behavioural model (model/quarc.py): known answers in endpoint LSB from the
-charge equations (architecture, section 2), no mismatch and no noise unless named; each tight
-enough to catch a factor of 2 or a swapped sign; worsts picked in both orders; a missing key,
-garbled JSON or a non-finite number fails.
-
-Hand derivations (C0 units, ideal array: X 8 4 2 1, bridge 2, Y 8 4 2 1 + 1 + chi 14):
-  an LSB-side unit weighs r = Cb/(30 + Cb + pY) of an MSB unit, a carry step 1 - 15 r; over
-  the 254 steps from transition 1 to 255 (239 inside groups, 15 carries) the endpoint LSB is
-  (239 r + 15 (1 - 15 r))/254:
-    pY = 1       r = 2/33     carry +0.45698
-    delta = 0.01 r = 2.01/32.01  carry -0.07053
-    chi = 13     r = 2/31     carry -0.48479
-  X to bp3 by 0.01: b3 weighs 8/16 + 0.01, each carry 1/16 - 0.01: -0.1605 (mid-groups +0.16).
-  X to bp4 by 0.01: b4 weighs 1.01: carries 0 -> 1 in b4 +0.159, 1 -> 0 -0.1605.
-  The comparator's offset v: X's charge (16.875 + pX) x = S_M + S_L/16 - 16 VIN, so every
-  transition moves by -v (16.875 + pX)/16. Code >= 128 is trial 1's decision alone.
-"""
+# ==============================================================================
+# test_model.py
+# Tests of the behavioural model's known answers
+# ==============================================================================
+"""Tests of model/quarc.py: known answers from the charge equations."""
 import contextlib
 import io
 import json
@@ -52,6 +40,10 @@ def carries_of(p):
     return Q.carries(tdnl(p))[0]
 
 
+# --- known carries ------------------------------------------------------------
+# ideal array, C0 units: an LSB-side unit weighs r = Cb/(30 + Cb + pY) of an MSB
+# unit, a carry step 1 - 15 r, the endpoint LSB (239 r + 15 (1 - 15 r))/254
+# (design notes, section 12.21)
 class KnownCarries(unittest.TestCase):
     def assert_every_carry(self, p, want, tol):
         for k, v in carries_of(p).items():
@@ -67,24 +59,24 @@ class KnownCarries(unittest.TestCase):
         self.assertLess(Q.worst_abs(inl.values()), 1e-6)
         self.assertLess(Q.qm.dnl_max(Q.level_dnl(p)), 1e-6)
 
-    def test_py_one_unit(self):
+    def test_py_one_unit(self):                          # r = 2/33: +0.45698
         self.assert_every_carry(params(pY=1.0), 0.457, 0.001)
 
-    def test_bridge_coupling(self):
+    def test_bridge_coupling(self):                      # r = 2.01/32.01: -0.07053
         self.assert_every_carry(params(delta=0.01), -0.0705, 0.0005)
 
-    def test_x_to_bp3(self):
+    def test_x_to_bp3(self):                             # b3 8/16 + 0.01, each carry 1/16 - 0.01
         p = params(x_to={"bp3": 0.01})
         self.assert_every_carry(p, -0.160, 0.001)
         self.assertAlmostEqual(tdnl(p)[8], 0.16, delta=0.002)    # b3 0 -> 1 inside the group
 
-    def test_x_to_bp4_gives_both_signs(self):
+    def test_x_to_bp4_gives_both_signs(self):            # b4 weighs 1.01
         c = carries_of(params(x_to={"bp4": 0.01}))
         for k, v in c.items():
             want = 0.159 if (k // 16) % 2 else -0.1605
             self.assertAlmostEqual(v, want, delta=0.001, msg=f"carry {k}")
 
-    def test_chi_of_13_units(self):
+    def test_chi_of_13_units(self):                      # r = 2/31: -0.48479
         self.assert_every_carry(params(chi=13), -0.485, 0.001)
 
     def test_px_alone_gives_no_dnl(self):
@@ -124,6 +116,7 @@ class Offsets(unittest.TestCase):
             for v in (5e-3, -5e-3):
                 t1 = Q.transitions(Q.build(params(
                     pX=px, comparator={"offset_v": v, "noise_v_rms": 0.0})))
+                # X's charge: (16.875 + pX) x = S_M + S_L/16 - 16 VIN
                 want = -v * (16.875 + px) / 16
                 for k in (1, 128, 255):
                     self.assertAlmostEqual(t1[k] - t0[k], want, delta=1e-9)

@@ -1,6 +1,8 @@
-"""Tests of the model bench's own measurement code (benches/model/run.py): the extracted
-core's subcircuit with Y brought out, the pair capacitances from AC currents, the unit values
-and groups, and the carry-by-carry agreement. Known answers from small cases written here."""
+# ==============================================================================
+# test_model_bench.py
+# Tests of the model bench's measurement code
+# ==============================================================================
+"""Tests of benches/model/run.py's measurement code."""
 import os
 import sys
 import unittest

@@ -1,8 +1,8 @@
-"""Tests of the capacitance measurement in benches/blocks/topsw_cap.sp: the
-deck runs in plain ngspice with its two resets replaced by known elements.
-Known answers tight enough to catch a factor of 2 or a swapped sign; the
-smallest and largest over the bias range picked in both orders (junctions
-that grow toward either end); a missing reset prints no figure."""
+# ==============================================================================
+# test_topsw_cap.py
+# Tests of the reset capacitance bench
+# ==============================================================================
+"""Tests of benches/blocks/topsw_cap.sp with known elements for the resets."""
 import math
 import os
 import re

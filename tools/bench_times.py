@@ -1,17 +1,9 @@
 #!/usr/bin/env python3
-"""Prints the time each bench of a sign-off run took, from its run folders.
-
-Usage: bench_times.py SPEC_FOLDER   (e.g. build/signoff/quarc/spec)
-
-Each bench has a folder there and each of its runs (corner or sample) a
-folder of its own, in which signoff writes the deck (run.sp) before the
-simulation and the log (run.log) as it ends; for a command bench, the
-command line (command.log.cmd) and its log (command.log). A run's time is the log's last
-change less the deck's; a bench's line gives its runs, their sum (processor
-time, one thread a run) and the longest (its share of the wall clock). A
-missing folder, or a run without both files, is an error: no line is printed
-for a bench that cannot be timed.
-"""
+# ==============================================================================
+# bench_times.py
+# Time each bench of a sign-off run took
+# ==============================================================================
+"""Prints the time each bench of a sign-off run took, from its run folders."""
 import os
 import sys
 
@@ -20,10 +12,12 @@ class TimingError(Exception):
     pass
 
 
+# first and last file of a run: a deck's, then a command bench's
 PAIRS = (("run.sp", "run.log"), ("command.log.cmd", "command.log"))
 
 
 def run_seconds(folder):
+    """The last file's change less the first's."""
     for first, last in PAIRS:
         a, b = os.path.join(folder, first), os.path.join(folder, last)
         if os.path.isfile(a) and os.path.isfile(b):
@@ -59,6 +53,7 @@ def main(argv):
     except TimingError as e:
         print(f"bench_times: {e}", file=sys.stderr)
         return 1
+    # sum: processor time, one thread a run; longest: its share of the wall clock
     for bench, (n, total, longest) in times.items():
         print(f"bench {bench}: {n} runs, {total:.0f} s in all, longest {longest:.0f} s")
     return 0

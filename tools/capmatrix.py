@@ -1,36 +1,17 @@
 #!/usr/bin/env python3
-"""The drawn core's capacitance matrix, from its extracted netlist (design review R11).
-
-Reads a flat extracted SPICE netlist of cdac_core (Magic's, as signoff writes it: MIM units
-as sky130_fd_pr__cap_mim_m3_1 devices with w and l, parasitics as C elements) and prints
-  - the capacitance between every pair of {x, xr, y, bp7 .. bp0, bpt, vssa, other}, in fF
-    (MIM units at the kit model's value; "other" gathers every other net: substrate, vcm,
-    supplies, the resets' gates);
-  - in units of C0 (the model's 4 x 4 um unit at the given cap corner):
-      fringe_x, fringe_y  each side's mean own capacitance a unit beyond the model,
-      unit_ratio          the LSB side's unit over the MSB side's, less 1 (it weighs on the
-                          carries as pY does, with the opposite sign),
-      p_y                 Y to every node but X and its own bottom plates, less chi's 14 units,
-      delta               X to Y less the bridge's 2 units,
-      p_x                 X to every node but Y and its own bottom plates,
-      x_switched          X to the switched plates beyond each unit's own: the MSB groups'
-                          departures from 8 4 2 1 of their mean unit, and all of X to the LSB
-                          side's plates (budget 0.003 C0 in all),
-      xr_switched         xr (the comparator's other input) to every switched plate,
-      cx_cxr_pct          C_X against C_xr, small-signal (Y floating behind the bridge, every
-                          other node held), in % of C_xr (design review R13).
-Transistor junctions and gate capacitance are devices, not C elements: they are not in the
-matrix (the resets' are in their own block run).
-
-Usage: capmatrix.py NETLIST [--cap nom|high|low] [--json OUT]
-"""
+# ==============================================================================
+# capmatrix.py
+# Capacitance matrix of the extracted core, in C0
+# ==============================================================================
+"""The drawn core's capacitance matrix, from its extracted netlist (design review R11)."""
 import json
 import math
 import re
 import sys
 
+# --- nets and units -----------------------------------------------------------
 NETS = ["x", "xr", "y", "bp7", "bp6", "bp5", "bp4", "bp3", "bp2", "bp1", "bp0", "bpt", "vssa"]
-OTHER = "other"
+OTHER = "other"                 # every other net: substrate, vcm, supplies, reset gates
 MSB = {"bp7": 8, "bp6": 4, "bp5": 2, "bp4": 1}
 LSB = {"bp3": 8, "bp2": 4, "bp1": 2, "bp0": 1, "bpt": 1}
 CHI, BRIDGE = 14, 2
@@ -57,7 +38,8 @@ def mim(w, l, cap="nom"):
 
 
 def parse(text, cap="nom"):
-    """{(a, b): farads} over sorted net pairs, every net named as in the netlist."""
+    """{(a, b): farads} over sorted net pairs, every net named as in the netlist.
+    Junctions and gates are devices, not C elements: never in the matrix."""
     lines, pairs = [], {}
     for raw in text.splitlines():
         raw = raw.split("$")[0].rstrip()
@@ -112,19 +94,22 @@ def c(m, a, b):
 
 
 def summary(m, cap="nom"):
-    c0 = mim(UNIT_W, UNIT_L, cap)
-    cu_x = sum(c(m, "x", p) for p in MSB) / sum(MSB.values())
-    cu_y = sum(c(m, "y", p) for p in LSB) / sum(LSB.values())
+    c0 = mim(UNIT_W, UNIT_L, cap)                # the model's unit at the cap corner
+    cu_x = sum(c(m, "x", p) for p in MSB) / sum(MSB.values())     # mean unit, MSB side
+    cu_y = sum(c(m, "y", p) for p in LSB) / sum(LSB.values())     # mean unit, LSB side
     nodes = NETS + [OTHER]
     y_all = sum(c(m, "y", n) for n in nodes if n != "y")
     x_all = sum(c(m, "x", n) for n in nodes if n != "x")
+    # p_y: Y to all but X and its own plates, less chi
     p_y = (y_all - c(m, "y", "x") - sum(c(m, "y", p) for p in LSB) - CHI * cu_y) / cu_y
-    delta = (c(m, "x", "y") - BRIDGE * cu_y) / cu_y
+    delta = (c(m, "x", "y") - BRIDGE * cu_y) / cu_y                # X to Y less the bridge
     p_x = (x_all - c(m, "x", "y") - sum(c(m, "x", p) for p in MSB)) / cu_x
     switched = list(MSB) + list(LSB)
+    # X's groups off 8 4 2 1 of their mean unit, and X to the LSB side's plates
     x_sw = (sum(abs(c(m, "x", p) - w * cu_x) for p, w in MSB.items())
             + sum(c(m, "x", p) for p in LSB)) / c0
     xr_sw = sum(c(m, "xr", p) for p in switched) / c0
+    # C_X small-signal: Y floating behind the bridge, every other node held
     y_rest = y_all - c(m, "x", "y")
     cxy = c(m, "x", "y")
     c_x = x_all - cxy + cxy * y_rest / (cxy + y_rest)
@@ -145,6 +130,9 @@ def table(m):
     return "\n".join(rows)
 
 
+USAGE = "Usage: capmatrix.py NETLIST [--cap nom|high|low] [--json OUT]"
+
+
 def main(argv):
     args = argv[1:]
     cap, out = "nom", None
@@ -158,7 +146,7 @@ def main(argv):
             out = args[i + 1]
             del args[i:i + 2]
         if len(args) != 1 or cap not in KIT_MIM:
-            print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+            print(USAGE, file=sys.stderr)
             return 2
         with open(args[0]) as f:
             m = matrix(parse(f.read(), cap))

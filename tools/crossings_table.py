@@ -1,19 +1,9 @@
 #!/usr/bin/env python3
-"""Prints the table of `make crossings` (and `make corners`): each bench's
-figures by corner, from the logs that tools/crossings_run writes.
-
-Usage: crossings_table.py LOGDIR --corners C1 ... --benches B1 ... [--hide N1 ...]
-
-LOGDIR/CORNER/BENCH.log holds the command, its exit status, its wall-clock
-seconds and what `signoff sim` printed, whose figure line reads
-"BENCH CORNER: name=number, name=number" (a name printed more than once,
-as by a .meas in a loop, shows as "least..greatest"). A row a figure, a column a corner;
-a failed run (non-zero exit, no figure line, a value that is not a number)
-shows as FAIL in its column, a missing log as "not run". --hide leaves out
-figures of those names (a deck's intermediate .meas values, which signoff
-prints too); a run is still judged on all it printed. Then each run's
-time. Exit status 1 when any run failed or is missing, 2 on bad usage.
-"""
+# ==============================================================================
+# crossings_table.py
+# Table of each bench's figures by corner
+# ==============================================================================
+"""The table of `make crossings` and `make corners`, from tools/crossings_run's logs."""
 import math
 import os
 import re
@@ -130,10 +120,29 @@ def table(results, corners, benches, hide=()):
     return "\n".join(lines)
 
 
+# --- the command --------------------------------------------------------------
+# printed on bad usage
+USAGE = """Prints the table of `make crossings` (and `make corners`): each bench's
+figures by corner, from the logs that tools/crossings_run writes.
+
+Usage: crossings_table.py LOGDIR --corners C1 ... --benches B1 ... [--hide N1 ...]
+
+LOGDIR/CORNER/BENCH.log holds the command, its exit status, its wall-clock
+seconds and what `signoff sim` printed, whose figure line reads
+"BENCH CORNER: name=number, name=number" (a name printed more than once,
+as by a .meas in a loop, shows as "least..greatest"). A row a figure, a column a corner;
+a failed run (non-zero exit, no figure line, a value that is not a number)
+shows as FAIL in its column, a missing log as "not run". --hide leaves out
+figures of those names (a deck's intermediate .meas values, which signoff
+prints too); a run is still judged on all it printed. Then each run's
+time. Exit status 1 when any run failed or is missing, 2 on bad usage.
+"""
+
+
 def main(argv):
     args = argv[1:]
     if len(args) < 5 or "--corners" not in args or "--benches" not in args:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     logdir = args[0]
     lists = {}

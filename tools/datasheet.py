@@ -1,40 +1,9 @@
 #!/usr/bin/env python3
-"""QUARC's datasheet: its plots and its figures table, from a sign-off run.
-
-    datasheet.py RUN_DIR [--plots docs/plots] [--sheet docs/datasheet.md]
-
-RUN_DIR is the folder of a sign-off run (build/signoff/quarc after `signoff
-run signoff/quarc.toml`). The command writes into --plots
-
-  dnl_inl.png     DNL and INL against code at every locked corner, from the
-                  dnl bench's RUN_DIR/spec/dnl/CORNER/dnl.dat: DNL as
-                  tools/quarc_meas.py computes it (the signed-off figure), INL
-                  its running sum against the line through the sum's own ends;
-  conversion.png  one conversion at tt from the convert bench's
-                  RUN_DIR/spec/convert/tt/convert.dat: X and xr, the trial
-                  code, CLK, CMP and the register's controls, with the half
-                  cycles h0 .. h21 marked;
-  spectrum.png    the model's output spectrum from
-                  RUN_DIR/spec/model/tt/model_record.csv (columns n, vin_v,
-                  code), SNDR as quarc_meas computes it;
-
-each with a caption that names this tool, the run, the bench, the corners
-and the view. It then rewrites the figures part of --sheet, between the lines
-FIGURES_BEGIN and FIGURES_END below, from RUN_DIR/spec/values.csv and
-RUN_DIR/report.json: one line a row and corner group (the row, its limit, its
-value(s) with their corners, the worst, unit, view, run and bench, and
-whether it was met), then the run's verdict and a "not met" list in plain
-words from --pending (signoff/pending).
-
-Everything is read and checked before anything is written: a missing file,
-column or row, or a garbled one, prints every problem found and exits 1
-with no plot and no sheet written (never a plot from partial data).
-
---convert-run DIR and --model-record FILE take those two sources from
-elsewhere (a `signoff sim ... --out DIR` folder; a record file); each then
-needs its own label (--convert-label, --model-label), which its caption
-prints in place of the run's.
-"""
+# ==============================================================================
+# datasheet.py
+# Datasheet plots and figures table from a sign-off run
+# ==============================================================================
+"""QUARC's datasheet: its plots and its figures table, from a sign-off run."""
 import argparse
 import csv
 import fnmatch
@@ -60,24 +29,16 @@ FIGURES_END = "<!-- end of figures -->"
 NCODES = qm.NCODES
 FS_HZ = 2e6                      # conversion rate (specification)
 CLK_HALF_S = 25e-9               # half cycle of the 20 MHz clock
-# The conversion drawn by conversion.png: the convert bench's ninth input,
-# 127.5 LSB (code 127 = 0111_1111): after the MSB trial every trial keeps
-# its bit, so X walks up to VCM from below in seven steps that halve.
-CONVERSION_INDEX = 8
+CONVERSION_INDEX = 8             # ninth convert input, 127.5 LSB: each trial after the MSB kept
 PNG_SIZE_IN = (8.0, 5.0)         # 800 x 500 px at PNG_DPI
 PNG_DPI = 100
 PNG_MAX_BYTES = 80 * 1024
 PNG_COLORS = 64
 
-# --- views ----------------------------------------------------------------
-# What a row's figure was simulated on. signoff labels every row of a deck
-# "met on the schematic" (values.csv's netlist column), although the decks
-# that hold cdac_core simulate it from its extracted layout (signoff/quarc.toml
-# gives that cell a layout) with the other blocks from their SPICE. So the
-# view comes from this mapping, bench by bench; check_views() holds it against
-# the decks (a deck holding a cell that has a layout must map to
-# VIEW_EXTRACTED, any other deck to VIEW_SCHEMATIC) and fails on a bench that
-# is not here.
+# --- views --------------------------------------------------------------------
+# Take each bench's view from this map, not from values.csv: signoff labels every
+# row "schematic", even where a deck runs cdac_core's extraction. check_views()
+# holds the map against the decks and fails on a bench not listed here.
 VIEW_EXTRACTED = "extracted core, other blocks schematic"
 VIEW_SCHEMATIC = "schematic"
 VIEW_MODEL = "model"
@@ -116,7 +77,7 @@ class SheetError(Exception):
     """An input that cannot make a plot or a line: never a partial result."""
 
 
-# --- configuration --------------------------------------------------------
+# --- configuration ------------------------------------------------------------
 
 def read_toml(path):
     if not os.path.isfile(path):
@@ -129,11 +90,8 @@ def read_toml(path):
 
 
 def load_config(config, root):
-    """The sign-off configuration and the limits it includes.
-
-    Returns dict with name, corners (list of dicts in the limits' order),
-    specs (list of dicts; 'own' True for the configuration's own rows),
-    benches (name -> dict) and layout_cells (names of cells with a layout)."""
+    """The sign-off configuration and the limits it includes: name, corners, specs
+    ('own' for the configuration's rows), benches, layout_cells and limits_file."""
     cfg = read_toml(config)
     inc = cfg.get("include")
     if not inc:
@@ -170,12 +128,11 @@ def corner_vdd(conf, corner):
     raise SheetError(f"corner {corner} is not in the limits")
 
 
-# --- views: decks against the mapping --------------------------------------
+# --- views: decks against the mapping -----------------------------------------
 
 def deck_lines(path, root, seen=None):
-    """A deck's logical lines (continuations joined, comments dropped), with
-    those of the files it .includes (relative to its folder, then the root).
-    A missing file fails."""
+    """A deck's logical lines with those of its .includes (its folder, then the root);
+    a missing file fails."""
     seen = set() if seen is None else seen
     path = os.path.normpath(path)
     if path in seen:
@@ -241,7 +198,7 @@ def check_views(conf, root, benches):
                              + f" cell with a layout, but BENCH_VIEWS says '{view}'")
 
 
-# --- values.csv, report.json, pending ------------------------------------
+# --- values.csv, report.json, pending -----------------------------------------
 
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
@@ -339,7 +296,7 @@ def stretch_note(notes, row):
     return None
 
 
-# --- the figures table ----------------------------------------------------
+# --- the figures table --------------------------------------------------------
 
 def fmt(v, signed=False):
     if v == 0:
@@ -517,16 +474,11 @@ def rewrite_sheet(text, section):
     return "\n".join(lines[:b[0]] + section + lines[e[0] + 1:]) + "\n"
 
 
-# --- DNL and INL ----------------------------------------------------------
+# --- DNL and INL --------------------------------------------------------------
 
 def dnl_inl(table, vdd):
-    """DNL (quarc_meas) at transitions 1..255 and the endpoint INL at codes 0..255.
-
-    INL(c) is the running sum of DNL, taken against the line through the
-    sum's own ends: (c + S_c) * 255 / (255 + S_255) - c, S_c = DNL(1) + ... +
-    DNL(c), so INL(0) = INL(255) = 0. S_255 (the closure) is returned too:
-    it is what the unit steps' sum misses of the direct 0 -> 255 step that
-    sets quarc_meas's endpoint LSB."""
+    """DNL (quarc_meas) at 1..255, INL(c) = (c + S_c) 255 / (255 + S_255) - c at 0..255
+    with S_c the running sum of DNL, and the closure S_255."""
     dnl = qm.dnl_from_windows(qm.window_levels(table, vdd))
     if sorted(dnl) != list(range(1, NCODES)):
         raise SheetError(f"{len(dnl)} transitions measured, 1 ... {NCODES - 1} expected")
@@ -596,7 +548,7 @@ def plot_dnl_inl(per_corner, label):
     return png_bytes(fig)
 
 
-# --- one conversion -------------------------------------------------------
+# --- one conversion -----------------------------------------------------------
 
 CONVERT_COLUMNS = ["vins", "eoc", "rst_top", "x", "xr", "clk", "cmp", "samp", "rst_y",
                    "drv_en"] + [f"b{i}" for i in range(7, -1, -1)] + \
@@ -604,13 +556,9 @@ CONVERT_COLUMNS = ["vins", "eoc", "rst_top", "x", "xr", "clk", "cmp", "samp", "r
 
 
 def conversion_data(table, vdd, index=CONVERSION_INDEX):
-    """One posted conversion and its half cycles.
-
-    Returns dict: ts (sampling instant), vin, code, edges (h0 .. h21 times),
-    t (time), and the columns. h4 is the CLK rising edge that RST_TOP's fall
-    (the sampling instant) follows within half a cycle; h0 .. h21 are the CLK
-    edges from four before it. The trial code's bits 7..1 at h20 must equal
-    the posted DOUT's: the two come from different columns of the table."""
+    """One posted conversion and its half cycles h0 .. h21 (h4: the CLK rise just
+    before the sampling instant). Its trial bits 7..1 at h20 must equal the posted
+    DOUT's, read from other columns."""
     for n in CONVERT_COLUMNS:
         qm.column(table, n)
     convs = qm.conversions(table, vdd)
@@ -694,7 +642,7 @@ def plot_conversion(conv, vdd, vref, label):
     return png_bytes(fig)
 
 
-# --- spectrum -------------------------------------------------------------
+# --- spectrum -----------------------------------------------------------------
 
 RECORD_COLUMNS = ["n", "vin_v", "code"]
 
@@ -775,7 +723,7 @@ def plot_spectrum(codes, label, what):
     return png_bytes(fig)
 
 
-# --- the command ----------------------------------------------------------
+# --- the command --------------------------------------------------------------
 
 def build(args):
     """Read and check every input; return ({path: bytes}, sheet text) or
@@ -876,19 +824,34 @@ def build(args):
 
 
 def parse_args(argv):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap = argparse.ArgumentParser(
+        description="QUARC's datasheet: its plots and its figures table, from a sign-off run. "
+                    "Every input is read and checked first: on any problem it prints them all, "
+                    "exits 1 and writes nothing.",
+        epilog="Plots: dnl_inl.png, DNL and INL at every locked corner (RUN_DIR/spec/dnl/CORNER/"
+               "dnl.dat); conversion.png, one conversion at tt (RUN_DIR/spec/convert/tt/"
+               "convert.dat); spectrum.png, the model's spectrum (RUN_DIR/spec/model/tt/"
+               "model_record.csv). The figures part of the sheet, between its two markers, "
+               "comes from RUN_DIR/spec/values.csv and RUN_DIR/report.json.")
     ap.add_argument("run_dir", help="a sign-off run's folder (build/signoff/quarc)")
-    ap.add_argument("--plots", default=os.path.join(ROOT, "docs", "plots"))
-    ap.add_argument("--sheet", default=os.path.join(ROOT, "docs", "datasheet.md"))
-    ap.add_argument("--pending", default=os.path.join(ROOT, "signoff", "pending"))
-    ap.add_argument("--config", default=os.path.join(ROOT, "signoff", "quarc.toml"))
+    ap.add_argument("--plots", default=os.path.join(ROOT, "docs", "plots"),
+                    help="folder for the three plots (default: docs/plots)")
+    ap.add_argument("--sheet", default=os.path.join(ROOT, "docs", "datasheet.md"),
+                    help="the sheet whose figures part is rewritten (default: docs/datasheet.md)")
+    ap.add_argument("--pending", default=os.path.join(ROOT, "signoff", "pending"),
+                    help="the pending list, the sheet's not-met list (default: signoff/pending)")
+    ap.add_argument("--config", default=os.path.join(ROOT, "signoff", "quarc.toml"),
+                    help="the sign-off configuration (default: signoff/quarc.toml)")
     ap.add_argument("--config-label",
                     help="the configuration as the sheet names it (default: its path from --root)")
     ap.add_argument("--root", default=ROOT, help="the project's root (decks, limits)")
     ap.add_argument("--run-label", help="the run as captions name it (default: its folder)")
-    ap.add_argument("--convert-run", help="take convert.dat from this folder's spec/convert/tt/")
-    ap.add_argument("--convert-label", help="the caption's words for --convert-run")
-    ap.add_argument("--model-record", help="take the spectrum's record from this file")
+    ap.add_argument("--convert-run", help="take convert.dat from this folder's spec/convert/tt/ "
+                    "(a `signoff sim ... --out DIR` folder; needs --convert-label)")
+    ap.add_argument("--convert-label", help="the caption's words for --convert-run, "
+                    "printed in place of the run's")
+    ap.add_argument("--model-record", help="take the spectrum's record (columns n, vin_v, code) "
+                    "from this file (needs --model-label)")
     ap.add_argument("--model-label", help="the caption's words for --model-record")
     args = ap.parse_args(argv)
     if args.config_label is None:

@@ -1,25 +1,9 @@
 #!/usr/bin/env python3
-"""The register's three flow figures, from the stock flow's reports.
-
-Usage: flow_figures.py LOG_DIR --corner NAME=STA_LOG [--corner ...]
-
-LOG_DIR is the flow's logs/sky130hd/sar/VARIANT. Figures (printed only when
-every one of them was read):
-
-    setup_slack_ns  6_report.json finish__timing__setup__ws (ns: the flow's
-                    worst over its corners)
-    hold_slack_ns   6_report.json finish__timing__hold__ws (ns)
-    violations      5_2_route.json detailedroute__route__drc_errors +
-                    detailedroute__antenna__violating__nets
-
-Each STA_LOG is one corner's own timing of the routed design
-(flow/corner_sta.tcl), with one line "quarc_corner NAME setup_s S hold_s H"
-in seconds. The worst over those corners must agree with the flow's figure
-within AGREE_NS (else the flow did not time a corner, or a unit is wrong),
-and a slack figure is the lower of the two. A missing or garbled file, a
-missing key or a value that is not a number is an error: exit status 1 and
-no figure.
-"""
+# ==============================================================================
+# flow_figures.py
+# Register's slack and violation figures from the flow
+# ==============================================================================
+"""The register's three flow figures, from the stock flow's reports."""
 import json
 import math
 import os
@@ -31,15 +15,17 @@ class FlowFigureError(Exception):
     pass
 
 
+# --- reports in logs/sky130hd/sar/VARIANT -------------------------------------
 REPORT = "6_report.json"
 ROUTE = "5_2_route.json"
-SETUP_KEY = "finish__timing__setup__ws"
-HOLD_KEY = "finish__timing__hold__ws"
-DRC_KEY = "detailedroute__route__drc_errors"
+SETUP_KEY = "finish__timing__setup__ws"                 # ns, the flow's worst corner
+HOLD_KEY = "finish__timing__hold__ws"                   # ns
+DRC_KEY = "detailedroute__route__drc_errors"            # violations: these two summed
 ANTENNA_KEY = "detailedroute__antenna__violating__nets"
 # A corner's own timing and the flow's may differ by a few ps (the flow times
 # both corners in one session); a corner left out differs by far more here.
 AGREE_NS = 0.02
+# a corner's own STA log (flow/corner_sta.tcl), slacks in seconds
 CORNER_LINE = re.compile(r"^quarc_corner (\S+) setup_s (\S+) hold_s (\S+)\s*$")
 
 

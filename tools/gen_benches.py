@@ -1,30 +1,21 @@
 #!/usr/bin/env python3
-"""Writes QUARC's bench decks: the CDAC linearity decks benches/dnl.sp and
-benches/carries.sp (and the model bench's benches/model/levels.sp), and the whole-converter decks benches/convert.sp,
-benches/sine.sp, benches/offset.sp and benches/gain.sp.
-
-Both hold the whole macro (sampler, drivers, cdac_core, preamplifier and
-latch, each loaded by the next) with the clock held low, and stand in for
-the register with piecewise-linear sources through the kit's
-sky130_fd_sc_hd__buf_2 on VDDD, the register's own output stage. Each window
-resets the top plates for 75 ns while the drivers hold its first code, then
-steps codes every 25 ns (a trial's length), so no window floats the top
-plates longer than a conversion does (design review R5). The decks write the
-waveforms that tools/quarc_meas.py turns into DNL figures.
-
-The whole-converter decks run the macro with the register in d_cosim
-(benches/include/register.sp) on a 20 MHz clock, START held high from reset
-on, so that it converts back to back every 500 ns.
-
-Usage: gen_benches.py [--check]   (--check: fail if a committed deck differs)
-"""
+# ==============================================================================
+# gen_benches.py
+# Writer of QUARC's CDAC and converter bench decks
+# ==============================================================================
+"""Writes the bench decks; the committed decks must equal its output."""
 import os
 import sys
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+# --- CDAC linearity decks -----------------------------------------------------
+
+# a window: top plates reset on its first code, then a code a trial
+# (design notes, section 12.18)
 T_RESET = 75e-9
-T_CODE = 25e-9
-T_EDGE = 1e-9
+T_CODE  = 25e-9
+T_EDGE  = 1e-9
 T_START = 20e-9
 
 
@@ -41,10 +32,23 @@ def carry_windows():
 
 
 def model_windows():
-    """The carries, and the sixteen transitions 16k+7 to 16k+8 where bp3 alone rises over
-    bp2..bp0 falling: X's couplings to the LSB side's plates show there with the opposite
-    sign to the carries (design review R11, R12)."""
+    """The carries, and 16k+7 to 16k+8 where bp3 alone rises: X's couplings to the
+    LSB side's plates show there with the opposite sign (design review R11, R12)."""
     return carry_windows() + [[16 * w + 7, 16 * w + 8] for w in range(16)]
+
+
+RULE = "* " + "=" * 78
+
+
+def title(name, about):
+    """A deck's banner (its first rule is the title line) and the generator's line."""
+    return [RULE, f"* {name}", f"* {about}", RULE,
+            "* Written by tools/gen_benches.py; edit the generator, not this deck"]
+
+
+def section(name):
+    """A ruled section title to column 80, after a blank line."""
+    return f"\n* --- {name} " + "-" * (73 - len(name))
 
 
 def ns(t):
@@ -101,52 +105,52 @@ def wrap(name, text):
     return "\n".join(lines)
 
 
-def deck(bench, windows, about, core_only=False, data=None):
-    """core_only: the deck of the drawn core's own configuration (signoff/cdac_core.toml),
-    where cdac_core is the only cell: the other blocks are .included as the core's
-    surroundings, and the register's stand-ins drive them through 50 Ohm (no kit buffer)."""
+def deck(bench, windows, about, core_only=False, data=None, fname=None):
+    """core_only: the drawn core's own deck (signoff/cdac_core.toml), cdac_core its only
+    cell, the register's stand-ins through 50 Ohm (no kit buffer)."""
     rst, bits, tstop = schedule(windows)
     data = data or bench
     reader = "benches/model/run.py" if bench == "model_levels" else f"tools/quarc_meas.py {data}"
     bnames = [f"b{i}" for i in range(7, -1, -1)]
-    out = [f"{bench}: {about} (written by tools/gen_benches.py: edit the generator, not this deck)",
-           "* The macro with its clock held low; the register's outputs stand in as",
-           ("* pwl sources through 50 Ohm (the register's output resistance)." if core_only else
-            "* pwl sources through the kit's buf_2 on VDDD.") + " Each window: top plates reset",
-           f"* for {ns(T_RESET)}s with the drivers holding its first code, then a code every",
-           f"* {ns(T_CODE)}s. {reader} reads {data}.dat and prints the figures."]
+    out = title(fname or f"{bench}.sp", about)
     if core_only:
-        out += ["* Only cdac_core is a cell here (its extracted layout): the sampler, drivers,",
-                "* preamplifier and latch are its surroundings, from their schematics."]
-        # relative to the deck's folder, which signoff searches first (benches/blocks/ holds
-        # the block benches of the same names)
+        out += ["* cdac_core from its extracted layout, the other blocks from their schematics",
+                "* ../blocks/: relative to benches/, whose blocks/ holds the block benches"]
         out += [f".include ../blocks/{b}.sp" for b in ("sampler", "drivers", "preamp", "latch", "quarc")]
     else:
         out += [".include blocks/quarc.sp"]
     out += [
-           "vdda vdda 0 {vdd}",
-           "vddd vddd 0 {vdd}",
-           "vrefs vrefs 0 {vref}",
-           "rref vrefs vref 50 $ the reference's source resistance",
-           "vcms vcms 0 {vcm}",
-           "rcm vcms vcm 1k $ the mid-scale source's resistance",
-           "vins vins 0 {vcm}",
-           "rin vins vin 1k $ the input source's resistance (the sampler stays off)",
-           "vclks clks 0 0",
-           "rclk clks clk 50 $ clock held low: the latch rests, the preamplifier loads X",
+           section("supplies and sources"),
+           "vdda  vdda  0    {vdd}",
+           "vddd  vddd  0    {vdd}",
+           "vrefs vrefs 0    {vref}",
+           "rref  vrefs vref 50 $ the reference's source resistance",
+           "vcms  vcms  0    {vcm}",
+           "rcm   vcms  vcm  1k $ the mid-scale source's resistance",
+           "vins  vins  0    {vcm}",
+           "rin   vins  vin  1k $ the input source's resistance (the sampler stays off)",
+           "vclks clks  0    0",
+           "rclk  clks  clk  50 $ clock held low: the latch rests, the preamplifier loads X",
+           section("register stand-ins"),
+           f"* a window: top plates reset {ns(T_RESET)}s on its first code, then a code every {ns(T_CODE)}s",
            "vsamp p_samp 0 0",
            "vdrv p_drv 0 pwl(0 0 5n 0 6n {vdd})",
            wrap("vrst p_rst 0 pwl(", rst.pwl()) + ")"]
     for name, w in zip(bnames, bits):
         out.append(wrap(f"vp_{name} p_{name} 0 pwl(", w.pwl()) + ")")
+    out.append("* the register's output resistance" if core_only
+               else "* the register's output stage, the kit's buf_2 on VDDD")
     for name in ["samp", "drv", "rst"] + bnames:
         node = {"samp": "samp", "drv": "drv_en", "rst": "rst_top"}.get(name, name)
         if core_only:
             out.append(f"rbuf_{name} p_{name} {node} 50")
         else:
             out.append(f"xbuf_{name} p_{name} 0 0 vddd vddd {node} sky130_fd_sc_hd__buf_2")
-    out += ["* one reset signal for both top plates: no sampling happens here",
+    out += [section("macro"),
+            "* one reset signal for both top plates: no sampling happens here",
             "xq vin vref vcm clk samp rst_top rst_top drv_en " + " ".join(bnames) + " cmp vdda 0 quarc",
+            section("analysis"),
+            f"* waveforms for {reader} ({data}.dat)",
             f".tran 0.1n {ns(tstop)}",
             ".control",
             "set num_threads=1",
@@ -160,29 +164,25 @@ def deck(bench, windows, about, core_only=False, data=None):
     return "\n".join(out)
 
 
-# --- whole-converter decks -------------------------------------------------
+# --- whole-converter decks ----------------------------------------------------
 
-T_PERIOD = 500e-9          # one conversion: ten 50 ns clock cycles
-T_RSTN = 60e-9             # rst_n released (clock low until the first edge)
-T_CLK0 = 100e-9            # first rising clock edge
-T_S0 = 150e-9           # first sampling instant: RST_TOP falls at h4, one clock after the first CLK rise (h2)
-N_SUPPRESSED = 0           # the register posts every conversion (no h1 without one behind it)
+T_PERIOD      = 500e-9     # one conversion: ten 50 ns clock cycles
+T_RSTN        = 60e-9      # rst_n released (clock low until the first edge)
+T_CLK0        = 100e-9     # first rising clock edge
+T_S0          = 150e-9     # first sampling instant (h4)
+N_SUPPRESSED  = 0          # the register posts every conversion
 T_EOC_AFTER_S = 425e-9     # sampling instant (h4) to its EOC (next h1)
 
-# convert: sixteen DC inputs in LSB (VIN = value * VREF/256), ordered to jump
-# across the range: two beside each of the 15/16, 127/128 and 239/240
-# carries, one within an LSB of VREF (255.6), the largest steps first.
+# convert's inputs in LSB (VIN = value * VREF/256), largest steps first
+# (architecture, section 6)
 CONVERT_LSB = [0.4, 255.6, 15.5, 239.5, 16.5, 240.5, 63.3, 191.7,
                127.5, 31.2, 128.5, 223.8, 96.4, 160.6, 4.2, 200.2]
-# convert's columns beyond what every converter deck writes: Y (its range is
-# a figure), and for the datasheet's conversion plot (tools/datasheet.py) the
-# top plate X, its mirror xr (the preamplifier's reference input), CLK, CMP,
-# the register's control outputs and the trial code b7..b0 as the macro gets
-# them (after the buffers). quarc_meas convert reads none of the latter.
+# convert's extra columns: Y for its range figure, the rest for the datasheet's
+# conversion plot only
 CONVERT_EXTRA = (["v(xq.xcore.y)", "v(xq.x)", "v(xq.xr)", "v(clk)", "v(cmp)",
                   "v(samp)", "v(rst_y)", "v(drv_en)"]
                  + [f"v(b{i})" for i in range(7, -1, -1)])
-# sine: full-scale amplitude less 0.5 % (codes 1 .. 254), coherent record
+# sine: full-scale amplitude less 0.5 % (codes 1 .. 254)
 SINE_AMPL = 0.595          # V, about VCM = 0.6 V
 
 
@@ -207,38 +207,39 @@ def converter_deck(bench, about, comment, vin_lines, n_posted, search=False,
     tstop = eoc_time(N_SUPPRESSED + n_posted - 1) + 30e-9
     bnames = [f"b{i}" for i in range(7, -1, -1)]
     dnames = [f"dout{i}" for i in range(7, -1, -1)]
-    out = [f"{bench}: {about} (written by tools/gen_benches.py: edit the generator, not this deck)"]
-    out += ["* " + ln for ln in comment]
-    out += ["* The register runs in d_cosim with START high from reset: it converts",
-            "* back to back, one conversion every 500 ns; its outputs reach the macro",
-            "* through dac_bridge and the kit's buf_2 on VDDD. Bench conditions of the",
-            "* architecture, section 6: sources through their resistances, 1 ns clock edges.",
-            f"* tools/quarc_meas.py {bench} reads {bench}.dat and prints the figures.",
-            ".include blocks/quarc.sp",
+    out = title(f"{bench}.sp", about)
+    out += [".include blocks/quarc.sp",
+            "* the register in d_cosim, its bridges and the kit's buf_2 on VDDD",
             ".include benches/include/register_io.sp",
             ".include benches/include/" + {False: "register.sp", True: "register_search.sp",
                                            "tsearch": "register_tsearch.sp"}[search]]
-    out += ["vdda vdda 0 {vdd}",
-            "vddd vddd 0 {vdd}",
-            "vrefs vrefs 0 {vref}",
-            "rref vrefs vref 50 $ the reference's source resistance",
-            "vcms vcms 0 {vcm}",
-            "rcm vcms vcm 1k $ the mid-scale source's resistance"]
+    out += [section("supplies and sources"),
+            "vdda  vdda  0    {vdd}",
+            "vddd  vddd  0    {vdd}",
+            "vrefs vrefs 0    {vref}",
+            "rref  vrefs vref 50 $ the reference's source resistance",
+            "vcms  vcms  0    {vcm}",
+            "rcm   vcms  vcm  1k $ the mid-scale source's resistance"]
+    out += ["* " + ln for ln in comment]
     out += list(vin_lines)
-    out += ["rin vins vin 1k $ the input source's resistance",
+    out += ["rin   vins  vin  1k $ the input source's resistance",
             f"vclks clks 0 pulse(0 {{vdd}} {ns(T_CLK0 - 0.5e-9)} 1n 1n 24n 50n)",
-            "rclk clks clk 50 $ the clock source's resistance",
+            "rclk  clks  clk  50 $ the clock source's resistance",
+            section("register"),
             f"vrstn rst_n 0 pwl(0 0 {ns(T_RSTN)} 0 {ns(T_RSTN + T_EDGE)} {{vdd}})",
-            "vstart start 0 {vdd}",
+            "vstart start 0 {vdd} $ START high: back to back from reset",
             "xreg clk rst_n start cmp samp rst_top rst_y drv_en " + " ".join(bnames) + " "
             + " ".join(dnames) + {False: " eoc vddd 0 sar_reg", True: " eoc vins vddd 0 sar_reg_search",
                                   "tsearch": " eoc vins vddd 0 sar_reg_tsearch"}[search],
+            section("macro"),
             "xq vin vref vcm clk samp rst_top rst_y drv_en " + " ".join(bnames) + " cmp vdda 0 quarc"]
     cols = ["v(vins)", "v(eoc)", "v(rst_top)"] + [f"v({d})" for d in dnames] + list(extra_save)
     saves = list(cols)
     if power:
         saves += ["v(vdda)", "v(vrefs)", "v(vcms)", "i(vdda)", "i(vrefs)", "i(vcms)"]
-    out += [f".tran 0.5n {ns(tstop)}",
+    out += [section("analysis"),
+            f"* waveforms for tools/quarc_meas.py {bench} ({bench}.dat)",
+            f".tran 0.5n {ns(tstop)}",
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
@@ -271,10 +272,8 @@ def convert_deck():
             pts.append(f"0 {level}")
     vin = wrap("vins vins 0 pwl(", " ".join(pts)) + ")"
     return converter_deck(
-        "convert", "sixteen DC inputs across the range, code error, power, range of Y",
-        ["Inputs in LSB: " + " ".join(str(v) for v in CONVERT_LSB) + ";",
-         "each is held from the middle of the conversion before its own (the",
-         "first from the start)."],
+        "convert", "Sixteen DC inputs: code error, power, range of Y",
+        ["DC inputs in LSB, each from mid-way through the conversion before its own"],
         [vin], len(CONVERT_LSB), extra_save=CONVERT_EXTRA, power=True)
 
 
@@ -283,34 +282,24 @@ def sine_deck():
     fin = cycles / (npts * T_PERIOD)
     n = skip + npts
     return converter_deck(
-        "sine", f"coherent sine, {cycles} periods in {npts} conversions, SNDR",
-        [f"A {fin/1e3:.4g} kHz sine ({cycles}/{npts} of fs = 2 MS/s, near fs/10) of",
-         f"{SINE_AMPL} V amplitude about VCM; the first {skip} posted codes are left",
-         f"out, the next {npts} form the record."],
+        "sine", f"Coherent sine, {cycles} periods in {npts} conversions, SNDR",
+        [f"input: {fin/1e3:.4g} kHz ({cycles}/{npts} of fs, near fs/10), {SINE_AMPL} V about VCM",
+         f"record: {npts} codes after the first {skip} posted"],
         [f"vins vins 0 sin({{vcm}} {SINE_AMPL} {fin:.6g} 0 0 0)"], n)
 
 
 def search_deck(bench, about, n_steps):
     return converter_deck(
         bench, about,
-        ["The input comes from benches/include/search.sv, bench equipment built",
-         "into one d_cosim library with the register (benches/include/register_search.sp):",
-         "eight bisection steps over -20 ... +30 mV for transition 1, then (gain only)",
-         "eight over 255 LSB - 80 mV ... +80 mV for transition 255; it sets the next",
-         "input at each EOC, 75 ns before the next sampling instant."],
+        ["no input source: the search beside the register drives vins (search.sv)"],
         [], n_steps, search=True)
 
 
 def transitions_deck():
     n = len(meas_module().TRANSITION_TARGETS) * meas_module().SEARCH_STEPS
     return converter_deck(
-        "transitions", "transitions near codes 16, 128 and 240 and at both ends, by bisection",
-        ["The input comes from benches/include/tsearch.sv, bench equipment built",
-         "into one d_cosim library with the register (benches/include/register_tsearch.sp):",
-         "eleven bisections of eight conversions each, over 4 LSB in steps of 1/64 LSB",
-         "about the ideal transitions 1, 255, 15, 16, 17, 127, 128, 129, 239, 240, 241;",
-         "it sets the next input at each EOC, 75 ns before the next sampling instant.",
-         "Too long for CI: `make transitions` runs it with the dnl bench and compares."],
+        "transitions", "Bisected transitions near codes 16, 128, 240, both ends",
+        ["no input source: the search beside the register drives vins (tsearch.sv)"],
         [], n, search="tsearch")
 
 
@@ -321,23 +310,25 @@ def decks():
         "benches/carries.sp": deck("carries", carry_windows(),
                                    "CDAC DNL at the fifteen major carries, endpoint LSB"),
         "benches/core_carries.sp": deck("core_carries", carry_windows(),
-                                        "the drawn core's DNL at the fifteen major carries, endpoint LSB",
+                                        "Drawn core's DNL at the fifteen major carries",
                                         core_only=True, data="carries"),
         "benches/model/levels.sp": deck("model_levels", model_windows(),
-                                        "X levels at the carries and at 16k+7 to 16k+8, endpoint LSB, for the "
-                                        "model bench (benches/model/run.py adds the kit's header and the cells)",
-                                        data="levels"),
+                                        "X levels at the carries and 16k+7 to 16k+8",
+                                        data="levels", fname="levels.sp"),
         "benches/convert.sp": convert_deck(),
         "benches/sine.sp": sine_deck(),
-        "benches/offset.sp": search_deck("offset", "converter offset at transition 1, by bisection",
+        "benches/offset.sp": search_deck("offset", "Converter offset at transition 1, by bisection",
                                          meas_module().SEARCH_STEPS),
         "benches/transitions.sp": transitions_deck(),
-        "benches/gain.sp": search_deck("gain", "full-scale gain from transitions 1 and 255, by bisection",
+        "benches/gain.sp": search_deck("gain", "Full-scale gain from transitions 1 and 255, by bisection",
                                        2 * meas_module().SEARCH_STEPS),
     }
 
 
+# --- main ---------------------------------------------------------------------
+
 def main(argv):
+    # --check: write nothing, fail where a committed deck differs
     check = "--check" in argv
     bad = 0
     for rel, text in decks().items():

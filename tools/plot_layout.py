@@ -1,16 +1,15 @@
 #!/usr/bin/env python3
-"""Writes a PNG of a drawn cell: the plot of the layout in the datasheet and design notes.
-
-Usage: plot_layout.py IN.gds OUT.png [WIDTH_PX]   (run with the Python that has klayout,
-$PYTHON_EXE; `make plots` runs it on build/layout/cdac_core.gds for docs/plots/cdac_core.png)
-Layers drawn: met1, met2, met3, capm, met4 of sky130, each a colour, met4 on top; a caption
-above the cell names the drawing script and this generator.
-"""
+# ==============================================================================
+# plot_layout.py
+# PNG plot of a drawn cell's metal layers
+# ==============================================================================
+"""Writes a PNG of a drawn cell: the plot of the layout in the datasheet and design notes."""
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
+# met1, met2, met3, capm, met4 of sky130, each a colour, met4 on top
 STYLE = [((68, 20), 0x3050ff, "met1"), ((69, 20), 0xb040ff, "met2"), ((70, 20), 0x20a040, "met3"),
          ((89, 44), 0xe0c020, "capm"), ((71, 20), 0xe03030, "met4")]
 

@@ -1,77 +1,42 @@
 #!/usr/bin/env python3
-"""QUARC's measurements: what the converter benches print.
-
-Each bench deck writes its waveforms with ngspice's wrdata (set wr_singlescale,
-set wr_vecnames) into its run folder; `quarc_meas.py BENCH [FILE]` reads that
-table and prints the bench's figures as `name = number`. Any missing file,
-column or event, or an unparsed line, is an error (exit status 1) and prints
-no figure.
-
-Definitions (QUARC specification and architecture, sections 2 and 6):
-  LSB          VREF/256 = 4.6875 mV at VREF = 1.2 V; transition k lies at
-               k*VREF/256 (derived gain 1), so a DC input VIN is predicted
-               to convert to floor(VIN*256/VREF), clipped to 0..255.
-  conversion   the register posts a result at each rising edge of EOC; its
-               input is the one held at that conversion's sampling instant,
-               the last falling edge of RST_TOP before the EOC edge.
-  DNL          from the top-plate voltage X after each code of a window that
-               starts with a top-plate reset: a step between codes c and c+1
-               over the endpoint LSB (the 0 -> 255 step of the same bench over
-               255), minus 1.  The carry DNL is that at transitions 16k.
-  SNDR         coherent record of N codes holding M whole input periods:
-               power at bin M over the power of all other bins but DC.
-  power        the average power that VDDA, VREF and VCM each deliver over
-               whole conversions (first to last posted EOC), each taken by
-               its magnitude (a source that sinks on average still spends),
-               summed. The deck writes each source's delivered power as
-               p_vdda, p_vref, p_vcm.
-  Y range      lowest and highest LSB top-plate voltage (column y) from the
-               first posted conversion's sampling instant to the last EOC.
-"""
+# ==============================================================================
+# quarc_meas.py
+# Figures of the converter benches from their tables
+# ==============================================================================
+"""QUARC's measurements: what the converter benches print."""
 import math
 import os
 import sys
 
 import numpy as np
 
+# --- bench constants ----------------------------------------------------------
+# gen_benches.py writes the sine and search decks from these
 LSB_BITS = 8
 NCODES = 1 << LSB_BITS
-# The sine bench's coherent record: SINE_POINTS codes holding SINE_CYCLES
-# input periods (fin = fs * 7/64, near fs/10); gen_benches.py writes the deck
-# from the same numbers.
-SINE_POINTS = 64
+SINE_POINTS = 64                # sine record: 7 periods in 64 codes, fin near fs/10
 SINE_CYCLES = 7
-SINE_SKIP = 2              # posted conversions before the record (start-up)
-# Bisection steps of each search of the offset and gain benches (one search
-# for offset, two for gain); gen_benches.py sizes the decks from it.
-SEARCH_STEPS = 8
-# The transitions bench (benches/include/tsearch.sv): one bisection of
-# SEARCH_STEPS conversions for each target transition k, in this order, over
-# k - 2 ... k + 2 - 1/64 LSB (of VREF/256) in steps of 1/64 LSB.
+SINE_SKIP = 2                   # posted conversions before the record (start-up)
+SEARCH_STEPS = 8                # bisection steps a search: offset one search, gain two
+# transitions bench (benches/include/tsearch.sv): one search a target, in this
+# order, over k - 2 ... k + 2 - 1/64 LSB of VREF/256, in 1/64 LSB steps
 TRANSITION_TARGETS = [1, 255, 15, 16, 17, 127, 128, 129, 239, 240, 241]
 TRANSITION_HALF_WINDOW_LSB = 2.0
 TRANSITION_STEP_LSB = 1.0 / 64
-# The transitions that `make transitions` compares with the DNL bench: those
-# whose code below was searched too (DNL at k: code k-1's width).
-COMPARED_TRANSITIONS = [16, 17, 128, 129, 240, 241]
-# The comparison's tolerance, in endpoint LSB (design review R13).
-COMPARE_TOL_LSB = 0.1
-# A search's last bracket must be narrower than this, or the transition lay
-# outside its window (the bracket would then span to a far-off point).
-MAX_BRACKET_V = 1e-3
+COMPARED_TRANSITIONS = [16, 17, 128, 129, 240, 241]   # against the DNL bench: k-1 searched too
+COMPARE_TOL_LSB = 0.1           # endpoint LSB (design review R13)
+MAX_BRACKET_V = 1e-3            # wider last bracket: the transition lay outside its window
 
 
 class MeasureError(Exception):
     """A measurement that cannot be made: never a figure."""
 
 
-# --- reading ---------------------------------------------------------------
+# --- reading ------------------------------------------------------------------
 
 def read_table(path):
-    """Read a wrdata table with one header line of vector names.
-
-    Returns a dict name -> numpy array. The first column is time; it must rise.
-    """
+    """A wrdata table with one header line of vector names, as name -> array;
+    the first column is time and must rise."""
     if not os.path.isfile(path):
         raise MeasureError(f"no table {path}")
     with open(path) as f:
@@ -113,7 +78,7 @@ def column(table, name):
     return table[key]
 
 
-# --- events ----------------------------------------------------------------
+# --- events -------------------------------------------------------------------
 
 def crossings(t, v, level, rising):
     """Times where v crosses level, rising or falling, linearly interpolated."""
@@ -170,7 +135,7 @@ def conversions(table, vdd, vin_name="vins", settle=10e-9):
     return out
 
 
-# --- figures ---------------------------------------------------------------
+# --- figures ------------------------------------------------------------------
 
 def predicted_code(vin, vref):
     return int(min(NCODES - 1, max(0, math.floor(vin * NCODES / vref))))
@@ -193,12 +158,9 @@ def worst_signed(values):
 
 
 def window_levels(table, vdd, node="x", before=1e-9, min_dwell=5e-9):
-    """Split a DNL run into windows (each after a top-plate reset) of
-    (code, X) pairs, X taken `before` the end of each code's dwell.
-
-    A code held for less than min_dwell is a passing state of unequal bit
-    edges (0011 -> 0111 -> 0100 when one bit rises before two fall), not a
-    code of the run, and is left out."""
+    """(code, X) pairs of each window after a top-plate reset, X taken `before` each
+    dwell's end. A code held under min_dwell is a passing state of unequal bit edges
+    (0011 -> 0111 -> 0100), not a code of the run: left out."""
     t = column(table, "time")
     rst = column(table, "rst_top") > vdd / 2
     bits = [column(table, f"b{i}") for i in range(7, -1, -1)]
@@ -247,10 +209,8 @@ def window_levels(table, vdd, node="x", before=1e-9, min_dwell=5e-9):
 
 
 def dnl_from_windows(windows):
-    """DNL at each measured transition k (code k-1 to k), endpoint LSB.
-
-    The endpoint LSB is the 0 -> 255 step of a window over 255; unit steps
-    give the DNL. Returns dict k -> DNL in LSB."""
+    """{k: DNL} at each measured transition k (code k-1 to k), in endpoint LSB: the
+    0 -> 255 step over 255."""
     full = None
     steps = {}
     for w in windows:
@@ -311,13 +271,8 @@ def transition(convs, k, max_bracket=MAX_BRACKET_V):
 
 def search_transitions(convs, vref, targets=TRANSITION_TARGETS, steps=SEARCH_STEPS,
                        half_window=TRANSITION_HALF_WINDOW_LSB, step_lsb=TRANSITION_STEP_LSB):
-    """Transition voltages {k: T_k} from the transitions bench's conversions.
-
-    The conversions come as the search made them: `steps` for each target, in
-    the order of `targets`. Each conversion's input must lie in its target's
-    window (k - half_window ... k + half_window LSB), or the run is garbled;
-    T_k is the middle of the bracket (transition()), which must be at most
-    1.5 window steps wide."""
+    """{k: T_k} from the transitions bench's conversions, `steps` a target in order;
+    an input outside its target's window, or a bracket over 1.5 steps, fails."""
     lsb = vref / NCODES
     if len(convs) != steps * len(targets):
         raise MeasureError(f"{len(convs)} conversions posted, {steps * len(targets)} expected")
@@ -347,9 +302,8 @@ def converter_dnl(trans, ks=COMPARED_TRANSITIONS):
 
 
 def compare_dnl(conv_dnl, bench_dnl, tol=COMPARE_TOL_LSB):
-    """Rows (k, converter DNL, DNL bench, difference) for every k of
-    conv_dnl, the difference of largest magnitude (signed), and whether every
-    difference lies within tol."""
+    """Rows (k, converter, DNL bench, difference), the signed worst difference, and
+    whether every difference lies within tol."""
     rows = []
     for k in sorted(conv_dnl):
         if k not in bench_dnl:
@@ -405,7 +359,7 @@ def sndr_db(codes, cycles):
     return 10 * math.log10(sig / noise)
 
 
-# --- the benches -----------------------------------------------------------
+# --- the benches --------------------------------------------------------------
 
 def env_float(name):
     val = os.environ.get(name)
@@ -473,10 +427,8 @@ def figures(bench, table, vdd, vref):
 
 
 def compare_main(argv):
-    """quarc_meas.py compare DNL_TABLE TRANSITIONS_TABLE: the converter's DNL
-    at COMPARED_TRANSITIONS against the DNL bench's at the same corner.
-    Exit status 1 when either table cannot be measured or a difference
-    exceeds COMPARE_TOL_LSB."""
+    """The converter's DNL at COMPARED_TRANSITIONS against the DNL bench's at the same
+    corner; exit status 1 on a table that cannot be measured or a difference over tol."""
     if len(argv) != 4:
         print("usage: quarc_meas.py compare DNL_TABLE TRANSITIONS_TABLE", file=sys.stderr)
         return 2

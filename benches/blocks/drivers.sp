@@ -1,38 +1,20 @@
-drivers_blk: bottom-plate drivers settling the array, and their power
-* The drivers with their loads: cdac_core (array and top-plate resets) and
-* the sampler (its switch junctions on the plates; it opens only while
-* drv_en is low). VREF through 50 Ohm, VCM through 1 kOhm, VIN 0.6 V through
-* 1 kOhm. samp, rst_top, drv_en and b7..b0 are pwl sources with 1 ns edges
-* (the register's), each through a sky130_fd_sc_hd__buf_2 on VDDD.
-* 0..125 ns: parked, then one sample of VIN (samp up at 50 ns, rst_top and
-*   samp down at 100 ns, drv_en up with 1000_0000 at 125 ns).
-* Code steps, each held 150 ns: 125 ns (sampled plates to 1000_0000),
-*   275 ns 0111_1111, 425 ns 1000_0000 (the mid-scale carry, both ways),
-*   575 ns 1111_1111, 725 ns 0000_0000, 875 ns 1111_1111 (full scale, both
-*   ways).
-* 1000..2000 ns: two conversions at the register's timing (CLK 20 MHz,
-*   2 MS/s), trial codes of results 1011_0101 and 0100_1010.
-* Prints:
-*   drv_err_lsb    worst |X(edge + 20 ns) - X(edge + 145 ns)| over the six
-*                  steps, in LSB of 4.6875 mV (the edge: the register's
-*                  source crossing vdd/2)
-*   drv_settle_ns  worst time from the edge until X stays within 0.05 LSB
-*                  of its final value
-*   drv_uw         the drivers' average power from their own VDDA over the
-*                  two conversions
-*   drv_vref_uw    average power from VREF (source and its 50 Ohm) there
+* ==============================================================================
+* drivers.sp
+* drivers_blk: drivers settling the array, and their power
+* ==============================================================================
 .csparam vddv = {vdd}
 .csparam vrefv = {vref}
-vdda vdda 0 {vdd}
-vddad vddad 0 {vdd} $ the drivers' own supply: their power alone
-vddd vddd 0 {vdd}
-vrefs vrefs 0 {vref}
-rref vrefs vref 50
-vcms vcms 0 {vcm}
-rcm vcms vcm 1k
-vins vins 0 0.6
-rin vins vin 1k
-* register outputs, before their buffers
+* supplies and sources
+vdda  vdda  0    {vdd}
+vddad vddad 0    {vdd} $ the drivers' own supply: their power alone
+vddd  vddd  0    {vdd}
+vrefs vrefs 0    {vref}
+rref  vrefs vref 50
+vcms  vcms  0    {vcm}
+rcm   vcms  vcm  1k
+vins  vins  0    0.6
+rin   vins  vin  1k
+* register outputs: six steps, two conversions
 vrs rs 0 pwl(0 {vdd} 100n {vdd} 101n 0 1025n 0 1026n {vdd} 1100n {vdd} 1101n 0 1525n 0 1526n {vdd} 1600n {vdd} 1601n 0)
 vss ss 0 pwl(0 0 50n 0 51n {vdd} 100n {vdd} 101n 0 1050n 0 1051n {vdd} 1100n {vdd} 1101n 0 1550n 0 1551n {vdd} 1600n {vdd} 1601n 0)
 vde de 0 pwl(0 0 125n 0 126n {vdd} 1050n {vdd} 1051n 0 1125n 0 1126n {vdd} 1550n {vdd} 1551n 0 1625n 0 1626n {vdd})
@@ -44,33 +26,34 @@ vb3 c3 0 pwl(0 0 275n 0 276n {vdd} 425n {vdd} 426n 0 575n 0 576n {vdd} 725n {vdd
 vb2 c2 0 pwl(0 0 275n 0 276n {vdd} 425n {vdd} 426n 0 575n 0 576n {vdd} 725n {vdd} 726n 0 875n 0 876n {vdd} 1125n {vdd} 1126n 0 1375n 0 1376n {vdd} 1625n {vdd} 1626n 0 1875n 0 1876n {vdd} 1925n {vdd} 1926n 0)
 vb1 c1 0 pwl(0 0 275n 0 276n {vdd} 425n {vdd} 426n 0 575n 0 576n {vdd} 725n {vdd} 726n 0 875n 0 876n {vdd} 1125n {vdd} 1126n 0 1425n 0 1426n {vdd} 1475n {vdd} 1476n 0 1925n 0 1926n {vdd})
 vb0 c0 0 pwl(0 0 275n 0 276n {vdd} 425n {vdd} 426n 0 575n 0 576n {vdd} 725n {vdd} 726n 0 875n 0 876n {vdd} 1125n {vdd} 1126n 0 1475n 0 1476n {vdd} 1625n {vdd} 1626n 0 1975n 0 1976n {vdd})
+* the register's output buffers
 xbrs rs 0 0 vddd vddd rst_top sky130_fd_sc_hd__buf_2
-xbss ss 0 0 vddd vddd samp sky130_fd_sc_hd__buf_2
-xbde de 0 0 vddd vddd drv_en sky130_fd_sc_hd__buf_2
-xbb7 c7 0 0 vddd vddd b7 sky130_fd_sc_hd__buf_2
-xbb6 c6 0 0 vddd vddd b6 sky130_fd_sc_hd__buf_2
-xbb5 c5 0 0 vddd vddd b5 sky130_fd_sc_hd__buf_2
-xbb4 c4 0 0 vddd vddd b4 sky130_fd_sc_hd__buf_2
-xbb3 c3 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
-xbb2 c2 0 0 vddd vddd b2 sky130_fd_sc_hd__buf_2
-xbb1 c1 0 0 vddd vddd b1 sky130_fd_sc_hd__buf_2
-xbb0 c0 0 0 vddd vddd b0 sky130_fd_sc_hd__buf_2
+xbss ss 0 0 vddd vddd samp    sky130_fd_sc_hd__buf_2
+xbde de 0 0 vddd vddd drv_en  sky130_fd_sc_hd__buf_2
+xbb7 c7 0 0 vddd vddd b7      sky130_fd_sc_hd__buf_2
+xbb6 c6 0 0 vddd vddd b6      sky130_fd_sc_hd__buf_2
+xbb5 c5 0 0 vddd vddd b5      sky130_fd_sc_hd__buf_2
+xbb4 c4 0 0 vddd vddd b4      sky130_fd_sc_hd__buf_2
+xbb3 c3 0 0 vddd vddd b3      sky130_fd_sc_hd__buf_2
+xbb2 c2 0 0 vddd vddd b2      sky130_fd_sc_hd__buf_2
+xbb1 c1 0 0 vddd vddd b1      sky130_fd_sc_hd__buf_2
+xbb0 c0 0 0 vddd vddd b0      sky130_fd_sc_hd__buf_2
 * the blocks
 xdrv b7 b6 b5 b4 b3 b2 b1 b0 drv_en vref bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vddad 0 drivers
 xsamp vin bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt samp rst_top drv_en vdda 0 sampler
-* rst_y tied to rst_top: Y's earlier opening at h3 has no part in this bench
+* Tie rst_y to rst_top: Y's opening at h3 plays no part here.
 xcore x xr bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vcm rst_top rst_top vdda 0 cdac_core
-* X's next stages: the preamplifier (its gate is part of pX; xr is its
-* reference input) and the latch, resting with its clock held low
-xpre xr x pa_p pa_n vdda 0 preamp
-xlat pa_p pa_n clk cmp vdda 0 latch
-vclks clks 0 0
-rclk clks clk 50
+* X's next stages, the latch's clock held low
+xpre xr   x    pa_p pa_n vdda 0 preamp
+xlat pa_p pa_n clk  cmp  vdda 0 latch
+vclks clks 0   0
+rclk  clks clk 50
 .control
 set num_threads=1
 let lsb = 4.6875e-3
 let bad = 0
 tran 0.05n 2000n 0 0.2n
+* settling after the six code steps (design notes, section 12.8)
 compose edges values 125.5e-9 275.5e-9 425.5e-9 575.5e-9 725.5e-9 875.5e-9
 let errmax = -1
 let setmax = -1
@@ -90,7 +73,7 @@ while n < 6
     if e > errmax
       let errmax = e
     end
-    * the last time in (te, tf) that X is outside 0.05 LSB of xf
+    * last time X is outside 0.05 LSB
     let out = (abs(v(x) - xf) gt 0.05*lsb)*(time gt te)*(time lt tf)
     if vecmax(out) < 0.5
       let bad = bad + 1
@@ -103,6 +86,7 @@ while n < 6
   end
   let n = n + 1
 end
+* power over the two conversions
 let qd = 1
 let qr = 1
 meas tran qd integ i(vddad) from=1000n to=2000n
@@ -117,6 +101,7 @@ if bad > 0
   quit 1
 end
 let setns = setmax*1e9
+* figures
 echo "drv_err_lsb = $&errmax"
 echo "drv_settle_ns = $&setns"
 echo "drv_uw = $&pd"

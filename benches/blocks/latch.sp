@@ -1,33 +1,20 @@
-latch_blk: the latch alone: decisions at +-1 mV, reads, delay, power
-* CLK 0/vdd at 20 MHz, 1 ns edges, through 50 Ohm (high 51..75 ns, rising
-* every 50 ns from 50 ns). The inputs come from sources through 30 kOhm
-* each (the preamplifier's output resistance, R_L || r_o) at a common mode
-* cml, with +-0.5 mV on each side: a differential 1 mV, changed at CLK
-* falling with 1 ns edges, decided at the next CLK rising:
-*   decision at   50   100  150  200  250 ns
-*   inp - inn     -1   +1   -1   +1   -1 mV   (then swapped each time)
-*   expected cmp   0    1    0    1    0
-* cmp carries an estimated 5 fF of wire to the register's input.
-* Each decision is read in the middle of the CLK-low half after it (38 ns
-* after the rising edge: 88, 138, ... ns), where the StrongARM sits in its
-* reset state (R3). Three runs, cml = 0.40, 0.60 and 0.76 V: the
-* preamplifier's output level at ss_cold, tt and ff_hot (preamp_blk).
-* Prints:
-*   latch_read_ok   right reads, 15 in all (5 a run)
-*   latch_glitches  cmp crossings of vdd/2 beyond the expected ones (0)
-*   latch_delay_ns  worst delay, CLK pin rising at vdd/2 to cmp at vdd/2,
-*                   over the four decisions that move cmp, all three runs
-*   latch_uw        latch and clock buffer power from VDDA, averaged over
-*                   100..300 ns (four clock periods, 20 MHz), cml = 0.60 V
+* ==============================================================================
+* latch.sp
+* latch_blk: the latch alone, decisions, delay, power
+* ==============================================================================
+* input common mode
 .param cml = 0.6
-vdda vdda 0 {vdd}
-vddl vddl 0 {vdd} $ the latch's own supply: its power alone
-vclk clks 0 pulse(0 {vdd} 50n 1n 1n 24n 50n)
+* supplies and clock
+vdda vdda 0   {vdd}
+vddl vddl 0   {vdd} $ the latch's own supply: its power alone
+vclk clks 0   pulse(0 {vdd} 50n 1n 1n 24n 50n)
 rclk clks clk 50
+* inputs: +-1 mV, swapped at each CLK fall
 vip ips 0 pwl(0 {cml-0.5m} 75n {cml-0.5m} 76n {cml+0.5m} 125n {cml+0.5m} 126n {cml-0.5m} 175n {cml-0.5m} 176n {cml+0.5m} 225n {cml+0.5m} 226n {cml-0.5m})
 vin ins 0 pwl(0 {cml+0.5m} 75n {cml+0.5m} 76n {cml-0.5m} 125n {cml-0.5m} 126n {cml+0.5m} 175n {cml+0.5m} 176n {cml-0.5m} 225n {cml-0.5m} 226n {cml+0.5m})
-rip ips inp 30k
+rip ips inp 30k $ the preamplifier's output resistance
 rin ins inn 30k
+* the latch
 xlat inp inn clk cmp vddl 0 latch
 ccmp cmp 0 5f $ estimated wire to the register's input
 .control
@@ -37,12 +24,13 @@ let okall = 0
 let glall = 0
 let dmax = 0
 set pw = -1
+* three input common modes
 foreach cmv 0.40 0.76 0.60
   alterparam cml = $cmv
   reset
   tran 0.02n 300n
   let vh = v(vdda)[0]/2
-  * reads
+  * reads, mid CLK-low (design notes, section 12.9)
   let k = 0
   while k < 5
     let tr = 88n + 50n*k
@@ -52,14 +40,14 @@ foreach cmv 0.40 0.76 0.60
       set bad = 1
     end
     let bit = q gt vh
-    * expected: 1 at the odd decisions (inp - inn = +1 mV)
+    * expected: 1 at odd decisions
     let ex = k - 2*floor(k/2)
     if bit = ex
       let okall = okall + 1
     end
     let k = k + 1
   end
-  * crossings of vdd/2 from 60 ns on (after the warm-up decision): 4 expected
+  * glitches: crossings beyond four
   let s = v(cmp) gt vh
   let tt0 = time gt 60n
   let n = length(s)
@@ -96,6 +84,7 @@ if $bad > 0
   echo "failed measurements"
   quit 1
 end
+* figures
 echo "latch_read_ok = $&okall"
 echo "latch_glitches = $&glall"
 echo "latch_delay_ns = $&dmax"

@@ -1,32 +1,24 @@
-preamp_blk: the preamplifier alone: gain, output level, supply current
-* The preamplifier loaded by its next stage, the latch, clocked at 20 MHz
-* (CLK 0/vdd, 1 ns edges, through 50 Ohm). inp is VCM through 1 kOhm as in
-* the converter; inn (X in the converter) from a source through 1 kOhm.
-* The preamplifier has its own supply source, so its current is its own.
-* gain: DC sweep of inn over vcm +- 2 mV with the clock low (latch in
-* reset), gain = -(d(outp - outn)/d(inn)) from the sweep's ends.
-* out level: (outp + outn)/2 at inn = vcm.
-* offset: the input-referred offset, X - VCM at which outp = outn, from the
-* output at inn = vcm over the gain (0 nominal; mismatch samples give its
-* spread).
-* current: the preamplifier's supply current averaged over four clock
-* periods of a transient (inn = vcm + 1 mV), after 100 ns of start.
-* Prints: pa_gain, pa_out_v, pa_ua, pa_offset_mv.
-vdda vdda 0 {vdd}
-vddpa vddpa 0 {vdd} $ the preamplifier's own supply: its current alone
-vcms vcms 0 {vcm}
-rcm vcms vcm 1k
-vxs xs 0 {vcm}
-rx xs x 1k
-vclk clks 0 pulse(0 {vdd} 50n 1n 1n 24n 50n)
+* ==============================================================================
+* preamp.sp
+* preamp_blk: the preamplifier alone, gain, level, current
+* ==============================================================================
+* supplies, mid-scale on inp, X on inn
+vdda  vdda  0   {vdd}
+vddpa vddpa 0   {vdd} $ the preamplifier's own supply: its current alone
+vcms  vcms  0   {vcm}
+rcm   vcms  vcm 1k
+vxs   xs    0   {vcm}
+rx    xs    x   1k
+* clock; the latch as the load
+vclk clks 0   pulse(0 {vdd} 50n 1n 1n 24n 50n)
 rclk clks clk 50
-xpre vcm x pa_p pa_n vddpa 0 preamp
-xlat pa_p pa_n clk cmp vdda 0 latch
-ccmp cmp 0 5f $ estimated wire to the register's input
+xpre vcm  x    pa_p pa_n vddpa 0 preamp
+xlat pa_p pa_n clk  cmp  vdda  0 latch
+ccmp cmp  0   5f $ estimated wire to the register's input
 .control
 set num_threads=1
 set bad = 0
-* parameters from the sources' operating point ($&name reaches vectors only)
+* Take the sweep ends from an operating point: $&name reaches vectors only.
 op
 let tmp = v(vcms)
 set v0 = "$&tmp"
@@ -36,7 +28,7 @@ let tmp = v(vcms) + 2m
 set vhi = "$&tmp"
 let tmp = v(vcms) + 1m
 set vp1 = "$&tmp"
-* --- gain and output level ---
+* --- gain, level and offset: DC sweep, latch in reset -------------------------
 dc vxs $vlo $vhi 1m
 let vd = v(pa_p) - v(pa_n)
 let npts = length(vd)
@@ -50,7 +42,7 @@ set gainv = "$&gain"
 let vos = vd[2]/gain*1000
 set vosv = "$&vos"
 set vcmov = "$&vcmo"
-* --- supply current from a transient ---
+* --- supply current, clocked transient ----------------------------------------
 alter vxs dc = $vp1
 tran 0.1n 300n
 let qa = 1
@@ -63,6 +55,7 @@ if $bad > 0
   echo "failed measurements"
   quit 1
 end
+* figures (design notes, section 12.11)
 echo "pa_gain = $gainv"
 echo "pa_out_v = $vcmov"
 echo "pa_ua = $&ipa"

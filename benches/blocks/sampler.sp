@@ -1,109 +1,68 @@
-sampler_blk: input tracking of the bottom-plate sampler into the array
-* The sampler with its loads: cdac_core (the array and both top-plate
-* resets) and the drivers (their output junctions on the plates). VIN from
-* its source through 1 kOhm, VCM through 1 kOhm, VREF through 50 Ohm.
-* samp, rst_top, drv_en and the code come from the register's nominal
-* timing as pwl sources with 1 ns edges, each through a
-* sky130_fd_sc_hd__buf_2 on VDDD. Conversions of 500 ns (h0..h19 of 25 ns):
-* rst_top and rst_y up at h1, drv_en down and samp up at h2, rst_y down at
-* h3, rst_top and samp down at
-* h4 (the sampling instant), drv_en up with the final code at h5 (trial
-* codes are left out: the next tracking phase only sees the rail levels
-* that the previous code leaves on the plates).
-*   conv0 parked start, vin = 0, code 0000_0000 at h5
-*   conv1 vin 1.2 V (full-scale step), plates from 0, code 1111_1111
-*   conv2 vin 0 (full-scale step down), plates from 1.2 V, code 0000_0000
-*   conv3 vin 0.9 V (the switches' weakest input), plates from 0, code 1111_1111
-*   conv4 vin 0.9 V, plates from 1.2 V
-* VIN changes 20 ns before the conversion starts.
-* Prints:
-*   samp_err_lsb       worst input-referred error of the sampled charges at
-*                      the sampling instants of conv1..conv4 (the start of
-*                      the register's rst_top edge at h4: the resets still
-*                      fully on, before the reset edge's feedthrough and
-*                      injection, which are the top-plate switch's figures;
-*                      the bench checks that the core's rst_top is still
-*                      at its rail there), in LSB of 4.6875 mV:
-*                      (dQx + dQy/16)/16 from the charge equations of the
-*                      architecture, section 2, with every unit's, the
-*                      bridge's and chi's charge against its ideal
-*   samp_plate_err_lsb worst distance of a bottom plate (or the vin node)
-*                      from the VIN source there
-*   samp_topx_err_lsb  X's distance from the VCM source there (the
-*                      top-plate reset's share, for information)
-*   samp_tau_ns        small-signal tau from the VIN source to bp7, bp4 and
-*                      bpt, from their -3 dB frequency, parked, over VIN
-*                      0..1.2 V in 25 mV steps: the worst
-*   samp_tau_at_v      the VIN of that worst case
-*   samp_tau_charge_ns the same for the sampled charges (bp7 - x, bp3 - y):
-*                      the whole loop with the top-plate resets and the VCM
-*                      source's 1 kOhm, the worst over VIN
-*   samp_ron_max_kohm  the nine gates in parallel (the "TG" of design review
-*                      R2), a second sampler instance biased at each VIN
-*                      with 1 mV across: the worst over 0..1.2 V
-*   samp_uw            the sampler's own VDDA power over four conversions from
-*                      conv0's h5 (2 MS/s)
+* ==============================================================================
+* sampler.sp
+* sampler_blk: input tracking of the sampler into the array
+* ==============================================================================
 .csparam vddv = {vdd}
 .csparam vcmv = {vcm}
-vdda vdda 0 {vdd}
-vddas vddas 0 {vdd} $ the sampler's own supply: its power alone
-vddd vddd 0 {vdd}
-vrefs vrefs 0 {vref}
-rref vrefs vref 50
-vcms vcms 0 {vcm}
-rcm vcms vcm 1k
-* VIN: pwl source plus a DC source in series for the small-signal sweep
-vinp vinp 0 pwl(0 0 480n 0 481n 1.2 980n 1.2 981n 0 1480n 0 1481n 0.9 2500n 0.9)
+* supplies and sources
+vdda  vdda  0    {vdd}
+vddas vddas 0    {vdd} $ the sampler's own supply: its power alone
+vddd  vddd  0    {vdd}
+vrefs vrefs 0    {vref}
+rref  vrefs vref 50
+vcms  vcms  0    {vcm}
+rcm   vcms  vcm  1k
+* VIN: pwl steps, and a DC source for the AC sweep
+vinp vinp 0   pwl(0 0 480n 0 481n 1.2 980n 1.2 981n 0 1480n 0 1481n 0.9 2500n 0.9)
 vinac vins vinp dc 0 ac 1
-rin vins vin 1k
-* register outputs, before their buffers
+rin  vins vin 1k
+* register outputs: five conversions (design notes, section 12.13)
 vrs rs 0 pwl(0 {vdd} 100n {vdd} 101n 0 525n 0 526n {vdd} 600n {vdd} 601n 0 1025n 0 1026n {vdd} 1100n {vdd} 1101n 0 1525n 0 1526n {vdd} 1600n {vdd} 1601n 0 2025n 0 2026n {vdd} 2100n {vdd} 2101n 0)
-* rst_y: as rst_top, but falling at h3, 25 ns before it
+* rst_y: as rst_top, falling at h3
 vrsy rsy 0 pwl(0 {vdd} 75n {vdd} 76n 0 525n 0 526n {vdd} 575n {vdd} 576n 0 1025n 0 1026n {vdd} 1075n {vdd} 1076n 0 1525n 0 1526n {vdd} 1575n {vdd} 1576n 0 2025n 0 2026n {vdd} 2075n {vdd} 2076n 0)
 vss ss 0 pwl(0 0 50n 0 51n {vdd} 100n {vdd} 101n 0 550n 0 551n {vdd} 600n {vdd} 601n 0 1050n 0 1051n {vdd} 1100n {vdd} 1101n 0 1550n 0 1551n {vdd} 1600n {vdd} 1601n 0 2050n 0 2051n {vdd} 2100n {vdd} 2101n 0)
 vde de 0 pwl(0 0 125n 0 126n {vdd} 550n {vdd} 551n 0 625n 0 626n {vdd} 1050n {vdd} 1051n 0 1125n 0 1126n {vdd} 1550n {vdd} 1551n 0 1625n 0 1626n {vdd} 2050n {vdd} 2051n 0 2125n 0 2126n {vdd})
 vcode code 0 pwl(0 0 625n 0 626n {vdd} 1125n {vdd} 1126n 0 1625n 0 1626n {vdd})
-xbrs rs 0 0 vddd vddd rst_top sky130_fd_sc_hd__buf_2
-xbrsy rsy 0 0 vddd vddd rst_y sky130_fd_sc_hd__buf_2
-xbss ss 0 0 vddd vddd samp sky130_fd_sc_hd__buf_2
-xbde de 0 0 vddd vddd drv_en sky130_fd_sc_hd__buf_2
-xbb7 code 0 0 vddd vddd b7 sky130_fd_sc_hd__buf_2
-xbb6 code 0 0 vddd vddd b6 sky130_fd_sc_hd__buf_2
-xbb5 code 0 0 vddd vddd b5 sky130_fd_sc_hd__buf_2
-xbb4 code 0 0 vddd vddd b4 sky130_fd_sc_hd__buf_2
-xbb3 code 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
-xbb2 code 0 0 vddd vddd b2 sky130_fd_sc_hd__buf_2
-xbb1 code 0 0 vddd vddd b1 sky130_fd_sc_hd__buf_2
-xbb0 code 0 0 vddd vddd b0 sky130_fd_sc_hd__buf_2
+* the register's output buffers
+xbrs  rs   0 0 vddd vddd rst_top sky130_fd_sc_hd__buf_2
+xbrsy rsy  0 0 vddd vddd rst_y   sky130_fd_sc_hd__buf_2
+xbss  ss   0 0 vddd vddd samp    sky130_fd_sc_hd__buf_2
+xbde  de   0 0 vddd vddd drv_en  sky130_fd_sc_hd__buf_2
+xbb7  code 0 0 vddd vddd b7      sky130_fd_sc_hd__buf_2
+xbb6  code 0 0 vddd vddd b6      sky130_fd_sc_hd__buf_2
+xbb5  code 0 0 vddd vddd b5      sky130_fd_sc_hd__buf_2
+xbb4  code 0 0 vddd vddd b4      sky130_fd_sc_hd__buf_2
+xbb3  code 0 0 vddd vddd b3      sky130_fd_sc_hd__buf_2
+xbb2  code 0 0 vddd vddd b2      sky130_fd_sc_hd__buf_2
+xbb1  code 0 0 vddd vddd b1      sky130_fd_sc_hd__buf_2
+xbb0  code 0 0 vddd vddd b0      sky130_fd_sc_hd__buf_2
 * the blocks
 xsamp vin bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt samp rst_top drv_en vddas 0 sampler
 xdrv b7 b6 b5 b4 b3 b2 b1 b0 drv_en vref bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vdda 0 drivers
 xcore x xr bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vcm rst_top rst_y vdda 0 cdac_core
-* X's next stages: the preamplifier (its gate is part of pX; xr is its
-* reference input) and the latch, resting with its clock held low
-xpre xr x pa_p pa_n vdda 0 preamp
-xlat pa_p pa_n clk cmp vdda 0 latch
-vclks clks 0 0
-rclk clks clk 50
-* on-resistance: a second sampler, parked on (samp high, drv_en low), its
-* nine plates tied through a 0 V sensor to vin + 1 mV
-vron ra 0 0
-vrond rb ra 1m
-vronsense rb rc 0
+* X's next stages, the latch's clock held low
+xpre xr   x    pa_p pa_n vdda 0 preamp
+xlat pa_p pa_n clk  cmp  vdda 0 latch
+vclks clks 0   0
+rclk  clks clk 50
+* on-resistance: a second sampler, parked
+vron      ra    0  0
+vrond     rb    ra 1m
+vronsense rb    rc 0
 xsron ra rc rc rc rc rc rc rc rc rc ronon 0 0 vdda 0 sampler
-vronon ronon 0 {vdd}
+vronon    ronon 0  {vdd}
 .control
 set num_threads=1
-* accumulators across analyses live in shell variables (each analysis
-* makes a new plot, and its vectors go with it)
+* Keep accumulators across analyses in shell variables: each analysis
+* makes a new plot, and its vectors go with it.
 set nbad = 0
-* --- on-resistance over VIN ----------------------------------------------
+* --- on-resistance over VIN ---------------------------------------------------
 dc vron 0 1.2 0.025
 let ronv = 1m/abs(i(vronsense))/1000
 let ronmax = vecmax(ronv)
 set ronmaxs = "$&ronmax"
 destroy all
-* --- small-signal tau, parked (sampler on, top plates at vcm) ------------
+* --- small-signal tau, parked -------------------------------------------------
 set taumaxs = 0
 set tauats = -1
 set tqmaxs = 0
@@ -111,9 +70,7 @@ foreach vvs 0 0.025 0.05 0.075 0.1 0.125 0.15 0.175 0.2 0.225 0.25 0.275 0.3 0.3
   alter vinac dc = $vvs
   ac dec 50 1e5 1e10
   let fr = real(frequency)
-  * -3 dB of each trace: the first frequency where its gain is below
-  * 1/sqrt(2); plate voltages give the sampler's own tau (tau_VIN of design
-  * review R2), plate minus top plate the sampled charge's, with the resets
+  * -3 dB of each trace
   let g7 = abs(v(bp7)) lt 0.70710678
   let g4 = abs(v(bp4)) lt 0.70710678
   let gb = abs(v(bpt)) lt 0.70710678
@@ -151,7 +108,7 @@ foreach vvs 0 0.025 0.05 0.075 0.1 0.125 0.15 0.175 0.2 0.225 0.25 0.275 0.3 0.3
   end
   destroy all
 end
-* --- transient: tracking at the register's timing -----------------------
+* --- transient: tracking at the register's timing -----------------------------
 alter vinac dc = 0
 tran 0.05n 2150n
 let lsb = 4.6875e-3
@@ -161,8 +118,7 @@ let xerrmax = 0
 let qerrmax = 0
 let n = 0
 while n < 4
-  * the register's rst_top edge starts at h4 (600 ns + 500 ns n); the core's
-  * rst_top is still at the rail there, behind its buffer
+  * at h4, rst_top still high
   let ts = 600e-9 + n*500e-9
   let rt = -1
   meas tran rt find v(rst_top) at=$&ts
@@ -198,7 +154,7 @@ while n < 4
     if e > xerrmax
       let xerrmax = e
     end
-    * sampled-charge errors, units of C0 x volt (the architecture, section 2)
+    * sampled-charge errors, C0 x volt (architecture, section 2)
     let d = vcmv - vs
     let sy = s_y
     let dqx = 8*(s_x - s_bp7 - d) + 4*(s_x - s_bp6 - d) + 2*(s_x - s_bp5 - d) + (s_x - s_bp4 - d) + 2*(s_x - sy)
@@ -210,6 +166,7 @@ while n < 4
   end
   let n = n + 1
 end
+* the sampler's power over four conversions
 let qs = 1
 meas tran qs integ i(vddas) from=125n to=2125n
 if qs > 0
@@ -220,6 +177,7 @@ if bad > 0
   echo "sampler_blk: $&bad measurements failed; no figures"
   quit 1
 end
+* figures
 echo "samp_err_lsb = $&qerrmax"
 echo "samp_plate_err_lsb = $&errmax"
 echo "samp_topx_err_lsb = $&xerrmax"

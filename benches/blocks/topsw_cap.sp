@@ -1,37 +1,28 @@
-topsw_cap: capacitance on tp of the drawn top-plate resets, switch off
-* The Y reset (cell topsw, w = 0.42) and the X reset (cell topsw_w3, w = 3)
-* as drawn and extracted, rst low (switch off), each with its VCM terminal
-* fed through the bench's 1 kOhm. Each tp is driven through 1 kOhm by a
-* source at a DC bias with a 1 V AC part; at 10 MHz the small-signal current
-* into tp over tp's voltage is j*2*pi*f*C, so C = Im(i/v(tp))/(2*pi*f).
-* The other terminals are DC sources, so C is everything from tp to a fixed
-* node: the drain junctions, gate overlaps and wiring of the cell, the part
-* of pY (and of pX) that the reset brings.
-* Biases: VCM (where tp is reset), and the ends of each top plate's range
-* (Y -0.04 ... 1.17 V, X 0.03 ... 1.17 V: QUARC architecture, section 2).
-* Prints:
-*   ctp_y_ff, ctp_x_ff          C on tp at VCM, fF
-*   ctp_y_min_ff, ctp_y_max_ff  C on Y's tp over Y's range, fF
-*   ctp_x_max_ff                largest C on X's tp over X's range, fF
-*   py_c0                       ctp_y_max_ff in units of C0 = 34.4 fF
-* A capacitance that is not positive voids the run (no figure printed for it).
-vdda vdda 0 {vdd}
-vcms vcms 0 {vcm}
+* ==============================================================================
+* topsw_cap.sp
+* Capacitance on tp of the drawn top-plate resets
+* ==============================================================================
+* method and figures (design notes, section 12.15)
+* supply, mid-scale, rst low (switches off)
+vdda vdda 0    {vdd}
+vcms vcms 0    {vcm}
 rcmy vcms vcmy 1k
 rcmx vcms vcmx 1k
-vrst rst 0 0
+vrst rst  0    0
+* each tp through 1 kOhm from a DC bias with 1 V AC
 vty tys 0 dc {vcm} ac 1
 rty tys ty 1k
 vtx txs 0 dc {vcm} ac 1
 rtx txs tx 1k
+* Keep the DUT markers and bare cell names: tests/test_topsw_cap.py
+* replaces the lines between them.
 * DUT
 xsy ty vcmy rst vdda 0 topsw
 xsx tx vcmx rst vdda 0 topsw_w3
 * END DUT
 .control
 set num_threads=1
-* three small-signal points: at VCM (plot ac1), at the low ends of the
-* ranges (ac2) and at the high ends (ac3)
+* three points: VCM (ac1), the ranges' low ends (ac2), high ends (ac3)
 ac lin 1 10meg 10meg
 alter vty dc = -0.04
 alter vtx dc = 0.03
@@ -47,6 +38,7 @@ let cyl = imag((ac2.v(tys)-ac2.v(ty))/ac2.v(ty))*k
 let cxl = imag((ac2.v(txs)-ac2.v(tx))/ac2.v(tx))*k
 let cyh = imag((ac3.v(tys)-ac3.v(ty))/ac3.v(ty))*k
 let cxh = imag((ac3.v(txs)-ac3.v(tx))/ac3.v(tx))*k
+* extremes over the three points
 let cymin = cy0
 if cyl < cymin
   let cymin = cyl
@@ -75,6 +67,7 @@ end
 if cxh > cxmax
   let cxmax = cxh
 end
+* Print no figure for a capacitance that is not positive.
 if cymin > 0
   let py = cymax/34.4
   echo "ctp_y_ff = $&cy0"

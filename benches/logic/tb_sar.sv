@@ -1,38 +1,8 @@
 `timescale 1ns / 1ps
-// tb_sar: self-checking bench of QUARC's successive-approximation register
-// (rtl/sar.sv), run in Icarus by benches/logic/run.
-//
-// A reference model, written half cycle by half cycle from the timing table
-// of the architecture, section 3, predicts every output after every clock
-// and reset edge; the bench compares all outputs 1 ns after each edge, so an
-// output that moves at the wrong edge, or holds the wrong value, fails. A
-// monitor fails any output change away from a clock or reset edge and any
-// output that changes twice in one time step (a glitch). The two top-plate
-// resets have their own edge checks besides: RST_Y rises only with RST_TOP
-// (at h1, or at reset) and falls only at a CLK falling edge while SAMP is
-// high, one half cycle (25 ns) before RST_TOP falls (h3 against h4), once a
-// frame. A comparator model stands in for the macro: it decides at each CLK
-// rising edge and holds CMP (1: keep the trial bit) until the next, either
-// from an input code (CMP = 1 when the trial code is at or below it) or as
-// random bits.
-//
-// Cases, in order: reset at power-up with unknown START and CMP (outputs
-// known and at their reset values); parked after reset, no EOC and DOUT 0;
-// START rising from park (the next CLK rising edge is h2); back-to-back
-// conversions of edge and random codes, each posted DOUT equal to its code
-// and trial bits MSB first; random CMP sequences; START falling
-// mid-conversion (it finishes, posts EOC, parks); START pulses one conversion
-// long at four phases (one EOC each, with its code); START low pulses within
-// a conversion (no EOC lost, no park); a START low pulse across h2 (park for
-// a frame, resume); reset mid-conversion (outputs at once at their reset
-// values, no EOC for the aborted conversion, DOUT cleared) and the first EOC
-// after it (a whole conversion later, with its code); reset while parked. In
-// reset and while parked RST_Y is checked high, as RST_TOP. Every random
-// draw comes from one fixed seed; the run is bounded by a count of clock
-// cycles.
-//
-// Prints: failures = N (failed checks), reset_unknowns = N (output bits
-// unknown, X or Z, at any check after the first reset).
+// =============================================================================
+// tb_sar.sv
+// Self-checking logic bench of the register
+// =============================================================================
 module tb_sar;
   localparam real HALF = 25.0;          // ns, half a 20 MHz cycle
   localparam int  PARK = -1;            // model phase: parked
@@ -64,7 +34,7 @@ module tb_sar;
     if (failures <= MAX_MSGS) $display("FAIL at %0t ps: %s", $time, what);
   endtask
 
-  // --- reference model ----------------------------------------------------
+  // --- reference model -------------------------------------------------------
   // ph: the half cycle of the frame that the last edge began, 2 (h2) to 21
   // (h1 of the next frame, written 21), or PARK.
   int         ph = PARK;
@@ -113,7 +83,7 @@ module tb_sar;
     end
   end
 
-  // --- comparator model and input codes -----------------------------------
+  // --- comparator model and input codes --------------------------------------
   int vin_code = 0;     // the input, as the code it converts to
   bit cmp_rand = 0;     // 1: CMP random bits, 0: CMP from vin_code
   int n_codes = 0;      // codes handed out
@@ -146,7 +116,7 @@ module tb_sar;
     end
   end
 
-  // --- checks one ns after every edge -------------------------------------
+  // --- checks one ns after every edge ----------------------------------------
   task automatic check_outputs();
     logic [20:0] got, want;
     int nx;
@@ -199,7 +169,7 @@ module tb_sar;
     q_rand.delete();
   end
 
-  // --- outputs move only at edges, once a step ----------------------------
+  // --- outputs move only at edges, once a step -------------------------------
   realtime t_edge = -1;
   always @(clk or rst_n) t_edge = $realtime;
 
@@ -218,7 +188,7 @@ module tb_sar;
   always @(eoc)     changed(5, "eoc");
   always @(rst_y)   changed(6, "rst_y");
 
-  // --- the Y reset's own edges ----------------------------------------------
+  // --- the Y reset's own edges -----------------------------------------------
   // RST_Y rises with RST_TOP (h1, or reset), falls at a CLK falling edge
   // while SAMP is high (h3), and RST_TOP falls 25 ns after it (h4); one fall
   // of each a frame.
@@ -249,7 +219,7 @@ module tb_sar;
     end
   end
 
-  // --- helpers --------------------------------------------------------------
+  // --- helpers ---------------------------------------------------------------
   // Wait for the model to reach phase p at an edge; bounded by edges.
   task automatic wait_ph(input int p, input string why);
     int n;
@@ -296,7 +266,7 @@ module tb_sar;
       fail({"not parked: ", why});
   endtask
 
-  // --- the cases --------------------------------------------------------------
+  // --- the cases -------------------------------------------------------------
   int e0;
   realtime t_h2;
   initial begin

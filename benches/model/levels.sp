@@ -1,19 +1,24 @@
-model_levels: X levels at the carries and at 16k+7 to 16k+8, endpoint LSB, for the model bench (benches/model/run.py adds the kit's header and the cells) (written by tools/gen_benches.py: edit the generator, not this deck)
-* The macro with its clock held low; the register's outputs stand in as
-* pwl sources through the kit's buf_2 on VDDD. Each window: top plates reset
-* for 75ns with the drivers holding its first code, then a code every
-* 25ns. benches/model/run.py reads levels.dat and prints the figures.
+* ==============================================================================
+* levels.sp
+* X levels at the carries and 16k+7 to 16k+8
+* ==============================================================================
+* Written by tools/gen_benches.py; edit the generator, not this deck
 .include blocks/quarc.sp
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-vrefs vrefs 0 {vref}
-rref vrefs vref 50 $ the reference's source resistance
-vcms vcms 0 {vcm}
-rcm vcms vcm 1k $ the mid-scale source's resistance
-vins vins 0 {vcm}
-rin vins vin 1k $ the input source's resistance (the sampler stays off)
-vclks clks 0 0
-rclk clks clk 50 $ clock held low: the latch rests, the preamplifier loads X
+
+* --- supplies and sources -----------------------------------------------------
+vdda  vdda  0    {vdd}
+vddd  vddd  0    {vdd}
+vrefs vrefs 0    {vref}
+rref  vrefs vref 50 $ the reference's source resistance
+vcms  vcms  0    {vcm}
+rcm   vcms  vcm  1k $ the mid-scale source's resistance
+vins  vins  0    {vcm}
+rin   vins  vin  1k $ the input source's resistance (the sampler stays off)
+vclks clks  0    0
+rclk  clks  clk  50 $ clock held low: the latch rests, the preamplifier loads X
+
+* --- register stand-ins -------------------------------------------------------
+* a window: top plates reset 75ns on its first code, then a code every 25ns
 vsamp p_samp 0 0
 vdrv p_drv 0 pwl(0 0 5n 0 6n {vdd})
 vrst p_rst 0 pwl( 0n {vdd} 95n {vdd} 96n 0 145n 0 146n {vdd} 220n {vdd} 221n 0 270n 0 271n {vdd} 345n
@@ -96,6 +101,7 @@ vp_b0 p_b0 0 pwl( 0n 0 120n 0 121n {vdd} 245n {vdd} 246n 0 270n 0 271n {vdd} 370
 + 0 3271n {vdd} 3370n {vdd} 3371n 0 3395n 0 3396n {vdd} 3495n {vdd} 3496n 0 3520n 0 3521n {vdd} 3620n
 + {vdd} 3621n 0 3645n 0 3646n {vdd} 3745n {vdd} 3746n 0 3770n 0 3771n {vdd} 3870n {vdd} 3871n 0 3895n
 + 0 3896n {vdd} 3995n {vdd} 3996n 0)
+* the register's output stage, the kit's buf_2 on VDDD
 xbuf_samp p_samp 0 0 vddd vddd samp sky130_fd_sc_hd__buf_2
 xbuf_drv p_drv 0 0 vddd vddd drv_en sky130_fd_sc_hd__buf_2
 xbuf_rst p_rst 0 0 vddd vddd rst_top sky130_fd_sc_hd__buf_2
@@ -107,8 +113,13 @@ xbuf_b3 p_b3 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
 xbuf_b2 p_b2 0 0 vddd vddd b2 sky130_fd_sc_hd__buf_2
 xbuf_b1 p_b1 0 0 vddd vddd b1 sky130_fd_sc_hd__buf_2
 xbuf_b0 p_b0 0 0 vddd vddd b0 sky130_fd_sc_hd__buf_2
+
+* --- macro --------------------------------------------------------------------
 * one reset signal for both top plates: no sampling happens here
 xq vin vref vcm clk samp rst_top rst_top drv_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdda 0 quarc
+
+* --- analysis -----------------------------------------------------------------
+* waveforms for benches/model/run.py (levels.dat)
 .tran 0.1n 4030n
 .control
 set num_threads=1

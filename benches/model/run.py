@@ -1,37 +1,9 @@
 #!/usr/bin/env python3
-"""model: QUARC's behavioural model at one corner, its parameters from block runs there.
-
-The command bench `model` of signoff/quarc.toml (its cells: the sampler, the drawn core,
-the drivers, the preamplifier, the latch and the kit's buf_2). In $SIGNOFF_DIR it writes
-and runs these decks, each with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice thread:
-
- cmatrix  AC runs at 1 MHz of the extracted core with Y brought out as a port (a copy of
-          the extracted cdac_core whose port list gains y), the preamplifier and latch on X
-          and xr as in the macro, every switch open, every node held by a source: one run a
-          driven node, the currents in all sources give the capacitance between every pair
-          (design review R11: X's and Y's couplings to each bottom plate). Then Y driven
-          again at -0.04 and 1.17 V, the ends of Y's range (QUARC architecture, section 2):
-          the Y switch's junctions at the voltages Y sits at. The run prints its units'
-          values; on a mismatch sample the levels run's own draws replace them.
- leak     operating points of the same: the current into X, xr and Y at the ends of their
-          ranges and at VCM with the switches open (design review R5).
- preamp   benches/blocks/preamp.sp and preamp_noise.sp as they stand: the comparator's
-          offset (X - VCM where the outputs cross) and its input-referred noise, a .noise
-          estimate (ngspice has no periodic noise analysis; its devices are silent in
-          transient). The latch's own offset and noise reach X divided by the gain and are
-          not in these figures.
- levels   benches/model/levels.sp: the macro's X levels at the fifteen carries and at the
-          sixteen transitions 16k+7 to 16k+8 (the transistors' side), and the value of every
-          MIM unit of the core as that run drew it (a mismatch sample's own draws).
-
-The model (model/quarc.py) takes the matrix (with the run's unit values in place of the
-nominal ones), the junction table, the leakage, the comparator and kT/C, and gives its
-SNDR on a coherent record and its DNL at the transitions that the transistors measured.
-The model's parameters never come from the figure they are compared with (design review
-R12). Prints sndr_db, carry_dnl_model_lsb, carry_dnl_transistor_lsb, carry_agreement_lsb
-(the largest |model - transistors| over the compared transitions), the parameters'
-summaries and the split of the model's worst carry into its sources (design review R7); exits non-zero when a simulation or a measurement fails.
-"""
+# ==============================================================================
+# run.py
+# Model bench: block runs, model parameters, agreement
+# ==============================================================================
+"""model: QUARC's behavioural model at one corner, its parameters from block runs there."""
 import json
 import math
 import os
@@ -47,6 +19,7 @@ import quarc_meas as qmeas          # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import quarc as qm                 # noqa: E402
 
+# --- nodes and run settings (design notes, section 10) ------------------------
 FLOAT = ["x", "xr", "y"]
 DRIVEN = ["bp7", "bp6", "bp5", "bp4", "bp3", "bp2", "bp1", "bp0", "bpt"]
 FIXED = ["vcm", "rst_top", "rst_y", "vdda", "vssa"]
