@@ -5,11 +5,12 @@ the analog inputs of a SKY130 microcontroller. Its capacitor DAC is a 4+4
 split array with an integer 2C bridge and a 14-unit compensation capacitor
 (chi) on the LSB side, so that the LSB side totals fifteen bridges and the
 weights are binary without a fractional bridge or trimming. Inputs run from
-0 to VREF = 1.2 V (LSB 4.6875 mV); supply 1.7 to 1.9 V, -40 to 85 C.
+0 to VREF = 1.2 V, so the LSB is 4.6875 mV. The supply runs from 1.7 to
+1.9 V and the temperature from -40 to 85 C.
 
-Everything here is transistors on the sky130 kit (nfet_01v8, pfet_01v8,
-cap_mim_m3_1, res_high_po), benches in plain ngspice, and the register in
-SystemVerilog run inside ngspice through d_cosim with Verilator.
+Every block is transistors on the sky130 kit (nfet_01v8, pfet_01v8,
+cap_mim_m3_1, res_high_po). The benches are plain ngspice, and the register
+is SystemVerilog run inside ngspice through d_cosim with Verilator.
 
 ## Block diagram
 
@@ -33,51 +34,36 @@ SystemVerilog run inside ngspice through d_cosim with Verilator.
 ```
 
 The array with X's mirror and the three resets is cdac_core, the drawn core
-(docs/plots/cdac_core.png); the preamplifier compares X with xr.
+(docs/plots/cdac_core.png). The preamplifier compares X with xr.
 
-Files, one view a folder:
-- blocks/: the schematics, one .subckt a file (sampler, drivers, cdac, topsw,
-  cdac_core, preamp, latch, and quarc, the wiring-only top);
-- layout/: the drawn core, `cdac_core.py` (klayout.db; its floorplan and the
-  reasons for it in its docstring) with the reset cell `topsw.py`; `make
-  layout` writes build/layout/cdac_core.gds (never committed), which
-  signoff extracts; docs/plots/cdac_core.png is its picture (`make plots`);
-- rtl/: the register and its d_cosim wrapper;
-- model/: the behavioural model, `quarc.py` (the charge equations over the
-  extracted core's capacitance matrix; SNDR, linearity, carries, mismatch)
-  with its parameters' checks, `quarc_params.py`;
-- flow/: the register through the stock OpenROAD flow (`flow/run`, its
-  config.mk and constraints with their reasons);
-- benches/: converter decks (written by tools/gen_benches.py), block benches,
-  the logic bench, the model bench (benches/model/run.py: the block runs that
-  feed the model, and the transistors' side it is compared with),
-  benches/crossings.toml (the corners' crossings) and
-  benches/model/agreement.toml (the model on 30 mismatch samples);
-- tools/: the bench generator, measurement code (quarc_meas.py), the core's
-  capacitance matrix (capmatrix.py), bench times, the crossings' table, the
-  flow's figures, the datasheet's generator (datasheet.py), the layout plot;
-  tests/ (with tests/faults/, the planted faults, and tests/cases/);
-- signoff/: quarc.toml (every row; the drawn core simulated from its
-  extraction), cdac_core.toml (the drawn core alone: DRC, LVS, its row),
-  the locked limits, pending;
-- docs/: datasheet.md (pins, timing, figures with their views and runs,
-  plots), design-notes.md (budgets, the drawn core, design failures, the
-  crossings, the comparator in its real configuration, the model and its
-  agreement, the register's flow), review.md (every finding of the design
-  review and its test or run), plots/.
+Each view of the design has its own folder, as the table below lists.
+
+| folder | what it holds |
+|---|---|
+| blocks/ | The schematics, one subcircuit a file. These are the sampler, drivers, cdac, topsw, cdac_core, preamp and latch, and quarc, the top that only wires them. |
+| layout/ | The drawn core, cdac_core.py in klayout.db, with the reset cell topsw.py. `make layout` writes build/layout/cdac_core.gds, which signoff extracts and which is never committed. |
+| rtl/ | The register and its d_cosim wrapper. |
+| model/ | The behavioural model quarc.py, which solves the charge equations over the extracted core's capacitance matrix, and the checks of its parameters in quarc_params.py. |
+| flow/ | The register through the stock OpenROAD flow, with its config.mk and constraints. |
+| benches/ | The converter decks that tools/gen_benches.py writes, the block benches, the logic bench, the model bench, the corners' crossings and the model's agreement on 30 mismatch samples. |
+| tools/ | The bench generator, the measurement code, the core's capacitance matrix, bench times, the crossings' table, the flow's figures, the datasheet's generator and the layout plot. |
+| tests/ | The project's tests, with the planted faults in tests/faults/ and the project's own test inputs in tests/cases/. |
+| signoff/ | The two configurations, quarc.toml with every row and cdac_core.toml for the drawn core alone, the locked limits and the pending list. |
+| docs/ | The datasheet, the design notes, the review table and the plots. |
 
 ## Results
 
 Every figure below comes from `.ci/run` on a clean clone of commit 304dbca
-on this machine (empty HOME, CI=true: exit 0, 1350 s on 8 cores; both
-configurations SIGNOFF PASS). "view" says what was simulated: since the core
-is drawn, every converter and CDAC row simulates the extracted cdac_core
-(Magic, capacitance only) with the other blocks as schematics (transistors;
-their wire loads are estimates; signoff's table calls such a run "met on the
-schematic", and its notes list the blocks taken from their SPICE); the
-model's rows run model/quarc.py on parameters from block runs of that same
-extracted core at the corner. Bench time: processor seconds over the bench's
-runs in that CI run (one ngspice thread a run), from tools/bench_times.py.
+on this machine. That run had an empty HOME and CI=true, exited 0 after
+1350 s on 8 cores, and both configurations ended SIGNOFF PASS. The column
+"view" says what was simulated. Since the core is drawn, every converter and
+CDAC row simulates the extracted cdac_core (Magic, capacitance only) with the
+other blocks as transistor schematics whose wire loads are estimates.
+signoff's table calls such a run "met on the schematic", and its notes list
+the blocks taken from their SPICE. The model's rows run model/quarc.py on
+parameters from block runs of the same extracted core at the corner. The
+bench time is the processor time over the bench's runs in that CI run, one
+ngspice thread a run, as tools/bench_times.py adds it up.
 
 | row | requirement | figure | corner | run (bench) | view | met | bench time |
 |---|---|---|---|---|---|---|---|
@@ -104,61 +90,54 @@ runs in that CI run (one ngspice thread a run), from tools/bench_times.py.
 | latch_decisions, latch_glitches (own rows) | 15 right reads, 0 glitches | 15, 0 at each | tt / ss_cold / ff_hot | quarc: latch_blk | schematic | yes | 14 s, 3 runs |
 | comparator_float_decisions (own row) | 0 wrong of 16, inputs floating, C_X = C_xr | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator_float | schematic | yes | 105 s, 3 runs |
 
-Y's range over the convert runs (design review R1): 0.018 ... 1.091 V at
-tt, 0.216 ... 1.121 V at ss_cold, -0.014 ... 1.112 V at ff_hot, inside
--0.04 ... 1.17 V. Power at the other corners (convert, not a row): 64.7 uW
-at ss_cold, 149.9 uW at ff_hot. The planted faults are caught in the same
-run: in quarc.toml the register's trial bits in the wrong order (logic),
-chi drawn with 13 units (cdac_dnl, and through the model's own AC run of the
-extracted core, model_carry_dnl: -0.457 LSB at tt) and chi drawn on the
-sampled plate (gain), 4 of 4 in 287 s; in cdac_core.toml the bridge's nodes
-swapped in the layout script's legend (lvs), 1 of 1.
+Y stays inside its range of -0.04 to 1.17 V over the convert runs (design
+review R1). It spans 0.018 to 1.091 V at tt, 0.216 to 1.121 V at ss_cold and
+-0.014 to 1.112 V at ff_hot. The datasheet gives the power at the other
+corners (section 4) and the model's full linearity (section 5).
 
-The model (docs/design-notes.md, section 10): its worst carry split into
-its sources at tt (pY +0.114 LSB, X's units 0.5 % smaller than the LSB
-side's -0.078, the rest under 0.004), its full linearity over 30 mismatch
-seeds (datasheet, section 5), and `make model-agreement` (not in CI; run on
-earlier states of this tree, between 1c88ea4 and 250946d: the bench's later
-additions print more figures and change none of these): chi drawn with 13 units
-(model -0.457 LSB, agreement 0.0075), a 0.01 C0 probe from X to bp3
-(-0.130 at the carries, +0.150 at 16k+8, agreement 0.0072), and 30 mismatch
-samples, each model reading that sample's unit values (transistors' worst
-carry -0.140 ... +0.164 LSB; agreement 0.0047 ... 0.0085, all 30 within
-0.1). The drawn core's capacitance matrix (tools/capmatrix.py, nominal cap):
-pY 0.211 C0 (budget 0.3), X-Y coupling -0.0007 C0 (budget 0.01), X to
-switched plates beyond each unit's own 0.0005 C0 (budget 0.003), C_X 0.29 %
-above C_xr; section 6. Block figures (preamplifier gain, noise as a .noise
-estimate and current, latch delay, driver settling, gate orderings, switch
-resistances and leakage), at the three corners and six crossings of them,
-are in section 8, with the command that made each (`make corners`, `make
-crossings`: on the schematic core, before the drawn core joined); the
-comparator with both inputs floating and the converter's own transitions
-against the DNL bench (`make transitions`) in section 9.
+The planted faults are caught in the same run. In quarc.toml three faults
+fail their rows. The register's trial bits in the wrong order fail logic.
+Chi drawn with 13 units fails cdac_dnl and, through the model's own AC run of
+the extracted core, model_carry_dnl. Chi drawn on the sampled plate fails
+gain. In cdac_core.toml the bridge's nodes swapped in the layout script's
+legend fail lvs.
 
-The verdicts of that run: cdac_core SIGNOFF PASS; quarc SIGNOFF PASS. Only
-SIGNOFF PASS is signed off. signoff/pending, which CI prints, holds three
-checks of the project's own, no row of the specification: the drivers
-bench's settling figure on X at three corners, the converter's transitions
-against the DNL bench at ff_hot (0.158 LSB at code 128 against 0.1; attempt
-1 of 3 recorded), and comparator_float's stand-in for the drivers. The
-datasheet (docs/datasheet.md) gives every figure with its view and run
-(`make datasheet` wrote its table and plots from the run of 304dbca).
+The design notes hold the figures behind these rows. Section 6 gives the
+drawn core's capacitance matrix against its budgets, section 8 the block
+figures at the corners and their crossings, section 9 the comparator with
+both inputs floating and the converter's own transitions, and section 10 the
+model's split of its worst carry and its agreement on planted cases and
+mismatch samples.
+
+The verdicts of that run were cdac_core SIGNOFF PASS and quarc SIGNOFF PASS.
+Only SIGNOFF PASS is signed off. signoff/pending, which CI prints, holds
+three checks of the project's own and no row of the specification. They are
+the drivers bench's settling figure on X, the converter's transitions
+against the DNL bench at ff_hot, and comparator_float's stand-in for the
+drivers. The datasheet (docs/datasheet.md) gives every figure with its view
+and run, and each pending item with its reason.
 
 ## Tools this project needs
 
-- `signoff`, the machine's sign-off command (`signoff help`). It is the
-  project's sign-off: `signoff run signoff/quarc.toml` judges every row of
-  the specification. Its last line is the verdict, and only SIGNOFF PASS is
-  signed off; SIGNOFF OPEN means that everything that failed stands in
-  signoff/pending with its reason.
-- ngspice 45 with XSPICE d_cosim and its `vlnggen` script, Verilator 5,
-  Icarus Verilog (iverilog 13), GNU make, a C++ compiler, Python 3 with
-  numpy (and matplotlib for the datasheet's plots), a Python with the
-  klayout module for the layout scripts ($PYTHON_EXE, else the klayout
-  package: make reads KLAYOUT_PYTHON), the sky130A kit under $PDK_ROOT, and
-  the stock OpenROAD flow in $FLOW_HOME with openroad and yosys (the
-  register's flow). signoff runs KLayout, Magic and netgen for the drawn
-  core's DRC, LVS and extraction.
+The project needs `signoff`, the machine's sign-off command (`signoff
+help`). It is the project's sign-off, and `signoff run signoff/quarc.toml`
+judges every row of the specification. Its last line is the verdict. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in signoff/pending with its reason.
+
+The project also needs the tools in the table below. signoff itself runs
+KLayout, Magic and netgen for the drawn core's DRC, LVS and extraction.
+
+| tool | used for |
+|---|---|
+| ngspice 45 with XSPICE d_cosim and its vlnggen script | every bench, with the register inside |
+| Verilator 5 | the register in d_cosim |
+| Icarus Verilog (iverilog 13) | the logic bench |
+| GNU make and a C++ compiler | the build |
+| Python 3 with numpy, and matplotlib for the plots | measurements, model, tests, datasheet |
+| a Python with the klayout module ($PYTHON_EXE, else the klayout package, read by make as KLAYOUT_PYTHON) | the layout scripts |
+| the sky130A kit under $PDK_ROOT | every device |
+| the stock OpenROAD flow in $FLOW_HOME with openroad and yosys | the register's flow |
 
 ## Two commands from a fresh clone
 
@@ -168,17 +147,20 @@ datasheet (docs/datasheet.md) gives every figure with its view and run
                       # matrix, the flow's figures, the datasheet's generator, the
                       # crossings' table, the reset cell's bench, the logic bench
 
-Longer runs, not in CI, whose results are recorded in docs/design-notes.md:
-`make crossings` and `make corners` (block benches at the corners and their
-crossings), `make transitions` (about 14 minutes), `make topsw-layout` (the
-reset cell alone: DRC, LVS, its tp capacitance), `make model-agreement` (the
-model against the transistors on 30 mismatch samples, chi drawn with 13
-units and a coupling probe). Also `make model` (the model bench at one
-corner), `make flow` (the register's flow alone, about 80 s) and `make
-datasheet` (the datasheet's plots and figures table from a sign-off run's
-folder, RUN=build/signoff/quarc by default).
+The longer runs below are not in CI. Their results are recorded in the
+design notes, and `make help` lists every target.
 
-CI (`.ci/run`) installs what it uses, runs `make all` and `make test`, then
-`signoff run` on every configuration in signoff/ (cdac_core.toml with
-KLayout on one thread), and prints signoff/pending and the time of each
-bench.
+| target | what it runs |
+|---|---|
+| make corners, make crossings | the block benches at the corners and at their crossings |
+| make transitions | the converter's own transitions against the DNL bench (about 14 minutes) |
+| make topsw-layout | the reset cell alone, with its DRC, LVS and tp capacitance |
+| make model-agreement | the model against the transistors on 30 mismatch samples, chi drawn with 13 units and a coupling probe |
+| make model | the model bench at one corner |
+| make flow | the register's flow alone (about 80 s) |
+| make datasheet | the datasheet's plots and figures table from a sign-off run's folder (RUN=build/signoff/quarc by default) |
+
+CI (`.ci/run`) installs what it uses and runs `make all` and `make test`.
+It then runs `signoff run` on every configuration in signoff/, with KLayout
+on one thread for cdac_core.toml, and prints signoff/pending and the time of
+each bench.

@@ -1,16 +1,17 @@
 # QUARC datasheet
 
-8-bit, 2 MS/s single-ended SAR ADC macro on the sky130 kit. Status: the
-last whole sign-off run (the CI run of commit 304dbca on a clean clone) ends
-SIGNOFF PASS for both configurations (signoff/quarc.toml, every row of the
-specification; signoff/cdac_core.toml, the drawn core's DRC, LVS and its
-row). Three checks of the project's own stand open on its pending list
-(section 7, "Not met"); they are no row of the specification. Every figure
-below says what it was simulated on (its view) and which run made it.
+QUARC is an 8-bit, 2 MS/s single-ended SAR ADC macro on the sky130 kit.
+The last whole sign-off run, the CI run of commit 304dbca on a clean clone,
+ends SIGNOFF PASS for both configurations. signoff/quarc.toml holds every row
+of the specification, and signoff/cdac_core.toml the drawn core's DRC, LVS
+and its own row. Three checks of the project's own stand open on its pending
+list (section 7, "Not met"), and none of them is a row of the specification.
+Every figure below says what it was simulated on (its view) and which run
+made it.
 
-The figures table (section 7) and the plots (section 8) are written by
-`make datasheet` (tools/datasheet.py) from a sign-off run's folder; the rest
-of this sheet is written by hand.
+`make datasheet` (tools/datasheet.py) writes the figures table of section 7
+and the plots of section 8 from a sign-off run's folder. The rest of this
+sheet is written by hand.
 
 ## 1. What QUARC is
 
@@ -21,21 +22,22 @@ the bottom plates of a 4+4 split capacitor array whose bridge is exactly two
 unit capacitors, with a 14-unit compensation capacitor on the LSB side, so
 that the weights are binary without a fractional bridge or any trim (QUARC
 specification, "The technique"). A PMOS-input preamplifier with resistor
-loads and a StrongARM latch compare the MSB top plate X with its mirror xr;
-the successive-approximation register is synthesisable SystemVerilog
+loads and a StrongARM latch compare the MSB top plate X with its mirror xr.
+The successive-approximation register is synthesisable SystemVerilog
 (rtl/sar.sv). The macro (blocks/quarc.sp) holds the sampler, the bottom-plate
-drivers, the drawn core cdac_core (array, top-plate resets, X's mirror), the
-preamplifier and the latch; the register sits outside it on the digital
-supply. No block is trimmed; there is no feedback amplifier and no
-self-biased block (section 10).
+drivers, the drawn core cdac_core with the array, the top-plate resets and
+X's mirror, the preamplifier and the latch. The register sits outside it on
+the digital supply. No block is trimmed, and there is no feedback amplifier
+and no self-biased block (section 10).
 
 ## 2. Pins
 
 ### 2.1 The macro (subcircuit quarc)
 
-Logic levels of the macro's control inputs are those of VDDA; in every run
-they come from the register through the kit's sky130_fd_sc_hd__buf_2 on
-VDDD, with VDDD = VDDA. Other VDDD and VDDA pairings were not run.
+The table below gives the macro's pins. Logic levels of the macro's control
+inputs are those of VDDA. In every run they come from the register through
+the kit's sky130_fd_sc_hd__buf_2 on VDDD, with VDDD = VDDA. Other VDDD and
+VDDA pairings were not run.
 
 | pin | direction | domain | meaning |
 |---|---|---|---|
@@ -53,6 +55,8 @@ VDDD, with VDDD = VDDA. Other VDDD and VDDA pairings were not run.
 
 ### 2.2 The register (module sar, rtl/sar.sv)
 
+The register's pins follow.
+
 | pin | direction | domain | meaning |
 |---|---|---|---|
 | clk | in | CLK | 20 MHz, 50 % duty; half cycles h0 ... h19 of 25 ns, h0 a rising edge. |
@@ -66,11 +70,11 @@ VDDD, with VDDD = VDDA. Other VDDD and VDDA pairings were not run.
 
 ## 3. Timing
 
-CLK 20 MHz, ten clock cycles a conversion, half cycles h0 ... h19 of 25 ns
-(QUARC architecture, section 3; rtl/sar.sv). A conversion begins at h2 and
-posts its code at the next conversion's h1 (here called h21): 425 ns after
-its sampling instant h4. With START held high the register converts back to
-back at 2 MS/s.
+A conversion takes ten cycles of the 20 MHz CLK, in half cycles h0 to h19 of
+25 ns (QUARC architecture, section 3). It begins at h2 and posts its code at
+the next conversion's h1, here called h21, 425 ns after its sampling instant
+h4. With START held high the register converts back to back at 2 MS/s. The
+table below gives each edge.
 
 | edge | what happens |
 |---|---|
@@ -83,31 +87,35 @@ back at 2 MS/s.
 | h6, h8, ... h20, CLK rising | the latch evaluates while CLK is high; the NOR SR latch holds CMP through the low half |
 | h7, h9, ... h19, CLK falling | the register reads CMP (keep the trial bit when 1) and sets the next trial |
 
-Host side:
+START and rst_n are synchronous to CLK (QUARC design review of the plan,
+"Review of the first whole circuit"). The register reads START at the CLK
+rising edge that would be h2, and the release of rst_n must meet recovery to
+a CLK rising edge. After the release, the first rising edge that finds START
+high is h2 of the first conversion, whose EOC is the first posted. START
+falling inside a conversion lets it finish through h1 and post its EOC, so a
+START pulse one conversion long gives one conversion.
 
-- START and rst_n are synchronous to CLK (QUARC design review of the plan,
-  "Review of the first whole circuit"): the register reads START at the CLK
-  rising edge that would be h2, and the release of rst_n must meet recovery
-  to a CLK rising edge. After the release, the first rising edge that finds
-  START high is h2 of the first conversion, whose EOC is the first posted.
-- START falling inside a conversion lets it finish through h1 and post its
-  EOC; a START pulse one conversion long gives one conversion.
-- EOC is high for one clock cycle from h1 (a CLK falling edge), and DOUT is
-  valid from that edge until the next EOC: a host clocked by CLK reads DOUT
-  at the rising edge h2 while EOC is high.
-- The register's own timing comes from its stock OpenROAD flow (flow/run;
-  flow/sar.sdc gives each constraint's reason): START and rst_n may change
-  up to 10 ns after a CLK rising edge (rst_n's release keeps its recovery and
-  removal checks); DOUT and EOC are valid 10 ns before the CLK rising edge
-  after h1; CMP may settle up to 4.34 ns after CLK rises; B within 5 ns and
-  DRV_EN, SAMP, RST_TOP, RST_Y within 3 ns of their edges. The figures table
-  gives the slack at the slow and fast Liberty corners with a 5 % derate
-  (rows flow_setup, flow_hold). In the converter benches, where the register runs in d_cosim with bridge delays
-  and the kit's output buffers, EOC and DOUT change 0.36 ns after the CLK
-  falling edge and RST_TOP falls 0.5 ns after the CLK rising edge (run:
-  convert, tt); these are bench delays, not the synthesised register's.
+EOC is high for one clock cycle from h1, a CLK falling edge, and DOUT is
+valid from that edge until the next EOC. A host clocked by CLK reads DOUT at
+the rising edge h2 while EOC is high.
+
+The register's own timing comes from its stock OpenROAD flow (flow/run), and
+flow/sar.sdc gives each constraint's reason. START and rst_n may change up to
+10 ns after a CLK rising edge, and rst_n's release keeps its recovery and
+removal checks. DOUT and EOC are valid 10 ns before the CLK rising edge after
+h1. CMP may settle up to 4.34 ns after CLK rises. B settles within 5 ns of
+its edge, and DRV_EN, SAMP, RST_TOP and RST_Y within 3 ns of theirs. The
+figures table gives the slack at the slow and fast Liberty corners with a
+5 % derate (rows flow_setup and flow_hold).
+
+In the converter benches the register runs in d_cosim with bridge delays and
+the kit's output buffers. There EOC and DOUT change 0.36 ns after the CLK
+falling edge and RST_TOP falls 0.5 ns after the CLK rising edge (run:
+convert, tt). These are bench delays, not the synthesised register's.
 
 ## 4. Supply, temperature and references
+
+The table below gives the operating range and the conditions of every run.
 
 | quantity | range or value | as run |
 |---|---|---|
@@ -118,28 +126,28 @@ Host side:
 | VIN source | - | 1 kOhm |
 | CLK | 20 MHz, 0 to VDDA | 1 ns edges through 50 Ohm |
 
-Power (row power) is the average that VDDA, VREF and VCM deliver at 2 MS/s,
-the register excluded (section 7). The convert bench also printed 64.7 uW at
-ss_cold and 149.9 uW at ff_hot in the run of 304dbca; the row judges tt
-alone.
+Power (row power, section 7) is the average that VDDA, VREF and VCM deliver
+at 2 MS/s, the register excluded. The row judges tt alone. In the run of
+304dbca the convert bench also printed 64.7 uW at ss_cold and 149.9 uW at
+ff_hot.
 
 ## 5. Input range and transfer
 
-Input 0 to VREF, single-ended against VSSA. The code is
+The input runs from 0 to VREF, single-ended against VSSA. The code is
 
     D = floor(256 VIN / VREF), clipped to 0 ... 255
 
-with LSB = VREF/256 = 4.6875 mV, transition k (code k-1 to k) at
-k VREF/256 and a derived full-scale gain of exactly 1 (QUARC architecture,
-section 2). The figures table gives the measured gain error, offset (mean
-+- 3 sigma of 30 mismatch samples) and DNL; the dc_inputs row converts
-sixteen inputs, some beside the 16-code carries, each within +-1 LSB of D
-at every corner. The offset is untrimmed.
+with LSB = VREF/256, transition k (code k-1 to k) at k VREF/256 and a
+derived full-scale gain of exactly 1 (QUARC architecture, section 2). The
+figures table gives the measured gain error, the offset as mean +- 3 sigma
+of 30 mismatch samples, and the DNL. The dc_inputs row converts sixteen
+inputs, some beside the 16-code carries, each within +-1 LSB of D at every
+corner. The offset is untrimmed.
 
-Full linearity comes from the behavioural model (bench model of the run of
-304dbca, view: model, its capacitances from the extracted core at each
-corner; QUARC design notes, section 10), since a transistor run of every
-transition is too long for CI:
+A transistor run of every transition is too long for CI, so full linearity
+comes from the behavioural model (QUARC design notes, section 10). The table
+below is the model bench of the run of 304dbca, with the model's
+capacitances from the extracted core at each corner.
 
 | model, endpoint LSB | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -150,14 +158,14 @@ transition is too long for CI:
 | worst carry, mean and mean -/+ 3 sigma of 30 seeds | +0.080, -0.133 ... +0.293 | +0.072, -0.159 ... +0.303 | +0.088, -0.110 ... +0.285 |
 
 The model's seeds draw every unit of the array on its own with the kit's
-sigma; the specification's mismatch row (carry_dnl_mismatch, section 7) is
+sigma. The specification's mismatch row (carry_dnl_mismatch, section 7) is
 judged on the transistors.
 
 ## 6. Corners
 
-The corners are those of the locked limits; every row holds at each, unless
-the row names fewer (gain, power and sine_tt at tt; the register's rows on
-no corner).
+The corners in the table below are those of the locked limits. Every row
+holds at each of them unless the row names fewer. Gain, power and sine_tt
+are judged at tt, and the register's rows at no corner.
 
 | corner | process | VDDA | temperature | resistors, capacitors |
 |---|---|---|---|---|
@@ -171,9 +179,9 @@ notes, section 8); those runs are not rows.
 
 ## 7. Figures
 
-The table below is written by tools/datasheet.py from a sign-off run's
-values table and report; do not edit it by hand. View "extracted core,
-other blocks schematic": the drawn cdac_core simulated from its extraction
+tools/datasheet.py writes the table below from a sign-off run's values table
+and report, so it is not edited by hand. The view "extracted core, other
+blocks schematic" is the drawn cdac_core simulated from its extraction
 (capacitance only), with the sampler, drivers, preamplifier, latch and the
 kit's buffers from their transistor schematics with estimated wire loads.
 
@@ -220,68 +228,51 @@ Not met, or not built yet (the project's pending list, each item with its reason
 ## 8. Plots
 
 Each plot carries a caption that names the run, bench, corners and view it
-was made from.
+was made from. The table below lists them.
 
-- docs/plots/dnl_inl.png: DNL and INL against code at tt, ss_cold and
-  ff_hot, from the dnl bench of the run of 304dbca (extracted core). DNL is
-  the cdac_dnl figure's own; INL is its running sum against the line through
-  the sum's ends. The running sum closes at -0.83, -1.93 and -3.10 LSB at
-  code 255 against the bench's direct 0 -> 255 step, which takes X to about
-  1.57 V, beyond its range in a conversion; the endpoint LSB of the DNL
-  figures comes from that step.
-- docs/plots/conversion.png: one conversion at tt (input 127.5 LSB, code
-  127) with X and xr, the trial code, CLK, CMP and the register's controls,
-  half cycles h0 ... h21 marked; from the convert bench of the run of
-  304dbca (extracted core, the register in d_cosim).
-- docs/plots/spectrum.png: the model's output spectrum at tt (bench model of
-  the run of 304dbca): 4096 conversions of a coherent sine, 409 periods,
-  with the comparator's noise (a .noise estimate), kT/C and leakage drawn
-  with fixed seeds; SNDR 49.63 dB.
-- docs/plots/cdac_core.png: the drawn core (`make plots`).
+| plot | what it shows |
+|---|---|
+| docs/plots/dnl_inl.png | DNL and INL against code at tt, ss_cold and ff_hot, from the dnl bench of the run of 304dbca (extracted core). DNL is the cdac_dnl figure's own. INL is its running sum against the line through the sum's ends. |
+| docs/plots/conversion.png | One conversion at tt (input 127.5 LSB, code 127) with X and xr, the trial code, CLK, CMP and the register's controls, half cycles h0 to h21 marked, from the convert bench of the run of 304dbca (extracted core, the register in d_cosim). |
+| docs/plots/spectrum.png | The model's output spectrum at tt (bench model of the run of 304dbca). It holds 4096 conversions of a coherent sine of 409 periods, with the comparator's noise (a .noise estimate), kT/C and leakage drawn with fixed seeds. |
+| docs/plots/cdac_core.png | The drawn core (`make plots`). |
+
+The running sum of the DNL closes at -0.83, -1.93 and -3.10 LSB at code 255
+against the bench's direct 0 -> 255 step, which takes X to about 1.57 V,
+beyond its range in a conversion. The endpoint LSB of the DNL figures comes
+from that step.
 
 ## 9. Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in a
-transient run: no transient figure here (sine_tt's SNDR, the DNL, the
-decisions) contains device noise or kT/C noise. The noise figures are
-estimates from .noise: the preamplifier's input-referred noise is 125 / 112
-/ 141 uV rms at tt / ss_cold / ff_hot (run: preamp_noise, schematic; the
-clocked latch's own noise is not in it; QUARC design notes, section 8),
-against an architecture budget of 0.4 mV rms (QUARC architecture, section
-4). kT/C of the 31-unit sampled array is about 0.06 mV rms at 27 C by hand
-(sqrt(kT/1.07 pF)). The behavioural model (row sndr_model) carries both:
-the preamplifier's .noise figure as a seeded draw at each decision, and
-kT/C of each floating node's sampled charge from its capacitance in the
-extracted core's AC run; its SNDR is therefore the only figure here with
-noise in it, and its noise part is an estimate.
+transient run. No transient figure here, whether sine_tt's SNDR, the DNL or
+the decisions, contains device noise or kT/C noise. The noise figures are
+estimates from .noise. The preamplifier's input-referred noise is 125, 112
+and 141 uV rms at tt, ss_cold and ff_hot (run: preamp_noise, schematic;
+QUARC design notes, section 8), against an architecture budget of 0.4 mV rms
+(QUARC architecture, section 4). The clocked latch's own noise is not in it.
+kT/C of the 31-unit sampled array is about 0.06 mV rms at 27 C by hand
+(sqrt(kT/1.07 pF)).
+
+The behavioural model (row sndr_model) carries both. It draws the
+preamplifier's .noise figure with a seed at each decision, and kT/C of each
+floating node's sampled charge from its capacitance in the extracted core's
+AC run. Its SNDR is therefore the only figure here with noise in it, and its
+noise part is an estimate.
 
 ## 10. Stability and start-up
 
 The specification asks each feedback amplifier's stability and each
-self-biased block's start-up to be shown; QUARC has neither, so no such row
-applies (QUARC specification, "The specification table"; QUARC
-architecture, section 4). Block by block, from each block's schematic:
+self-biased block's start-up to be shown. QUARC has neither, so no such row
+applies (QUARC specification, "The specification table", and QUARC
+architecture, section 4). The table below goes block by block, from each
+block's schematic.
 
-- sampler (blocks/sampler.sp): nine transmission gates and their interlock,
-  static CMOS gates and inverters (long-channel delays). No bias, no
-  amplifier: every node is set by its logic inputs.
-- cdac_core (blocks/cdac_core.sp, cdac.sp, topsw.sp): MIM capacitors and
-  three complementary reset switches, each with one gate inverter. Passive
-  but for the switches; no bias, no loop.
-- drivers (blocks/drivers.sp): tri-state inverters with a break-before-make
-  predrive (NAND3 and NOR3 whose third inputs are the other device's gate,
-  inverted). That loop is logic, not an amplifier: for each value of bK and
-  DRV_EN it has one state (bK = 1: PMOS on; bK = 0: NMOS on; DRV_EN low:
-  both off), with no second stable state to start from.
-- preamp (blocks/preamp.sp): open loop, no feedback. Its tail mirrors a
-  diode whose current a res_high_po resistor to VSSA sets: a
-  resistor-referenced bias with one operating point, I = (VDDA - Vsg) / R_B,
-  which flows as soon as VDDA rises. It is not self-biased, so it has no
-  zero-current state and needs no start-up circuit.
-- latch (blocks/latch.sp): a StrongARM, regenerative on purpose and reset
-  every cycle (both outputs and both input-pair drains pulled to VSSA while
-  CLK is low), so each decision starts from the same state; the NOR SR latch
-  after it is storage, written at every decision; the clock buffer is three
-  inverters. None of it is a bias.
-- register (rtl/sar.sv): digital; rst_n puts it in its parked reset state,
-  and every flip-flop resets to 0.
+| block | why it needs no stability or start-up figure |
+|---|---|
+| sampler (blocks/sampler.sp) | Nine transmission gates and their interlock, built of static CMOS gates and inverters with long-channel delays. It has no bias and no amplifier, and every node is set by its logic inputs. |
+| cdac_core (blocks/cdac_core.sp, cdac.sp, topsw.sp) | MIM capacitors and three complementary reset switches, each with one gate inverter. It is passive but for the switches, with no bias and no loop. |
+| drivers (blocks/drivers.sp) | Tri-state inverters with a break-before-make predrive, a NAND3 and a NOR3 whose third inputs are the other device's gate, inverted. That loop is logic, not an amplifier. For each value of bK and DRV_EN it has one state (bK = 1 turns the PMOS on, bK = 0 the NMOS, and DRV_EN low turns both off), with no second stable state to start from. |
+| preamp (blocks/preamp.sp) | Open loop, with no feedback. Its tail mirrors a diode whose current a res_high_po resistor to VSSA sets, I = (VDDA - Vsg) / R_B. This resistor-referenced bias has one operating point and flows as soon as VDDA rises. It is not self-biased, so it has no zero-current state and needs no start-up circuit. |
+| latch (blocks/latch.sp) | A StrongARM, regenerative on purpose and reset every cycle. While CLK is low both outputs and both input-pair drains are pulled to VSSA, so each decision starts from the same state. The NOR SR latch after it is storage, written at every decision, and the clock buffer is three inverters. None of it is a bias. |
+| register (rtl/sar.sv) | Digital. rst_n puts it in its parked reset state, and every flip-flop resets to 0. |
