@@ -1,36 +1,40 @@
 # QUARC design notes
 
-The error budget comes first, then the sizes that follow from it, then each
-design failure met on the way (symptom, cause, fix). Numbers marked
-"(run: BENCH, CORNER)" come from `signoff sim signoff/quarc.toml BENCH
---corner CORNER` on the schematic; others are hand arithmetic shown here.
-Sources: QUARC architecture (sections 2, 3 and 5) and Osipov et al.,
-"Linearity analysis of single-ended SAR ADC with split capacitive DAC"
-(equations (1) to (4), the split array with its compensation capacitor).
+These notes give the error budget first, then the sizes that follow from it,
+and then each design failure met on the way with its symptom, cause and fix.
+Numbers marked "(run: BENCH, CORNER)" come from `signoff sim
+signoff/quarc.toml BENCH --corner CORNER` on the schematic. The other
+numbers are hand arithmetic shown here. The sources are the QUARC
+architecture (sections 2, 3 and 5) and Osipov et al., "Linearity analysis of
+single-ended SAR ADC with split capacitive DAC" (equations (1) to (4), the
+split array with its compensation capacitor).
 
 ## 1. Unit capacitor: between the mismatch floor and the tracking ceiling
 
-cap_mim_m3_1 gives 2 fF/um2 with the plate edge grown by 0.15 um, and a
-mismatch of 0.47 % / sqrt(area in um2) (kit model file).
+The kit's cap_mim_m3_1 gives 2 fF/um2 with the plate edge grown by 0.15 um,
+and a mismatch of 0.47 % / sqrt(area in um2) (kit model file).
 
-- Mismatch floor (design review R7). The carry 127/128 is the worst; its
-  sigma is about 62 sigma_u LSB. 4 x 4 um: area 4.15^2 = 17.2 um2,
-  sigma_u = 0.113 %, 3 sigma = 0.21 LSB; 3 x 3 um: 0.149 %, 0.28 LSB. With
-  the 0.2 LSB systematic allowance the total must stay within 0.5 LSB, and
-  0.41 LSB leaves margin: the unit is 4 x 4 um, C0 = 34.4 fF (38.4 fF cap
-  high, 30.6 fF cap low).
-- Tracking ceiling (R2), ss_cold, cap high, 50 ns of tracking, 0.1 LSB left
-  needs about 8 tau:
-  - VIN path: tau_VIN = (1 kOhm + R_TG) * 31 C0 = (1 k + R_TG) * 1.19 pF
-    <= 6 ns, so R_TG <= 4.0 kOhm over 0 ... 1.2 V at ss_cold. The sampler's
-    gates are sized to this (blocks/sampler.sp).
-  - X path: tau_X = (1 kOhm + R_X) * (17 C0 + pX). The X reset at w = 3 um
-    is 5.4 kOhm at ss_cold (run: topsw_blk, ss_cold); 17 C0 = 0.65 pF plus
-    the preamplifier's gate (about 0.1 pF): 4.8 ns <= 6 ns.
-  - Y path: no ceiling from Y's own error, which cancels (section 2); its
-    decay current is kept out of the sampled charge by opening Y at h3.
-  A larger unit would need proportionally wider switches; 4 um is both
-  the floor and comfortably inside the ceiling, so it stays.
+- The mismatch floor (design review R7) is set by the carry 127/128, the
+  worst, whose sigma is about 62 sigma_u LSB. A 4 x 4 um unit has an area of
+  4.15^2 = 17.2 um2, so sigma_u = 0.113 % and 3 sigma = 0.21 LSB. A 3 x 3 um
+  unit gives 0.149 % and 0.28 LSB. With the 0.2 LSB systematic allowance the
+  total must stay within 0.5 LSB, and 0.41 LSB leaves margin. The unit is
+  therefore 4 x 4 um, with C0 = 34.4 fF (38.4 fF at cap high, 30.6 fF at cap
+  low).
+- The tracking ceiling (R2) is set at ss_cold and cap high, where 50 ns of
+  tracking with 0.1 LSB left needs about 8 tau. The three paths compare with
+  it as follows.
+  - On the VIN path, tau_VIN = (1 kOhm + R_TG) * 31 C0 = (1 k + R_TG) *
+    1.19 pF <= 6 ns, so R_TG <= 4.0 kOhm over 0 ... 1.2 V at ss_cold. The
+    sampler's gates are sized to this (blocks/sampler.sp).
+  - On the X path, tau_X = (1 kOhm + R_X) * (17 C0 + pX). The X reset at
+    w = 3 um is 5.4 kOhm at ss_cold (run: topsw_blk, ss_cold). With
+    17 C0 = 0.65 pF plus the preamplifier's gate (about 0.1 pF), tau_X is
+    4.8 ns <= 6 ns.
+  - The Y path sets no ceiling, because Y's own error cancels (section 2).
+    Its decay current is kept out of the sampled charge by opening Y at h3.
+  A larger unit would need proportionally wider switches. The 4 um unit is
+  both the floor and comfortably inside the ceiling, so it stays.
 
 ## 2. Y's reset error cancels; its decay current does not (case S2)
 
@@ -41,94 +45,103 @@ sampling instant, the charge on each plate from the sampling instant on is
     Y:  (30 + Cb + pY) y - Cb x = S_L - 16 VIN + (30 + Cb + pY) ey - Cb ex
 
 Solving Y for y and putting it into X, the terms in ey are - Cb ey on each
-side: they cancel exactly, for any pY and Cb. Y sampled with an error is a
-Y whose reference moved; the bridge carries the same difference at the
-decision as at the sampling instant. ex does not cancel: it reaches the
+side, so they cancel exactly, for any pY and Cb. Y sampled with an error is
+a Y whose reference moved. The bridge carries the same difference at the
+decision as at the sampling instant. ex does not cancel. It reaches the
 input as ex (17 + pX - Cb^2/(32 + pY))/16, which is why X has a wider reset.
 
 What the plan's tau_Y budget missed, and the second review's case S2 only
 half caught, is the current. tau_Y = (1 kOhm + R_Y) * 32 C0 is 61 ns at
 ss_cold with the minimum switch's 50 kOhm (run: topsw_blk, ss_cold), so at
 h4 Y is still falling back from the h2 kick (up to 0.6 V) at several mV/ns.
-That current flows from the input source through its 1 kOhm, the sampler
-and the array into Y, and through the bridge into the X reset: the IR drops
-it leaves on the bottom plates and on X at the sampling instant are errors
-that do not cancel. Measured with one reset signal for both plates (run:
-sampler_blk, ss_cold): 2.19 LSB input-referred after a full-scale step, and
-the whole converter read 2 LSB low after each large upward step (run:
+That current flows from the input source through its 1 kOhm, the sampler and
+the array into Y, and through the bridge into the X reset. The IR drops it
+leaves on the bottom plates and on X at the sampling instant are errors that
+do not cancel. With one reset signal for both plates, the bench measured
+2.19 LSB input-referred after a full-scale step (run:
+sampler_blk, ss_cold), and the whole converter read 2 LSB low after each
+large upward step (run:
 convert, ss_cold: inputs after small ones -2, after large ones +1).
 
 The specification wants the reset switch minimum-size, so the switch stays
-and the timing changes: the register drives Y's reset with its own output,
-RST_Y, which falls at h3, 25 ns before RST_TOP (the X reset and the
-sampling instant) at h4. From h3 on Y floats, no current flows through the
-sources at h4, and the charge that Y holds (Q_Y, fixed at h3) carries only
-what cancels. The whole input is still sampled at h4: between h3 and h4 the
-LSB side's plates keep tracking VIN and floating Y follows them, so at h4
-y = (Q_Y + 16 VIN(h4) + Cb x)/(32 + pY) with x = 0 (X still held). X's
-charge taken at h4 is -15 VIN(h4) - Cb y(h4); put into the conversion's two
-equations, Q_Y cancels as ey did above and VIN enters only as VIN(h4): no
-part of the input is taken at h3. (An earlier version of this note said the
-LSB side's share was taken 25 ns early; the charge equations say otherwise,
-design review of the first whole circuit, smaller findings.) With it:
-sampler_blk at ss_cold 0.0029 LSB (from 2.19; 0.0019 before the bench loaded X with the preamplifier), and the same convert run at
-ss_cold within {0, +1} code of the prediction (run in a scratch folder with
-the deck's rst_y made from RST_TOP, SAMP and CLK; the committed decks take
-it from the register). Y's range over that run: 0.20 ... 1.13 V, inside the
-rails (R1).
+and the timing changes. The register drives Y's reset with its own output,
+RST_Y, which falls at h3, 25 ns before RST_TOP (the X reset and the sampling
+instant) at h4. From h3 on Y floats, no current flows through the sources at
+h4, and the charge that Y holds (Q_Y, fixed at h3) carries only what
+cancels. The whole input is still sampled at h4. Between h3 and h4 the LSB
+side's plates keep tracking VIN and floating Y follows them, so at h4 y =
+(Q_Y + 16 VIN(h4) + Cb x)/(32 + pY) with x = 0 (X still held). X's charge
+taken at h4 is -15 VIN(h4) - Cb y(h4). Put into the conversion's two
+equations, Q_Y cancels as ey did above and VIN enters only as VIN(h4), so no
+part of the input is taken at h3. An earlier version of this note said the
+LSB side's share was taken 25 ns early. The charge equations say otherwise
+(design review of the first whole circuit, smaller findings).
+
+With the separate reset, sampler_blk at ss_cold reads 0.0029 LSB (from 2.19,
+and 0.0019 before the bench loaded X with the preamplifier). The same
+convert run at ss_cold lands within {0, +1} code of the prediction. That run
+was made in a scratch folder with the deck's rst_y made from RST_TOP, SAMP
+and CLK, while the committed decks take it from the register. Y's range over
+that run is 0.20 ... 1.13 V, inside the rails (R1).
 
 ## 3. pY against its budget
 
-The carry step is (30 + pY)/Cb - 14 LSB, so the carry DNL is pY/2 - 7.5
-delta. In the schematic delta = 0 (no X-Y coupling before the layout) and
-the carry DNL measures pY directly: pY = 2 x carry DNL.
-Estimate: the Y switch (0.42/0.15, N and P) brings two drain junctions of
-0.12 um2 and 1.42 um perimeter and two gate overlaps, about 0.6 fF; the Y
-wiring estimate is 1.5 fF; pY ~ 2.1 fF = 0.06 C0, 0.03 LSB of carry DNL,
-well inside the 0.3 C0 (0.15 LSB) line.
+The carry step is (30 + pY)/Cb - 14 LSB, so the carry DNL is pY/2 -
+7.5 delta. In the schematic delta = 0 (no X-Y coupling before the layout),
+and the carry DNL measures pY directly as pY = 2 x carry DNL.
 
-On the drawn core (section 6): pY = 0.21 C0 from the extracted matrix, plus
-the Y reset's junctions (0.90 fF, 0.026 C0); the carries stay near +0.03 LSB
+For the estimate, the Y switch (0.42/0.15, N and P) brings two drain
+junctions of 0.12 um2 and 1.42 um perimeter and two gate overlaps, about
+0.6 fF. The Y wiring estimate is 1.5 fF. So pY ~ 2.1 fF = 0.06 C0, which is
+0.03 LSB of carry DNL, well inside the 0.3 C0 (0.15 LSB) line.
+
+On the drawn core (section 6), pY = 0.21 C0 from the extracted matrix, plus
+the Y reset's junctions (0.90 fF, 0.026 C0). The carries stay near +0.03 LSB
 because the LSB side's units extract 0.54 % larger than the MSB side's.
 
 ## 4. Offset budget at the input (R9)
 
-The comparator's offset reaches the input multiplied by (16.875 + pX)/16.
-pX: the preamplifier's gate (about 68 fF small-signal, from a run in a
-scratch folder from preamp_blk's deck), the X reset's junctions (w = 3 um,
-about 6 fF) and the X wiring estimate (3 fF): about 2.2 C0, a factor 1.19.
-- Preamplifier pair, W L = 16 um2 a device (10/0.2, 8 fingers): 3 sigma of
-  5.5 mV at X (30 seeds at tt, scratch run of the preamp deck).
-- Latch, through the preamplifier's gain of 6.6 ... 7.3: about 2.5 mV
-  3 sigma at X.
-- Root-sum-square at X 6.0 mV; at the input x 1.19: 7.1 mV 3 sigma.
-- Mean: the X reset's turn-off leaves about 2.5 fC on X at the sampling
-  instant; with nothing to balance it the offset bench without mismatch
-  read -4.67 mV (run: offset, tt, --samples 0) and the converter read one
-  code high at every input at tt and up to two at ff_hot (runs: convert).
-  The 30-sample offset row then read -13.0 ... +3.4 mV (mean -4.8 mV):
-  a miss by 1 mV. The plan's line for injection was 1 mV.
-- Fix: a replica of the X reset (the same w = 3 um switch, the same
-  RST_TOP edge) on the preamplifier's reference input, which sits on the
-  preamplifier's 0.59 pF MIM and its gate, about X's capacitance. The same
-  charge lands on both inputs and the comparator sees it as common mode:
-  -1.15 mV at tt (run: offset, tt, --samples 0), and every convert input on
-  its predicted code at tt and ff_hot (runs: convert, in a scratch work tree
+The comparator's offset reaches the input multiplied by (16.875 + pX)/16. pX
+is made of the preamplifier's gate (about 68 fF small-signal, from a run in
+a scratch folder from preamp_blk's deck), the X reset's junctions (w = 3 um,
+about 6 fF) and the X wiring estimate (3 fF). That is about 2.2 C0, a factor
+1.19. The budget's terms follow.
+- The preamplifier pair, W L = 16 um2 a device (10/0.2, 8 fingers), gives
+  3 sigma of 5.5 mV at X (30 seeds at tt, scratch run of the preamp deck).
+- The latch, through the preamplifier's gain of 6.6 ... 7.3, gives about
+  2.5 mV 3 sigma at X.
+- Their root-sum-square at X is 6.0 mV, which at the input (x 1.19) is
+  7.1 mV 3 sigma.
+- For the mean, the X reset's turn-off leaves about 2.5 fC on X at the
+  sampling instant. With nothing to balance it, the offset bench without
+  mismatch read -4.67 mV (run: offset, tt, --samples 0), and the converter
+  read one code high at every input at tt and up to two at ff_hot (runs:
+  convert). The offset row over 30 samples then read -13.0 ... +3.4 mV (mean
+  -4.8 mV), a miss by 1 mV. The plan's line for injection was 1 mV.
+- The fix is a replica of the X reset (the same w = 3 um switch, the same
+  RST_TOP edge) on the preamplifier's reference input xr. xr sits on X's
+  mirror in cdac_core (17 units, section 9) and the preamplifier's gate,
+  about X's capacitance. The same charge lands on both inputs and the
+  comparator sees it as common mode. The offset bench then read -1.15 mV at
+  tt (run: offset, tt, --samples 0), and every convert input landed on its
+  predicted code at tt and ff_hot (runs: convert, in a scratch work tree
   before the change was committed). The replica also makes the two inputs
   alike for the latch's kickback and for leakage at ff_hot.
-- |mean| + 3 sigma, budget: 1.2 + 7.1 = 8.3 mV <= 12, margin 3.7 mV.
-  Measured (run: offset, 30 samples at tt, in `signoff run`): -8.69 ...
-  +6.91 mV, mean -0.89 mV, 3 sigma 7.8 mV.
-  On the extracted core (`.ci/run` on clean clones of c46a333 and 737e75d, alike): -9.79 ...
-  +8.54 mV, mean -0.63 mV, 3 sigma 9.17 mV: 9.8 mV <= 12.
+- In the budget, |mean| + 3 sigma = 1.2 + 7.1 = 8.3 mV <= 12, a margin of
+  3.7 mV. The measured offset spans -8.69 ... +6.91 mV, with mean -0.89 mV
+  and 3 sigma 7.8 mV (run: offset, 30 samples at tt, in `signoff run`). On
+  the extracted core it spans -9.79 ... +8.54 mV, with mean -0.63 mV and
+  3 sigma 9.17 mV, which gives 9.8 mV <= 12 (`.ci/run` on clean clones of
+  c46a333 and 737e75d, alike).
 
 ## 5. Bench budgets in conversions (R10)
 
-Timed first: the whole converter with the register in d_cosim runs one
-conversion (500 ns) in about 7 to 10 s of one core (run: convert, tt:
-sixteen conversions in 122 s within `signoff run`). Budgets, in conversions
-a run, and what each bench took in the second whole `signoff run` on this
-machine (tools/bench_times.py; processor seconds over all runs):
+The whole converter was timed first. With the register in d_cosim it runs
+one conversion (500 ns) in about 7 to 10 s of one core (run: convert, tt:
+sixteen conversions in 122 s within `signoff run`). The table below gives
+each bench's budget in conversions a run, its runs, and the processor
+seconds over all its runs that it took in the second whole `signoff run` on
+this machine (tools/bench_times.py).
 
 | bench | conversions a run | runs (corners x samples) | time |
 |---|---|---|---|
@@ -136,76 +149,82 @@ machine (tools/bench_times.py; processor seconds over all runs):
 | sine | 66 (2 left out, 64 in the record) | 1 | 508 s |
 | offset | 8 (bisection over -20 ... +30 mV) | 30 samples | 2144 s, longest 81 s |
 | gain | 16 (two bisections of 8) | 1 | 124 s |
-| dnl | no register: 18 windows, 17.4 us of codes | 3 | 544 s, longest 192 s |
-| carries | no register: 16 windows | 30 samples | 1297 s, longest 58 s |
+| dnl | no register, 18 windows, 17.4 us of codes | 3 | 544 s, longest 192 s |
+| carries | no register, 16 windows | 30 samples | 1297 s, longest 58 s |
 | logic | Icarus, 1002 clock cycles | 1 | under 1 s |
 
 That run took 22 min of wall clock on 8 cores and 92 min of processor time,
-the planted faults included (5 min); the sine, alone at the end, sets the
-wall clock. CI prints each bench's time.
+the planted faults (5 min) included. The sine bench, alone at the end, sets
+the wall clock. CI prints each bench's time.
 
 ## 6. The drawn core (layout/cdac_core.py, design review R11 and R13)
 
 ### The plan, before drawing
 
-Sensitivities, from the charge equations (carry DNL per C0 of capacitance):
-pY 0.5 LSB, X-Y coupling (delta) 7.5 LSB, X (or xr, with the opposite sign)
-to any switched bottom plate 16 LSB; a coupling from Y to an LSB-side plate
-only adds to that plate's own LSB weight (1 LSB per C0). A fringe that every
-unit of a side has alike scales that side's weights and costs nothing. From
-the kit's figures for lone units (top plate to top plate 0.11 fF, bottom to
-bottom 0.14 fF, top to the other's bottom 0.014 fF, top plate to substrate
-0.45 to 0.57 fF a unit) the floorplan follows:
-- every unit the same: a 4 x 4 um capm on its own met3 plate 0.6 um larger
-  on every side (the top plate's fringe lands on its own plate), a 1.2 um
-  gap (the least between separate plates), pitch 6.4 um, and a small met4
-  pad with four arms rather than a met4 plate over the whole capm;
-- X (15 units) and xr (its mirror, 17) in one half, the LSB side (16 units,
-  chi's 14, the bridge's 2) in the other; no top plate of one side faces
-  the other's (delta), and the bridge, whose met3 plate is X, has only
-  vssa-bottomed neighbours (chi and dummies);
-- bottom plates on tracks below the plates, never under the bridge;
-- a dummy ring (both plates on vssa) so that the outer units see what the
+The charge equations give the sensitivities as carry DNL per C0 of
+capacitance. pY costs 0.5 LSB, the X-Y coupling (delta) 7.5 LSB, and X (or
+xr, with the opposite sign) to any switched bottom plate 16 LSB. A coupling
+from Y to an LSB-side plate only adds to that plate's own LSB weight (1 LSB
+per C0). A fringe that every unit of a side has alike scales that side's
+weights and costs nothing. The floorplan follows from the kit's figures for
+lone units, which are 0.11 fF from top plate to top plate, 0.14 fF from
+bottom to bottom, 0.014 fF from a top to the other's bottom, and 0.45 to
+0.57 fF a unit from top plate to substrate. Its rules are these.
+- Every unit is the same. Each is a 4 x 4 um capm on its own met3 plate
+  0.6 um larger on every side (the top plate's fringe lands on its own
+  plate), with a 1.2 um gap (the least between separate plates), a pitch of
+  6.4 um, and a small met4 pad with four arms rather than a met4 plate over
+  the whole capm.
+- X (15 units) and xr (its mirror, 17) sit in one half, and the LSB side
+  (16 units, chi's 14 and the bridge's 2) sits in the other. No top plate of
+  one side faces the other's (delta), and the bridge, whose met3 plate is X,
+  has only vssa-bottomed neighbours (chi and dummies).
+- The bottom plates run on tracks below the plates, never under the bridge.
+- A dummy ring (both plates on vssa) makes the outer units see what the
   inner ones see.
-Expected: delta near 0 (a few facing pairs at most), X's couplings to
-switched plates near 0, pY a few fF from the top plates' straps over the
-gaps plus the Y reset's junctions (about 1 fF): about 0.2 C0, within the
-0.3 C0 line.
+
+The expectation was delta near 0 (a few facing pairs at most) and X's
+couplings to switched plates near 0. pY was expected at a few fF from the
+top plates' straps over the gaps plus the Y reset's junctions (about 1 fF),
+about 0.2 C0, within the 0.3 C0 line.
 
 ### Three drawings against their extractions
 
 Each drawing was signed off for DRC and LVS and extracted (capacitance only)
-in a scratch configuration of the array alone, then its matrix read (the
-tool below) and run through the charge equations in a scratch calculation
-(not committed; the model is to carry that calculation).
-1. Arms to the plate's edge, joined across the gap where the neighbour has
-   the same top node; X's half and the LSB half touching. Per-unit fringe
-   depended on the number of joined arms (0.048 fF an arm): bp6, at the X
-   zone's corners, came out 0.066 fF a unit short of bp4. Three facing pairs
-   of X and chi top plates gave delta = +0.28 fF (0.008 C0); xr's straps over
-   the X groups' tracks gave xr 0.39 fF to X's plates.
-2. Every arm reaching 0.45 um into the gap (0.3 short of the facing one),
-   joined or not; a dummy row between the halves; a vssa met2 sheet under
-   the whole array with the tracks on met1 beneath it. delta fell to
-   -0.02 fF and xr's couplings to 0.09 fF; an arm facing another node still
-   held 0.02 fF less than a joined one; pY rose to 0.41 C0, the sheet
-   catching Y's straps' fringe.
-3. The sheet under X's and xr's half only; under the LSB side each unit has
-   a met2 skirt on its own bottom-plate node 0.35 um into the gap (Y's
-   fringe lands on the unit's own plate); X's groups placed so that their
-   unjoined arms are in proportion to their units (bp7 9 of 8.5, bp6 4 of
-   4.3, bp5 2 of 2.1, bp4 1 of 1.1). The MSB side's units then extract alike
-   within 0.002 fF.
+in a scratch configuration of the array alone. Its matrix was then read (the
+tool below) and run through the charge equations in a scratch calculation,
+which was not committed. The model is to carry that calculation.
+1. The first drawing had arms to the plate's edge, joined across the gap
+   where the neighbour has the same top node, and X's half touching the LSB
+   half. Per-unit fringe depended on the number of joined arms (0.048 fF an
+   arm), so bp6, at the X zone's corners, came out 0.066 fF a unit short of
+   bp4. Three facing pairs of X and chi top plates gave delta = +0.28 fF
+   (0.008 C0). xr's straps over the X groups' tracks gave xr 0.39 fF to X's
+   plates.
+2. In the second drawing every arm reached 0.45 um into the gap (0.3 short
+   of the facing one), joined or not. A dummy row ran between the halves,
+   and a vssa met2 sheet lay under the whole array with the tracks on
+   met1 beneath it. delta fell to -0.02 fF and xr's couplings to 0.09 fF. An
+   arm facing another node still held 0.02 fF less than a joined one. pY
+   rose to 0.41 C0, because the sheet caught Y's straps' fringe.
+3. The third drawing has the sheet under X's and xr's half only. Under the
+   LSB side each unit has a met2 skirt on its own bottom-plate node 0.35 um
+   into the gap, so Y's fringe lands on the unit's own plate. X's groups are
+   placed so that their unjoined arms are in proportion to their units (bp7
+   9 of 8.5, bp6 4 of 4.3, bp5 2 of 2.1, bp4 1 of 1.1). The MSB side's units
+   then extract alike within 0.002 fF.
+
 X's route to the bridge (a met1 track under chi and a met3 line, about
-14 fF) made C_X 2.6 % larger than C_xr; xr's twin of it, first a met1 track
+14 fF) made C_X 2.6 % larger than C_xr. xr's twin of it, first a met1 track
 under the bottom-plate lines, matched C_X but coupled xr 0.2 fF to those
-lines (scratch calculation: worst DNL 0.044 LSB instead of 0.024). The twin
-is now a met3 line beside the vssa line only.
+lines, which made the worst DNL 0.044 LSB instead of 0.024 in the scratch
+calculation. The twin is now a met3 line beside the vssa line only.
 
 ### The drawn core as committed
 
-`python3 tools/capmatrix.py build/signoff/cdac_core/netlists/cdac_core.spice`
-on the extraction of `signoff run signoff/cdac_core.toml` (nominal cap):
+The table below gives the figures that `python3 tools/capmatrix.py
+build/signoff/cdac_core/netlists/cdac_core.spice` reads from the extraction
+of `signoff run signoff/cdac_core.toml` (nominal cap), each with its budget.
 
 | figure | value | budget |
 |---|---|---|
@@ -215,164 +234,182 @@ on the extraction of `signoff run signoff/cdac_core.toml` (nominal cap):
 | delta (X-Y) | -0.0007 C0 | 0.01 C0 |
 | p_x | 0.875 C0 | none (offset attenuation only) |
 | x_switched (X to switched plates beyond each unit's own) | 0.0005 C0 | 0.003 C0 |
-| xr_switched (xr to all switched plates) | 0.0025 C0 | (mostly in proportion: 0.02 fF a unit) |
+| xr_switched (xr to all switched plates) | 0.0025 C0 | (mostly in proportion, 0.02 fF a unit) |
 | C_X against C_xr | +0.29 % | matched (R13) |
 
-pY and the LSB side's larger unit nearly cancel at the carries (0.21/32 =
-0.66 % against 0.54 %), at every cap corner alike since both are wiring.
-The transistors' junctions are devices, not in the matrix: the Y reset's tp
-carries 0.90 fF at tt (topsw_cap bench of layout/topsw_check.toml).
-Runs on the extracted core: `signoff sim signoff/quarc.toml dnl --corner tt`
-dnl_max_lsb 0.0267 (the schematic with estimated wire loads read 0.025);
-`signoff run signoff/cdac_core.toml`: DRC zero in both decks, LVS match,
-core_carry_dnl 0.031 / 0.025 / 0.025 LSB at tt / ss_cold / ff_hot, SIGNOFF
-PASS. Area 7976 um2 (the array 70 x 70 um with its lines and resets).
+pY and the LSB side's larger unit nearly cancel at the carries
+(0.21/32 = 0.66 % against 0.54 %), at every cap corner alike, since both are
+wiring. The transistors' junctions are devices and are not in the matrix.
+The Y reset's tp carries 0.90 fF at tt (topsw_cap bench of
+layout/topsw_check.toml). On the extracted core, `signoff sim
+signoff/quarc.toml dnl --corner tt` reads dnl_max_lsb 0.0267 (the schematic
+with estimated wire loads read 0.025). `signoff run signoff/cdac_core.toml`
+finds DRC zero in both decks and an LVS match, reads core_carry_dnl 0.031 /
+0.025 / 0.025 LSB at tt / ss_cold / ff_hot, and ends in SIGNOFF PASS. The
+area is 7976 um2 (the array 70 x 70 um with its lines and resets).
 
-The tracking budget with the drawn core: sampler_blk at ss_cold reads
-samp_tau_ns 6.05 (5.27 on the schematic with estimated loads): the drawn
+With the drawn core, sampler_blk at ss_cold reads samp_tau_ns 6.05 against
+the tracking budget (5.27 on the schematic with estimated loads). The drawn
 bottom plates carry more to vssa and substrate (plates, skirts, tracks), and
 the architecture's design budget of 6 ns (section 5) is missed by 0.05 ns.
 What the budget protects, the tracking error after full-scale steps, reads
-0.0058 LSB there (own row tracking_error, limit 0.1 LSB; run:
-`signoff sim signoff/quarc.toml sampler_blk --corner ss_cold` on the
-extracted core). Kept as it is: the row holds with seventeenfold margin.
+0.0058 LSB there against the limit of 0.1 LSB in its own row, tracking_error
+(from `signoff sim signoff/quarc.toml sampler_blk --corner ss_cold` on the
+extracted core). The core is kept as it is, since the row holds with
+seventeenfold margin.
 
 ### LVS and the planted layout fault
 
-LVS tells a MIM's plates apart: the drawn core against a schematic with the
-bridge turned round (x on the top plate) fails ("port x lacks 1
-cap_mim_m3_1 top plate and also has 1 cap_mim_m3_1 bottom plate"; scratch
+LVS tells a MIM's plates apart. The drawn core fails against a schematic
+with the bridge turned round (x on the top plate), with "port x lacks
+1 cap_mim_m3_1 top plate and also has 1 cap_mim_m3_1 bottom plate" (scratch
 configuration, not committed). A physically turned-round bridge (capm on X,
-met3 on Y, both connected) is not a slip this script can make: its top
+met3 on Y, both connected) is not a slip this script can make. Its top
 plates join their neighbours by adjacency, and the bridge sits among Y's
 units, so turning it round takes a new route for each plate. The slip that
 the script can make is the floorplan legend naming the bridge's nodes the
-wrong way round; then the bridge's top plates join no Y neighbour and its
+wrong way round. Then the bridge's top plates join no Y neighbour and its
 met3 route still ends on X's line. That is the planted fault
 (bridge_legend_swapped), caught by lvs in signoff/cdac_core.toml. The
 circuit faults chi13 and chi_sampled now patch the floorplan (a chi unit
-left as a dummy; chi's bottom node given as bpt) with the schematic, and
+left as a dummy, and chi's bottom node given as bpt) with the schematic, and
 their builds draw the GDS again.
 
 ## 7. Design failures
 
-- Y reset decay current (cdac_core, register). Symptom: 2 LSB of memory
-  after large steps at ss_cold; sampler_blk 2.19 LSB. Cause: the minimum Y
-  reset (50 kOhm at ss_cold) still carries the h2 kick's decay current at
-  the sampling instant. Fix: RST_Y falls at h3, 25 ns before RST_TOP
-  (section 2); the switch stays minimum as the specification asks.
-- Kit FET multiplier (preamp). Symptom: 12 uA and a gain of 0.8 where 50 uA
-  and 7 were designed. Cause: the kit's FET subcircuit uses mult only to
-  scale mismatch; it takes m for the current. Fix: mult=N m=N on every
-  multiplied device (both: mismatch and current scale together).
-- Preamp gain 3.2 with an L = 0.15 pair. Cause: Early voltage about 0.5 V
-  at that length; longer pairs raise |Vth| and starve the tail at ss_cold.
-  Fix: L = 0.2 and 60-square loads; gain 6.6 ... 7.3 over corners (run:
+- The Y reset's decay current (cdac_core, register) left 2 LSB of memory
+  after large steps at ss_cold, and sampler_blk read 2.19 LSB. The cause is
+  that the minimum Y reset (50 kOhm at ss_cold) still carries the h2 kick's
+  decay current at the sampling instant. The fix lets RST_Y fall at h3,
+  25 ns before RST_TOP (section 2), and the switch stays minimum as the
+  specification asks.
+- The kit's FET multiplier (preamp) gave 12 uA and a gain of 0.8 where 50 uA
+  and 7 were designed. The cause is that the kit's FET subcircuit uses mult
+  only to scale mismatch and takes m for the current. The fix is mult=N m=N
+  on every multiplied device, so that mismatch and current scale together.
+- The preamp's gain was 3.2 with an L = 0.15 pair. The cause is an Early
+  voltage of about 0.5 V at that length. Longer pairs raise |Vth| and starve
+  the tail at ss_cold. The fix is L = 0.2 with 60-square loads, which gives
+  a gain of 6.6 ... 7.3 over corners (run:
   preamp_blk).
-- Comparator kickback: 6 of 16 decisions wrong at +0.25 LSB. Cause: the
-  latch's strobe kicks the preamp outputs 0.28 V; through the pair's
-  gate-drain capacitance the VCM input (1 kOhm, no capacitance) moved while
-  X (0.6 pF) did not. Fix: a 0.59 pF MIM on the preamp's VCM input inside
-  blocks/preamp.sp, so the kick stays common mode (run: comparator, 0 errors
-  at every corner).
-- Latch stuck at 1 at ss_cold with 0.76 V inputs. Cause: an L = 0.3 input
-  pair with too little gate drive. Fix: L = 0.15, W = 16 (same area).
-- Sampler ordering margins thin (0.78 ns drivers-off to sampler-on and
-  0.53 ns resets-off to sampler-off at ss_cold). Cause: the gates opened one
-  stage after the drivers' outputs turned off. Fix: long-channel delays on
-  drv_en and rst_top inside the sampler's interlock: 2.07 and 1.59 ns at
-  ss_cold, 1.48 and 1.08 ns at ff_hot with 3 ns of register skew the wrong
-  way (run: order).
-- Sampler dead zone. Symptom: a 1 um + 1 um gate is about 450 kOhm at VIN
-  0.9 ... 0.95 V at ss_cold, where both devices sit near threshold. Fix:
-  9 um + 9 um a unit: 1.65 kOhm for the nine gates in parallel, tau 5.27 ns
-  at ss_cold (run: sampler_blk).
-- DNL measurement read a passing code. Symptom: "a step 3 -> 7" at ss_cold
-  and ff_hot. Cause: the buffers' unequal rise and fall delays show 0111 for
-  a moment between 0011 and 0100. Fix: tools/quarc_meas.py leaves out codes
-  held for less than 5 ns (with a test).
+- Comparator kickback made 6 of 16 decisions wrong at +0.25 LSB. The cause
+  is that the latch's strobe kicks the preamp outputs by 0.28 V, and through
+  the pair's gate-drain capacitance the VCM input (1 kOhm, no capacitance)
+  moved while X (0.6 pF) did not. The fix was a 0.59 pF MIM on the preamp's
+  VCM input inside blocks/preamp.sp, so that the kick stays common mode
+  (run: comparator, 0 errors
+  at every corner). That capacitance later moved into cdac_core as X's
+  mirror, 17 units in X's surroundings (section 9).
+- The latch stuck at 1 at ss_cold with 0.76 V inputs. The cause was an
+  L = 0.3 input pair with too little gate drive. The fix is L = 0.15, W = 16
+  (same area).
+- The sampler's ordering margins were thin (0.78 ns drivers-off to
+  sampler-on and 0.53 ns resets-off to sampler-off at ss_cold). The cause
+  was that the gates opened one stage after the drivers' outputs turned off.
+  The fix is long-channel delays on drv_en and rst_top inside the sampler's
+  interlock. With them the margins are 2.07 and 1.59 ns at ss_cold, and
+  1.48 and 1.08 ns at ff_hot with 3 ns of register skew the wrong way
+  (run: order).
+- The sampler had a dead zone. A 1 um + 1 um gate is about 450 kOhm at VIN
+  0.9 ... 0.95 V at ss_cold, where both devices sit near threshold. The fix
+  is 9 um + 9 um a unit, which gives 1.65 kOhm for the nine gates in
+  parallel and tau 5.27 ns at ss_cold (run: sampler_blk).
+- The DNL measurement read a passing code and reported "a step 3 -> 7" at
+  ss_cold and ff_hot. The cause is that the buffers' unequal rise and fall
+  delays show 0111 for a moment between 0011 and 0100. The fix is that
+  tools/quarc_meas.py leaves out codes held for less than 5 ns (with a
+  test).
 - Two d_cosim libraries in one ngspice run crash (exit -11), Verilator with
-  Verilator and Verilator with Icarus alike. Fix: the offset and gain
-  benches build the product register and the bench's search into one
+  Verilator and Verilator with Icarus alike. The fix is that the offset and
+  gain benches build the product register and the bench's search into one
   library (benches/include/search_cosim.sv).
-- Converter offset from the X reset's charge. Symptom: every code one high
-  at tt, up to two at ff_hot; offset row -13.0 mV. Cause: the X reset's
-  turn-off charge on X (section 4). Fix: a replica reset on the
-  preamplifier's reference input. Half-size dummy devices on X, driven in
-  antiphase, were tried as well (scratch work tree, tt and ff_hot): codes
-  within 0 LSB at tt but 1 LSB at ff_hot, and they add MOS capacitance on X
-  whose channels come and go with X's swing; the replica tracks the X
-  reset by construction and was kept.
-- Comparator kickback needs equal input impedances. Symptom: with the
-  comparator bench's reference input moved onto a floating replica reset
-  while X stayed driven through 4.3 kOhm, 6 of 16 decisions went wrong at tt
-  and ss_cold (run: comparator, edited deck, not committed). Cause: the
-  strobe's kick decays on the driven input and stays on the floating one.
-  In the converter both inputs float on about 0.6 pF (X behind the array,
-  xr behind the replica) and every convert input lands on its code at every
-  corner; the comparator bench keeps both inputs driven. Fix for the
-  layout: X and xr must keep matched capacitance (the drawn core's task).
-- Scratch decks against a rebuilt register library. Symptom: three
-  experiments in a scratch folder read codes 2 to 6 low after large steps.
-  Cause: the scratch decks still listed the register's old twenty outputs
-  while build/rtl/sar_cosim.so had been rebuilt with RST_Y (twenty-one):
-  every output after SAMP shifted by one. Fix: experiments run in a git
+- The X reset's charge gave the converter an offset. Every code read one
+  high at tt and up to two at ff_hot, and the offset row read -13.0 mV. The
+  cause is the X reset's turn-off charge on X (section 4). The fix is a
+  replica reset on the preamplifier's reference input. Half-size dummy
+  devices on X, driven in antiphase, were tried as well (scratch work tree,
+  tt and ff_hot). They put the codes within 0 LSB at tt but 1 LSB at ff_hot,
+  and they add MOS capacitance on X whose channels come and go with X's
+  swing. The replica tracks the X reset by construction and was kept.
+- Comparator kickback needs equal input impedances. With the comparator
+  bench's reference input moved onto a floating replica reset while X stayed
+  driven through 4.3 kOhm, 6 of 16 decisions went wrong at tt and ss_cold
+  (run: comparator, edited deck, not committed). The cause is that the
+  strobe's kick decays on the driven input and stays on the floating one. In
+  the converter both inputs float on about 0.6 pF (X behind the array, xr
+  behind the replica), and every convert input lands on its code at every
+  corner. The comparator bench keeps both inputs driven. The fix for the
+  layout is that X and xr must keep matched capacitance, which is the drawn
+  core's task.
+- Scratch decks met a rebuilt register library, and three experiments in a
+  scratch folder read codes 2 to 6 low after large steps. The cause was that
+  the scratch decks still listed the register's old twenty outputs while
+  build/rtl/sar_cosim.so had been rebuilt with RST_Y (twenty-one), so every
+  output after SAMP shifted by one. The fix is that experiments run in a git
   work tree of the current commit with its own build.
-- ngspice control language, met while writing benches: `$&vdd` of a .param
-  is empty in .control (use .csparam); there is no sum(); `let a = b > c`
-  redirects output to a file (use gt); c, e, pi, i are constants; a failed
-  d_cosim load does not stop the run (decks check that SAMP toggled).
+- Several traits of the ngspice control language were met while writing
+  benches. `$&vdd` of a .param is empty in .control, so use .csparam. There
+  is no sum(). `let a = b > c` redirects output to a file, so use gt. The
+  names c, e, pi and i are constants. A failed d_cosim load does not stop
+  the run, so the decks check that SAMP toggled.
 
-- X reset too slow (topsw). Symptom: tau_X 13.5 ns at ss_cold with the X
-  reset at w = 0.84 um. Cause: the complementary switch at VCM = 0.6 V is
-  near both thresholds at 1.7 V, -40 C. Fix: w = 3 um (5.4 kOhm, 4.7 ns);
+- The X reset (topsw) was too slow at w = 0.84 um, with tau_X 13.5 ns at
+  ss_cold. The cause is that the complementary switch at VCM = 0.6 V is near
+  both thresholds at 1.7 V, -40 C. The fix is w = 3 um (5.4 kOhm, 4.7 ns).
   pX grows, which costs only offset attenuation.
-- Unit fringe varied with the joined arms (drawn core, first drawing).
-  Symptom: bp6's units extracted 0.066 fF short of bp4's. Cause: a strap
-  across the gap adds fringe onto its own plate's edge (0.048 fF an arm), and
-  corner units have fewer. Fix: every arm reaches into the gap alike; X's
-  groups placed with unjoined arms in proportion (section 6).
-- X-Y coupling from facing top plates (first drawing). Symptom: delta =
-  +0.28 fF. Cause: three X units faced chi across one gap. Fix: a dummy row
-  between X's half and the LSB half.
-- pY from a shield (second drawing). Symptom: pY 0.41 C0. Cause: the vssa
-  sheet under the LSB side caught Y's straps' fringe. Fix: the sheet only
-  under X's and xr's half; met2 skirts on each LSB-side unit's own node.
-- xr's matching route coupled to the bottom-plate lines (third drawing).
-  Symptom: worst DNL 0.044 LSB in the scratch calculation (0.024 without).
-  Cause: xr's twin track crossed under the nine lines. Fix: a met3 line
-  beside vssa only.
-- Reset cell abutment (layout/topsw.py). Symptom: implant spacing and tap
-  spacing errors when copies abut or mirror. Cause: implants stopped short
-  of the cell edge, the substrate tap 0.125 um from it. Fix: implants to the
-  edges, the tap 0.14 um in.
+- The unit fringe varied with the joined arms (drawn core, first drawing),
+  and bp6's units extracted 0.066 fF short of bp4's. The cause is that a
+  strap across the gap adds fringe onto its own plate's edge (0.048 fF an
+  arm), and corner units have fewer. The fix is that every arm reaches into
+  the gap alike, and X's groups are placed with unjoined arms in proportion
+  (section 6).
+- Facing top plates gave X-Y coupling in the first drawing, with
+  delta = +0.28 fF. The cause was three X units facing chi across one gap.
+  The fix is a dummy row between X's half and the LSB half.
+- A shield raised pY to 0.41 C0 in the second drawing. The cause was that
+  the vssa sheet under the LSB side caught Y's straps' fringe. The fix keeps
+  the sheet under X's and xr's half only and puts met2 skirts on each
+  LSB-side unit's own node.
+- In the third drawing xr's matching route coupled to the bottom-plate
+  lines, and the worst DNL was 0.044 LSB in the scratch calculation
+  (0.024 without). The cause was that xr's twin track crossed under the nine
+  lines. The fix is a met3 line beside vssa only.
+- Abutting reset cells (layout/topsw.py) gave implant spacing and tap
+  spacing errors when copies abut or mirror. The cause was that the implants
+  stopped short of the cell edge and the substrate tap sat 0.125 um from it.
+  The fix takes the implants to the edges and puts the tap 0.14 um in.
 - Block decks that include a block file by a path that also names a bench
-  (the core's own deck). Symptom: "unknown subckt sampler". Cause: signoff
-  resolves an include against the deck's folder first, where
-  benches/blocks/sampler.sp is the sampler's bench. Fix: ../blocks/ paths.
+  (the core's own deck) failed with "unknown subckt sampler". The cause is
+  that signoff resolves an include against the deck's folder first, where
+  benches/blocks/sampler.sp is the sampler's bench. The fix is ../blocks/
+  paths.
 
 - Comparator kickback depends on the inputs' impedance and on history
-  (comparator_float, first cut). Symptom: 4 of 16 decisions wrong at tt, the
-  flip near -0.9 LSB after a large input. Cause: with a 1 kOhm stand-in for
-  the drivers X jumped 59 mV at the strobe while xr (units to vssa) jumped
-  14 mV. Fix in the bench: the drivers' measured resistance and junctions.
-  What remains in the design: the 0.17 to 0.31 LSB memory of section 9.
-- d_cosim port wider than 32 bits (the transitions search). Symptom: a
-  38-bit output vector scrambled the register's codes. Cause: ngspice's
-  Verilator shim masks each bit with an int 1 << i. Fix: two output ports of
-  at most 32 bits; the Makefile checks their order in vlnggen's outputs.h.
-- ngspice control language, more: vector(n) holds 0 ... n-1, not zeros;
-  vectors made after an analysis are lost at destroy all. signoff sim
-  refuses two runs of one bench at once in one folder: use --out.
+  (comparator_float, first cut). The first cut had 4 of 16 decisions wrong
+  at tt, with the flip near -0.9 LSB after a large input. The cause was that
+  with a 1 kOhm stand-in for the drivers X jumped 59 mV at the strobe while
+  xr (units to vssa) jumped 14 mV. The fix in the bench is the drivers'
+  measured resistance and junctions. What remains in the design is the
+  0.17 to 0.31 LSB memory of section 9.
+- In the transitions search, a d_cosim port wider than 32 bits, a 38-bit
+  output vector, scrambled the register's codes. The cause is that ngspice's
+  Verilator shim masks each bit with an int 1 << i. The fix is two output
+  ports of at most 32 bits, and the Makefile checks their order in vlnggen's
+  outputs.h.
+- The ngspice control language has more such traits. vector(n) holds 0 ...
+  n-1, not zeros. Vectors made after an analysis are lost at destroy all.
+  signoff sim refuses two runs of one bench at once in one folder, so use
+  --out.
 
 ## 8. Corners at their crossings
 
 The nine benches that judge the blocks (sampler_blk, drivers_blk, order,
 topsw_blk, preamp_blk, preamp_noise, latch_blk, comparator) and the
-converter's convert, each run once at the three locked corners and at six
-crossings of them, on the schematic (transistors with estimated wire loads;
-the blocks of commit 0866b51, whose circuits this branch does not change).
-The crossings (benches/crossings.toml, params vref = 1.2, vcm = 0.6):
+converter's convert were each run once at the three locked corners and at
+six crossings of them. The runs are on the schematic (transistors with
+estimated wire loads) and use the blocks of commit 0866b51, whose circuits
+this branch does not change. The table below gives the six crossings of
+benches/crossings.toml, which sets the params vref = 1.2 and vcm = 0.6.
 
 | crossing | process | vdd | temp | res, cap |
 |---|---|---|---|---|
@@ -383,26 +420,32 @@ The crossings (benches/crossings.toml, params vref = 1.2, vcm = 0.6):
 | tt_cold | tt | 1.8 V | -40 C | typical |
 | tt_hot | tt | 1.8 V | 85 C | typical |
 
-How it runs. benches/crossings.toml lies outside signoff/, so CI does not
-run it. It includes signoff/quarc.toml (and through it the locked limits):
-included files add up, so it takes the benches, cells, [spice] options and
-the three locked corners from there and adds only the six corners. Its name
-is crossings-$crossing, set per run with -D, so each run has its own folder
+benches/crossings.toml lies outside signoff/, so CI does not run it. It
+includes signoff/quarc.toml and, through it, the locked limits. Included
+files add up, so it takes the benches, cells, [spice] options and the three
+locked corners from there and adds only the six corners. Its name is
+crossings-$crossing, set per run with -D, so each run has its own folder
 build/signoff/crossings-CORNER.sim.BENCH and no two runs share one. `make
 crossings` (the six) and `make corners` (tt, ss_cold, ff_hot) run one
-`signoff sim` a bench and corner, two at once (tools/crossings_run), and print
-this table (tools/crossings_table.py, with tests). A run fails when signoff
-fails or when the deck printed no figure (signoff sim itself exits 0 then);
-the loop then fails after printing the table. Every run below:
+`signoff sim` a bench and corner, two at once (tools/crossings_run), and
+print the results table below (tools/crossings_table.py, with tests). A run
+fails when signoff fails or when the deck printed no figure (signoff sim
+itself exits 0 then), and the loop then fails after printing the table.
+Every run below is the command
 
     signoff sim benches/crossings.toml BENCH --corner CORNER -D crossing=CORNER
 
+as the make targets run it
 (run: make corners, then make crossings CROSS_JOBS=1). The tt, ss_cold and
 ff_hot columns are the same simulations as `signoff sim signoff/quarc.toml
-BENCH --corner C`: comparator and latch_blk were also run that way at the
-three corners and printed the same figures. Budgets: QUARC architecture,
-sections 4 and 5, and the own rows; a bold figure misses its budget; "-" is
-information. The decks' intermediate .meas values are left out.
+BENCH --corner C`. The comparator and latch_blk benches were also run that
+way at the three corners and printed the same figures.
+
+The results table gives each bench's figures at the three locked corners and
+the six crossings, each against its budget. The budgets come from the QUARC
+architecture, sections 4 and 5, and from the own rows. A bold figure misses
+its budget, and "-" marks a figure given for information. The decks'
+intermediate .meas values are left out.
 
 | bench | figure | budget | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv | ss_passives_low | ff_passives_high | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -445,8 +488,9 @@ information. The decks' intermediate .meas values are left out.
 | convert | y_min_v | >= -0.04 | 0.008596 | 0.2024 | -0.02605 | 0.008778 | 0.01037 | 0.1493 | -0.0002906 | 0.003804 | 0.01257 |
 | convert | y_max_v | <= 1.17 | 1.099 | 1.127 | 1.118 | 1.089 | 1.11 | 1.116 | 1.102 | 1.106 | 1.094 |
 
-Wall-clock seconds a run (one ngspice thread a run; the signoff start
-included). The two new rows' benches take 5 to 7 s a corner:
+The next table gives the wall-clock seconds of each run, with one ngspice
+thread a run and the signoff start included. The two new rows' benches take
+5 to 7 s a corner.
 
 | bench | wall-clock s | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv | ss_passives_low | ff_passives_high | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -462,116 +506,124 @@ included). The two new rows' benches take 5 to 7 s a corner:
 
 ### Renewed figures at the locked corners (tt / ss_cold / ff_hot)
 
-- Preamplifier gain 7.26 / 6.60 / 7.15 (>= 6); output level 0.594 / 0.401 /
-  0.763 V; current 47.7 / 29.9 / 68.0 uA (<= 80).
-- Preamplifier noise, input-referred, a .noise estimate (no periodic noise
-  analysis; the clocked latch's own noise is not in it): 125 / 112 / 141 uV
-  rms (<= 0.4 mV).
-- Latch delay 1.33 / 4.33 / 0.84 ns (<= 10 ns at ss_cold); 15 of 15 reads,
-  0 glitches at each.
-- Driver settling on X (drivers_blk): 22.2 / 7.84 / 19.1 ns, error at 20 ns
-  0.098 / 0.00015 / 0.044 LSB (budget 20 ns, 0.05 LSB): tt misses, see
-  below.
-- Top-plate switch leakage: 0.00048 / 0.00032 / 0.0073 LSB (<= 0.03 at
-  ff_hot; worst off current 3.5 / 2.8 / 53 pA).
-- Comparator: 0 / 0 / 0 wrong decisions of 16; recovery 0.0186 / 0.0435 /
-  0.0068 LSB (<= 0.05); in-circuit gain 7.26 / 6.60 / 7.15.
-- Order margins, sampler tau and tracking error as before (section 6, and
-  the README's rows): 0 violations; tau_VIN 2.20 / 5.03 / 2.10 ns.
+Each figure below is given at tt, ss_cold and ff_hot, in that order.
+- The preamplifier's gain is 7.26 / 6.60 / 7.15 (>= 6), its output level
+  0.594 / 0.401 / 0.763 V and its current 47.7 / 29.9 / 68.0 uA (<= 80).
+- The preamplifier's input-referred noise is 125 / 112 / 141 uV rms
+  (<= 0.4 mV). It is a .noise estimate, since there is no periodic noise
+  analysis, and the clocked latch's own noise is not in it.
+- The latch delay is 1.33 / 4.33 / 0.84 ns (<= 10 ns at ss_cold), with 15 of
+  15 reads and 0 glitches at each corner.
+- Driver settling on X (drivers_blk) takes 22.2 / 7.84 / 19.1 ns, and the
+  error at 20 ns is 0.098 / 0.00015 / 0.044 LSB against a budget of 20 ns
+  and 0.05 LSB. tt misses, as explained below.
+- The top-plate switch leakage is 0.00048 / 0.00032 / 0.0073 LSB (<= 0.03 at
+  ff_hot), with a worst off current of 3.5 / 2.8 / 53 pA.
+- The comparator makes 0 / 0 / 0 wrong decisions of 16, its recovery is
+  0.0186 / 0.0435 / 0.0068 LSB (<= 0.05), and its in-circuit gain is 7.26 /
+  6.60 / 7.15.
+- The order margins, sampler tau and tracking error are as before
+  (section 6, and the rows under Results in the README), with 0 violations
+  and tau_VIN 2.20 / 5.03 / 2.10 ns.
 
 ### What the crossings show
 
 - Driver settling on X misses at tt (22.2 ns, 0.098 LSB at 20 ns),
   ss_cold_hv (30.2 ns, 0.278 LSB) and ff_passives_high (23.5 ns, 0.099 LSB).
-  The drivers are not the cause: every bottom plate is within 0.05 LSB of
-  its final value 7.4 ns after the edge at worst over the nine corners (run:
+  The drivers are not the cause, since every bottom plate is within 0.05 LSB
+  of its final value 7.4 ns after the edge at worst over the nine corners (run:
   a scratch copy of the drivers_blk deck with more prints, not committed).
-  The slow part is the preamplifier. After the full-scale step that leaves
-  X at 0.07 to 0.10 V (over 100 LSB below the threshold), the X-side input
+  The slow part is the preamplifier. After the full-scale step that leaves X
+  at 0.07 to 0.10 V (over 100 LSB below the threshold), the X-side input
   device carries the whole tail current into its 28 kOhm load. Its output,
-  1.18 V at tt, lies above where the device could stay saturated: it sits in
-  triode with its source (vs) 8 mV above its drain, and vs follows the
-  output's R_L x C recovery (about 4 ns) for some 20 ns. Floating X follows
-  vs through the device's whole gate capacitance: at tt X rose 38 mV (8 LSB)
-  after the plates had settled, 0.16 of the output's rise. At ff_hot,
-  ff_passives_high and tt_hot the slow step is the other one (X to 1.10 V;
-  at ff_hot the reference-side device sits 25 mV from its drain and xr rises
-  25 mV with the output). At ss_cold the saturated output reaches only
-  0.89 V, vs stays 0.18 V above it, the device stays saturated and X settles
-  in 7.8 ns.
+  1.18 V at tt, lies above where the device could stay saturated. The device
+  sits in triode with its source (vs) 8 mV above its drain, and vs follows
+  the output's R_L x C recovery (about 4 ns) for some 20 ns. Floating X
+  follows vs through the device's whole gate capacitance. At tt X rose 38 mV
+  (8 LSB) after the plates had settled, 0.16 of the output's rise. At
+  ff_hot, ff_passives_high and tt_hot the slow step is the other one, which
+  takes X to 1.10 V. At ff_hot the reference-side device sits 25 mV from its
+  drain and xr rises 25 mV with the output. At ss_cold the saturated output
+  reaches only 0.89 V, vs stays 0.18 V above it, the device stays saturated
+  and X settles in 7.8 ns.
   What a decision sees is X - xr, and only near the threshold. In the same
   scratch deck, with the last step changed to 0000_0000 -> 1000_0000 (X from
   0.07 V back to VCM), X - xr was within 0.05 LSB 7.1 ns after that step,
   and 7.8 ns after any step that ends near VCM, at worst over the nine
   corners. The figure's misses come from steps that end over 100 LSB from
-  the threshold, where no decision can turn; no block was changed.
-  Open (signoff/pending, drivers-settling-x): either the bench judges the drivers on the bottom
-  plates and on X - xr at steps that end near VCM, or the preamplifier's
-  output swing is limited (a clamp) so that its input devices stay out of
-  triode; the second changes gain, offset and noise and needs the offset,
-  sine and convert rows again.
-- Thin margins, all met: preamplifier gain 6.06 at ff_hot_lv (>= 6; the
-  lowest output level of the fast corners, 0.597 V); comparator recovery
-  0.0470 at ff_passives_high and 0.0468 at ss_cold_hv (<= 0.05), next to
-  0.0435 at ss_cold: the three corners with res and cap high, where the
-  bench's X (4.3 kOhm onto kit MIMs) and the loads' R_L x C are slowest;
-  X's own distance from its settled value (comp_x_lsb) is 0.024 to 0.027 LSB
-  of it there. Y's lowest level -0.026 V at ff_hot (>= -0.04, design review
-  R1).
+  the threshold, where no decision can turn, and no block was changed.
+  The item is open in signoff/pending (drivers-settling-x). Either the bench
+  judges the drivers on the bottom plates and on X - xr at steps that end
+  near VCM, or the preamplifier's output swing is limited (a clamp) so that
+  its input devices stay out of triode. The second changes gain, offset and
+  noise and needs the offset, sine and convert rows again.
+- Some margins are thin, and all are met. The preamplifier's gain is 6.06 at
+  ff_hot_lv (>= 6), where its output level, 0.597 V, is the lowest of the
+  fast corners. The comparator's recovery is 0.0470 at ff_passives_high and
+  0.0468 at ss_cold_hv (<= 0.05), next to 0.0435 at ss_cold. These are the
+  three corners with res and cap high, where the bench's X (4.3 kOhm onto
+  kit MIMs) and the loads' R_L x C are slowest, and X's own distance from
+  its settled value (comp_x_lsb) is 0.024 to 0.027 LSB of it there. Y's
+  lowest level is -0.026 V at ff_hot (>= -0.04, design review R1).
 - The latch bench runs the preamplifier's output levels of the locked
-  corners (0.40, 0.60, 0.76 V); the crossings move that level to 0.380 V
+  corners (0.40, 0.60, 0.76 V), and the crossings move that level to 0.380 V
   (ss_passives_low) and 0.788 V (ff_passives_high). A scratch copy of the
-  latch deck at 0.38, 0.79 and 0.60 V: 15 of 15 reads, 0 glitches, 5.63 ns
-  at ss_cold and ss_passives_low (the 0.79 V run, a level the preamplifier
-  does not reach at ss) and 0.86 ns at ff_hot and ff_passives_high. The
-  comparator bench, with the real preamplifier at each corner, made no
-  wrong decision anywhere.
+  latch deck at 0.38, 0.79 and 0.60 V gave 15 of 15 reads and 0 glitches,
+  with a delay of 5.63 ns at ss_cold and ss_passives_low (the 0.79 V run, a
+  level the preamplifier does not reach at ss) and of 0.86 ns at ff_hot and
+  ff_passives_high. The comparator bench, with the real preamplifier at each
+  corner, made no wrong decision anywhere.
 - The topsw_blk and latch_blk figures and the sampler's on-resistance are
-  equal at ss_cold and ss_passives_low, and at ff_hot and ff_passives_high:
-  those measurements hold no kit resistor or capacitor, as expected.
-- convert: every one of the sixteen inputs on its predicted code at all nine
-  corners; power 63.8 ... 148.9 uW (100.2 uW at tt, <= 300).
+  equal at ss_cold and ss_passives_low, and at ff_hot and ff_passives_high.
+  As expected, those measurements hold no kit resistor or capacitor.
+- In convert, every one of the sixteen inputs lands on its predicted code at
+  all nine corners, and the power is 63.8 ... 148.9 uW (100.2 uW at
+  tt, <= 300).
 
-New own rows in signoff/quarc.toml at the three locked corners:
+signoff/quarc.toml has new own rows at the three locked corners. They are
 comparator_decisions (comparator.comp_errors, max 0), latch_decisions
-(latch_blk.latch_read_ok, min 15) and latch_glitches (latch_blk.latch_glitches,
-max 0); each bench takes 5 to 7 s a corner (run: signoff sim
+(latch_blk.latch_read_ok, min 15) and latch_glitches
+(latch_blk.latch_glitches, max 0). Each bench takes 5 to 7 s a corner
+(run: signoff sim
 signoff/quarc.toml comparator latch_blk --corner C, each row met at each).
 
-Not run at the crossings: dnl, carries, offset, gain, sine, register_smoke
-and the logic bench; no mismatch samples; no extracted layout. The
-preamplifier clamp above was not tried.
+The benches dnl, carries, offset, gain, sine, register_smoke and the logic
+bench were not run at the crossings. No mismatch samples and no extracted
+layout were run there either. The preamplifier clamp above was not tried.
 
-Unmet in this table, and listed in signoff/pending (drivers-settling-x): the
-drivers bench's settling figure on X at tt, ss_cold_hv and ff_passives_high.
-The bottom plates settle within 7.4 ns at every corner; the miss is on X
-after a full-scale step that leaves X more than 100 LSB from the threshold,
-where the preamplifier's input device on that side takes the whole tail
-current into its load, leaves saturation, and its tail node's slow recovery
-reaches floating X through the gate capacitance (38 mV at tt; runs in a
-scratch copy of the deck). For steps that end near VCM, X - xr settles to
-0.05 LSB within 7.8 ns at every corner (same scratch runs), and no decision
-was wrong in comparator or convert at the nine corners. Not mended yet.
+The drivers bench's settling figure on X at tt, ss_cold_hv and
+ff_passives_high is unmet in this table and listed in signoff/pending
+(drivers-settling-x). The bottom plates settle within 7.4 ns at every
+corner. The miss is on X after a full-scale step that leaves X more than
+100 LSB from the threshold. There the preamplifier's input device on that
+side takes the whole tail current into its load and leaves saturation, and
+its tail node's slow recovery reaches floating X through the gate
+capacitance (38 mV at tt, from runs in a scratch copy of the deck). For
+steps that end near VCM, X - xr settles to 0.05 LSB within 7.8 ns at every
+corner (same scratch runs), and no decision was wrong in comparator or
+convert at the nine corners. The miss is not mended yet.
 
 ## 9. The comparator in its real configuration (design review R13)
 
 ### Both inputs floating (comparator_float)
 
-benches/blocks/comparator_float.sp: the preamplifier and latch with X on 17
-kit MIM units whose bottom plates a source moves through the drivers' own
-output resistance at the corner (293 / 548 / 209 Ohm at tt / ss_cold /
-ff_hot) onto 0.2 pF of driver and sampler junctions and 17.5 fF of wiring
-(those values from scratch AC runs of the drivers and sampler blocks: a
-stand-in for those blocks, listed in signoff/pending), and
-xr on 17 units to vssa scaled so that C_xr = (1 - dcx) C_X; both behind
-topsw w = 3 on one RST_TOP that falls at a CLK rising edge (as at h4)
-through the kit's buf_2. 16 decisions at +-0.25 and +-0.5 LSB, each after a
-+-64 LSB one of the same sign and of the other; the flip point by a 7-step
-bisection over +-1 LSB (0.016 LSB bracket) at the first decision after the
-plates open ("first"), after +64 ("pos") and after -64 ("neg"). Errors of
-16, flips in LSB at the converter's input; dcx = (C_X - C_xr)/C_X (run:
+The bench benches/blocks/comparator_float.sp holds the preamplifier and
+latch with X on 17 kit MIM units. A source moves their bottom plates through
+the drivers' own output resistance at the corner (293 / 548 / 209 Ohm at tt
+/ ss_cold / ff_hot) onto 0.2 pF of driver and sampler junctions and 17.5 fF
+of wiring. Those values come from scratch AC runs of the drivers and sampler
+blocks, a stand-in for those blocks that is listed in signoff/pending. xr
+sits on 17 units to vssa, scaled so that C_xr = (1 - dcx) C_X. Both are
+behind topsw w = 3 on one RST_TOP that falls at a CLK rising edge (as at h4)
+through the kit's buf_2. The bench makes 16 decisions at +-0.25 and
++-0.5 LSB, each after a +-64 LSB one of the same sign and of the other. It
+finds the flip point by a 7-step bisection over +-1 LSB (0.016 LSB bracket)
+at the first decision after the plates open ("first"), after +64 ("pos") and
+after -64 ("neg"). The table below gives, for each corner and each value of
+dcx = (C_X - C_xr)/C_X, the errors of 16 and the flips in LSB at the
+converter's input (run:
 `signoff sim signoff/quarc.toml comparator_float --corner C --at full=1`,
-schematic, 166 to 181 s a corner):
+schematic, 166 to 181 s a corner).
 
 | corner | | dcx -10 % | -5 % | 0 | +5 % | +10 % |
 |---|---|---|---|---|---|---|
@@ -583,30 +635,33 @@ schematic, 166 to 181 s a corner):
 | ff_hot | flip | +0.34 / +0.04 / +0.13 | +0.21 / -0.07 / +0.02 | +0.07 / -0.20 / -0.12 | -0.09 / -0.35 / -0.26 | -0.27 / -0.51 / -0.43 |
 
 The flip point moves about -0.016 LSB a percent of dcx at tt, -0.005 at
-ss_cold, -0.03 at ff_hot. The drawn core puts C_X 0.29 % above C_xr
-(section 6): on this slope 0.01 LSB, and no wrong decision at any corner
-(own row comparator_float_decisions, the matched point, every corner). What
-the sweep also shows is a memory: at the matched point the first decision
-after the plates open flips 0.17 to 0.31 LSB higher than one that follows a
-saturating decision. The strobe's kick reaches both inputs through the
-pair's gate-drain capacitance; X sits behind driven bottom plates and xr's
-units go straight to vssa, so equal capacitance is not equal impedance at
-the kick's timescale, and the kick grows when the latch's tail starts from
-0.46 V (after a saturating decision) rather than 0.86 V. Candidates, not
-tried: xr's mirror plates behind a replica of the drivers' impedance, a
-fixed tail voltage before each strobe, or a shield against the kick.
+ss_cold and -0.03 at ff_hot. The drawn core puts C_X 0.29 % above C_xr
+(section 6), which on this slope is 0.01 LSB, and there is no wrong decision
+at any corner (own row comparator_float_decisions, the matched point, every
+corner). The sweep also shows a memory. At the matched point the first
+decision after the plates open flips 0.17 to 0.31 LSB higher than one that
+follows a saturating decision. The strobe's kick reaches both inputs through
+the pair's gate-drain capacitance. X sits behind driven bottom plates and
+xr's units go straight to vssa, so equal capacitance is not equal impedance
+at the kick's timescale. The kick grows when the latch's tail starts from
+0.46 V (after a saturating decision) rather than 0.86 V. The candidate
+cures, none of them tried, are xr's mirror plates behind a replica of the
+drivers' impedance, a fixed tail voltage before each strobe, or a shield
+against the kick.
 
 ### The converter's own transitions against the DNL bench
 
-`make transitions`: benches/transitions.sp finds transitions near codes 16,
-128 and 240 (with their neighbours: 11 bisections of 8 conversions, steps of
-1/64 LSB over the ideal transition +-2 LSB) with the converter's own
-register and a search built into one d_cosim library; converter DNL_k =
-(T_k - T_(k-1))/LSB_c - 1 with LSB_c = (T_255 - T_1)/254; the DNL bench's
-DNL_k = (X(k) - X(k-1))/LSB_d - 1 with LSB_d = (X(255) - X(0))/255 (clock
-held low). Limit of the check: within 0.1 LSB.
+`make transitions` runs benches/transitions.sp, which finds transitions near
+codes 16, 128 and 240 and their neighbours with the converter's own register
+and a search built into one d_cosim library. The search takes 11 bisections
+of 8 conversions, in steps of 1/64 LSB over the ideal transition +-2 LSB.
+The converter's DNL is DNL_k = (T_k - T_(k-1))/LSB_c - 1 with LSB_c =
+(T_255 - T_1)/254. The DNL bench's is DNL_k = (X(k) - X(k-1))/LSB_d - 1 with
+LSB_d = (X(255) - X(0))/255 (clock held low). The check's limit is agreement
+within 0.1 LSB.
 
-Runs (endpoint LSB; "diff" = converter less DNL bench):
+The table below gives the runs in endpoint LSB, where "diff" is the
+converter less the DNL bench.
 
 | k | ss_cold, schematic core: conv / bench / diff | ff_hot, schematic core | ss_cold, extracted core | ff_hot, extracted core |
 |---|---|---|---|---|
@@ -619,31 +674,32 @@ Runs (endpoint LSB; "diff" = converter less DNL bench):
 
 The schematic columns are `make transitions` in a work tree of the
 comparator bench's branch (the core with estimated wire loads, before the
-drawn core joined quarc.toml); the extracted columns are `make transitions`
+drawn core joined quarc.toml). The extracted columns are `make transitions`
 on this tree (build/transitions, about 14 minutes). At ss_cold the two agree
-within 0.066 LSB; at ff_hot transition 128 lands 0.158 LSB late against its
-neighbours, outside the check's 0.1 LSB: listed in signoff/pending
-(transitions-ff_hot). The converter's own DNL there, +0.17 LSB, is no row of
-the specification (cdac_dnl judges the array, 0.013 LSB there), but the
-converter's transfer has it.
+within 0.066 LSB. At ff_hot transition 128 lands 0.158 LSB late against its
+neighbours, outside the check's 0.1 LSB, and this is listed in
+signoff/pending (transitions-ff_hot). The converter's own DNL there,
++0.17 LSB, is no row of the specification (cdac_dnl judges the array,
+0.013 LSB there), but the converter's transfer has it.
 
-Attempt 1 (not kept): the latch's tail node held at vssa while clk is low
-(an NMOS like the other resets), so that every strobe starts from one state.
-comparator_float: the memory went (tt flips first / pos / neg +0.055 /
-+0.039 / +0.023 LSB, ss_cold +0.023 alike, ff_hot -0.23 / -0.24 / -0.23), and
-tt had no wrong decision over the whole +-10 % sweep (2 at +10 % before); at
-ff_hot 2 and 4 wrong at +5 and +10 % (against a constant -0.23 LSB offset).
-But the transitions at ff_hot did not follow: converter DNL at 16 +0.170 and
-at 128 +0.139 LSB against the DNL bench's 0.02 (`signoff sim
-signoff/quarc.toml transitions dnl --corner ff_hot`, extracted core), and the
-comparator row's bench (comparator, design review R4) made 1 wrong decision
-of 16 at ss_cold: -0.25 LSB right after +64 LSB on the other side, the latch
-starting from an empty tail against the preamplifier's remaining recovery.
-So the comparator's memory is not the whole cause of the transitions' miss,
-and the change fails a row: reverted. Not yet tried: the converter's
+Attempt 1, not kept, held the latch's tail node at vssa while clk is low (an
+NMOS like the other resets), so that every strobe starts from one state. In
+comparator_float the memory went. The tt flips first / pos / neg read +0.055
+/ +0.039 / +0.023 LSB, ss_cold +0.023 alike and ff_hot -0.23 / -0.24 /
+-0.23, and tt had no wrong decision over the whole +-10 % sweep (2 at +10 %
+before). At ff_hot 2 and 4 decisions were wrong at +5 and +10 % (against a
+constant -0.23 LSB offset). But the transitions at ff_hot did not follow.
+The converter's DNL read +0.170 at 16 and +0.139 LSB at 128 against the DNL
+bench's 0.02 (`signoff sim signoff/quarc.toml transitions dnl --corner
+ff_hot`, extracted core). The comparator row's bench (comparator, design
+review R4) made 1 wrong decision of 16 at ss_cold, at -0.25 LSB right after
++64 LSB on the other side, with the latch starting from an empty tail
+against the preamplifier's remaining recovery. So the comparator's memory is
+not the whole cause of the transitions' miss, and the change fails a row, so
+it was reverted. Two steps are not yet tried. One is the converter's
 transitions with the comparator alone replaced (to split the comparator's
-share from the sampling's and the reference's), and xr's mirror behind a
-replica of the drivers' impedance.
+share from the sampling's and the reference's), and the other is xr's mirror
+behind a replica of the drivers' impedance.
 
 
 ## 10. The behavioural model and its agreement (design review R7, R11, R12)
@@ -651,58 +707,69 @@ replica of the drivers' impedance.
 ### What it carries
 
 model/quarc.py solves the charge equations of the architecture, section 2,
-over a capacitance matrix, one conversion at a time: at the sampling instant
-x, y and xr sit at VCM and the nine sampled bottom plates at VIN; each trial
+over a capacitance matrix, one conversion at a time. At the sampling instant
+x, y and xr sit at VCM and the nine sampled bottom plates at VIN. Each trial
 then solves the three floating nodes' charge balance with the drivers'
-levels on the plates, Y's junction charge (a table of Y's capacitance against
-its voltage, a few Newton steps), the leakage integrated from the sampling
-instant to each decision (h6 ... h20), kT/C of each floating node's sampled
-charge, and the comparator's offset and noise at x - xr. Its parameters come
-from block runs at the corner, in the model bench (benches/model/run.py,
-a command bench; every deck gets the corner's header and cells):
+levels on the plates, Y's junction charge (a table of Y's capacitance
+against its voltage, a few Newton steps), the leakage integrated from the
+sampling instant to each decision (h6 ... h20), kT/C of each floating node's
+sampled charge, and the comparator's offset and noise at x - xr. Its
+parameters come from block runs at the corner in the model bench
+(benches/model/run.py), a command bench in which every deck gets the
+corner's header and cells. The runs are as follows.
 
-- cmatrix: AC runs (1 MHz) of the extracted core with Y brought out as a
-  port, the preamplifier and latch on X and xr, every node held by a source
-  and every switch open: one run a driven node, the currents in all sources
-  give every pair's capacitance; then Y alone at -0.04 and 1.17 V (the Y
-  switch's junctions at the ends of Y's range). The unit values are printed
-  by each run itself.
-- leak: operating points, X, xr and Y at the ends of their ranges and at VCM.
-  At tt and ss_cold the currents (2 to 3 pA at 0.57 V across, 0.5 to 0.6 pA at
-  VCM) are at the level of ngspice's gmin across the junctions, an upper
-  bound; at ff_hot 25 pA into X at 0.03 V, 14 pA into Y at -0.04 V.
-- preamp and preamp_noise: the block benches as they stand, for the
+- cmatrix is a set of AC runs (1 MHz) of the extracted core with Y brought
+  out as a port, the preamplifier and latch on X and xr, every node held by
+  a source and every switch open. There is one run a driven node, and the
+  currents in all sources give every pair's capacitance. Then Y is run alone
+  at -0.04 and 1.17 V (the Y switch's junctions at the ends of Y's range).
+  Each run prints the unit values itself.
+- leak takes operating points with X, xr and Y at the ends of their ranges
+  and at VCM. At tt and ss_cold the currents (2 to 3 pA at 0.57 V across,
+  0.5 to 0.6 pA at VCM) are at the level of ngspice's gmin across the
+  junctions, so they are an upper bound. At ff_hot 25 pA flow into X at
+  0.03 V and 14 pA into Y at -0.04 V.
+- preamp and preamp_noise are the block benches as they stand. They give the
   comparator's offset (X - VCM where the outputs cross) and its
-  input-referred noise (a .noise estimate: ngspice has no periodic noise
-  analysis; the latch's own noise and offset, divided by the gain, are not
-  in it).
-- levels (benches/model/levels.sp, generated): the macro's X levels at the
-  fifteen carries and at the sixteen transitions 16k+7 to 16k+8 (where bp3
-  rises alone over bp2..bp0 falling, so that X's couplings to the LSB side's
-  plates show with the opposite sign), and the value of every MIM unit as
-  that run drew it. On a mismatch sample the model takes the levels run's
-  own unit values in place of the AC run's, so that both sides carry the
-  same draws.
+  input-referred noise. The noise is a .noise estimate, since ngspice has no
+  periodic noise analysis, and the latch's own noise and offset, divided by
+  the gain, are not in it.
+- levels (benches/model/levels.sp, generated) gives the macro's X levels at
+  the fifteen carries and at the sixteen transitions 16k+7 to 16k+8, and the
+  value of every MIM unit as that run drew it. At those transitions
+  bp3 rises alone over bp2..bp0 falling, so that X's couplings to the LSB
+  side's plates show with the opposite sign. On a mismatch sample the model
+  takes the levels run's own unit values in place of the AC run's, so that
+  both sides carry the same draws.
 
-Left out, with their reasons: the resets' charge injection (an offset, which
-xr's replica turns into common mode; the offset bench judges the
-converter's), X's junctions (X's charge on them is zero at VCM, where the
-decisions are made, so they move no decision), and the drivers' and
-preamplifier's unfinished settling (the transistors' benches judge them).
+The model leaves three effects out, each for a reason. The resets' charge
+injection is an offset, which xr's replica turns into common mode, and the
+offset bench judges the converter's. X's junctions move no decision, because
+X's charge on them is zero at VCM, where the decisions are made. The
+drivers' and preamplifier's unfinished settling is judged by the
+transistors' benches.
 
-Known answers (tests/test_model.py, 33 tests; endpoint LSB, no mismatch, no
-noise): pY = delta = 0 gives no DNL and the ideal quantiser's SNDR on the
-same record (49.74 dB both); pY = C0 +0.457 at every carry; delta = 0.01 C0
--0.0705; X to bp3 0.01 C0 -0.1605 (and +0.16 at 16k+8); X to bp4 0.01 C0
-+0.159 and -0.1605 alternating; chi of 13 units -0.4848; pX alone none; an
-offset v moves the transitions by -v (16.875 + pX)/16; each source of the
-carry split alone lands in its own class. A missing key, garbled JSON, a NaN
-or a pair missing from the matrix each fail.
+The known answers (tests/test_model.py, 33 tests) are in endpoint LSB with
+no mismatch and no noise.
+- pY = delta = 0 gives no DNL and the ideal quantiser's SNDR on the same
+  record (49.74 dB both).
+- pY = C0 gives +0.457 at every carry.
+- delta = 0.01 C0 gives -0.0705.
+- X to bp3 0.01 C0 gives -0.1605 (and +0.16 at 16k+8).
+- X to bp4 0.01 C0 gives +0.159 and -0.1605 alternating.
+- A chi of 13 units gives -0.4848.
+- pX alone gives none.
+- An offset v moves the transitions by -v (16.875 + pX)/16.
+- Each source of the carry split alone lands in its own class.
+
+A missing key, garbled JSON, a NaN or a pair missing from the matrix each
+fail.
 
 ### Figures at the corners (model bench, extracted core)
 
-`make model MODEL_CORNER=C` (signoff sim signoff/quarc.toml model --corner
-C; about 70 s at tt, of which the levels transient is 66 s):
+The table below gives the model bench's figures at the three locked corners
+from `make model MODEL_CORNER=C`, which runs signoff sim signoff/quarc.toml
+model --corner C in about 70 s at tt, of which the levels transient is 66 s.
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -714,14 +781,14 @@ C; about 70 s at tt, of which the levels transient is 66 s):
 | comparator noise (preamp_noise, estimate), uV rms | 125 | 112 | 141 |
 | pY / delta / pX beyond the kit's unit (C0) | 0.99 / 0.107 / 2.93 | 0.85 / 0.092 / 2.50 | 1.17 / 0.126 / 3.46 |
 
-The summaries count capacitance beyond the kit model's unit (34.4 fF at
-tt), so they hold each unit's own fringe (about 0.05 C0 a unit), which scales
-its group alike; the split below takes one unit of the LSB side, fringe
+The summaries count capacitance beyond the kit model's unit (34.4 fF at tt),
+so they hold each unit's own fringe (about 0.05 C0 a unit), which scales its
+group alike. The split below takes one unit of the LSB side, fringe
 included, as its reference instead.
 
-The split of the worst carry (code 64 at all three) into its sources,
-`carry_split` (each class made ideal alone; the classes add up to the total
-within 0.0003 LSB):
+The next table splits the worst carry (code 64 at all three corners) into
+its sources with `carry_split`, which makes each class ideal alone. The
+classes add up to the total within 0.0003 LSB.
 
 | class | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -733,30 +800,33 @@ within 0.0003 LSB):
 | total | +0.037 | +0.032 | +0.042 |
 
 So the systematic carry error at tt is +0.04 LSB against its budget of 0.2
-(architecture, section 5; design review R7), and pY alone is 0.114 LSB (0.23
-C0 of the LSB side's unit) against its 0.2. X's units come out 0.5 % smaller
-than the LSB side's, because part of each X unit's fringe lands on the vssa
-met2 sheet under X's half (pX, no linearity cost) where the LSB side's lands
-on its own plates; that shortens every MSB step and takes 0.078 LSB off the
-carries, the sign opposite to pY's. It is a property of the drawing, not a
-trim; the drawing could equalise the two sides' fringe, and the carries
-would then read pY's +0.11.
+(architecture, section 5, and design review R7), and pY alone is 0.114 LSB
+(0.23 C0 of the LSB side's unit) against its 0.2. X's units come out 0.5 %
+smaller than the LSB side's, because part of each X unit's fringe lands on
+the vssa met2 sheet under X's half (pX, no linearity cost) where the LSB
+side's lands on its own plates. That shortens every MSB step and takes
+0.078 LSB off the carries, with the sign opposite to pY's. It is a property
+of the drawing, not a trim. The drawing could equalise the two sides'
+fringe, and the carries would then read pY's +0.11.
 
-The transistors' DNL takes its endpoint LSB from a direct 0 -> 255 step, which
-drives X to about 1.57 V, beyond the 0.03 ... 1.17 V it spans in a conversion;
-that step is larger than the sum of the unit steps by 0.33 % (tt), 0.76 %
-(ss_cold) and 1.22 % (ff_hot) (read from the dnl bench's tables of the CI run
-of 737e75d), which puts a common -0.003 / -0.008 / -0.012 LSB on every DNL
-figure of the transistors' benches; the likely cause is X's
-voltage-dependent capacitance (the X reset's junctions and the
-preamplifier's input), not run. The model's levels are linear, so this is
-most of the agreement's residual at ff_hot (0.019 LSB). The cdac_dnl figures
-stay far inside their limit either way; the datasheet's INL plot draws INL
-against the line through the running sum's own ends and states the closure.
+The transistors' DNL takes its endpoint LSB from a direct 0 -> 255 step,
+which drives X to about 1.57 V, beyond the 0.03 ... 1.17 V it spans in a
+conversion. That step is larger than the sum of the unit steps by 0.33 %
+(tt), 0.76 % (ss_cold) and 1.22 % (ff_hot), as read from the dnl bench's
+tables of the CI run of 737e75d. This puts a common -0.003 / -0.008 /
+-0.012 LSB on every DNL figure of the transistors' benches. The likely cause
+is X's voltage-dependent capacitance (the X reset's junctions and the
+preamplifier's input), though no run has tested it. The model's levels are
+linear, so this is most of the agreement's residual at ff_hot (0.019 LSB).
+The cdac_dnl figures stay far inside their limit either way. The datasheet's
+INL plot draws INL against the line through the running sum's own ends and
+states the closure.
 
 ### Cases with large answers (make model-agreement, tools/model_cases)
 
-Each is the model bench at tt, its agreement row held to 0.1 LSB:
+The table below gives, for each case, the model's worst carry, the
+transistors' and their agreement. Each case is the model bench at tt, with
+its agreement row held to 0.1 LSB.
 
 | case | model's worst carry | transistors' | agreement (worst of 31) |
 |---|---|---|---|
@@ -764,44 +834,740 @@ Each is the model bench at tt, its agreement row held to 0.1 LSB:
 | 0.344 fF (0.01 C0) from X to bp3 (tests/cases/probe_x_bp3.patch on a copy) | -0.130 (carries), +0.150 at 16k+8 | -0.132, +0.151 | 0.0072 |
 
 The two answers are those of the known-answer tests moved by the extracted
-core's own +0.03: chi of 13 units -0.485 + 0.03, the probe -0.16 + 0.03 at the
-carries and +0.16 - 0.001 at 16k+8.
+core's own +0.03. For chi of 13 units that is -0.485 + 0.03, and for the
+probe it is -0.16 + 0.03 at the carries and +0.16 - 0.001 at 16k+8.
 
 The 30 mismatch samples (benches/model/agreement.toml, row
-model_agreement_samples; 1542 s, two runs at once): the transistors' worst
-carry over the samples spans -0.140 ... +0.164 LSB, the model's, with each
-sample's unit values read from the transistors' own run, -0.139 ... +0.166;
-the agreement of each sample lies between 0.0047 and 0.0085 LSB, all 30
-within 0.1. The model's own mismatch draws (its 30 seeds, the kit's sigma on
-every unit, at tt on the nominal extracted matrix) give a worst carry of
-mean +0.080, mean - 3 sigma -0.133, mean + 3 sigma +0.293 LSB, against the
-carries row's -0.142 ... +0.239 on the transistors (the CI runs of 737e75d and 304dbca):
-both inside 0.5, the model's spread a little wider.
+model_agreement_samples) took 1542 s, two runs at once. Over the samples the
+transistors' worst carry spans -0.140 ... +0.164 LSB, and the model's, with
+each sample's unit values read from the transistors' own run, spans
+-0.139 ... +0.166. The agreement of each sample lies between 0.0047 and
+0.0085 LSB, all 30 within 0.1. The model's own mismatch draws (its 30 seeds,
+the kit's sigma on every unit, at tt on the nominal extracted matrix) give a
+worst carry of mean +0.080, mean - 3 sigma -0.133 and mean + 3 sigma
++0.293 LSB. The carries row on the transistors reads -0.142 ... +0.239 (the
+CI runs of 737e75d and 304dbca). Both are inside 0.5, and the model's spread
+is a little wider.
 
 ### The fault that moves the model
 
 The planted fault chi13_model is the drawn slip "chi of 13 units" (the same
-patch as chi13), judged on the model's own row model_carry_dnl (the model's
-worst carry within 0.3 LSB at every corner, as the transistors' is held):
-the model sees it only through the AC run of the extracted core, and reads
--0.457 LSB at tt.
+patch as chi13). It is judged on the model's own row model_carry_dnl, which
+holds the model's worst carry within 0.3 LSB at every corner, as the
+transistors' is held. The model sees the fault only through the AC run of
+the extracted core, and reads -0.457 LSB at tt.
 
 ## 11. The register through the stock flow (flow/)
 
-flow/run takes rtl/sar.sv through the kit's stock OpenROAD flow for
-sky130hd at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty
-corners with a 5 % derate; flow/sar.sdc gives each input and output delay
-its reason (CMP from the latch's delay at ss_cold and ff_hot; B within 5 ns
-of its edge, the drivers' 20 ns of the 25 ns half cycle; DRV_EN, SAMP,
-RST_TOP and RST_Y within 3 ns, the skew the order bench was run with; the
-host's 10 ns for START, rst_n, DOUT and EOC). Each corner is then timed
-again in its own OpenROAD session and must agree with the flow's figure.
-Run (`signoff sim signoff/quarc.toml flow --corner tt`, 76 s): setup slack
-0.707 ns (slow: the falling-edge flip-flop of RST_TOP through its XNOR and
-the flow's port buffer, 2.29 ns after CLK falls against 3 ns), hold slack
-0.272 ns (fast: DOUT's enable loop), 0 routed DRC errors, 0 antenna nets.
+flow/run takes rtl/sar.sv through the kit's stock OpenROAD flow for sky130hd
+at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a
+5 % derate. flow/sar.sdc gives each input and output delay its reason. CMP
+comes from the latch's delay at ss_cold and ff_hot. B is within 5 ns of its
+edge, which leaves the drivers their 20 ns of the 25 ns half cycle. DRV_EN,
+SAMP, RST_TOP and RST_Y are within 3 ns, the skew the order bench was run
+with. START, rst_n, DOUT and EOC get the host's 10 ns. Each corner is then
+timed again in its own OpenROAD session and must agree with the flow's
+figure. The run (`signoff sim signoff/quarc.toml flow --corner tt`, 76 s)
+gives a setup slack of 0.707 ns at the slow corner, on the falling-edge
+flip-flop of RST_TOP through its XNOR and the flow's port buffer, 2.29 ns
+after CLK falls against 3 ns. The hold slack is 0.272 ns at the fast corner,
+on DOUT's enable loop. There are 0 routed DRC errors and 0 antenna nets.
 
-Design failure: with the stock 1 um margin between core and die, detailed
-routing took 31 iterations and 162 s, with met3 spacing errors between the
-pins at the die's edge and the core's VSS rail. Cause: pins too close to the
-core's power rails. Fix: CORE_MARGIN = 4 um; routing clears in 3 iterations.
+One design failure was met here. With the stock 1 um margin between core and
+die, detailed routing took 31 iterations and 162 s, with met3 spacing errors
+between the pins at the die's edge and the core's VSS rail. The cause was
+pins too close to the core's power rails. The fix is CORE_MARGIN = 4 um,
+with which routing clears in 3 iterations.
+
+## 12. The reasons behind the blocks, benches and tools
+
+The sources keep a size's reason beside its device and cite this section
+where a reason needs more than a line. Each subsection below belongs to one
+file and gives what that file's lines rest on: design reasons, figures with
+the runs that gave them, hazards and the history of a choice. Sections 1 to
+11 are cited where they already hold a reason.
+
+### 12.1 blocks/cdac_core.sp
+
+The core holds the split array, the three top-plate resets and X's mirror on
+xr. Y opens at h3 on its own reset so that Y's decay current stays out of
+the sampled charge. Section 2 gives the cause, the figures and the charge
+equations, and section 7 gives the history. The replica of the X reset on xr
+turns X's reset charge into common mode at the comparator. Section 4 gives
+its figures.
+
+The X reset is 3 um wide for tracking. With the X reset at 5.4 kOhm at
+ss_cold, tau_X = (1 kOhm + 5.4 kOhm) x 19 C0 at cap high = 4.7 ns, inside
+the 6 ns of design review R2. Section 1 sets out the same path with the
+preamplifier's gate counted apart from the units (4.8 ns). The wider switch
+adds to pX, which costs no linearity, only attenuation of the comparator
+offset.
+
+X's mirror makes xr float on the same capacitance as X. The latch's kickback
+and the replica's charge stay common mode at the comparator only while C_xr
+equals C_X (design review R13). xr therefore floats on 17 units, each with
+its top plate on xr and its bottom plate on vssa. These 17 stand for X's 15
+units and the bridge pair, drawn as X's are, so that C_xr follows C_X
+through the corners and through extraction. Each unit is its own instance
+and so takes its own mismatch draw, as X's units do.
+
+Small-signal, X sees 15 C0 plus 2 C0 in series with Y's 32 C0, which is
+16.88 C0. The mirror is 17 C0. The two are 0.7 % apart, inside the +-10 %
+over which comparator_float sweeps C_X - C_xr (section 9). The extracted
+core puts C_X 0.29 % above C_xr (section 6).
+
+When the replica was first added, xr sat on a 0.59 pF MIM inside the
+preamplifier and on the preamplifier's gate, and section 4 describes it that
+way. Design review R13 moved that capacitance into this file as X's mirror
+(commit 0866b51), so that the drawing and its extraction treat X and xr
+alike.
+
+### 12.2 blocks/drivers.sp
+
+Each binary group has one tri-state inverter. Its PMOS pulls the bottom
+plate to vref and its NMOS pulls it to vssa. One shared enable turns every
+output device off while drv_en is low. The terminating unit's pull-down
+takes its gate from the same enable, so bpt sits at vssa whenever the
+drivers are enabled.
+
+The enable is en = drv_en AND drv_en delayed by four inverters. When drv_en
+falls, enb rises after one stage and en falls after two. Every output device
+is then off by the third stage. The sampler's gates open only after the
+sampler's own four-stage long-channel delay (section 12.5), so the drivers
+have let go of the plates before the sampler takes them. When drv_en rises,
+en rises only after the four-stage delay. If the register raises drv_en
+while samp is still high, the sampler's gates have closed before any driver
+turns on.
+
+Inside each group the predrive makes a break-before-make. The PMOS gate is
+NAND3(bK, en, ngi) and the NMOS gate is NOR3(bK, enb, pgi). ngi is high only
+while the NMOS gate is low, and pgi is high only while the PMOS is on. Each
+output device therefore turns on two stages after the other has turned off.
+
+Each unit gets 2 um of PMOS and 1 um of NMOS, so the 8-unit groups of X and
+Y alike get 8 times that. Widths in proportion to the units give every group
+the same time constant. The PMOS gate swings from 0 to vdda, so with its
+source at vref the PMOS conducts at Vsg = 1.2 V. At ss, 1.7 V and -40 C the
+PMOS is then about 16 kOhm um. A group's tau is about 8 kOhm x 56 fF = 0.45
+ns, where the 56 fF is the unit, its wiring and the sampler's junctions.
+Settling to 0.05 LSB of a 1.2 V step takes 8.6 tau, about 4 ns of the 20 ns
+budget. With the buffer and predrive delays, every bottom plate came within
+0.05 LSB in 7.4 ns at worst over the locked corners and their crossings, and
+in 7.0 ns at ss_cold (section 8). The NMOS has Vgs = vdda and is stronger at
+half the width.
+
+The predrive has one size for all groups. Its load is the 8-unit group's
+output gates, about 25 fF of PMOS gate and 12 fF of NMOS gate.
+
+### 12.3 blocks/latch.sp
+
+The latch is a PMOS-input StrongARM. The preamplifier's outputs sit a few
+hundred mV above vssa, where an NMOS pair would be off. A PMOS tail switched
+by the buffered clock feeds the input pair. A cross-coupled PMOS pair and a
+cross-coupled NMOS pair regenerate. While clk is low, NMOS resets pull both
+outputs and both input-pair drains to vssa. No charge from one decision then
+remains at the next, so the latch has no decision memory of its own. The
+tail node has no reset. Section 9 records a trial of a tail reset and why it
+was reverted.
+
+A NOR SR latch after the StrongARM holds cmp from one decision to the next.
+Both outputs low is the StrongARM's reset state and the NOR latch's hold
+state. A NAND latch would see 1,1 there and lose cmp at the register's read
+(design review R3).
+
+The input pair has W x L = 2.4 um2 a device for offset. The latch's offset,
+with its other devices, is sigma about 6 mV (30 mismatch samples at tt).
+Divided by the preamplifier's gain (at least 6.6), it is under 3 mV 3 sigma
+at X. Section 4 carries it into the offset budget. The pair has minimum
+length because the reverse short-channel effect gives the lowest |Vth|
+there. The pair then still conducts with its gates at the preamplifier's
+highest output level, 0.76 V at ff_hot. The same area at L = 0.3 left the
+latch stuck at 1 at ss_cold (section 7), and section 8 gives the levels that
+latch_blk runs. The pair's body is tied to the tail, so it has no body
+effect.
+
+The SR latch has narrow NMOS and wide PMOS, which gives its gates a high
+switching threshold. Early in evaluation both StrongARM outputs rise
+together. With a high threshold that common-mode rise does not pull both
+latch nodes low before one output wins.
+
+### 12.4 blocks/preamp.sp
+
+The preamplifier is open loop. A resistor-referenced diode sets the bias,
+the tail mirrors it seven times, and the loads are res_high_po resistors to
+vssa. The output common mode and the gain follow from these.
+
+    V_R  = (7 R_L / (2 R_B)) (vdda - Vsg_bias)
+    gain = (gm/Id) (V_R || V_A)
+
+Here V_R is the output common mode and V_A is the pair's Early voltage. R_B
+and R_L are of the same resistor, so their sheet corner cancels in V_R. R_L
+is about 28 kOhm, which puts V_R near 0.6 V at tt and the gain at 6 or more
+at ss_cold. V_R ran from 0.40 V at ss_cold to 0.76 V at ff_hot. gm/Id rises
+at the slow cold corner where V_R falls, so the gain stayed 6.6 to 7.2 (run:
+preamp_blk). Section 8 gives the renewed figures at every corner.
+
+The bias branch carries about 6.4 uA at tt and 4.3 uA at ss_cold. The tail
+carries about 41 uA at tt, 26 uA at ss_cold and 59 uA at ff_hot. At ss_cold
+and 1.7 V the tail node sits at about 1.54 V, a tail Vsd of 0.16 V.
+
+The tail is 7 times the diode with loads of 60 squares. Six times the diode
+with 70 squares gives the same V_R and gain. Seven times gives 1/7 less R_L
+x C, and the recovery after a 121 LSB step at ss_cold went from 0.043 to
+0.035 LSB for about 6 uA more.
+
+The input pair is 0.2 um long, not minimum. At L = 0.15 the Early voltage is
+about 0.5 V and caps the gain near 4 (section 7). A longer L raises |Vth|
+through the reverse short-channel effect, and at L of 0.25 or more the tail
+leaves saturation at ss_cold. W x L = 16 um2 a device sets the offset. The
+hand estimate of the pair's 3 sigma offset is 3 x sqrt(2) x 5.856 / 4 = 6.2
+mV. Thirty mismatch samples at tt of the whole preamplifier gave 5.4 mV 3
+sigma. Section 4 carries the preamplifier into the offset budget. The pair
+works in weak inversion, with gm/Id about 16 at tt. Its body is tied to the
+common source, so |Vth| has no body effect, which the headroom needs.
+
+The reference input inp has no capacitor in this block. At each strobe the
+latch's tail jumps about 1 V and kicks both preamplifier outputs up about
+0.28 V. Through the pair's Cgd the kick reaches both inputs, and it stays
+common mode only while both inputs float on equal capacitance. X carries the
+array, about 17 C0. inp carries X's mirror, the 17 units drawn in cdac_core
+beside X (section 12.1), which match X by construction with extraction
+included (design review R13). Section 7 records the 0.59 pF MIM that this
+block held on inp before.
+
+### 12.5 blocks/sampler.sp
+
+The sampler has one transmission gate a group from vin to the group's bottom
+plate. The widths are in proportion to the groups' units, 8 4 2 1 on
+bp7..bp4 and on bp3..bp0 and 1 on bpt, so every group has the same RC.
+
+The interlock (design review R2) turns the gates on when
+
+    on = NOT drv_en AND NOT drv_en_delayed AND (samp OR rst_top OR rst_top_delayed)
+
+The drv_en delay is four long-channel inverters, and the rst_top delay is
+two. The gates open only after drv_en has been low for the four-stage delay.
+By then the drivers have let go, since their outputs turn off at the second
+or third stage after drv_en falls (section 12.2). The gates close at once
+when drv_en rises. They also close only after samp is low and rst_top has
+been low for the two-stage delay. The top-plate resets open one stage after
+rst_top falls, so the top plates always open first. Register skew cannot
+reorder these edges. Long channels give the delays without more stages.
+Section 7 gives the margins that the long-channel delays won, and section 8
+gives them at every corner. Parked, with rst_top high and drv_en low, the
+gates are on and the plates follow vin.
+
+The buffers up to the switch gates have a fan-out of about 4 a stage. onb
+drives 279 um of PMOS switch gates (about 0.5 pF) and on's inverter. on
+drives 279 um of NMOS switch gates.
+
+Each unit gets 9 um of NMOS and 9 um of PMOS at minimum length, 279 um each
+over the 31 sampled units. At ss, 1.7 V and -40 C, a 1 um + 1 um
+minimum-length gate is about 450 kOhm near vin = 0.9 V. There the NMOS, with
+body effect, and the PMOS, at Vsg = 0.9 V, are both near threshold. The same
+gate is 0.8 kOhm at 0 V and 16 kOhm at 1.2 V. The 9 um + 9 um units keep the
+set near 1.6 kOhm there. tau_VIN = (1 kOhm + 1.6 kOhm) x 1.23 pF, the 31 C0
+at cap high and their wiring, plus the switches' junctions, is 3.2 ns alone.
+On the sampler_blk bench the real top-plate resets and the VCM source's 1
+kOhm are also in the loop, and the plates' tau stays within R2's 6 ns. A 7
+um unit gave 5.8 ns there, and 6.05 ns with a wider Y reset. Section 7 gives
+the measured resistance and tau of the present size, and section 6 gives the
+tau on the drawn core.
+
+The fingered switches share their inner diffusions. The junction figures
+count them whole, which overstates the junctions and so is a safe estimate.
+
+### 12.6 blocks/topsw.sp
+
+One cell serves as every top-plate reset, and its parameter w sets both
+switch widths. The Y reset is the minimum device (0.42/0.15), as the
+specification asks. Its drain junctions are part of pY, which costs carry
+DNL at pY/2 LSB per unit (section 3). The X reset uses a wider switch,
+because pX costs no linearity and only attenuates the comparator offset.
+Section 1 sizes it for tau_X, and section 7 gives the history from w = 0.84
+um.
+
+The switch's NMOS and PMOS have equal width. At vcm = 0.6 V the NMOS sees
+Vgs = vdda - 0.6 V, which is 1.2 V at 1.8 V. The PMOS has its gate at 0 and
+its source at vcm, so it sees only Vsg = 0.6 V, close to its |Vth|. At tt
+the PMOS adds some conduction and an opposite-sign channel charge. At
+ss_cold, where |Vth| is highest, the switch is mostly its NMOS.
+
+The two channel charges therefore do not cancel, and the charge left at
+opening is mostly the NMOS's. On X the replica reset on xr takes the same
+charge, which the comparator sees as common mode (section 4). On Y the
+charge cancels in the charge equations (section 2).
+
+### 12.7 benches/blocks/comparator.sp
+
+The comparator bench judges the preamplifier and the latch together on the
+case of design review R4, a small input decided right after a large one has
+saturated the preamplifier. Its inputs are stand-ins, not the converter. The
+reference input inp is VCM through 1 kOhm onto a kit MIM of the size of X's
+mirror. The other input is X, driven from a pwl source through 4.3 kOhm onto
+17 C0 = 0.585 pF, the array's capacitance on X. In the converter both inputs
+float on about 0.6 pF (X behind the array, xr behind the replica of the X
+reset), so that the latch's kickback is common mode there. The kick must meet
+equal impedances, so the bench drives both inputs alike. A mixed version, with
+xr floating and X driven, fails (section 7). The converter benches (convert,
+sine) judge the real pair, and comparator_float judges both inputs floating
+(section 9).
+
+X's resistor sets X's time constant. The preamplifier's own input, its part of
+pX, adds 66 to 69 fF small-signal over the corners, so tau_X = 4.3 kOhm x
+0.653 pF = 2.8 ns. That is the drivers' settling budget (0.05 LSB from 64 LSB
+in 20 ns), and the figure is therefore the preamplifier in cascade with the
+drivers, as design review R4 asks.
+
+The latch evaluates while CLK is high. X changes at CLK falling and is decided
+at the next CLK rising, as in a conversion. The deck lists the sixteen inputs
+as x = X - VCM in LSB (4.6875 mV), one a decision. Each small input of 0.25
+LSB follows a full saturation of 64 LSB, on its own side at k = 1 and 9 and on
+the other side at k = 5 and 13, and is then held for two more decisions. The
+right decision is cmp = 1 when x < 0, which keeps the trial bit when X < VCM
+(QUARC architecture, section 2). Each decision is read in the middle of the
+CLK-low half after it.
+
+The recovery residual is taken at the strobe, the CLK pin's rising crossing of
+vdd/2. The bench reads the preamplifier's differential output there at k = 1,
+5, 9 and 13 and subtracts its value two decisions later with the same input (k
+= 3, 7, 11 and 15), by which time it has settled. The difference, divided by
+the in-circuit gain, is the residual in LSB at the input. The in-circuit gain
+comes from those settled values at +0.25 and -0.25 LSB (vd = -G x).
+
+comp_recovery_lsb is the largest magnitude of the four residuals, comp_errors
+counts the wrong decisions of 16, and comp_gain is the in-circuit gain at the
+strobe. comp_x_lsb is X's own distance from its settled value at the same
+strobes. It is the drivers' share of the residual and is printed for
+information.
+
+### 12.8 benches/blocks/drivers.sp
+
+The drivers bench settles the array through the drivers and measures their
+power. The drivers carry their loads from the converter. These are cdac_core
+(the array and the top-plate resets) and the sampler, whose switch junctions
+sit on the bottom plates and which opens only while drv_en is low. X also
+carries its next stages. The preamplifier's gate is part of pX and xr is its
+reference input. The drivers have their own supply source, so that the power
+figure is theirs alone.
+
+The register's outputs come from pwl sources with the register's 1 ns edges,
+each through the register's buffer (QUARC architecture, section 4). After a
+park the bench samples VIN (0.6 V) once and then makes six code steps, each
+held 150 ns from 125 ns on. The first step takes the sampled plates to
+1000_0000. The next two cross the mid-scale carry both ways (0111_1111, then
+1000_0000). After a step to 1111_1111 the last two cross full scale both ways
+(0000_0000, then 1111_1111). From 1000 to 2000 ns two conversions follow at
+the register's timing (CLK 20 MHz, 2 MS/s), with the trial codes of results
+1011_0101 and 0100_1010.
+
+Each step's edge is the time at which the register's source crosses vdd/2.
+drv_err_lsb is the worst of |X(edge + 20 ns) - X(edge + 145 ns)| over the six
+steps, in LSB. drv_settle_ns is the worst time from the edge until X stays
+within 0.05 LSB of its final value. Both figures are taken on X, so they hold
+the preamplifier's slow recovery on X after a full-scale step as well as the
+drivers' own settling (section 8).
+
+drv_uw is the drivers' average power from their own VDDA over the two
+conversions. drv_vref_uw is the average power from VREF, its source and its 50
+Ohm, over the same time.
+
+### 12.9 benches/blocks/latch.sp
+
+The latch bench judges the latch alone on decisions of 1 mV, their reads,
+their delay and the latch's power. Each input comes from a source through 30
+kOhm, the preamplifier's output resistance (R_L || r_o), at a common mode cml.
+Each side sits 0.5 mV from cml, so the difference is 1 mV. It changes sign at
+each CLK falling edge (1 ns edges) and is decided at the next rising edge. The
+decisions at 50, 100, 150, 200 and 250 ns see -1, +1, -1, +1 and -1 mV, and
+the right cmp is 0, 1, 0, 1 and 0. cmp carries an estimated 5 fF of wire to
+the register's input.
+
+Each decision is read in the middle of the CLK-low half after it, 38 ns after
+the rising edge (88, 138, ... ns). There the StrongARM sits in its reset
+state, and only the NOR SR latch holds the decision (design review R3).
+
+The bench runs three times, at cml = 0.40, 0.60 and 0.76 V, the preamplifier's
+output levels at ss_cold, tt and ff_hot (preamp_blk). The 0.60 V run comes
+last, and the power is taken from it.
+
+latch_read_ok counts the right reads, 15 in all (5 a run). latch_glitches
+counts the crossings of vdd/2 by cmp beyond the expected ones. The count
+starts at 60 ns, after the first decision, which serves as a warm-up, and four
+crossings a run are expected. latch_delay_ns is the worst delay from the CLK
+pin's rising crossing of vdd/2 to cmp's crossing of vdd/2, over the four
+decisions that move cmp, in all three runs. latch_uw is the power of the latch
+and its clock buffer from VDDA, averaged over 100 to 300 ns (four clock
+periods at 20 MHz) at cml = 0.60 V.
+
+### 12.10 benches/blocks/order.sp
+
+The order bench checks break-before-make between the drivers, the top-plate
+resets and the sampler. It holds the sampler, the drivers and cdac_core, with
+X's next stages on X as in the drivers bench (section 12.8). It runs eight
+windows of 200 ns, each one sampling phase at the architecture's timing (QUARC
+architecture, section 3), with h1, h2, h4 and h5 at 25, 50, 100 and 125 ns
+into the window. The held code alternates between 1111_1111 and 0000_0000, so
+that every driver's PMOS and NMOS are each released once a case.
+
+The register's six edges in a window carry up to 3 ns of skew. 3 ns is also
+the bound that the register's timing constraints put on these outputs (section
+11). The edges are RST_TOP rising at h1 (r1), DRV_EN falling and SAMP rising
+at h2 (d2, s2), RST_TOP and SAMP falling at h4 (r4, s4) and DRV_EN rising at
+h5 (d5). Each case takes two windows, one for each held code. The four cases
+skew the edges as follows (ns).
+
+| windows | case | r1 | d2 | s2 | r4 | s4 | d5 |
+|---|---|---|---|---|---|---|---|
+| 0, 1 | nominal | 0 | 0 | 0 | 0 | 0 | 0 |
+| 2, 3 | named worst | 0 | +3 | 0 | +3 | 0 | 0 |
+| 4, 5 | skew one way | +3 | -3 | +3 | -3 | +3 | -3 |
+| 6, 7 | skew the other way | -3 | +3 | -3 | +3 | -3 | -3 |
+
+In the named worst case drv_en falls 3 ns after samp rises, and rst_top falls
+3 ns after samp falls.
+
+Each device is judged at its own gate, 10 % of vdd from the rail that turns it
+off. A driver is on while any of its output gates is on, a PMOS gate pg below
+0.9 vdd or an NMOS gate ng or the bpt pull-down's en above 0.1 vdd. The
+sampler is on while onb is below 0.9 vdd or on is above 0.1 vdd. The top-plate
+resets are on while rst_top is above 0.1 vdd or either rstb is below 0.9 vdd.
+
+Each margin is the minimum over the windows, in ns.
+margin_drv_off_to_samp_on_ns is the sampler's first time on less the drivers'
+last time on, at h2. margin_top_off_to_samp_off_ns is the sampler's last time
+on less the resets' last time on, at h4. margin_samp_off_to_drv_on_ns is the
+drivers' first time on less the sampler's last time on, at h5.
+order_violations counts the windows where a margin is not positive or where
+the sampler is not on 5 ns before h4, and one more if the sampler and any
+driver are on at the same time point. The margins that the sampler's interlock
+gives are in section 7.
+
+### 12.11 benches/blocks/preamp.sp
+
+The preamplifier bench measures the preamplifier alone for gain, output level,
+offset and supply current. Its load is its next stage, the latch, clocked at
+20 MHz. inp is VCM through 1 kOhm, as in the converter, and inn (X in the
+converter) comes from a source through 1 kOhm. The preamplifier has its own
+supply source, so the current is its own.
+
+Gain, output level and offset come from a DC sweep of inn over vcm +- 2 mV,
+with the clock low and the latch in reset. pa_gain is -(d(outp - outn)/d(inn))
+from the sweep's ends. pa_out_v is (outp + outn)/2 at inn = vcm. pa_offset_mv
+is the input-referred offset, the value of X - VCM at which outp = outn. It is
+found from the output at inn = vcm over the gain, reads 0 in the nominal
+circuit, and mismatch samples give its spread.
+
+pa_ua is the preamplifier's supply current averaged over four clock periods of
+a transient with inn = vcm + 1 mV, after 100 ns of start.
+
+### 12.12 benches/blocks/preamp_noise.sp
+
+The noise bench estimates the preamplifier's input-referred noise with .noise.
+The preamplifier is loaded by the latch with CLK low. That is the latch's
+reset state, so the latch's input gates load the preamplifier as they do
+between strobes. inp is VCM through 1 kOhm, and inn comes from a source
+through 1 kOhm. Both sit at vcm. The two source resistors stand for outside
+sources and are made noiseless, so the figure is the preamplifier's own.
+
+The output noise v(pa_p, pa_n) is integrated from 1 kHz to 10 GHz and divided
+by the low-frequency gain from inn to the output. 1/f noise below 1 kHz moves
+far more slowly than a conversion and acts as offset, so it is left out. The
+figure is an estimate, with the limits that section 10 names.
+
+pa_noise_uv is the input-referred rms noise. pa_noise_rl_pct is the share of
+the output noise power that comes from the two res_high_po loads. It is
+printed to show that the poly resistors make noise.
+
+### 12.13 benches/blocks/sampler.sp
+
+The sampler bench measures how the bottom-plate sampler tracks VIN into the
+array. The sampler carries its loads, cdac_core (the array and both top-plate
+resets) and the drivers, whose output junctions sit on the plates. X carries
+its next stages as in the drivers bench (section 12.8). VIN comes from its
+source through 1 kOhm, and a DC source in series with it carries the AC part
+for the small-signal sweep. The sampler has its own supply source.
+
+The transient runs five conversions of 500 ns at the register's nominal timing
+(QUARC architecture, section 3), with the register's outputs made as in the
+drivers bench. Only the final code is set, at h5. Trial codes are left out,
+because the next tracking phase sees only the rail levels that the previous
+code leaves on the plates. VIN changes 20 ns before a conversion starts. The
+five conversions start from these inputs and plates.
+
+| conversion | VIN | plates before tracking |
+|---|---|---|
+| conv0 | 0 | parked |
+| conv1 | 1.2 V, a full-scale step up | 0 |
+| conv2 | 0, a full-scale step down | 1.2 V |
+| conv3 | 0.9 V, the switches' weakest input | 0 |
+| conv4 | 0.9 V | 1.2 V |
+
+The errors are read at the sampling instants of conv1 to conv4. The bench
+takes each at the start of the register's rst_top edge at h4. There the resets
+are still fully on, before the reset edge's feedthrough and injection, which
+are the top-plate switch's figures. The bench checks that the core's rst_top,
+behind its buffer, is still at its rail there.
+
+samp_err_lsb is the worst input-referred error of the sampled charges, in LSB.
+It is (dQx + dQy/16)/16 from the charge equations (QUARC architecture, section
+2), with every unit's, the bridge's and chi's charge taken against its ideal.
+samp_plate_err_lsb is the worst distance of a bottom plate, or of the vin
+node, from the VIN source at the same instants. samp_topx_err_lsb is X's
+distance from the VCM source there. It is the top-plate reset's share and is
+printed for information.
+
+The small-signal sweep runs parked, with the sampler on and the top plates at
+vcm, at each VIN from 0 to 1.2 V in 25 mV steps. The -3 dB point of a trace is
+the first frequency where its gain falls below 1/sqrt(2). The plate voltages
+bp7, bp4 and bpt give the sampler's own tau, tau_VIN of design review R2.
+samp_tau_ns is the worst of them over VIN, and samp_tau_at_v is the VIN of
+that worst case. Plate less top plate (bp7 - x, bp3 - y) gives the sampled
+charge's tau. That is the whole loop with the top-plate resets and the VCM
+source's 1 kOhm, and samp_tau_charge_ns is its worst over VIN.
+
+samp_ron_max_kohm is the on-resistance of the nine gates in parallel, the "TG"
+of design review R2. A second sampler instance is parked on (samp high, drv_en
+low) with its nine plates tied through a 0 V sensor to vin + 1 mV. A DC sweep
+biases it at each VIN over 0 to 1.2 V, and the figure is the worst. samp_uw is
+the sampler's own VDDA power over four conversions from conv0's h5, at 2 MS/s.
+
+### 12.14 benches/blocks/topsw.sp
+
+The topsw bench measures the two top-plate resets of cdac_core alone, the Y
+reset (minimum, w = 0.42) and the X reset (w = 3). Each has its VCM terminal
+fed through the bench's 1 kOhm and its top-plate terminal forced by a source
+through 1 kOhm.
+
+The on-resistance is the voltage across the switch over its current. It is
+taken at 0.03 and 1.17 V, the ends of X's range in the charge equations (QUARC
+architecture, section 2), for both switches, and at vcm. ron_y_kohm and
+ron_x_kohm are the worst over those points. With rst low the off current is
+taken with 0.6 V across each switch, both signs. ioff_pa is the largest
+magnitude over both switches and both signs.
+
+leak_lsb is the input-referred error that each switch's worst off current
+integrates over a conversion's 400 ns of floating top plates, in LSB. It is
+the larger of X's and Y's figures, and it is judged against the leakage line
+of design review R5 (QUARC architecture, section 5). X holds 17 units plus the
+preamplifier, about 19 C0, and an error on X reaches the input times
+16.875/16. Charge lost from Y (32 C0) reaches X through the 2-unit bridge as
+2/16.875 of Y's change. The same charge therefore costs on Y 2/32 of what it
+costs on X, times 19/16.875.
+
+### 12.15 benches/blocks/topsw_cap.sp
+
+The bench measures the capacitance on tp of the top-plate resets as drawn and
+extracted, the Y reset (cell topsw, w = 0.42) and the X reset (cell topsw_w3,
+w = 3). rst is low, so both switches are off, and each VCM terminal is fed
+through the bench's 1 kOhm. Each tp is driven through 1 kOhm by a source at a
+DC bias with a 1 V AC part. At 10 MHz the small-signal current into tp over
+tp's voltage is j*2*pi*f*C, so C = Im(i/v(tp))/(2*pi*f). The other terminals
+are DC sources, so C is everything from tp to a fixed node. That is the drain
+junctions, gate overlaps and wiring of the cell, the part of pY (and of pX)
+that the reset brings.
+
+The bench takes C at three biases. These are VCM, where tp is reset, and the
+low and high ends of each top plate's range (QUARC architecture, section 2).
+ctp_y_ff and ctp_x_ff are the capacitance on tp at VCM, in fF. ctp_y_min_ff
+and ctp_y_max_ff are the least and largest on Y's tp over Y's range, and
+ctp_x_max_ff is the largest on X's tp over X's range. py_c0 is ctp_y_max_ff in
+units of C0 (section 1). A capacitance that is not positive voids the run, and
+no figure is printed for it. Section 6 gives the Y reset's figure at tt.
+
+### 12.16 benches/blocks/register_smoke.sp
+
+The smoke bench runs the register alone, the way the converter decks run it.
+rtl/sar.sv runs in d_cosim, and its outputs pass dac_bridge and the kit's
+buf_2 on VDDD (QUARC architecture, section 4). The register converts two
+codes back to back and then parks. An ideal comparator stands in for the
+macro. A B-source weighs the buffered trial bits b7..b0 as a code, so it
+sees the bits as the drivers would see them, and compares that code with a
+DC input code. A D flip-flop clocked on CLK rising holds the decision until
+the next rising edge, as the StrongARM and its NOR SR latch do (QUARC
+architecture, section 3). CMP is 1, which keeps the trial bit, when the
+trial code is at or below the input code. For an input inside that code this
+is the case X < VCM, the macro's own rule (QUARC architecture, section 2).
+
+The capacitors on the register's outputs stand for the macro's inputs. They
+are the gates and wiring of the sampler's and the drivers' first stages, a
+few um of gate each, and the comment beside each capacitor names its gates.
+
+The schedule puts both conversions and the park inside 1200 ns. CLK rises at
+10.5 ns + k x 50 ns. rst_n is low until 80 ns and START rises at 90 ns, so
+the rising edge at 110.5 ns is h2 of conversion 1. Conversion 1 converts
+code 165 (1010_0101), and its EOC rises at its h1, 585.5 ns. Conversion 2
+starts at 610.5 ns and converts code 60 (0011_1100). Its input code changes
+at 620 ns, while it tracks. START falls at 700 ns, in the middle of
+conversion 2, so the register finishes that conversion, posts EOC at 1085.5
+ns and parks with RST_TOP and RST_Y at 1 and DRV_EN and SAMP at 0. The deck
+reads DOUT at 600 ns and 1190 ns, each after an EOC.
+
+A working register therefore prints reg_dout_first = 165 (DOUT after the
+first EOC), reg_dout = 60 (DOUT at the end, the second conversion's code),
+reg_eoc_count = 2 (rising EOC edges over the run) and reg_parked = 1
+(RST_TOP and RST_Y high, DRV_EN and SAMP low at the end). These are the
+values that the schedule implies. No run of the bench is quoted here.
+
+The deck prints no figure unless the register ran. SAMP must rise twice,
+once a conversion. If it does not, d_cosim could not load the library or the
+run stopped early, and a failed d_cosim load does not stop an ngspice run
+(section 7). RST_Y must also fall twice, which shows that the Y reset opened
+in each conversion (section 2 gives the reason for Y's own reset).
+
+### 12.17 benches/include/register.sp
+
+sar_reg runs rtl/sar.sv in ngspice's d_cosim from build/rtl/sar_cosim.so,
+which `make` builds with Verilator from the wrapper of QUARC architecture,
+section 4. signoff runs each deck in its own folder, so the model line gives
+the library's path from $ROOT, the project's root. signoff writes the root
+in when it runs the deck.
+
+The analog side, with the input and output bridges and the output buffers,
+is sar_io in benches/include/register_io.sp. The three register wrappers
+(register.sp, register_search.sp and register_tsearch.sp) share it, and each
+adds only its own d_cosim instance. Decks include register_io.sp beside the
+wrapper that they use. The search wrappers build the register and the
+bench's search into one library, because two d_cosim libraries in one run
+crash (section 7). The outputs that drive the macro leave through the kit's
+buf_2 on vddd, the register's own output stage. DOUT and EOC go to the bench
+through dac_bridge alone.
+
+The node lists of the d_cosim instance must follow the order of the
+wrapper's vectors, din[3:0] for the inputs and dout_v[20:0] for the outputs,
+because d_cosim takes the first node of a list as the vector's MSB. A list
+out of step with the library moves every output after the mismatch. Section
+7 records that failure for scratch decks that listed one output too few.
+
+Verilator starts every flip-flop of rtl/sar.sv at 0. That is the reset
+state, in which the register is parked (its levels are given in
+section 12.16). Decks hold rst_n low over at least one clock cycle.
+
+### 12.18 tools/gen_benches.py
+
+The generator writes two kinds of deck. The CDAC linearity decks are dnl,
+carries, the drawn core's core_carries and the model bench's levels. The
+whole-converter decks are convert, sine, offset, gain and transitions.
+
+The linearity decks hold the whole macro (sampler, drivers, cdac_core,
+preamplifier and latch, each loaded by the next) with the clock held low.
+Piecewise-linear sources stand in for the register and reach the macro
+through the kit's buf_2 on VDDD, the register's own output stage. The codes
+run in windows. Each window resets the top plates for 75 ns while the
+drivers hold its first code, then steps to a new code every 25 ns, the time
+each trial gives the drivers, the array and the preamplifier to settle
+(QUARC architecture, section 3). So no window floats the top plates longer
+than a conversion does, which design review R5 asks of the dnl bench to keep
+the top plates' leakage within its budget line. By hand arithmetic, the
+longest window has 17 codes and floats the plates for 17 x 25 = 425 ns, as
+long as X floats in a conversion from h4 to the next h1. The decks write the
+waveforms that tools/quarc_meas.py turns into DNL figures.
+
+The drawn core's own configuration (signoff/cdac_core.toml) has cdac_core as
+its only cell, from its extracted layout. Its deck, core_carries, includes
+the other blocks from their schematics as the core's surroundings. There the
+register's stand-ins drive the macro through 50 Ohm, the register's output
+resistance, with no kit buffer. Those includes use ../blocks/ paths, because
+signoff resolves an include against the deck's folder first (section 7). The
+levels deck is written without the kit's header and cells, which the model
+bench adds (section 10).
+
+The whole-converter decks run the macro with the register in d_cosim on a
+20 MHz clock. START is held high from reset, so the register converts back
+to back, one conversion every 500 ns. The first rising clock edge after
+reset is h2 of the first conversion, so the first sampling instant (h4)
+falls one clock later. The register posts every EOC (QUARC architecture,
+section 3), so the generator counts no suppressed conversion. Convert's
+sixteen inputs and their order are those of QUARC architecture, section 6.
+Convert also saves Y, whose range is one of its figures, and a set of
+columns for the datasheet's conversion plot, which tools/datasheet.py draws.
+Those are X, its mirror xr (the preamplifier's reference input), CLK, CMP,
+the register's control outputs and the trial code b7..b0 as the macro gets
+it, after the buffers. tools/quarc_meas.py reads none of the plot's columns.
+
+Offset and gain have no input source. Their input comes from
+benches/include/search.sv, bench equipment built into one d_cosim library
+with the register (section 7 gives the reason). Offset bisects transition 1
+in eight steps over the window of QUARC architecture, section 6. Gain then
+bisects transition 255 in eight more steps over 255 LSB - 80 mV to
+255 LSB + 80 mV. The search sets the next input at each EOC, 75 ns before
+the next sampling instant. The transitions deck takes its input the same
+way, from benches/include/tsearch.sv, with the bisections of section 9. It
+is too long for CI, so `make transitions` runs it with the dnl bench and
+compares the two.
+
+### 12.19 flow/config.mk
+
+The register is timed at the kit's slow and fast Liberty of sky130_fd_sc_hd,
+the two corners that section 11 names. Both lie beyond the supply range of
+1.7 to 1.9 V (QUARC specification, "The blocks"). The slow corner is hot and
+low, 100 C and 1.60 V, below the macro's 1.7 V as a margin. The fast corner
+is cold and high, -40 C and 1.95 V, above the macro's 1.9 V, where the hold
+paths are shortest. Every OpenROAD step loads both corners and repairs at
+both.
+
+The register is about 30 flip-flops and their gates, a small core. The
+floorplan spreads it out so that the router has room, with no congestion and
+no detour on the clock. Section 11 gives the history of the 4 um margin
+between core and die.
+
+### 12.20 model/quarc_params.py
+
+The model's parameters stand in one JSON file a corner. The model bench
+(benches/model/run.py) writes the file from block runs at that corner
+(section 10), and model/quarc.py reads it. Every key is required and no
+other is accepted. A file that fails a check raises ParamError and never
+gives a figure.
+
+The file's keys and their units are these.
+
+| key | holds |
+|---|---|
+| corner | the corner's name (text) |
+| vref, vcm, vdd | V |
+| temp_c | degrees C |
+| c0_f | one unit's capacitance at the corner (F) |
+| unit_w_um, unit_l_um | the unit's drawn plate (um) |
+| mim_dw_um | the plate's edge growth (um), the kit's value of section 1 |
+| mim_sigma_pct_um | the kit's MIM mismatch, so that a unit's sigma is this % over sqrt((w + dw)(l + dw)), as in section 1 |
+| cmatrix_f | pair capacitances in F, keyed "a\|b", among x, xr, y, the bottom plates bp7..bp0 and bpt, and fixed nodes (every other name) |
+| groups | where the MIM units sit, each group with name, top, bottom and units |
+| fixed_v_sample | the voltage of every fixed node while sampling |
+| fixed_v_convert | the voltages of the same nodes while converting (vssa among them) |
+| y_dc_f | pairs [V, dC] with V rising, Y's capacitance to fixed nodes at Y = V less its value at VCM (F), linear between points and constant beyond them |
+| leak_a | for each of x, y and xr, pairs [V, I], the current into the node at V (A) with the switches off, linear between points and constant beyond them |
+| t_decide_s | 8 rising times from the sampling instant to each trial's decision |
+| comparator | offset_v and noise_v_rms at the comparator's input (x - xr) |
+| ktc | true for kT/C of the sampled charge on x, y and xr (seeded draws) |
+
+### 12.21 tests/test_model.py
+
+The tests hold model/quarc.py to known answers in endpoint LSB, worked out
+by hand from the charge equations (QUARC architecture, section 2). No test
+has mismatch or noise unless it names them. Each tolerance is tight enough
+to catch a factor of 2 or a swapped sign. The functions that pick a worst
+case are tried with their inputs in both orders. Section 10 lists the
+answers and the files that must fail.
+
+In C0 units the ideal array has X at 8 4 2 1, the bridge at 2, and Y at
+8 4 2 1 with the terminating unit and chi's 14. An LSB-side unit then weighs
+r = Cb/(30 + Cb + pY) of an MSB unit, and a carry step (16k - 1 to 16k)
+weighs 1 - 15 r. From transition 1 to transition 255 there are 254 steps,
+239 inside groups and 15 at carries. The endpoint LSB is therefore
+(239 r + 15 (1 - 15 r))/254, and a carry's DNL is its step over that LSB,
+less 1. One unit of pY, 0.01 C0 on the bridge and chi of 13 units each
+change only r. The value of r and the answer for each case stand beside its
+test.
+
+A coupling of 0.01 C0 from X to bp3 adds 0.01 to b3's weight, which becomes
+8/16 + 0.01. b3 rises inside every group, at 16k + 8, where the step grows,
+and falls at every carry, where the step shrinks to 1/16 - 0.01. The test
+therefore expects a negative DNL at every carry and a positive one inside
+the groups. The same coupling to bp4 makes b4 weigh 1.01. Carries where b4
+goes from 0 to 1 then read positive and carries where it goes from 1 to 0
+read negative, which is why that test expects both signs.
+
+With the comparator's offset v, X's charge is
+(16.875 + pX) x = S_M + S_L/16 - 16 VIN, so a decision at x = v moves every
+transition by -v (16.875 + pX)/16. The offset test reads transitions 1, 128
+and 255. Whether a code is 128 or above is trial 1's decision alone.
