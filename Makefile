@@ -36,7 +36,7 @@ CROSS_HIDE     := rt vs s_y vn qs x20 xf qd qr son
 # at most two simulations at once (the machine is shared)
 CROSS_JOBS     := 2
 
-.PHONY: all layout plots logic test convert topsw-layout crossings corners cross-runs transitions model model-agreement datasheet flow clean help
+.PHONY: all layout plots logic test convert slow-clock topsw-layout crossings corners cross-runs transitions model model-agreement datasheet flow clean help
 
 # --- the drawn core and the d_cosim libraries ---------------------------------
 CORE_GDS       := build/layout/cdac_core.gds
@@ -95,6 +95,17 @@ test: logic
 
 convert: all
 	signoff sim signoff/quarc.toml convert --corner tt
+
+# convert at slower clocks, ff_hot (design review R17): one thread a clock
+SLOW_TCLK      ?= 5e-07 1e-06 2e-06
+SLOW_OUT       := build/slow_clock
+slow-clock: all
+	@for tc in $(SLOW_TCLK); do \
+		signoff sim signoff/quarc.toml convert_slow --corner ff_hot --at tclk=$$tc -j 1 \
+			--out $(SLOW_OUT)/$$tc > $(SLOW_OUT)-$$tc.log 2>&1 & \
+	done; wait; \
+	for tc in $(SLOW_TCLK); do grep -E "^convert_slow|^quarc_meas" $(SLOW_OUT)-$$tc.log \
+		|| { echo "slow-clock: no figures at tclk=$$tc"; exit 1; }; done
 
 flow:
 	sh flow/run
@@ -185,6 +196,7 @@ help:
 	@echo "make logic            the register's self-checking bench in Icarus"
 	@echo "make test             the measurement code's tests and the logic bench"
 	@echo "make convert          the whole converter at tt, sixteen DC inputs (signoff sim)"
+	@echo "make slow-clock       convert at ff_hot at the clock periods SLOW_TCLK (long)"
 	@echo "make flow             the register through the stock OpenROAD flow, about 1.5 min"
 	@echo "make topsw-layout     topsw drawn at w = 0.42 and 3, layout/topsw_check.toml run"
 	@echo "make crossings        block benches and convert at the crossings, then the table"

@@ -82,11 +82,12 @@ rbuf_b0 p_b0 b0 50
 
 * --- macro --------------------------------------------------------------------
 * one reset signal for both top plates: no sampling happens here
-xq vin vref vcm clk samp rst_top rst_top drv_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdda 0 quarc
+xq vin vref vcm clk vdda samp rst_top rst_top drv_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdda 0 quarc
 
 * --- analysis -----------------------------------------------------------------
 * waveforms for tools/quarc_meas.py carries (carries.dat)
-.tran 0.1n 2030n
+* steps up to 0.5 ns: X is read settled (design notes, section 13.8)
+.tran 0.1n 2030n 0 0.5n
 .control
 set num_threads=1
 set wr_singlescale

@@ -23,10 +23,10 @@ rclk  clks  clk  50 $ the clock source's resistance
 * --- register -----------------------------------------------------------------
 vrstn rst_n 0 pwl(0 0 60n 0 61n {vdd})
 vstart start 0 {vdd} $ START high: back to back from reset
-xreg clk rst_n start cmp samp rst_top rst_y drv_en b7 b6 b5 b4 b3 b2 b1 b0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc vins vddd 0 sar_reg_search
+xreg clk rst_n start cmp en samp rst_top rst_y drv_en b7 b6 b5 b4 b3 b2 b1 b0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc vins vddd 0 sar_reg_search
 
 * --- macro --------------------------------------------------------------------
-xq vin vref vcm clk samp rst_top rst_y drv_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdda 0 quarc
+xq vin vref vcm clk en samp rst_top rst_y drv_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdda 0 quarc
 
 * --- analysis -----------------------------------------------------------------
 * waveforms for tools/quarc_meas.py offset (offset.dat)

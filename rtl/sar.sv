@@ -7,6 +7,7 @@ module sar (
     input  logic       rst_n,    // asynchronous reset, active low
     input  logic       start,    // convert back to back while high
     input  logic       cmp,      // 1: X < VCM, keep the trial bit
+    output logic       en,       // comparator on: h2 of a frame to the h2 after its last h1
     output logic       samp,     // sampler on (h2 to h4)
     output logic       rst_top,  // top plates to VCM (h1 to h4, and parked)
     output logic       rst_y,    // Y top plate to VCM (h1 to h3, and parked)
@@ -119,6 +120,9 @@ module sar (
   // RST_TOP and DRV_EN move on both edges: each is the XOR of a rising- and a
   // falling-edge flop, which never change at the same edge, so the gate makes
   // one clean transition an edge. RST_Y inverts a flop to reset high.
+  // EN is the frame flag itself: it rises at the h2 that begins a frame and
+  // falls at the h2 that parks, after the latch's last decision at h0.
+  assign en      = run_q;
   assign samp    = samp_q;
   assign rst_top = !(rt_p_q ^ rt_n_q);
   assign rst_y   = !yo_q;

@@ -5,9 +5,9 @@
 // vlnggen orders ports its own way: one input and one output vector only
 module sar_cosim (
     input  logic [3:0]  din,     // {start, rst_n, cmp, clk}
-    output logic [20:0] dout_v
+    output logic [21:0] dout_v
 );
-  logic       samp, rst_top, rst_y, drv_en, eoc;
+  logic       en, samp, rst_top, rst_y, drv_en, eoc;
   logic [7:0] b, dout;
 
   sar u_sar (
@@ -15,6 +15,7 @@ module sar_cosim (
       .cmp    (din[1]),
       .rst_n  (din[2]),
       .start  (din[3]),
+      .en     (en),
       .samp   (samp),
       .rst_top(rst_top),
       .rst_y  (rst_y),
@@ -26,5 +27,5 @@ module sar_cosim (
 
   // d_cosim maps an instance list's k-th node to bit msb - k, so
   // benches/include/register.sp lists both vectors MSB first
-  assign dout_v = {eoc, dout, b, drv_en, rst_y, rst_top, samp};
+  assign dout_v = {en, eoc, dout, b, drv_en, rst_y, rst_top, samp};
 endmodule

@@ -369,7 +369,7 @@ class DnlInl(unittest.TestCase):
         return qm.read_table(p)
 
     def test_known_dnl_and_inl(self):
-        d, inl, closure = ds.dnl_inl(self.table(), 1.8)
+        d, inl, large = ds.dnl_inl(self.table(), 1.8)
         self.assertEqual(d.size, 255)
         self.assertAlmostEqual(d[128 - 1], 0.25, places=6)     # d[k-1]: transition k
         self.assertAlmostEqual(d[192 - 1], -0.25, places=6)
@@ -377,19 +377,24 @@ class DnlInl(unittest.TestCase):
         self.assertAlmostEqual(d[96 - 1], 0.10, places=6)
         self.assertAlmostEqual(float(np.max(np.abs(np.delete(d, [63, 95, 127, 191])))), 0, places=6)
         np.testing.assert_allclose(inl, inl_profile(), atol=1e-6)
-        self.assertAlmostEqual(closure, 0, places=6)
+        self.assertAlmostEqual(large, 0, places=6)
 
-    def test_endpoint_inl_when_the_direct_step_is_larger(self):
-        # the direct 0 -> 255 step 1 % larger than the unit steps' sum:
-        # quarc_meas's DNL all read lower by the same factor; the running
-        # sum closes at 255/1.01 - 255, and the endpoint INL is the profile
-        d, inl, closure = ds.dnl_inl(self.table(0.01), 1.8)
-        self.assertAlmostEqual(d[128 - 1], 1.25 / 1.01 - 1, places=6)
-        self.assertAlmostEqual(d[10], 1 / 1.01 - 1, places=6)
-        self.assertAlmostEqual(closure, 255 / 1.01 - 255, places=5)
+    def test_direct_step_larger_moves_no_dnl(self):
+        # the direct 0 -> 255 step 1 % larger than the unit steps' sum: the DNL
+        # against the mean unit step stays the profile's, and the direct step
+        # reads 2.55 LSB over 255
+        d, inl, large = ds.dnl_inl(self.table(0.01), 1.8)
+        self.assertAlmostEqual(d[128 - 1], 0.25, places=6)
+        self.assertAlmostEqual(d[10], 0, places=6)
+        self.assertAlmostEqual(large, 2.55, places=5)
         np.testing.assert_allclose(inl, inl_profile(), atol=1e-6)
         self.assertEqual(inl[0], 0)
         self.assertAlmostEqual(inl[255], 0, places=9)
+
+    def test_direct_step_smaller_reads_negative(self):
+        d, inl, large = ds.dnl_inl(self.table(-0.01), 1.8)
+        self.assertAlmostEqual(d[192 - 1], -0.25, places=6)
+        self.assertAlmostEqual(large, -2.55, places=5)
 
     def test_missing_transitions_fail(self):
         t = self.table()

@@ -167,6 +167,8 @@ class Conversions(unittest.TestCase):
         figs = qm.figures("convert", conversion_table(list(zip(vins, range(16)))), VDD, VREF)
         # 90 + 20 + |-10| uW: a sinking source counts by its magnitude
         self.assertAlmostEqual(figs["power_uw"], 120.0, delta=0.6)
+        # 120 uW over the 500 ns between EOCs
+        self.assertAlmostEqual(figs["energy_pj"], 60.0, delta=0.3)
         self.assertAlmostEqual(figs["y_min_v"], 0.4, places=3)
         self.assertAlmostEqual(figs["y_max_v"], 0.6, places=3)
 
@@ -192,6 +194,68 @@ class Conversions(unittest.TestCase):
         tab = conversion_table([(0.3, 64)] * 15)
         with self.assertRaises(qm.MeasureError):
             qm.figures("convert", tab, VDD, VREF)
+
+
+def park_table(parks, i_vdda=40e-9, i_vref=-5e-9, dt=5e-9):
+    """EN high 1 us, then low for each park in turn with 1 us of EN high between;
+    CLK at 20 MHz throughout. VDDA draws i_vdda parked plus a clock-coupled
+    square wave of zero mean; 10 uA while EN is high. VREF draws i_vref parked."""
+    total = 1e-6 + sum(p + 1e-6 for p in parks)
+    t = np.arange(0, total + dt / 2, dt)
+    en = np.full(t.size, VDD)
+    t0 = 1e-6
+    for p in parks:
+        en[(t >= t0) & (t < t0 + p)] = 0
+        t0 += p + 1e-6
+    clk = np.where((t % 50e-9) < 25e-9, VDD, 0.0)
+    iv = np.where(en > 0, 10e-6, i_vdda + 30e-9 * np.where(clk > 0, 1.0, -1.0))
+    ir = np.where(en > 0, 1e-6, i_vref)
+    return {"time": t, "en": en, "clk": clk, "i_vdda": iv, "i_vref": ir}
+
+
+class Parked(unittest.TestCase):
+    def test_mean_value_known_answer(self):
+        t = np.linspace(0, 1e-6, 1001)
+        tab = {"time": t, "a": np.where(t < 0.5e-6, 1.0, 3.0)}
+        self.assertAlmostEqual(qm.mean_value(tab, "a", 0.25e-6, 0.75e-6), 2.0, places=2)
+        with self.assertRaises(qm.MeasureError):
+            qm.mean_value(tab, "a", 0.5e-6, 2e-6)
+
+    def test_known_current_over_whole_cycles(self):
+        total, each = qm.parked_current(park_table([4e-6]), VDD)
+        # 40 nA plus the |-5 nA| that VREF sinks; the clock's square wave averages out
+        self.assertAlmostEqual(total * 1e9, 45.0, delta=0.5)
+        self.assertAlmostEqual(each["i_vdda"] * 1e9, 40.0, delta=0.5)
+        self.assertAlmostEqual(each["i_vref"] * 1e9, -5.0, delta=0.1)
+
+    def test_longest_park_in_either_order(self):
+        for parks in ((0.5e-6, 4e-6), (4e-6, 0.5e-6)):
+            total, _ = qm.parked_current(park_table(parks), VDD)
+            self.assertAlmostEqual(total * 1e9, 45.0, delta=0.5)
+
+    def test_settle_time_left_out(self):
+        # a current that is 1 uA for the first 1.5 us of the park is not averaged in
+        tab = park_table([4e-6])
+        t = tab["time"]
+        tab["i_vdda"] = np.where((t >= 1e-6) & (t < 2.5e-6), 1e-6, tab["i_vdda"])
+        total, _ = qm.parked_current(tab, VDD)
+        self.assertAlmostEqual(total * 1e9, 45.0, delta=0.5)
+
+    def test_short_park_fails(self):
+        with self.assertRaises(qm.MeasureError):
+            qm.parked_current(park_table([1.5e-6]), VDD)
+
+    def test_no_park_fails(self):
+        tab = park_table([4e-6])
+        tab["en"][:] = VDD
+        with self.assertRaises(qm.MeasureError):
+            qm.parked_current(tab, VDD)
+
+    def test_missing_current_fails(self):
+        tab = park_table([4e-6])
+        del tab["i_vref"]
+        with self.assertRaises(qm.MeasureError):
+            qm.parked_current(tab, VDD)
 
 
 class Worst(unittest.TestCase):
@@ -257,6 +321,36 @@ class Dnl(unittest.TestCase):
     def test_no_full_scale_fails(self):
         with self.assertRaises(qm.MeasureError):
             qm.dnl_from_windows(ideal_windows({})[1:])
+
+    def test_by_steps_ignores_the_direct_step(self):
+        # unit steps of 1 + extra; the direct step 2 % over their sum
+        wins = ideal_windows({64: 0.3, 200: -0.1})
+        (c0, x0), (c1, x1) = wins[0]
+        mid, half = (x0 + x1) / 2, (x1 - x0) / 2 * 1.02
+        wins[0] = [(c0, mid - half), (c1, mid + half)]
+        d, large = qm.dnl_by_steps(qm.dnl_from_windows(wins))
+        mean = (255 + 0.3 - 0.1) / 255
+        self.assertAlmostEqual(d[64], 1.3 / mean - 1, places=9)
+        self.assertAlmostEqual(d[200], 0.9 / mean - 1, places=9)
+        self.assertAlmostEqual(d[5], 1 / mean - 1, places=9)
+        self.assertAlmostEqual(sum(d.values()), 0, places=9)
+        self.assertAlmostEqual(large, 255 * 0.02, places=6)
+
+    def test_by_steps_direct_step_short_is_negative(self):
+        wins = ideal_windows({})
+        (c0, x0), (c1, x1) = wins[0]
+        wins[0] = [(c0, x0), (c1, x0 + (x1 - x0) * 0.99)]
+        d, large = qm.dnl_by_steps(qm.dnl_from_windows(wins))
+        self.assertAlmostEqual(large, -2.55, places=6)
+        self.assertAlmostEqual(max(abs(v) for v in d.values()), 0, places=9)
+
+    def test_by_steps_needs_every_transition(self):
+        d = qm.dnl_from_windows(ideal_windows({}))
+        del d[100]
+        with self.assertRaises(qm.MeasureError):
+            qm.dnl_by_steps(d)
+        with self.assertRaises(qm.MeasureError):
+            qm.dnl_by_steps({})
 
     def test_missing_carry_fails(self):
         d = qm.dnl_from_windows(ideal_windows({}))
@@ -548,6 +642,71 @@ class CompareDnl(unittest.TestCase):
                             "compare", "/nonexistent/dnl.dat", p], capture_output=True, text=True, env=env)
         self.assertEqual(r.returncode, 1)
         self.assertNotIn("within", r.stdout)
+
+
+# --- comparator memory ----------------------------------------------------------
+
+FLIPS = "float_flip_first_0 = %s\nfloat_flip_pos_0 = %s\nfloat_flip_neg_0 = %s\n"
+
+
+class Memory(unittest.TestCase):
+    def test_known_spread(self):
+        log = "noise line\n" + FLIPS % ("0.0234", "0.1797", "-0.1328")
+        self.assertAlmostEqual(qm.memory_figure(log)["float_memory_lsb"], 0.3125)
+
+    def test_spread_in_either_order(self):
+        for a, b in ((0.2, -0.1), (-0.1, 0.2)):
+            log = FLIPS % ("0.05", a, b)
+            self.assertAlmostEqual(qm.memory_figure(log)["float_memory_lsb"], 0.3)
+
+    def test_equal_flips_no_memory(self):
+        self.assertEqual(qm.memory_figure(FLIPS % ("-0.164", "-0.164", "-0.164"))["float_memory_lsb"], 0)
+
+    def test_other_tags_not_read(self):
+        log = FLIPS % ("0", "0", "0") + "float_flip_pos_1 = 9\n"
+        self.assertEqual(qm.memory_figure(log)["float_memory_lsb"], 0)
+
+    def test_missing_flip_fails(self):
+        with self.assertRaises(qm.MeasureError):
+            qm.memory_figure("float_flip_first_0 = 0\nfloat_flip_pos_0 = 0\n")
+
+    def test_garbled_flip_fails(self):
+        with self.assertRaises(qm.MeasureError):
+            qm.memory_figure(FLIPS % ("0", "0.1x", "0"))
+
+    def test_twice_printed_fails(self):
+        with self.assertRaises(qm.MeasureError):
+            qm.memory_figure(FLIPS % ("0", "0", "0") + "float_flip_neg_0 = 0.1\n")
+
+    def test_core_flips(self):
+        log = "core_errors = 0\ncore_flip_after192 = -0.0859\ncore_flip_after64 = -0.1328\n"
+        self.assertAlmostEqual(qm.memory_figure(log, "core")["core_memory_lsb"], 0.0469)
+        log = "core_errors = 0\ncore_flip_after192 = -0.1328\ncore_flip_after64 = -0.0859\n"
+        self.assertAlmostEqual(qm.memory_figure(log, "core")["core_memory_lsb"], 0.0469)
+
+    def test_core_missing_flip_fails(self):
+        with self.assertRaises(qm.MeasureError):
+            qm.memory_figure("core_flip_after192 = 0.1\n", "core")
+
+    def test_cli_without_log_fails(self):
+        import subprocess
+        d = tempfile.mkdtemp()
+        r = subprocess.run([sys.executable, gen_path().replace("gen_benches.py", "quarc_meas.py"),
+                            "memory"], capture_output=True, text=True,
+                           env=dict(os.environ, SIGNOFF_DIR=d))
+        self.assertEqual(r.returncode, 1)
+        self.assertNotIn("float_memory_lsb", r.stdout)
+
+    def test_cli_prints_figure(self):
+        import subprocess
+        d = tempfile.mkdtemp()
+        with open(os.path.join(d, "run.log"), "w") as f:
+            f.write(FLIPS % ("0.1", "-0.1", "0"))
+        r = subprocess.run([sys.executable, gen_path().replace("gen_benches.py", "quarc_meas.py"),
+                            "memory"], capture_output=True, text=True,
+                           env=dict(os.environ, SIGNOFF_DIR=d))
+        self.assertEqual(r.returncode, 0)
+        self.assertIn("float_memory_lsb = 0.2", r.stdout)
 
 
 def gen_path():

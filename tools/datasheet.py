@@ -53,10 +53,14 @@ BENCH_VIEWS = {
     "offset": VIEW_EXTRACTED,
     "gain": VIEW_EXTRACTED,
     "transitions": VIEW_EXTRACTED,
+    "modes": VIEW_EXTRACTED,
+    "convert_slow": VIEW_EXTRACTED,
     # block benches that load their block with cdac_core
     "order": VIEW_EXTRACTED,
     "sampler_blk": VIEW_EXTRACTED,
     "drivers_blk": VIEW_EXTRACTED,
+    "parked_blk": VIEW_EXTRACTED,
+    "comparator_core": VIEW_EXTRACTED,
     # block benches without cdac_core: comparator_float's X and xr are kit
     # MIM units behind the topsw schematic, not the drawn core
     "comparator": VIEW_SCHEMATIC,
@@ -477,17 +481,16 @@ def rewrite_sheet(text, section):
 # --- DNL and INL --------------------------------------------------------------
 
 def dnl_inl(table, vdd):
-    """DNL (quarc_meas) at 1..255, INL(c) = (c + S_c) 255 / (255 + S_255) - c at 0..255
-    with S_c the running sum of DNL, and the closure S_255."""
-    dnl = qm.dnl_from_windows(qm.window_levels(table, vdd))
-    if sorted(dnl) != list(range(1, NCODES)):
-        raise SheetError(f"{len(dnl)} transitions measured, 1 ... {NCODES - 1} expected")
+    """DNL (quarc_meas, against the mean unit step) at 1..255, INL(c) = S_c at 0..255
+    with S_c the running sum of DNL (it closes at 0), and the direct 0 -> 255 step
+    less 255 of those LSB."""
+    try:
+        dnl, large = qm.dnl_by_steps(qm.dnl_from_windows(qm.window_levels(table, vdd)))
+    except qm.MeasureError as e:
+        raise SheetError(str(e))
     d = np.array([dnl[k] for k in range(1, NCODES)])
-    s = np.concatenate(([0.0], np.cumsum(d)))
-    c = np.arange(NCODES)
-    closure = float(s[-1])
-    inl = (c + s) * (NCODES - 1) / (NCODES - 1 + closure) - c
-    return d, inl, closure
+    inl = np.concatenate(([0.0], np.cumsum(d)))
+    return d, inl, large
 
 
 def caption(fig, text):
@@ -521,7 +524,7 @@ def png_bytes(fig):
 
 
 def plot_dnl_inl(per_corner, label):
-    """per_corner: list of (corner, dnl, inl, closure)."""
+    """per_corner: list of (corner, dnl, inl, large step)."""
     fig, (a1, a2) = new_figure(2)
     k = np.arange(1, NCODES)
     c = np.arange(NCODES)
@@ -539,12 +542,13 @@ def plot_dnl_inl(per_corner, label):
         a.set_xticks(range(0, NCODES, 32))
     a1.set_title("CDAC DNL and INL (dnl bench: drivers and the drawn core)", fontsize=10)
     corners = ", ".join(p[0] for p in per_corner)
-    closures = ", ".join(f"{p[3]:+.2f}" for p in per_corner)
+    larges = ", ".join(f"{p[3]:+.2f}" for p in per_corner)
     caption(fig, f"Made by tools/datasheet.py from {label}: bench dnl (spec/dnl/CORNER/dnl.dat), "
                  f"corners {corners}; view: {VIEW_EXTRACTED}. DNL in endpoint LSB as "
-                 f"tools/quarc_meas.py computes the cdac_dnl figure (the LSB from the direct 0 -> 255 "
-                 f"step). INL: the running sum of DNL against the line through the sum's own ends; "
-                 f"the sum closes at {closures} LSB at code 255 ({corners}) against the direct step.")
+                 f"tools/quarc_meas.py computes the cdac_dnl figure (the LSB: the mean of the 255 "
+                 f"unit steps, each read within 16 LSB of VCM). INL: the running sum of DNL. "
+                 f"The direct 0 -> 255 step, which takes X a volt from VCM, reads {larges} LSB "
+                 f"over 255 ({corners}).")
     return png_bytes(fig)
 
 
@@ -759,7 +763,7 @@ def build(args):
             vdd = float(c["vdd"])
             p = os.path.join(run, "spec", "dnl", name, "dnl.dat")
             try:
-                d, inl, closure = dnl_inl(qm.read_table(p), vdd)
+                d, inl, large = dnl_inl(qm.read_table(p), vdd)
             except qm.MeasureError as e:
                 raise SheetError(f"{p}: {e}")
             if values is not None:
@@ -769,7 +773,7 @@ def build(args):
                 if not math.isclose(got[0], float(np.max(np.abs(d))), rel_tol=1e-5):
                     raise SheetError(f"{p}: max |DNL| {np.max(np.abs(d)):.6g} is not the run's "
                                      f"cdac_dnl at {name}, {got[0]:.6g} (another run?)")
-            per.append((name, d, inl, closure))
+            per.append((name, d, inl, large))
         outputs["dnl_inl.png"] = plot_dnl_inl(per, run_label)
     except SheetError as e:
         errors.append(f"dnl_inl.png: {e}")

@@ -24,6 +24,7 @@ TRANSITION_TARGETS = [1, 255, 15, 16, 17, 127, 128, 129, 239, 240, 241]
 TRANSITION_HALF_WINDOW_LSB = 2.0
 TRANSITION_STEP_LSB = 1.0 / 64
 COMPARED_TRANSITIONS = [16, 17, 128, 129, 240, 241]   # against the DNL bench: k-1 searched too
+MODES_CONVERSIONS = 3           # modes bench: after reset, a long park, the shortest park
 COMPARE_TOL_LSB = 0.1           # endpoint LSB (design review R13)
 MAX_BRACKET_V = 1e-3            # wider last bracket: the transition lay outside its window
 
@@ -233,6 +234,20 @@ def dnl_from_windows(windows):
     return {k: s / lsb - 1 for k, s in sorted(steps.items())}
 
 
+def dnl_by_steps(dnl):
+    """{k: DNL} at 1 ... 255 against the mean unit step, from the same DNL against the
+    0 -> 255 step, and that step less 255 mean unit steps, in those LSB. Each unit
+    step is read within 16 LSB of VCM, where the converter decides; the direct step
+    takes X a volt away, where the preamplifier's input capacitance differs (design
+    notes, section 13)."""
+    if sorted(dnl) != list(range(1, NCODES)):
+        raise MeasureError(f"{len(dnl)} transitions measured, 1 ... {NCODES - 1} expected")
+    mean = sum(1 + v for v in dnl.values()) / (NCODES - 1)
+    if mean <= 0:
+        raise MeasureError("the unit steps do not sum to a positive span")
+    return {k: (1 + v) / mean - 1 for k, v in dnl.items()}, (NCODES - 1) * (1 / mean - 1)
+
+
 def dnl_max(dnl):
     """Largest |DNL| over the measured transitions."""
     if not dnl:
@@ -332,6 +347,48 @@ def average_power(table, t0, t1, names=("p_vdda", "p_vref", "p_vcm")):
     return total
 
 
+def mean_value(table, name, t0, t1):
+    """Time average of a column between t0 and t1 (trapezoids on the time grid)."""
+    if not t1 > t0:
+        raise MeasureError(f"{name}: empty interval to average over")
+    t = column(table, "time")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"{name}: interval outside the simulated time")
+    v = column(table, name)
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    vv = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt))) / (t1 - t0)
+
+
+PARK_SETTLE = 2e-6              # parked current: from this long after EN falls
+PARK_MARGIN = 100e-9            # ... to this long before EN rises again
+
+
+def parked_current(table, vdd, names=("i_vdda", "i_vref")):
+    """Mean supply current over whole clock cycles of the longest park, from
+    PARK_SETTLE after EN falls: sum of each supply's |mean|, and each's mean."""
+    t = column(table, "time")
+    en = column(table, "en")
+    falls = crossings(t, en, vdd / 2, rising=False)
+    rises = crossings(t, en, vdd / 2, rising=True)
+    best = None
+    for tf in falls:
+        later = rises[rises > tf]
+        tr = later[0] if later.size else t[-1]
+        if best is None or tr - tf > best[1] - best[0]:
+            best = (tf, tr)
+    if best is None:
+        raise MeasureError("EN never falls: no park")
+    clk_up = crossings(t, column(table, "clk"), vdd / 2, rising=True)
+    edges = clk_up[(clk_up >= best[0] + PARK_SETTLE) & (clk_up <= best[1] - PARK_MARGIN)]
+    if edges.size < 2:
+        raise MeasureError(f"the longest park ({(best[1] - best[0])*1e6:.2f} us) holds no whole "
+                           f"clock cycle from {PARK_SETTLE*1e6:g} us after EN falls")
+    each = {n: mean_value(table, n, edges[0], edges[-1]) for n in names}
+    return sum(abs(v) for v in each.values()), each
+
+
 def value_range(table, name, t0, t1):
     t = column(table, "time")
     v = column(table, name)
@@ -372,7 +429,7 @@ def env_float(name):
 
 
 def figures(bench, table, vdd, vref):
-    if bench == "convert":
+    if bench in ("convert", "convert_slow"):
         convs = conversions(table, vdd)
         if len(convs) != 16:
             raise MeasureError(f"{len(convs)} conversions posted, 16 expected")
@@ -380,9 +437,29 @@ def figures(bench, table, vdd, vref):
         t = column(table, "time")
         eoc = crossings(t, column(table, "eoc"), vdd / 2, rising=True)
         ymin, ymax = value_range(table, "y", convs[0][0], eoc[-1])
+        power = average_power(table, eoc[0], eoc[-1])
+        period = (eoc[-1] - eoc[0]) / (len(eoc) - 1)
         return {"code_error_max_lsb": float(max(abs(e) for e in err)),
-                "power_uw": average_power(table, eoc[0], eoc[-1]) * 1e6,
+                "power_uw": power * 1e6,
+                "energy_pj": power * period * 1e12,
                 "y_min_v": ymin, "y_max_v": ymax}
+    if bench == "parked":
+        total, each = parked_current(table, vdd)
+        return {"parked_na": total * 1e9, "parked_vdda_na": each["i_vdda"] * 1e9,
+                "parked_vref_na": each["i_vref"] * 1e9}
+    if bench == "modes":
+        convs = conversions(table, vdd)
+        if len(convs) != MODES_CONVERSIONS:
+            raise MeasureError(f"{len(convs)} conversions posted, {MODES_CONVERSIONS} expected")
+        err = code_errors(convs, vref)
+        total, each = parked_current(table, vdd)
+        out = {"single_code_error_max_lsb": float(max(abs(e) for e in err))}
+        for k, e in enumerate(err):
+            out[f"single_code_error_{k}_lsb"] = float(e)
+        out["parked_na"] = total * 1e9
+        out["parked_vdda_na"] = each["i_vdda"] * 1e9
+        out["parked_vref_na"] = each["i_vref"] * 1e9
+        return out
     if bench == "sine":
         cycles, npts = SINE_CYCLES, SINE_POINTS
         convs = conversions(table, vdd)
@@ -417,12 +494,11 @@ def figures(bench, table, vdd, vref):
         return out
     if bench in ("dnl", "carries"):
         dnl = dnl_from_windows(window_levels(table, vdd))
-        out = {"carry_dnl_worst_lsb": carry_dnl(dnl)}
-        if bench == "dnl":
-            if len(dnl) != NCODES - 1:
-                raise MeasureError(f"{len(dnl)} transitions measured, 255 expected")
-            out["dnl_max_lsb"] = dnl_max(dnl)
-        return out
+        if bench == "carries":
+            return {"carry_dnl_worst_lsb": carry_dnl(dnl)}
+        dnl, large = dnl_by_steps(dnl)
+        return {"carry_dnl_worst_lsb": carry_dnl(dnl), "dnl_max_lsb": dnl_max(dnl),
+                "dnl_large_step_lsb": large}
     raise MeasureError(f"unknown bench {bench}")
 
 
@@ -435,9 +511,7 @@ def compare_main(argv):
     try:
         vdd = env_float("SIGNOFF_VDD")
         vref = env_float("SIGNOFF_VREF")
-        bench = dnl_from_windows(window_levels(read_table(argv[2]), vdd))
-        if len(bench) != NCODES - 1:
-            raise MeasureError(f"the DNL bench measured {len(bench)} transitions, 255 expected")
+        bench, _ = dnl_by_steps(dnl_from_windows(window_levels(read_table(argv[2]), vdd)))
         trans = search_transitions(conversions(read_table(argv[3]), vdd), vref)
         lsb_c, conv = converter_dnl(trans)
         rows, worst, ok = compare_dnl(conv, bench)
@@ -453,9 +527,63 @@ def compare_main(argv):
     return 0 if ok else 1
 
 
+# --- comparator memory (comparator_float's run log) --------------------------
+# comparator_float's matched point: after no decision, after +64 and -64 LSB;
+# comparator_core: after codes 192 and 64 (+-64 LSB)
+MEMORY_FLIPS = {"float": ("float_flip_first_0", "float_flip_pos_0", "float_flip_neg_0"),
+                "core": ("core_flip_after192", "core_flip_after64")}
+
+
+def memory_figure(log_text, bench="float"):
+    """Spread of a bench's flip points: after no decision and after saturating ones."""
+    names = MEMORY_FLIPS[bench]
+    found = {}
+    for ln in log_text.splitlines():
+        parts = ln.split("=")
+        if len(parts) != 2:
+            continue
+        name = parts[0].strip()
+        for which in names:
+            if name == which:
+                if which in found:
+                    raise MeasureError(f"{name} printed twice")
+                try:
+                    found[which] = float(parts[1])
+                except ValueError:
+                    raise MeasureError(f"{name} is not a number: {parts[1].strip()}")
+                if not math.isfinite(found[which]):
+                    raise MeasureError(f"{name} is not finite")
+    missing = [w for w in names if w not in found]
+    if missing:
+        raise MeasureError("no " + ", ".join(missing))
+    vals = [found[w] for w in names]
+    return {f"{bench}_memory_lsb": max(vals) - min(vals)}
+
+
+def memory_main(bench):
+    if bench not in MEMORY_FLIPS:
+        print(f"quarc_meas memory: no bench {bench}", file=sys.stderr)
+        return 2
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    if not os.path.isfile(path):
+        print(f"quarc_meas memory: no run log {path}", file=sys.stderr)
+        return 1
+    try:
+        with open(path) as f:
+            figs = memory_figure(f.read(), bench)
+    except MeasureError as e:
+        print(f"quarc_meas memory: {e}", file=sys.stderr)
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
 def main(argv):
     if len(argv) >= 2 and argv[1] == "compare":
         return compare_main(argv)
+    if len(argv) in (2, 3) and argv[1] == "memory":
+        return memory_main(argv[2] if len(argv) == 3 else "float")
     if len(argv) < 2:
         print("usage: quarc_meas.py BENCH [TABLE]", file=sys.stderr)
         return 2

@@ -24,8 +24,8 @@ xcr vcm 0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.59 pF: X's mirror on the refe
 * clock and the comparator
 vclk clks 0   pulse(0 {vdd} 50n 1n 1n 24n 50n)
 rclk clks clk 50
-xpre vcm  x    pa_p pa_n vdda 0 preamp
-xlat pa_p pa_n clk  cmp  vdda 0 latch
+xpre vcm  x    pa_p pa_n ck  vdda vdda 0 preamp
+xlat pa_p pa_n clk  vdda vdda 0 cmp  ck   vdda 0 latch
 ccmp cmp  0   5f $ estimated wire to the register's input
 .control
 set num_threads=1

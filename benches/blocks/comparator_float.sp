@@ -44,6 +44,11 @@ rclk  clks clk 50 $ the clock source's resistance
 * RST_TOP, through buf_2 as from the register
 vrst p_rst 0 pwl(0 {vdd} 100.7n {vdd} 100.9n 0 525.7n 0 525.9n {vdd} 600.7n {vdd} 600.9n 0)
 xbrst p_rst 0 0 vddd vddd rst_top sky130_fd_sc_hd__buf_2
+* RST_Y and DRV_EN, as from the register: the latch strobes h6 ... h0
+vry p_ry 0 pwl(0 {vdd} 75.7n {vdd} 75.9n 0 525.7n 0 525.9n {vdd} 575.7n {vdd} 575.9n 0)
+xbry p_ry 0 0 vddd vddd rst_y sky130_fd_sc_hd__buf_2
+vde p_de 0 pwl(0 0 125.7n 0 125.9n {vdd} 550.7n {vdd} 550.9n 0 625.7n 0 625.9n {vdd})
+xbde p_de 0 0 vddd vddd drv_en sky130_fd_sc_hd__buf_2
 * driver-like source on X's bottom plates
 vbs bs 0 pwl(0 {vb0} 127n {vb0} 128n {vb0+u1*dvb} 177n {vb0+u1*dvb} 178n {vb0+u2*dvb}
 + 227n {vb0+u2*dvb} 228n {vb0+u3*dvb} 277n {vb0+u3*dvb} 278n {vb0+u4*dvb}
@@ -105,8 +110,8 @@ xcr_16 xr 0 sky130_fd_pr__cap_mim_m3_1 w=4 l={lxr} $ mirror unit
 xrstx x  vcm rst_top vdda 0 topsw w=3 $ the X reset of cdac_core
 xrstr xr vcm rst_top vdda 0 topsw w=3 $ its replica on xr
 * the comparator
-xpre xr   x    pa_p pa_n vdda 0 preamp
-xlat pa_p pa_n clk  cmp  vdda 0 latch
+xpre xr   x    pa_p pa_n ck  vdda vdda 0 preamp
+xlat pa_p pa_n clk  vdda drv_en rst_y cmp ck vdda 0 latch
 ccmp cmp 0 5f $ estimated wire to the register's input
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ vin ins 0 pwl(0 {cml+0.5m} 75n {cml+0.5m} 76n {cml-0.5m} 125n {cml-0.5m} 126n {c
 rip ips inp 30k $ the preamplifier's output resistance
 rin ins inn 30k
 * the latch
-xlat inp inn clk cmp vddl 0 latch
+xlat inp inn clk vddl vddl 0 cmp c2 vddl 0 latch
 ccmp cmp 0 5f $ estimated wire to the register's input
 .control
 set num_threads=1
@@ -25,7 +25,7 @@ let glall = 0
 let dmax = 0
 set pw = -1
 * three input common modes
-foreach cmv 0.40 0.76 0.60
+foreach cmv 0.30 0.80 0.62
   alterparam cml = $cmv
   reset
   tran 0.02n 300n

@@ -12,8 +12,8 @@ rx    xs    x   1k
 * clock; the latch as the load
 vclk clks 0   pulse(0 {vdd} 50n 1n 1n 24n 50n)
 rclk clks clk 50
-xpre vcm  x    pa_p pa_n vddpa 0 preamp
-xlat pa_p pa_n clk  cmp  vdda  0 latch
+xpre vcm  x    pa_p pa_n ck  vddpa vddpa 0 preamp
+xlat pa_p pa_n clk  vdda vdda 0 cmp  ck   vdda  0 latch
 ccmp cmp  0   5f $ estimated wire to the register's input
 .control
 set num_threads=1

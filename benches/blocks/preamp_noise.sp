@@ -10,8 +10,8 @@ vxs xs 0 dc {vcm} ac 1
 rx   xs   x   1k    noisy=0 $ outside source: noiseless
 * the latch as the load, CLK low
 vclk clk 0 0
-xpre vcm  x    pa_p pa_n vdda 0 preamp
-xlat pa_p pa_n clk  cmp  vdda 0 latch
+xpre vcm  x    pa_p pa_n ck  vdda vdda 0 preamp
+xlat pa_p pa_n clk  vdda vdda 0 cmp  ck   vdda 0 latch
 ccmp cmp 0 5f $ estimated wire to the register's input
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ rclk   clks  clk 50                          $ the clock source's resistance
 vrstn  rst_n 0   pwl(0 0 80n 0 81n {vdd})
 vstart start 0   pwl(0 0 90n 0 91n {vdd} 700n {vdd} 701n 0)
 vcode  vcode 0   pwl(0 165 620n 165 621n 60) $ the input code, in volts for codes
-xreg clk rst_n start cmp samp rst_top rst_y drv_en b7 b6 b5 b4 b3 b2 b1 b0
+xreg clk rst_n start cmp en samp rst_top rst_y drv_en b7 b6 b5 b4 b3 b2 b1 b0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc vddd 0 sar_reg
 * --- the macro's inputs as loads ----------------------------------------------
 csamp samp    0 10f $ sampler interlock NOR inputs and wiring

@@ -6,9 +6,9 @@
 // (design notes, section 7)
 module search_cosim (
     input  logic [3:0]  din,     // {start, rst_n, cmp, clk}, as sar_cosim
-    output logic [30:0] dout_v
+    output logic [31:0] dout_v
 );
-  logic [20:0] reg_v;  // sar_cosim's output vector: {eoc, dout[7:0], ...}
+  logic [21:0] reg_v;  // sar_cosim's output vector: {en, eoc, dout[7:0], ...}
   logic [9:0]  srch;   // {done, phase, idx[7:0]}
 
   sar_cosim u_reg (
@@ -24,6 +24,6 @@ module search_cosim (
   );
 
   // MSB first in benches/include/register_search.sp (d_cosim maps the k-th
-  // node to bit msb - k); the low 21 bits are sar_cosim's vector
+  // node to bit msb - k); the low 22 bits are sar_cosim's vector, 32 in all
   assign dout_v = {srch, reg_v};
 endmodule

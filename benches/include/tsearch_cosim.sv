@@ -9,9 +9,9 @@ module tsearch_cosim (
     // Two outputs: ngspice's Verilator shim loses a port's bits above 32
     // (design notes, section 7). The Makefile checks vlnggen's port order.
     output logic [16:0] srch_v,  // {done, k, idx}
-    output logic [20:0] dout_v   // sar_cosim's vector, bit for bit
+    output logic [21:0] dout_v   // sar_cosim's vector, bit for bit
 );
-  logic [20:0] reg_v;  // sar_cosim's output vector: {eoc, dout[7:0], ...}
+  logic [21:0] reg_v;  // sar_cosim's output vector: {en, eoc, dout[7:0], ...}
 
   sar_cosim u_reg (
       .din   (din),

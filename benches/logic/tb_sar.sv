@@ -11,11 +11,11 @@ module tb_sar;
 
   logic       clk = 1'b0;
   logic       rst_n, start, cmp;
-  logic       samp, rst_top, rst_y, drv_en, eoc;
+  logic       en, samp, rst_top, rst_y, drv_en, eoc;
   logic [7:0] b, dout;
 
   sar dut (
-      .clk(clk), .rst_n(rst_n), .start(start), .cmp(cmp),
+      .clk(clk), .rst_n(rst_n), .start(start), .cmp(cmp), .en(en),
       .samp(samp), .rst_top(rst_top), .rst_y(rst_y), .drv_en(drv_en),
       .b(b), .dout(dout), .eoc(eoc)
   );
@@ -45,6 +45,7 @@ module tb_sar;
   function automatic logic m_rst_top(); return ph == PARK || ph == 21 || ph == 2 || ph == 3; endfunction
   function automatic logic m_rst_y();   return ph == PARK || ph == 21 || ph == 2; endfunction
   function automatic logic m_drv_en();  return ph >= 5 && ph <= 21; endfunction
+  function automatic logic m_en();      return ph != PARK; endfunction
 
   task automatic model_reset();
     ph = PARK;
@@ -118,19 +119,19 @@ module tb_sar;
 
   // --- checks one ns after every edge ----------------------------------------
   task automatic check_outputs();
-    logic [20:0] got, want;
+    logic [21:0] got, want;
     int nx;
-    got  = {samp, rst_top, rst_y, drv_en, b, dout, eoc};
-    want = {m_samp(), m_rst_top(), m_rst_y(), m_drv_en(), m_b, m_dout, m_eoc};
+    got  = {en, samp, rst_top, rst_y, drv_en, b, dout, eoc};
+    want = {m_en(), m_samp(), m_rst_top(), m_rst_y(), m_drv_en(), m_b, m_dout, m_eoc};
     checks++;
     nx = 0;
-    for (int i = 0; i < 21; i++) if (got[i] !== 1'b0 && got[i] !== 1'b1) nx++;
+    for (int i = 0; i < 22; i++) if (got[i] !== 1'b0 && got[i] !== 1'b1) nx++;
     if (reset_seen) reset_unknowns += nx;
     if (got !== want) begin
       string s;
-      s = $sformatf("phase %0d: got samp %b rst_top %b rst_y %b drv_en %b b %b dout %b eoc %b; want %b %b %b %b %b %b %b",
-                    ph, samp, rst_top, rst_y, drv_en, b, dout, eoc,
-                    want[20], want[19], want[18], want[17], want[16:9], want[8:1], want[0]);
+      s = $sformatf("phase %0d: got en %b samp %b rst_top %b rst_y %b drv_en %b b %b dout %b eoc %b; want %b %b %b %b %b %b %b %b",
+                    ph, en, samp, rst_top, rst_y, drv_en, b, dout, eoc,
+                    want[21], want[20], want[19], want[18], want[17], want[16:9], want[8:1], want[0]);
       fail(s);
     end
   endtask
@@ -173,7 +174,7 @@ module tb_sar;
   realtime t_edge = -1;
   always @(clk or rst_n) t_edge = $realtime;
 
-  realtime t_chg[7] = '{-1, -1, -1, -1, -1, -1, -1};
+  realtime t_chg[8] = '{-1, -1, -1, -1, -1, -1, -1, -1};
   task automatic changed(input int idx, input string name);
     if (!reset_seen) return;
     if ($realtime != t_edge) fail({name, " changed away from a clock or reset edge"});
@@ -187,6 +188,31 @@ module tb_sar;
   always @(dout)    changed(4, "dout");
   always @(eoc)     changed(5, "eoc");
   always @(rst_y)   changed(6, "rst_y");
+  always @(en)      changed(7, "en");
+
+  // --- EN's own edges --------------------------------------------------------
+  // EN rises only at a CLK rising edge with SAMP (h2 of a frame), and falls
+  // only at a CLK rising edge that parks (RST_TOP already high, DRV_EN low)
+  // or at reset; one rise and one fall a run of frames.
+  int n_en_rise = 0, n_en_fall = 0;
+  always @(posedge en) begin
+    if (reset_seen) begin
+      n_en_rise++;
+      #0.5;
+      if (!(clk === 1'b1 && $realtime - 0.5 == t_edge)) fail("en rose away from a CLK rising edge");
+      if (samp !== 1'b1) fail("en rose without SAMP (not at h2)");
+    end
+  end
+  // x to 0 at power-up is no fall
+  always @(negedge en) begin
+    if (reset_seen && n_en_rise > n_en_fall) begin
+      n_en_fall++;
+      #0.5;
+      if (rst_n === 1'b1 && !(clk === 1'b1 && $realtime - 0.5 == t_edge))
+        fail("en fell away from a CLK rising edge");
+      if (rst_top !== 1'b1 || drv_en !== 1'b0 || samp !== 1'b0) fail("en fell while not parked");
+    end
+  end
 
   // --- the Y reset's own edges -----------------------------------------------
   // RST_Y rises with RST_TOP (h1, or reset), falls at a CLK falling edge
@@ -262,7 +288,7 @@ module tb_sar;
   endtask
 
   task automatic expect_parked(input string why);
-    if (!(rst_top === 1'b1 && rst_y === 1'b1 && drv_en === 1'b0 && samp === 1'b0))
+    if (!(rst_top === 1'b1 && rst_y === 1'b1 && drv_en === 1'b0 && samp === 1'b0 && en === 1'b0))
       fail({"not parked: ", why});
   endtask
 
@@ -375,8 +401,10 @@ module tb_sar;
     repeat (3) @(posedge clk);
     if (n_ry_fall != n_rt_fall)
       fail($sformatf("rst_y fell %0d times, rst_top %0d", n_ry_fall, n_rt_fall));
-    $display("logic bench: %0d checks, %0d EOCs, %0d clock cycles, %0d Y reset openings",
-             checks, n_eoc, cycles, n_ry_fall);
+    if (n_en_rise - n_en_fall != (en === 1'b1 ? 1 : 0))
+      fail($sformatf("en rose %0d times and fell %0d times", n_en_rise, n_en_fall));
+    $display("logic bench: %0d checks, %0d EOCs, %0d clock cycles, %0d Y reset openings, %0d EN rises",
+             checks, n_eoc, cycles, n_ry_fall, n_en_rise);
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
     $finish;

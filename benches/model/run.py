@@ -95,8 +95,8 @@ def fixture(vdd, vcm):
     lines = [".include core_y.spice"]
     lines += [f"vs_{n} {n} 0 dc {dc[n]:.6g} ac 0" for n in NODES]
     lines += [f"xc {CORE_PORTS} y cdac_core_y",
-              "xpre xr x pa_p pa_n vdda vssa preamp $ X on the preamplifier's inn, xr on inp",
-              "xlat pa_p pa_n clk cmp vdda vssa latch",
+              "xpre xr x pa_p pa_n ck vdda vdda vssa preamp $ X on the preamplifier's inn, xr on inp",
+              "xlat pa_p pa_n clk vdda vdda vssa cmp ck vdda vssa latch",
               "vclk clk 0 0 $ clock low: the latch in reset, as between strobes",
               "ccmp cmp 0 5f $ the register's input, as in the block benches"]
     return lines
