@@ -28,13 +28,18 @@ is SystemVerilog run inside ngspice through d_cosim with Verilator.
       |   |   |               +------------^---------------+                                          |
       |   |   |          drivers (VREF / VSSA / off) <- B7..B0, DRV_EN                                 |
    +--+---+---+-----------------------------------------------------------------------------+        |
-   | register rtl/sar.sv (d_cosim): SAMP RST_TOP RST_Y DRV_EN B7..B0 -> buf_2 on VDDD;        |<-------+
-   |                                DOUT7..0, EOC to the host                                 |
+   | register rtl/sar.sv (d_cosim): SAMP RST_TOP RST_Y DRV_EN EN B7..B0 -> buf_2 on VDDD;     |<-------+
+   |                                DOUT7..0, EOC to the host; EN to preamp and latch         |
    +------------------------------------------------------------------------------------------+
 ```
 
 The array with X's mirror and the three resets is cdac_core, the drawn core
-(docs/plots/cdac_core.png). The preamplifier compares X with xr.
+(docs/plots/cdac_core.png). The preamplifier compares X with xr, and its
+outputs are shorted from each decision until the bottom plates have settled,
+so that every trial starts from balance. EN, from the register, turns the
+preamplifier's bias off and holds the latch's clock while the converter is
+parked, so the macro converts back to back, one conversion at a time, or
+draws leakage alone.
 
 Each view of the design has its own folder, as the table below lists.
 
@@ -105,17 +110,20 @@ legend fail lvs.
 The design notes hold the figures behind these rows. Section 6 gives the
 drawn core's capacitance matrix against its budgets, section 8 the block
 figures at the corners and their crossings, section 9 the comparator with
-both inputs floating and the converter's own transitions, and section 10 the
+both inputs floating and the converter's own transitions, section 10 the
 model's split of its worst carry and its agreement on planted cases and
-mismatch samples.
+mismatch samples, and section 13 the modes and the power: the comparator's
+memory split and mended, the lower-power preamplifier, the parked current,
+single conversions, the slow clock and the DNL bench's LSB.
 
-The verdicts of that run were cdac_core SIGNOFF PASS and quarc SIGNOFF PASS.
-Only SIGNOFF PASS is signed off. signoff/pending, which CI prints, holds
-three checks of the project's own and no row of the specification. They are
-the drivers bench's settling figure on X, the converter's transitions
-against the DNL bench at ff_hot, and comparator_float's stand-in for the
-drivers. The datasheet (docs/datasheet.md) gives every figure with its view
-and run, and each pending item with its reason.
+Only SIGNOFF PASS is signed off. signoff/pending, which CI prints, holds the
+project's own open items, none of them a row of the specification: the
+drivers bench's settling figure on X, the converter's own transitions at
+ss_cold (with attempt 3 run in a scratch copy), the comparator bench's
+recovery figure, the converter benches' time step, the crossings not yet
+run on this circuit, and CI's time on this host. The datasheet
+(docs/datasheet.md) gives every figure with its view and run, and each
+pending item with its reason.
 
 ## Tools this project needs
 
@@ -154,6 +162,7 @@ design notes, and `make help` lists every target.
 |---|---|
 | make corners, make crossings | the block benches at the corners and at their crossings |
 | make transitions | the converter's own transitions against the DNL bench (about 14 minutes) |
+| make slow-clock | convert at slower clocks at ff_hot, one thread a clock (SLOW_TCLK, the clock periods in seconds) |
 | make topsw-layout | the reset cell alone, with its DRC, LVS and tp capacitance |
 | make model-agreement | the model against the transistors on 30 mismatch samples, chi drawn with 13 units and a coupling probe |
 | make model | the model bench at one corner |
@@ -161,6 +170,6 @@ design notes, and `make help` lists every target.
 | make datasheet | the datasheet's plots and figures table from a sign-off run's folder (RUN=build/signoff/quarc by default) |
 
 CI (`.ci/run`) installs what it uses and runs `make all` and `make test`.
-It then runs `signoff run` on every configuration in signoff/, with KLayout
-on one thread for cdac_core.toml, and prints signoff/pending and the time of
-each bench.
+It then runs `signoff run` on every configuration in signoff/. cdac_core.toml
+runs beside quarc.toml with KLayout on one thread. CI prints signoff/pending
+and the time of each bench.

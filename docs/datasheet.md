@@ -1,13 +1,12 @@
 # QUARC datasheet
 
 QUARC is an 8-bit, 2 MS/s single-ended SAR ADC macro on the sky130 kit.
-The last whole sign-off run, the CI run of commit 304dbca on a clean clone,
-ends SIGNOFF PASS for both configurations. signoff/quarc.toml holds every row
-of the specification, and signoff/cdac_core.toml the drawn core's DRC, LVS
-and its own row. Three checks of the project's own stand open on its pending
-list (section 7, "Not met"), and none of them is a row of the specification.
-Every figure below says what it was simulated on (its view) and which run
-made it.
+The last whole sign-off run is the one that section 7 names, with its
+verdicts. signoff/quarc.toml holds every row of the specification, and
+signoff/cdac_core.toml the drawn core's DRC, LVS and its own row. The project's own open items stand on its
+pending list (section 7, "Not met"), and none of them is a row of the
+specification. Every figure below says what it was simulated on (its view)
+and which run made it.
 
 `make datasheet` (tools/datasheet.py) writes the figures table of section 7
 and the plots of section 8 from a sign-off run's folder. The rest of this
@@ -44,7 +43,8 @@ VDDA pairings were not run.
 | vin | in | analog, 0 ... VREF | The input. Its source charges the 31 sampled units (31 C0: 1.07 pF typical, 1.19 pF at cap high) and the sampler's junctions from h2 to h4 (50 ns); every figure is run with a 1 kOhm source. |
 | vref | in | analog, 1.2 V | The reference: the drivers pull each bottom plate to VREF or VSSA at every trial. The macro has no decoupling; every figure is run with a 50 Ohm source. |
 | vcm | in | analog, 0.6 V | Mid-scale: the top-plate resets hold X, Y and xr at VCM from h1 to h3 (Y) or h4 (X, xr); xr then floats as the preamplifier's reference. Every figure is run with a 1 kOhm source. |
-| clk | in | CLK, 20 MHz | The latch evaluates while CLK is high and holds CMP while it is low; one minimum inverter loads the pin (the latch's clock buffer). The same CLK clocks the register. |
+| clk | in | CLK, 2 to 20 MHz | The latch evaluates while CLK is high and holds CMP while it is low; one NMOS gate of the latch's clock buffer loads the pin. The same CLK clocks the register. |
+| en | in | register output | High: the comparator is on, from the h2 that begins a frame to the h2 after the last frame's h1. Low: the preamplifier's bias and tail are off and the latch's clock is held at its buffer's first stage, so CMP keeps its last value and the macro draws leakage (section 4). |
 | samp | in | register output | Sampler on, h2 to h4. The sampler's own interlock opens its gates only after DRV_EN has been low for a delay, and closes them only after RST_TOP has been low for a delay (QUARC architecture, section 4). |
 | rst_top | in | register output | High: X and xr held at VCM. Its fall at h4 is the sampling instant. |
 | rst_y | in | register output | High: Y (the LSB top plate, inside cdac_core) held at VCM. Falls at h3, one half cycle before rst_top. |
@@ -59,11 +59,11 @@ The register's pins follow.
 
 | pin | direction | domain | meaning |
 |---|---|---|---|
-| clk | in | CLK | 20 MHz, 50 % duty; half cycles h0 ... h19 of 25 ns, h0 a rising edge. |
-| rst_n | in | CLK (release) | Asynchronous reset, active low: parks the register (RST_TOP 1, RST_Y 1, DRV_EN 0, SAMP 0, B 0, DOUT 0, EOC 0). Its release must come from logic clocked by CLK and meet recovery to a CLK rising edge. |
+| clk | in | CLK | 2 to 20 MHz, 50 % duty; half cycles h0 ... h19, h0 a rising edge (25 ns each at 20 MHz). |
+| rst_n | in | CLK (release) | Asynchronous reset, active low: parks the register (EN 0, RST_TOP 1, RST_Y 1, DRV_EN 0, SAMP 0, B 0, DOUT 0, EOC 0). Its release must come from logic clocked by CLK and meet recovery to a CLK rising edge. |
 | start | in | CLK | Synchronous to CLK: read at the CLK rising edge that would be h2. High there: a conversion begins (back to back while it stays high); low: the register parks and reads START again at every rising edge. |
 | cmp | in | from the macro | The latch's decision, read at the CLK falling edges h7 ... h19 and h1. |
-| samp, rst_top, rst_y, drv_en, b[7:0] | out | to the macro | As in 2.1; each comes straight from a flip-flop or from a two-input gate of two flip-flops clocked on opposite edges (one clean transition an edge). |
+| en, samp, rst_top, rst_y, drv_en, b[7:0] | out | to the macro | As in 2.1; each comes straight from a flip-flop or from a two-input gate of two flip-flops clocked on opposite edges (one clean transition an edge). EN is the register's frame flag: it rises at the h2 that begins a frame and falls at the h2 that parks. |
 | dout[7:0] | out | to the host | The last converted code; changes at h1 with EOC and then holds until the next EOC. |
 | eoc | out | to the host | High for one clock cycle (50 ns) from h1: DOUT is new. Every h1 of a running register posts a whole conversion. |
 | vddd, vssd | supply | digital | The register and its output buffers, 1.7 to 1.9 V; not in the power figure. |
@@ -124,12 +124,51 @@ The table below gives the operating range and the conditions of every run.
 | VREF | 1.2 V | through 50 Ohm, no decoupling |
 | VCM | 0.6 V | through 1 kOhm |
 | VIN source | - | 1 kOhm |
-| CLK | 20 MHz, 0 to VDDA | 1 ns edges through 50 Ohm |
+| CLK | 2 to 20 MHz, 0 to VDDA | 20 MHz, 1 ns edges through 50 Ohm; the slow clock of section 4 as it says |
 
-Power (row power, section 7) is the average that VDDA, VREF and VCM deliver
-at 2 MS/s, the register excluded. The row judges tt alone. In the run of
-304dbca the convert bench also printed 64.7 uW at ss_cold and 149.9 uW at
-ff_hot.
+Power (rows power and converter_power, section 7) is the average that
+VDDA, VREF and VCM deliver at 2 MS/s, the register excluded. The rows judge
+tt alone. The table below gives it at each corner with the energy a
+conversion, from the convert bench of the sign-off run of 74e7056 on a clean clone.
+
+| corner | power at 2 MS/s | energy a conversion |
+|---|---|---|
+| tt | 38.5 uW | 19.3 pJ |
+| ss_cold | 25.0 uW | 12.5 pJ |
+| ff_hot | 56.8 uW | 28.4 pJ |
+
+At tt and an ENOB of 7.95 (the model's SNDR, section 5) the energy a
+conversion is a Walden figure of merit of 78 fJ a conversion step.
+
+### Modes
+
+The register sets the macro's mode through EN, SAMP, RST_TOP, RST_Y and
+DRV_EN, and the host sets START and the clock. The table below gives the
+modes (QUARC architecture, section 9) with the rows that judge them.
+
+| mode | how | figure |
+|---|---|---|
+| running | START high: frames back to back at fCLK/10 | the power above; every row of section 7 |
+| parked | START low at h2: the register parks and lowers EN; the preamplifier's bias and tail are off, the latch's clock is held, CMP keeps its last value | supply current with CLK running, row parked_current (tt) and parked_current_corners (printed at every corner) |
+| single conversion | a START pulse of one clock cycle at h2; EN rises at that h2, and X and xr stay held by the resets until h4 while the preamplifier turns on | row single_conversions: three conversions, after reset, after a 10.1 us park and after a park of one cycle, each within +-1 LSB at every corner |
+| slow clock | fCLK from 2 to 20 MHz (0.2 to 2 MS/s) | `make slow-clock`, not CI (below) |
+
+Parked, SAMP and DRV_EN are low and RST_TOP and RST_Y high (section 3), so
+X, Y and xr sit at VCM and the bottom plates float. The first frame after a
+park tracks VIN for its 50 ns from wherever leakage left them.
+
+The power stays near its 2 MS/s value at a slower clock, since the
+preamplifier's bias runs for the whole frame. At a low sample rate the
+energy a conversion is lowest with START pulses at the rate wanted and the
+clock at 20 MHz, so that the macro parks between conversions.
+
+The clock range is 2 to 20 MHz. `make slow-clock` converts the convert
+bench's sixteen inputs at ff_hot, where leakage is largest, with every time
+of the bench scaled to the clock period (convert_slow). Every code is its
+predicted one at 2 MHz and at every slower clock run down to 45.5 kHz, and
+a code is 8 LSB off at 31.25 kHz (QUARC design notes, section 13.6, commit
+74e7056's blocks). The power at 2 MHz is 38.7 uW at ff_hot, so a
+conversion costs 194 pJ there, against 28.4 pJ at 20 MHz.
 
 ## 5. Input range and transfer
 
@@ -146,7 +185,8 @@ corner. The offset is untrimmed.
 
 A transistor run of every transition is too long for CI, so full linearity
 comes from the behavioural model (QUARC design notes, section 10). The table
-below is the model bench of the run of 304dbca, with the model's
+below is the model bench of the sign-off run of 74e7056 on a clean clone
+(the same figures as the run of 304dbca), with the model's
 capacitances from the extracted core at each corner.
 
 | model, endpoint LSB | tt | ss_cold | ff_hot |
@@ -232,15 +272,16 @@ was made from. The table below lists them.
 
 | plot | what it shows |
 |---|---|
-| docs/plots/dnl_inl.png | DNL and INL against code at tt, ss_cold and ff_hot, from the dnl bench of the run of 304dbca (extracted core). DNL is the cdac_dnl figure's own. INL is its running sum against the line through the sum's ends. |
-| docs/plots/conversion.png | One conversion at tt (input 127.5 LSB, code 127) with X and xr, the trial code, CLK, CMP and the register's controls, half cycles h0 to h21 marked, from the convert bench of the run of 304dbca (extracted core, the register in d_cosim). |
-| docs/plots/spectrum.png | The model's output spectrum at tt (bench model of the run of 304dbca). It holds 4096 conversions of a coherent sine of 409 periods, with the comparator's noise (a .noise estimate), kT/C and leakage drawn with fixed seeds. |
+| docs/plots/dnl_inl.png | DNL and INL against code at tt, ss_cold and ff_hot, from the dnl bench of the run that section 7 names (extracted core). DNL is the cdac_dnl figure's own. INL is its running sum, which closes at 0. |
+| docs/plots/conversion.png | One conversion at tt (input 127.5 LSB, code 127) with X and xr, the trial code, CLK, CMP and the register's controls, half cycles h0 to h21 marked, from the convert bench of the run that section 7 names (extracted core, the register in d_cosim). |
+| docs/plots/spectrum.png | The model's output spectrum at tt (bench model of the run that section 7 names). It holds 4096 conversions of a coherent sine of 409 periods, with the comparator's noise (a .noise estimate), kT/C and leakage drawn with fixed seeds. |
 | docs/plots/cdac_core.png | The drawn core (`make plots`). |
 
-The running sum of the DNL closes at -0.83, -1.93 and -3.10 LSB at code 255
-against the bench's direct 0 -> 255 step, which takes X to about 1.57 V,
-beyond its range in a conversion. The endpoint LSB of the DNL figures comes
-from that step.
+The DNL is taken against the mean of the 255 unit steps, each read within
+16 LSB of VCM, where the converter decides. The bench's direct 0 -> 255 step
+takes X a volt from VCM, where the preamplifier's input capacitance is
+smaller, and reads a few LSB more than 255 of those steps (the plot's
+caption gives it at each corner; QUARC design notes, section 13.7).
 
 ## 9. Noise
 
@@ -273,6 +314,6 @@ block's schematic.
 | sampler (blocks/sampler.sp) | Nine transmission gates and their interlock, built of static CMOS gates and inverters with long-channel delays. It has no bias and no amplifier, and every node is set by its logic inputs. |
 | cdac_core (blocks/cdac_core.sp, cdac.sp, topsw.sp) | MIM capacitors and three complementary reset switches, each with one gate inverter. It is passive but for the switches, with no bias and no loop. |
 | drivers (blocks/drivers.sp) | Tri-state inverters with a break-before-make predrive, a NAND3 and a NOR3 whose third inputs are the other device's gate, inverted. That loop is logic, not an amplifier. For each value of bK and DRV_EN it has one state (bK = 1 turns the PMOS on, bK = 0 the NMOS, and DRV_EN low turns both off), with no second stable state to start from. |
-| preamp (blocks/preamp.sp) | Open loop, with no feedback. Its tail mirrors a diode whose current a res_high_po resistor to VSSA sets, I = (VDDA - Vsg) / R_B. This resistor-referenced bias has one operating point and flows as soon as VDDA rises. It is not self-biased, so it has no zero-current state and needs no start-up circuit. |
-| latch (blocks/latch.sp) | A StrongARM, regenerative on purpose and reset every cycle. While CLK is low both outputs and both input-pair drains are pulled to VSSA, so each decision starts from the same state. The NOR SR latch after it is storage, written at every decision, and the clock buffer is three inverters. None of it is a bias. |
+| preamp (blocks/preamp.sp) | Open loop, with no feedback. Its tail mirrors a diode whose current a res_high_po resistor to VSSA sets, I = (VDDA - Vsg) / R_B, through an NMOS switch that EN closes. This resistor-referenced bias has one operating point and flows as soon as EN and VDDA are high. It is not self-biased, so it has no zero-current state and needs no start-up circuit. The equaliser's timing is two current-starved inverters in a chain, logic with no loop. |
+| latch (blocks/latch.sp) | A StrongARM, regenerative on purpose and reset every cycle. While CLK is low both outputs, both input-pair drains and the tail are pulled to VSSA, so each decision starts from the same state. The NOR SR latch after it is storage, written at every decision. The clock buffer is a NAND of CLK and the strobe gate (EN, DRV_EN and not RST_Y) and two inverters. None of it is a bias. |
 | register (rtl/sar.sv) | Digital. rst_n puts it in its parked reset state, and every flip-flop resets to 0. |

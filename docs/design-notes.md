@@ -396,6 +396,37 @@ their builds draw the GDS again.
   Verilator shim masks each bit with an int 1 << i. The fix is two output
   ports of at most 32 bits, and the Makefile checks their order in vlnggen's
   outputs.h.
+- The comparator kept 0.17 to 0.31 LSB of memory of a saturating decision
+  (section 9). The cause is the latch's kick meeting X and xr through
+  unequal impedances, with a kick that depends on the latch's state before
+  the strobe and strobes at h2 and h4 on freshly sampled plates (split by
+  runs, section 13.1). The fix is a latch that strobes only from h6 to h0,
+  a reset of its tail and a preamplifier whose outputs are shorted from
+  each decision until the plates settle (section 13.2).
+- With the equaliser's timing capacitor xca at L = 0.7 the equaliser opened
+  about 8 ns after CLK fell at ss_cold, while the plates still moved, and
+  the comparator bench's recovery read 0.23 LSB there. The cause is a
+  release before the plates had settled. The fix is L = 1.4, which opens it
+  about 15 ns after CLK falls (section 13.2).
+- With loads of 230 squares the lower-power preamplifier's gain fell under
+  6 at ss_cold. The cause is V_R of 0.28 V there, where the pair's gm/Id no
+  longer makes up for the lower R_L x I. The fix is 250 squares (gain 6.21,
+  run: preamp_blk, ss_cold).
+- The modes bench's first parked-current window read -49 nA at tt. The cause
+  is the input source's step inside the window, whose current into the
+  sampler's junctions the window took for supply current. The fix sets each
+  input 50 ns before its frame's h2, outside the park.
+- The DNL bench read every DNL low by 0.009 to 0.021 LSB. The cause is its
+  LSB, taken from a direct 0-to-255 step that moves X a volt, where the
+  preamplifier's input capacitance is smaller. The fix takes the LSB from
+  the mean of the unit steps (section 13.7).
+- comparator_core with steps up to 0.5 ns read 3 wrong decisions and 0.56
+  LSB of memory at tt. The cause is the solver's tolerance against a 1.2 mV
+  input. The fix keeps its 0.05 ns steps (section 13.8).
+- In a loaded sign-off run the sine bench was still running at its 30
+  minute time-out, and in an unloaded one at 20 minutes. The cause is a
+  slower host than the one where sine took 488 s, and 66 conversions on a
+  larger circuit. The fix gives sine 60 minutes and comparator_core 40.
 - The ngspice control language has more such traits. vector(n) holds 0 ...
   n-1, not zeros. Vectors made after an analysis are lost at destroy all.
   signoff sim refuses two runs of one bench at once in one folder, so use
@@ -678,8 +709,9 @@ drawn core joined quarc.toml). The extracted columns are `make transitions`
 on this tree (build/transitions, about 14 minutes). At ss_cold the two agree
 within 0.066 LSB. At ff_hot transition 128 lands 0.158 LSB late against its
 neighbours, outside the check's 0.1 LSB, and this is listed in
-signoff/pending (transitions-ff_hot). The converter's own DNL there,
-+0.17 LSB, is no row of the specification (cdac_dnl judges the array,
+signoff/pending (then transitions-ff_hot; section 13.9 gives the runs
+after the mend of section 13). The converter's own DNL there, +0.17 LSB, is
+no row of the specification (cdac_dnl judges the array,
 0.013 LSB there), but the converter's transfer has it.
 
 Attempt 1, not kept, held the latch's tail node at vssa while clk is low (an
@@ -699,7 +731,8 @@ not the whole cause of the transitions' miss, and the change fails a row, so
 it was reverted. Two steps are not yet tried. One is the converter's
 transitions with the comparator alone replaced (to split the comparator's
 share from the sampling's and the reference's), and the other is xr's mirror
-behind a replica of the drivers' impedance.
+behind a replica of the drivers' impedance. Section 13 gives the memory's
+cause, split by runs, its mend, and the transitions after it.
 
 
 ## 10. The behavioural model and its agreement (design review R7, R11, R12)
@@ -965,10 +998,18 @@ The latch is a PMOS-input StrongARM. The preamplifier's outputs sit a few
 hundred mV above vssa, where an NMOS pair would be off. A PMOS tail switched
 by the buffered clock feeds the input pair. A cross-coupled PMOS pair and a
 cross-coupled NMOS pair regenerate. While clk is low, NMOS resets pull both
-outputs and both input-pair drains to vssa. No charge from one decision then
-remains at the next, so the latch has no decision memory of its own. The
-tail node has no reset. Section 9 records a trial of a tail reset and why it
-was reverted.
+outputs, both input-pair drains and the tail to vssa. No charge from one
+decision then remains at the next, and every strobe starts from one tail
+voltage, so it kicks the preamplifier alike whatever came before (section
+13.2). Section 9 records the tail reset's first trial, alone, and why it was
+reverted then.
+
+The clock buffer's first stage is a NAND of CLK and a gate ge = en and
+drv_en and not rst_y. The latch therefore strobes only from h6 to h0, and
+not at h2 and h4, where no decision is read and where RST_TOP opens on the
+sampled plates. Parked, ge is low and no stage after the first switches
+while CLK runs. Each of the gate's inputs is steady at every CLK rising edge
+that it gates.
 
 A NOR SR latch after the StrongARM holds cmp from one decision to the next.
 Both outputs low is the StrongARM's reset state and the NOR latch's hold
@@ -995,7 +1036,10 @@ latch nodes low before one output wins.
 
 The preamplifier is open loop. A resistor-referenced diode sets the bias,
 the tail mirrors it seven times, and the loads are res_high_po resistors to
-vssa. The output common mode and the gain follow from these.
+vssa. The output common mode and the gain follow from these. Section 13.3
+gives the sizes of the lower-power stage and its figures at the
+corners, which replace those below. What follows is the reasoning of the
+first stage, which still holds for the second.
 
     V_R  = (7 R_L / (2 R_B)) (vdda - Vsg_bias)
     gain = (gm/Id) (V_R || V_A)
@@ -1025,6 +1069,12 @@ mV. Thirty mismatch samples at tt of the whole preamplifier gave 5.4 mV 3
 sigma. Section 4 carries the preamplifier into the offset budget. The pair
 works in weak inversion, with gm/Id about 16 at tt. Its body is tied to the
 common source, so |Vth| has no body effect, which the headroom needs.
+
+EN low opens the bias branch and pulls the diode's gate to vdda, so the
+tail and the equaliser's timing are off (section 13.4). The equaliser xeq
+shorts the outputs from about 2.5 ns after each strobe until the plates have
+settled. Two current-starved inverters from the bias time it, and xca and
+xcb load their outputs (section 13.2).
 
 The reference input inp has no capacitor in this block. At each strobe the
 latch's tail jumps about 1 V and kicks both preamplifier outputs up about
@@ -1571,3 +1621,350 @@ With the comparator's offset v, X's charge is
 (16.875 + pX) x = S_M + S_L/16 - 16 VIN, so a decision at x = v moves every
 transition by -v (16.875 + pX)/16. The offset test reads transitions 1, 128
 and 255. Whether a code is 128 or above is trial 1's decision alone.
+## 13. Modes and power (architecture, section 9; design review R14 and R17)
+
+The landed converter drew 101 uW at 2 MS/s, 86 uW of it in the
+preamplifier, could not power down, and its comparator kept 0.17 to 0.31
+LSB of memory of a saturating decision (section 9). This section gives the
+memory's cause and its mend, the preamplifier at a third of its current,
+EN and the parked macro, single conversions, the slow clock and a repair of
+the DNL bench.
+
+### 13.1 The memory's cause, split by runs
+
+Each split case below is a patch to comparator_float at 12e19d6 that
+removes one candidate path, kept in tests/cases/memory_split/ with its run
+line. The table below gives the flip points first / after +64 LSB / after
+-64 LSB in LSB at the converter's input, matched C_X = C_xr (run:
+`signoff sim signoff/quarc.toml comparator_float --corner C --at full=0` in
+a work tree of 12e19d6 with each patch applied, schematic).
+
+| case | what it removes | tt | ff_hot |
+|---|---|---|---|
+| none | | +0.180 / -0.133 / -0.133 | +0.070 / -0.195 / -0.117 |
+| nokick | the latch reads the preamplifier through ideal buffers (25 fF kept on each output) | -0.008 / -0.008 / +0.008 | -0.039 / -0.039 / -0.039 |
+| drvideal | X's bottom plates on an ideal source (0.01 Ohm, 1 fF) | -0.008 / -0.008 / -0.008 | -0.023 / -0.023 / -0.023 |
+| tailhold | 20 pF from the preamplifier's tail node to vdda | +0.086 / +0.055 / +0.086 | +0.039 / +0.023 / +0.055 |
+| latchreset | the latch's tail reset to vssa while clk is low | +0.055 / +0.023 / +0.023 | -0.227 / -0.242 / -0.242 |
+
+The memory needs both the latch's kick and X's driven plates. With either
+removed, the three flip points agree within 0.016 LSB. The kick reaches both
+inputs through the pair's gate-drain capacitance, and X and xr meet it
+through unequal impedances: X behind the drivers' output resistance and
+junctions, xr on units to vssa. The kick's size depends on the latch's
+state before the strobe. After a saturating decision the latch's tail
+starts lower than after a balanced one, and at 12e19d6 the latch also
+strobed at h2 and h4, while RST_TOP opens on the freshly sampled plates.
+The tail node of the preamplifier carries a part of it (tailhold) but is not
+the whole path.
+
+### 13.2 The mend: every strobe from one state, none on the sampled plates
+
+Three changes together, each in its block.
+
+- The latch strobes only from h6 to h0. A gate ge = EN and DRV_EN and not
+  RST_Y holds the clock buffer's first stage (a NAND of CLK and ge), so
+  the strobes at h2 and h4 that the register never reads are gone and no
+  kick lands while RST_TOP opens. Each of the gate's inputs is steady at
+  every CLK rising edge that it gates: RST_Y falls at h3, DRV_EN rises at
+  h5 and falls at h2, EN moves at h2 only.
+- The latch's tail resets to vssa with its drains (xr5), so every strobe
+  starts from one tail voltage and kicks both inputs alike.
+- The preamplifier's outputs are shorted (xeq, 3 kOhm) from about 2.5 ns
+  after the strobe until the bottom plates have settled, about 15 ns after
+  CLK falls at ss_cold. Each trial then starts from balance (design review
+  R14), and a saturated input device is out of triode before the next
+  trial's plates move. Two current-starved inverters from the bias set the
+  timing, with a and b loaded by xca and xcb.
+
+Attempt 1 of section 9 had the tail reset alone and failed the comparator
+row at ss_cold. The equaliser removes the preamplifier's remaining
+recovery that the empty tail met there.
+
+The table below gives comparator_float at the matched point after the mend
+(run: `signoff sim signoff/quarc.toml comparator_float --corner C --at
+full=0`, schematic blocks, in the sign-off run of 74e7056 on a clean clone).
+
+| corner | errors of 16 | flip first / after +64 / after -64 (LSB) | memory (LSB) |
+|---|---|---|---|
+| tt | 0 | -0.133 / -0.133 / -0.133 | 0 |
+| ss_cold | 0 | -0.148 / -0.164 / -0.164 | 0.016 |
+| ff_hot | 0 | -0.195 / -0.211 / -0.195 | 0.016 |
+
+The memory is the spread of the three flips, and 0.016 LSB is one step of
+the bisection. Against 0.17 to 0.31 LSB at 12e19d6 the memory is gone at
+every corner (row comparator_memory, at most 0.05 LSB). The flips' common
+offset of -0.13 to -0.20 LSB is the matched pair's kick offset, common to
+every decision, and the offset row holds it (offset_mismatch).
+
+comparator_core (design review R13 on the real blocks) replaces the
+stand-ins: the macro's drivers and drawn core, the preamplifier and latch,
+with the register's table from ideal sources. Each of eight frames makes
+its first trials at codes 192, 128 and 64 as a conversion would, then
+decides at 128 +- 0.25 and +- 0.5 LSB right after a saturating trial. A
+7-step bisection of the input over +-1 LSB finds the flip point at code 128
+right after code 192 and right after code 64 (run: `signoff sim
+signoff/quarc.toml comparator_core --corner C`, extracted core).
+
+| corner | errors of 16 | flip after 192 / after 64 (LSB) | memory (LSB) |
+|---|---|---|---|
+| tt | 0 | +0.070 / +0.070 | 0 |
+| ss_cold | 0 | +0.070 / +0.070 | 0 |
+| ff_hot | 0 | +0.102 / +0.102 | 0 |
+
+These are from the sign-off run of 74e7056 on a clean clone, with steps up to 0.1 ns (section 13.8). An earlier run
+of the same blocks with steps up to 0.05 ns read the same at tt and ss_cold
+and +0.086 / +0.102 LSB at ff_hot, one step of the bisection apart.
+
+The comparator bench's recovery figure (design review R4's 0.05 LSB after a
+64 LSB step) reads 0.072 / 0.114 / 0.044 LSB at tt / ss_cold / ff_hot, with no wrong
+decision at any corner. With the equaliser the residual is no longer the
+preamplifier's decay from saturation. Each trial starts balanced and
+amplifies for the 10 to 20 ns left after eq opens, so the figure now holds
+X's own settling through the bench's 4.3 kOhm and the incomplete
+amplification at the strobe, which is the same for both inputs that the
+figure compares only when X has settled. It stays listed in signoff/pending
+(comparator-recovery) with this reason. The rows that judge the decisions
+(comparator, comparator_float, comparator_core, dc_inputs) all pass.
+
+Two sizes came from failures on the way. With xca at L = 0.7 eq opened
+about 8 ns after CLK fell at ss_cold, while the plates still moved, and the
+recovery read 0.14 / 0.23 / 0.07 LSB; L = 1.0 read 0.106 / 0.173 / 0.058 and
+L = 1.4 reads the figures above (run: comparator, each corner). With the
+loads at 230 squares the gain at ss_cold fell under 6. At 250 squares it
+reads 6.21 (run: preamp_blk, ss_cold).
+
+### 13.3 A third of the power
+
+The table below compares the preamplifier before and after (run:
+preamp_blk at each corner, schematic).
+
+| | 12e19d6 | now |
+|---|---|---|
+| R_B | 110 squares, ~110 kOhm | 480 squares, ~460 kOhm, and an EN switch |
+| tail | 7 x the diode, 41 uA at tt | 7 x the diode, 13 uA at tt |
+| input pair | W 10 x 8, L 0.2 (16 um2) | W 8 x 4, L 0.5 (16 um2) |
+| loads | 60 squares, ~28 kOhm | 250 squares, ~114 kOhm |
+| equaliser | none | xeq from the decision until the plates settle |
+
+At a quarter of the tail current the pair stays in weak inversion, so its
+gm falls with the current while R_L rises by the same factor and the gain
+holds. V_R keeps its corner cancellation because R_B and R_L are one
+resistor. L = 0.5 gives a higher Early voltage than L = 0.2, which the
+higher R_L needs for the gain to stay over 6, and less drain capacitance
+for the same area. The offset area stays 16 um2.
+
+The table below gives the preamplifier's figures at the corners (run:
+preamp_blk, schematic).
+
+| corner | gain | V_R (V) | supply current (uA) |
+|---|---|---|---|
+| tt | 9.88 | 0.622 | 12.9 |
+| ss_cold | 6.21 | 0.299 | 6.19 |
+| ff_hot | 10.67 | 0.804 | 19.1 |
+
+The converter draws 38.5 uW at 2 MS/s at tt, 25.0 at ss_cold and 56.8 at
+ff_hot, 19.3, 12.5 and 28.4 pJ a conversion (run: convert, each corner,
+extracted core). At ENOB 7.95 the tt figure is a Walden figure of merit of
+78 fJ a conversion step, within the own row's 44 uW (converter_power). The
+block benches split it at tt. The preamplifier takes 23.2 uW (12.9 uA), the
+latch and its clock buffer 5.5 uW (latch_blk), the sampler 3.7 uW
+(sampler_blk), the drivers 2.7 uW from VDDA and 5.1 uW from VREF
+(drivers_blk). The block benches' activity differs from a conversion's, so
+their sum, 40.2 uW, is not the converter's figure. The first attempt met
+the row, so no second was needed.
+
+### 13.4 EN and the parked macro
+
+The register raises EN at the h2 that begins a frame and lowers it at the
+h2 that parks, after the latch's last decision at h0. EN is the register's
+frame flag itself, so it makes no pulse of its own. The logic bench's new
+cases drive START low and high mid-frame, pulse START for one and two
+cycles, and reset mid-frame, and check EN against the table at every edge
+(`make logic`, 9 EN rises).
+
+In the macro EN low opens the bias branch (xsb in series with R_B), pulls
+the diode's gate to vdda (xpb) so the tail and both starved inverters are
+off, and holds a high so that the equaliser is off. In the latch ge = 0
+holds the clock buffer's first stage high, so no stage after it switches
+while CLK runs. CMP keeps its last value in the NOR latch.
+
+The register parks with SAMP = 0 and DRV_EN = 0 (architecture, section 3),
+so the bottom plates float while parked, rather than follow VIN as the
+sentence of section 9 reads. The first frame after a park tracks them from
+wherever leakage left them for its 50 ns, as after a full-scale step. The
+single-conversion row covers it.
+
+The parked current is taken from a transient (parked_blk). The macro runs
+one frame from ideal sources, parks at 300 ns with CLK running, and the
+figure is the mean VDDA plus VREF current over whole clock cycles from 2 us
+after EN falls. The table below gives it at each corner, with the modes
+bench's mean over its 10.1 us park beside it (run: parked_blk and modes,
+each corner, the sign-off run of 74e7056 on a clean clone).
+
+| corner | parked_blk, 2 to 3 us after EN falls | modes, over its 10.1 us park |
+|---|---|---|
+| tt | 9.44 nA | 8.84 nA |
+| ss_cold | 0.73 nA | 0.33 nA |
+| ff_hot | 1743 nA | 1661 nA |
+
+At tt the macro draws 9.4 nA parked against the row's 100 nA
+(parked_current). At ff_hot it draws 1.74 uA. That is the leakage of
+its devices at 85 C on the fast corner, mostly the preamplifier's tail and
+the drivers. The architecture's limit is at tt, and the row
+parked_current_corners prints the other corners without a gate.
+
+The planted fault bias_switch_on (tests/faults/bias_switch_on.patch) ties
+the EN switch's gate to VDDA, so the bias branch never turns off. The
+parked current then reads 3693.6 nA at tt and the row fails (run: the fault
+on a patched copy, parked_blk, tt).
+
+### 13.5 Single conversions
+
+The modes bench runs the register in d_cosim with three START pulses: one
+frame after reset, one after a park of 10.1 us, and one after the shortest
+park, a single clock cycle, with inputs of 37.4, 200.6 and 128.4 LSB, each
+set 50 ns before its frame's h2. Every code is its
+predicted one at tt, ss_cold and ff_hot, 0 LSB of error against the row's
++-1 LSB (single_conversions; run: modes, each corner, the sign-off run of 74e7056 on a clean clone). The last frame
+follows a park of one clock cycle, EN low for 50 ns. The preamplifier turns
+on at its h2 and must have settled by the first decision at h6, 100 ns
+later, while X and xr are held until h4.
+
+### 13.6 The slow clock
+
+`make slow-clock` runs convert_slow, the convert bench with every time in
+units of the clock period and the time step at a hundredth of it, at
+ff_hot, for each clock in SLOW_TCLK. The table below gives the
+runs (`make slow-clock SLOW_TCLK=...`, commit 74e7056's blocks, extracted
+core, ff_hot, each a bench run of sixteen conversions).
+
+| clock | period | sample rate | worst code error | power | energy a conversion |
+|---|---|---|---|---|---|
+| 2 MHz | 0.5 us | 200 kS/s | 0 LSB | 38.7 uW | 194 pJ |
+| 1 MHz | 1 us | 100 kS/s | 0 LSB | 37.7 uW | 377 pJ |
+| 500 kHz | 2 us | 50 kS/s | 0 LSB | 37.2 uW | 744 pJ |
+| 250 kHz | 4 us | 25 kS/s | 0 LSB | 37.0 uW | 1478 pJ |
+| 125 kHz | 8 us | 12.5 kS/s | 0 LSB | 36.8 uW | 2946 pJ |
+| 90.9 kHz | 11 us | 9.09 kS/s | 0 LSB | 36.8 uW | 4047 pJ |
+| 62.5 kHz | 16 us | 6.25 kS/s | 0 LSB | 36.8 uW | 5882 pJ |
+| 45.5 kHz | 22 us | 4.55 kS/s | 0 LSB | 36.7 uW | 8084 pJ |
+| 31.25 kHz | 32 us | 3.13 kS/s | 8 LSB | 36.7 uW | 11756 pJ |
+| 7.8 kHz | 128 us | 781 S/s | 64 LSB | 44.0 uW | 56263 pJ |
+| 1.95 kHz | 512 us | 195 S/s | 68 LSB | 39.5 uW | 202450 pJ |
+
+The converter holds every input within +-1 LSB at 2 MHz, the lowest clock
+of the datasheet's range, and down to 45.5 kHz, and it fails at 31.25 kHz,
+where X, Y and xr float for 16 half cycles, 256 us. The review's estimate
+(about 0.07 LSB at 2 MHz, a lowest clock near 0.2 to 0.3 MHz) took X's
+leakage alone. A likely reason, not split by a run, is that X's and xr's
+resets are alike, so that most of their leakage is common mode. The power at a slow clock stays near its 2 MS/s value because
+the preamplifier's bias runs for the whole of every frame, so a slow sample
+rate costs least energy with the clock at 20 MHz and START pulses, parking
+between conversions.
+
+### 13.7 What the cdac_dnl figure includes
+
+The DNL bench's running sum closed at -0.83, -1.93 and -3.10 LSB at code 255
+at tt, ss_cold and ff_hot against the direct 0-to-255 step at 12e19d6, and
+at -2.33, -5.48 and -3.34 LSB with the lower-power preamplifier. Three causes
+were checked on the dnl bench's own waveforms (build/signoff/quarc/spec/dnl,
+this tree).
+
+- Settling at the read. The sum of the unit steps read 1, 6 and 12 ns
+  before each dwell's end agrees within 0.08 mV of 996 mV at every corner.
+  Settling is not the cause.
+- Leakage. X moves 2 to 4 uV over the last 11 ns of a dwell, 0.001 LSB,
+  against a shortfall of 0.009 to 0.021 LSB a step. Leakage is not the
+  cause, and ss_cold, where leakage is least, has the largest shortfall.
+- The windows' resets. Each window starts at VCM after its reset. The
+  unit steps shrink by about 1 % from the first to the sixteenth of a
+  window at tt and ff_hot, as X moves away from VCM.
+
+The direct step takes X from 0.60 V to 1.60 V, where the preamplifier's
+input device is off. Near VCM the device conducts and its gate carries
+its gate-source capacitance and the Miller-multiplied gate-drain
+capacitance, so X's parasitic capacitance is larger there and each unit
+step reads smaller. A split run with the preamplifier's X gate on VCM
+(tests/cases/dnl_split/nopre.patch on a copy of the tree; run: dnl,
+ss_cold, extracted core) reads the direct step 0.0005 LSB short of 255
+unit steps, against 5.60 LSB over them with the preamplifier. Its max |DNL|,
+0.0265 LSB, equals the figure against the mean unit step with the
+preamplifier in place, 0.026 LSB.
+
+The converter decides with X at VCM, where the charge on X's node balances
+whatever X's parasitic capacitance is, so that capacitance moves no
+transition. The converter's LSB is therefore the mean of the charge steps,
+which the unit steps near VCM measure, and not the direct step's. The
+bench read every DNL low by the shortfall, -0.009 / -0.021 / -0.013 LSB at
+tt / ss_cold / ff_hot. The mend: tools/quarc_meas.py takes the cdac_dnl
+figure against the mean of the 255 unit steps, each read within 16 LSB of
+VCM, and prints the direct step less 255 of those LSB as
+dnl_large_step_lsb, for information. The carries benches measure 15
+transitions only and keep the direct step's LSB, which reads their DNL low
+by the same shortfall. The model's levels bench does the same, so the
+model and the transistors compare like with like. What the figure still
+includes is the shrink of the unit steps within a window, about +-0.005
+LSB.
+
+### 13.8 Time steps and CI's time
+
+The new blocks add 29 transistors to the macro's 130, and each Newton
+iteration costs about a quarter more. Short runs of convert at tt side by
+side (1.3 us, scratch copies of both trees) took 57 s at 12e19d6 and 80 s
+here, with the same number of time points (7764 and 7756) and 8 % more
+iterations. One offset run at tt, nominal, took 175 s at 12e19d6 and 226 s
+here, side by side.
+
+The dnl, carries, core_carries and model levels decks step up to 0.5 ns
+where they stepped up to 0.1 ns. They read X settled, 1 ns before each
+dwell's end. The dnl bench at tt read 0.030156 LSB in 600 s at 0.1 ns and
+0.030163 LSB in 292 s at 0.5 ns (side by side, scratch copies).
+
+The comparator benches keep their steps. comparator_core at tt stepping up
+to 0.5 ns read 3 wrong decisions of 16 and a memory of 0.56 LSB where 0.05
+ns reads none and 0 (scratch copy). Its decisions on 0.25 LSB after a
+saturating trial need the short step, because the solver's tolerance on a
+0.6 V node is of the order of a millivolt and the signal at the preamplifier's
+input is 1.2 mV. Stepping up to 0.1 ns it read the same errors and flips
+as at 0.05 ns at tt (0, and +0.070 / +0.070 LSB) in 636 s against 1183 s
+(scratch copies side by side), and it now steps up to 0.1 ns. At the other
+corners section 13.2 gives both. The converter benches (convert, offset, gain,
+sine, modes) step up to 0.5 ns, as they have since the first whole circuit.
+Their inputs sit 0.4 LSB from a transition, or are found by bisection. How
+far their near-threshold decisions move with the step is not measured here,
+and it stands in signoff/pending (bench-step).
+
+### 13.9 The converter's own transitions after the mend
+
+`make transitions` (section 9) ran on the blocks of section 13, extracted core.
+The table below gives the DNL in endpoint LSB as converter / DNL bench /
+difference (run: make transitions, build/transitions/compare.log).
+
+| k | ss_cold | ff_hot |
+|---|---|---|
+| 16 | +0.031 / +0.026 / +0.005 | +0.031 / +0.033 / -0.002 |
+| 17 | -0.001 / -0.002 / +0.002 | +0.015 / -0.003 / +0.018 |
+| 128 | -0.313 / +0.020 / **-0.332** | +0.015 / +0.026 / -0.010 |
+| 129 | +0.343 / -0.002 / **+0.345** | +0.062 / -0.003 / +0.065 |
+| 240 | +0.046 / +0.026 / +0.021 | +0.062 / +0.033 / +0.029 |
+| 241 | -0.016 / -0.002 / -0.014 | -0.016 / -0.003 / -0.013 |
+
+This is attempt 2 of the pending item. ff_hot now holds (0.065 LSB, 0.158
+before the mend), and ss_cold misses, because transition 128 lands 0.27 LSB
+early. Transition 128 is decided by the MSB trial alone. That trial is the
+only one whose plates move while the preamplifier's outputs are free: the
+latch no longer strobes at h4, and the equaliser follows the latch's gated
+clock, so it last ran after h0. The preamplifier saturates on X's transient
+at h5 and has not recovered at the strobe at h6 at ss_cold, where its time
+constant is longest.
+
+Attempt 3 was run in a scratch copy of the tree and is not landed. The
+equaliser takes CLK itself while EN is high, its first inverter a NAND with
+EN, so that it also shorts the outputs from h4 until the MSB trial's plates
+have settled. The latch still strobes only from h6 to h0. Sixteen inputs
+from 127.60 to 128.50 LSB at ss_cold (convert, scratch copies side by side)
+put transition 128 between 128.05 and 128.10 LSB with it, and between 127.70
+and 127.75 LSB without it. Transitions 127 and 129 sit near +0.04 and +0.07
+LSB there, so the converter's DNL at 128 would come to about +0.03 LSB. It
+lands when a whole sign-off run and `make transitions` have run on it.

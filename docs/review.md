@@ -3,8 +3,10 @@
 This table names every finding of the design reviews with the test or run
 in this project that covers it. The findings are those of the QUARC design
 review of the plan (R1 to R10), of its review of the first whole circuit (R11
-to R13 and the smaller findings) and of the second review (cases S1 to S3,
-told in full below the table). A run names a bench of signoff/quarc.toml,
+to R13 and the smaller findings), of the second review (cases S1 to S3,
+told in full below the table) and of the review of the modes and the drawn
+macro (R14 to R17; R15 and R16 belong to the drawn macro, which is not built
+yet). A run names a bench of signoff/quarc.toml,
 run as `signoff sim signoff/quarc.toml BENCH --corner C`, or a command.
 Where a row says "pending", the part stands on signoff/pending.
 
@@ -22,7 +24,11 @@ Where a row says "pending", the part stands on signoff/pending.
 | R10 | Benches did not fit CI's time | One conversion was timed first (design notes, section 5), and each bench has its budget in conversions. CI prints the time of each bench. | Built. |
 | R11 | X's coupling to any switched plate costs about 16 LSB of carry DNL per C0, unbudgeted | The floorplan is drawn for couplings (design notes, section 6). Uniform units have arms that reach into the gap alike, X and xr share one half over a vssa met2 sheet, a dummy row lies between the halves, the bridge sits among vssa-bottomed units and the LSB side has met2 skirts. tools/capmatrix.py (tested) prints every pair of {x, xr, y, bp7..bp0, bpt, vssa} and pY, delta, pX and X's and xr's couplings to switched plates from the extracted core. cdac_dnl, carries and the core's own row core_carry_dnl (signoff/cdac_core.toml) run on the extracted core. | Built and run. capmatrix on the extracted core at the nominal cap gives X to switched plates 0.0005 C0 (budget 0.003), delta -0.0007 C0 and pY 0.21 C0. |
 | R12 | The model's agreement can be met by a wrong model | The model bench (benches/model/run.py) takes its parameters from AC and operating-point runs of the extracted core with Y brought out and from the preamplifier's block benches (offset, .noise), never from the transistors' DNL. Its transistors' side is a transient of the macro on the extracted core. Signed DNL is compared at the fifteen carries and at the sixteen 16k+7 to 16k+8 transitions (row model_agreement, every corner). tests/test_model.py holds the model's known answers. `make model-agreement` runs chi drawn with 13 units, a 0.01 C0 probe from X to bp3 and 30 mismatch samples (design notes, section 10). The planted fault chi13_model fails the model's own row. | Built and run. |
-| R13 | The comparator's accuracy in its real input configuration is shown nowhere, and drawing breaks the X/xr symmetry | xr's capacitance moved from the preamplifier into cdac_core as X's mirror (17 units in the same surroundings), with a twin of the bridge's route. capmatrix prints C_X against C_xr. comparator_float leaves both inputs floating on kit MIMs behind the real resets, opened at the strobe edge, and sweeps C_X - C_xr by +-10 % at tt, ss_cold and ff_hot (design notes, section 9). Its own row comparator_float_decisions judges the matched point. `make transitions` runs the converter's own bisection at codes near 16, 128 and 240 against the DNL bench at ss_cold and ff_hot. | Run. C_X is 0.29 % above C_xr on the extracted core. No decision is wrong at the matched point at any corner. Decisions are wrong at +10 % at tt and at +5 and +10 % at ff_hot, and the comparator keeps a 0.17 to 0.31 LSB memory of the first decision. The transitions hold within 0.1 LSB at ss_cold (0.066) but not at ff_hot (0.158 at code 128), pending as transitions-ff_hot with attempt 1 of 3 recorded. |
+| R13 | The comparator's accuracy in its real input configuration is shown nowhere, and drawing breaks the X/xr symmetry | xr's capacitance moved from the preamplifier into cdac_core as X's mirror (17 units in the same surroundings), with a twin of the bridge's route. capmatrix prints C_X against C_xr. comparator_float leaves both inputs floating on kit MIMs behind the real resets, opened at the strobe edge, and sweeps C_X - C_xr by +-10 % at tt, ss_cold and ff_hot (design notes, section 9). Its own row comparator_float_decisions judges the matched point. `make transitions` runs the converter's own bisection at codes near 16, 128 and 240 against the DNL bench at ss_cold and ff_hot. | Run. C_X is 0.29 % above C_xr on the extracted core. No decision is wrong at the matched point at any corner. Before the modes the sweep had wrong decisions at +10 % at tt and at +5 and +10 % at ff_hot, and a 0.17 to 0.31 LSB memory; the memory is now at most 0.016 LSB at every corner (design notes, section 13). comparator_core runs the same decisions on the real drivers and the drawn core (rows comparator_core_decisions and comparator_core_memory), which closes the stand-in. The transitions now hold at ff_hot (0.065 LSB) and miss at ss_cold (0.345 LSB at code 129), pending as transitions-ss_cold with attempts 1 and 2 recorded and attempt 3 run in a scratch copy. |
+| R14 | The lower-power preamplifier cannot meet its recovery, memory and gain budgets together | blocks/preamp.sp shorts its outputs (xeq) from about 2.5 ns after each strobe until the bottom plates have settled, so each trial starts from balance; blocks/latch.sp strobes only from h6 to h0 and resets its tail. comparator_float's memory row (comparator_memory), comparator_core on the real drivers and the drawn core (rows comparator_core_decisions and comparator_core_memory), the comparator bench at every corner, offset on 30 samples, and convert's power at tt (row converter_power) hold it (design notes, section 13). | Built and run. Power 38.5 uW at tt, memory at most 0.016 LSB at every corner in both benches. The comparator bench's recovery figure is over R4's 0.05 LSB at tt and ss_cold with every decision right: pending as comparator-recovery. make transitions: ff_hot within 0.1 LSB, ss_cold not (pending: transitions-ss_cold). |
+| R15 | RST_TOP cannot reach the landed core without crossing X or xr | The drawn macro's routing and its capacitance matrix. | Not built: the drawn macro is the next issue's. |
+| R16 | A SystemVerilog model that holds the register does not fit the macro it models | A model with exactly the LEF's pins, paired with rtl/sar.sv. | Not built: the next issue's, with the LEF. |
+| R17 | A 2 MHz convert row breaks CI's 30 minutes | convert_slow scales every time and the time step with the clock period (benches/convert_slow.sp from tools/gen_benches.py), in no row; `make slow-clock` runs it at ff_hot, one thread a clock. CI prints every bench's time. | Built and run: see the design notes, section 13.6, for the clocks run and their codes. |
 | R-small | Smaller findings of the first whole circuit's review | Design notes section 2 now says that the whole input is sampled at h4. blocks/topsw.sp now says that the PMOS's Vsg is 0.6 V, so the switch is mostly its NMOS at ss_cold. The README now points to the block figures in the design notes with their runs. The reviews share one folder (docs/). The dnl and carries decks (through the generator) and topsw_blk set num_threads=1. The datasheet's pins and timing say that START and rst_n are synchronous to CLK. | Corrected. |
 | S1 | Sampling order depends on the register's output skew | blocks/sampler.sp interlocks SAMP with RST_TOP and DRV_EN, so that it turns on only after DRV_EN is low and off only after RST_TOP is low. The order bench skews the register outputs by 3 ns the wrong way at ss_cold and ff_hot and counts order violations. rtl/sar.sv drives each output from a flop. | Fixed. |
 | S2 | The Y reset time constant omits chi and the bridge | The charge equations show that an error left on Y cancels exactly, but the current of Y's slow decay through the input's and VCM's resistances does not (design notes, section 2). It measured 2.19 LSB (sampler_blk, ss_cold) and 2 LSB of memory (convert, ss_cold). The fix is at the cause. The Y reset opens at h3 on its own register output RST_Y, and the switch stays minimum. The logic bench checks RST_Y's edges. | Fixed. sampler_blk gives 0.0029 LSB at ss_cold, and convert holds at every corner. The unit stays 4 x 4 um, since the case's remedy was not needed. |
