@@ -39,6 +39,14 @@ def model_windows():
 
 RULE = "* " + "=" * 78
 
+# the supplies, reference and mid-scale of every converter deck
+SUPPLIES = ["vdda  vdda  0    {vdd}",
+            "vddd  vddd  0    {vdd}",
+            "vrefs vrefs 0    {vref}",
+            "rref  vrefs vref 50 $ the reference's source resistance",
+            "vcms  vcms  0    {vcm}",
+            "rcm   vcms  vcm  1k $ the mid-scale source's resistance"]
+
 
 def title(name, about):
     """A deck's banner (its first rule is the title line) and the generator's line."""
@@ -220,13 +228,7 @@ def converter_deck(bench, about, comment, vin_lines, n_posted, search=False,
             ".include benches/include/register_io.sp",
             ".include benches/include/" + {False: "register.sp", True: "register_search.sp",
                                            "tsearch": "register_tsearch.sp"}[search]]
-    out += [section("supplies and sources"),
-            "vdda  vdda  0    {vdd}",
-            "vddd  vddd  0    {vdd}",
-            "vrefs vrefs 0    {vref}",
-            "rref  vrefs vref 50 $ the reference's source resistance",
-            "vcms  vcms  0    {vcm}",
-            "rcm   vcms  vcm  1k $ the mid-scale source's resistance"]
+    out += [section("supplies and sources")] + SUPPLIES
     out += ["* " + ln for ln in comment]
     out += list(vin_lines)
     out += ["rin   vins  vin  1k $ the input source's resistance",
@@ -398,13 +400,7 @@ def comparator_core_deck():
     out += [".include ../../blocks/quarc.sp",
             ".csparam vddv = {vdd}"]
     out += [f".param u{f + 1} = {d}" for f, d in enumerate(CORE_DELTAS)]
-    out += [section("supplies and sources"),
-            "vdda  vdda  0    {vdd}",
-            "vddd  vddd  0    {vdd}",
-            "vrefs vrefs 0    {vref}",
-            "rref  vrefs vref 50 $ the reference's source resistance",
-            "vcms  vcms  0    {vcm}",
-            "rcm   vcms  vcm  1k $ the mid-scale source's resistance",
+    out += [section("supplies and sources")] + SUPPLIES + [
             "* inputs in LSB about code 128, one a frame, set mid-way through the frame before",
             wrap("vins vins 0 pwl(", " ".join(vpts)) + ")",
             "rin   vins  vin  1k $ the input source's resistance",

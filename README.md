@@ -58,54 +58,66 @@ Each view of the design has its own folder, as the table below lists.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 304dbca
+Every figure below comes from `.ci/run` on a clean clone of commit 3ea8bd6
 on this machine. That run had an empty HOME and CI=true, exited 0 after
-1350 s on 8 cores, and both configurations ended SIGNOFF PASS. The column
+3356 s on 8 cores, and ended SIGNOFF PASS for both configurations. The column
 "view" says what was simulated. Since the core is drawn, every converter and
 CDAC row simulates the extracted cdac_core (Magic, capacitance only) with the
 other blocks as transistor schematics whose wire loads are estimates.
 signoff's table calls such a run "met on the schematic", and its notes list
 the blocks taken from their SPICE. The model's rows run model/quarc.py on
 parameters from block runs of the same extracted core at the corner. The
-bench time is the processor time over the bench's runs in that CI run, one
-ngspice thread a run, as tools/bench_times.py adds it up.
+bench time is the wall time over the bench's runs in that CI run, one
+ngspice thread a run with eight at once, as tools/bench_times.py adds it up.
+This host ran the benches of 12e19d6 about 2.5 times slower than the host
+of that commit's CI run (sine over 20 minutes against 488 s), so these times
+are not comparable with the earlier tables (signoff/pending, ci-time).
 
 | row | requirement | figure | corner | run (bench) | view | met | bench time |
 |---|---|---|---|---|---|---|---|
-| cdac_dnl | DNL <= 0.3 LSB | 0.027 / 0.018 / 0.022 LSB | tt / ss_cold / ff_hot | quarc: dnl | extracted core | yes | 464 s, 3 runs |
-| core_carry_dnl (own row, cdac_core.toml) | worst carry DNL within +-0.3 LSB | +0.031 / +0.025 / +0.025 LSB | tt / ss_cold / ff_hot | cdac_core: core_carries | extracted core | yes | 143 s, 3 runs |
-| drawn core: DRC, LVS | zero errors in both decks, match | 0 errors, match | - | cdac_core: drc, lvs | layout | yes (SIGNOFF PASS) | 114 s, whole run |
-| carry_dnl_mismatch | 3 sigma within +-0.5 LSB | -0.142 ... +0.239 LSB | tt, 30 samples | quarc: carries | extracted core | yes | 1100 s, 30 runs |
-| carry_dnl_mismatch_stretch | 3 sigma within +-0.3 LSB (stretch) | -0.142 ... +0.239 LSB | tt, 30 samples | quarc: carries | extracted core | yes | (same runs) |
-| offset_mismatch | mean +- 3 sigma within +-12 mV | -9.79 ... +8.54 mV | tt, 30 samples | quarc: offset | extracted core | yes | 1762 s, 30 runs |
-| gain | within +-0.5 % | -0.038 % | tt | quarc: gain | extracted core | yes | 117 s |
-| dc_inputs | every input within +-1 LSB | 0 LSB (all sixteen on their predicted code) | tt, ss_cold, ff_hot | quarc: convert | extracted core | yes | 337 s, 3 runs |
-| sine_tt | SNDR >= 46 dB | 49.8 dB | tt | quarc: sine | extracted core | yes | 488 s |
-| power | <= 300 uW | 101.2 uW | tt | quarc: convert | extracted core | yes | (convert) |
-| sndr_model | SNDR >= 46 dB (4096 points) | 49.63 / 49.67 / 49.57 dB | tt / ss_cold / ff_hot | quarc: model | model (parameters from the extracted core and the preamplifier's runs) | yes | 258 s, 3 runs |
-| sndr_model_stretch | >= 48 dB (stretch) | 49.63 / 49.67 / 49.57 dB | tt / ss_cold / ff_hot | quarc: model | model | yes | (same runs) |
-| model_agreement | \|model - transistors\| <= 0.1 LSB (worst of 31 transitions, carry by carry) | 0.007 / 0.009 / 0.019 LSB | tt / ss_cold / ff_hot | quarc: model | model and extracted core | yes | (same runs) |
+| cdac_dnl | DNL <= 0.3 LSB | 0.030 / 0.026 / 0.034 LSB | tt / ss_cold / ff_hot | quarc: dnl | extracted core | yes | 766 s, 3 runs |
+| core_carry_dnl (own row, cdac_core.toml) | worst carry DNL within +-0.3 LSB | 0.027 / 0.006 / 0.026 LSB | tt / ss_cold / ff_hot | cdac_core: core_carries | extracted core | yes | 166 s, 3 runs |
+| drawn core: DRC, LVS | zero errors in both decks, match | 0 errors, match | - | cdac_core: drc, lvs | layout | yes (SIGNOFF PASS) | 150 s, whole run |
+| carry_dnl_mismatch | 3 sigma within +-0.5 LSB | -0.142 ... +0.234 LSB | tt, 30 samples | quarc: carries | extracted core | yes | 1566 s, 30 runs |
+| carry_dnl_mismatch_stretch | 3 sigma within +-0.3 LSB (stretch) | -0.142 ... +0.234 LSB | tt, 30 samples | quarc: carries | extracted core | yes (stretch) | (same runs) |
+| offset_mismatch | mean +- 3 sigma within +-12 mV | -8.66 ... +6.57 mV | tt, 30 samples | quarc: offset | extracted core | yes | 7704 s, 30 runs |
+| gain | within +-0.5 % | -0.025 % | tt | quarc: gain | extracted core | yes | 521 s, 1 run |
+| dc_inputs | every input within +-1 LSB | 0 / 0 / 0 LSB | tt / ss_cold / ff_hot | quarc: convert | extracted core | yes | 1497 s, 3 runs |
+| sine_tt | SNDR >= 46 dB | 50.1 dB | tt | quarc: sine | extracted core | yes | 1588 s, 1 run |
+| power | <= 300 uW | 38.5 uW | tt | quarc: convert | extracted core | yes | (convert) |
+| sndr_model | SNDR >= 46 dB (4096 points) | 49.63 / 49.64 / 49.58 dB | tt / ss_cold / ff_hot | quarc: model | model (parameters from the extracted core and the preamplifier's runs) | yes | 429 s, 3 runs |
+| sndr_model_stretch | >= 48 dB (stretch) | 49.63 / 49.64 / 49.58 dB | tt / ss_cold / ff_hot | quarc: model | model | yes (stretch) | (same runs) |
+| model_agreement | \|model - transistors\| <= 0.1 LSB (worst of 31 transitions, carry by carry) | 0.011 / 0.028 / 0.018 LSB | tt / ss_cold / ff_hot | quarc: model | model and extracted core | yes | (same runs) |
 | model_carry_dnl (own row) | model's worst carry within +-0.3 LSB | +0.037 / +0.033 / +0.042 LSB | tt / ss_cold / ff_hot | quarc: model | model | yes | (same runs) |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | no corner | quarc: logic (Icarus) | RTL | yes | under 1 s |
-| flow_setup, flow_hold | slack >= 0 at slow and fast, 5 % derate | 0.707 ns, 0.272 ns | no corner (slow, fast Liberty) | quarc: flow | RTL through the stock flow | yes | 78 s |
+| flow_setup, flow_hold | slack >= 0 at slow and fast, 5 % derate | 0.728 ns, 0.264 ns | no corner (slow, fast Liberty) | quarc: flow | RTL through the stock flow | yes | 162 s, 1 run |
 | flow_violations | no routed DRC or antenna violation | 0 | no corner | quarc: flow | routed | yes | (same run) |
-| sampling_order (own row) | 0 order violations | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: order | extracted core | yes | 160 s, 3 runs |
-| tracking_error (own row) | <= 0.1 LSB | 0.0008 / 0.0058 / 0.0004 LSB | tt / ss_cold / ff_hot | quarc: sampler_blk | extracted core | yes | 290 s, 3 runs |
-| comparator_decisions (own row) | 0 wrong of 16 | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator | schematic | yes | 16 s, 3 runs |
-| latch_decisions, latch_glitches (own rows) | 15 right reads, 0 glitches | 15, 0 at each | tt / ss_cold / ff_hot | quarc: latch_blk | schematic | yes | 14 s, 3 runs |
-| comparator_float_decisions (own row) | 0 wrong of 16, inputs floating, C_X = C_xr | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator_float | schematic | yes | 105 s, 3 runs |
+| sampling_order (own row) | 0 order violations | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: order | extracted core | yes | 564 s, 3 runs |
+| tracking_error (own row) | <= 0.1 LSB | 0.0007 / 0.0057 / 0.0004 LSB | tt / ss_cold / ff_hot | quarc: sampler_blk | extracted core | yes | 1070 s, 3 runs |
+| comparator_decisions (own row) | 0 wrong of 16 | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator | schematic | yes | 70 s, 3 runs |
+| latch_decisions, latch_glitches (own rows) | 15 right reads, 0 glitches | 15, 0 at each | tt / ss_cold / ff_hot | quarc: latch_blk | schematic | yes | 47 s, 3 runs |
+| comparator_float_decisions (own row) | 0 wrong of 16, inputs floating, C_X = C_xr | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator_float | schematic | yes | 385 s, 3 runs |
+| comparator_memory (own row) | memory <= 0.05 LSB, inputs floating | 0.000 / 0.016 / 0.016 LSB | tt / ss_cold / ff_hot | quarc: comparator_float | schematic | yes | (same runs) |
+| comparator_core_decisions (own row) | 0 wrong of 16 after saturating trials, real drivers and core | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator_core | extracted core | yes | 1853 s, 3 runs |
+| comparator_core_memory (own row) | memory <= 0.05 LSB, real drivers and core | 0.000 / 0.000 / 0.000 LSB | tt / ss_cold / ff_hot | quarc: comparator_core | extracted core | yes | (same runs) |
+| converter_power (own row) | <= 44 uW at 2 MS/s | 38.5 uW | tt | quarc: convert | extracted core | yes | (convert) |
+| parked_current (own row) | <= 100 nA parked, CLK running | 9.44 nA | tt | quarc: parked_blk | extracted core | yes | 112 s, 3 runs (all corners) |
+| parked_current_corners (own row, printed) | the same, printed at every corner (stretch) | 9.44 / 0.73 / 1743 nA | tt / ss_cold / ff_hot | quarc: parked_blk | extracted core | over 100 nA at ff_hot (stretch, gates nothing) | (same runs) |
+| single_conversions (own row) | three single conversions within +-1 LSB | 0 / 0 / 0 LSB | tt / ss_cold / ff_hot | quarc: modes | extracted core | yes | 755 s, 3 runs |
 
 Y stays inside its range of -0.04 to 1.17 V over the convert runs (design
-review R1). It spans 0.018 to 1.091 V at tt, 0.216 to 1.121 V at ss_cold and
--0.014 to 1.112 V at ff_hot. The datasheet gives the power at the other
-corners (section 4) and the model's full linearity (section 5).
+review R1). It spans 0.018 to 1.091 V at tt, 0.216 to 1.120 V at ss_cold and
+-0.014 to 1.113 V at ff_hot. The datasheet gives the power and the energy a
+conversion at the other corners (section 4), the modes and the slow clock
+(section 4) and the model's full linearity (section 5).
 
-The planted faults are caught in the same run. In quarc.toml three faults
+The planted faults are caught in the same run. In quarc.toml five faults
 fail their rows. The register's trial bits in the wrong order fail logic.
 Chi drawn with 13 units fails cdac_dnl and, through the model's own AC run of
 the extracted core, model_carry_dnl. Chi drawn on the sampled plate fails
-gain. In cdac_core.toml the bridge's nodes swapped in the layout script's
-legend fail lvs.
+gain. The preamplifier's bias switch tied on, so that EN no longer turns the
+bias off, fails parked_current. In cdac_core.toml the bridge's nodes swapped
+in the layout script's legend fail lvs.
 
 The design notes hold the figures behind these rows. Section 6 gives the
 drawn core's capacitance matrix against its budgets, section 8 the block

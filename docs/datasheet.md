@@ -185,8 +185,8 @@ corner. The offset is untrimmed.
 
 A transistor run of every transition is too long for CI, so full linearity
 comes from the behavioural model (QUARC design notes, section 10). The table
-below is the model bench of the sign-off run of 74e7056 on a clean clone
-(the same figures as the run of 304dbca), with the model's
+below is the model bench of the CI run of commit 3ea8bd6 (the same
+figures as the run of 304dbca), with the model's
 capacitances from the extracted core at each corner.
 
 | model, endpoint LSB | tt | ss_cold | ff_hot |
@@ -204,8 +204,10 @@ judged on the transistors.
 ## 6. Corners
 
 The corners in the table below are those of the locked limits. Every row
-holds at each of them unless the row names fewer. Gain, power and sine_tt
-are judged at tt, and the register's rows at no corner.
+holds at each of them unless the row names fewer. Gain, power, sine_tt,
+converter_power and parked_current are judged at tt, and the register's
+rows at no corner. parked_current_corners prints the parked current at
+every corner and gates nothing.
 
 | corner | process | VDDA | temperature | resistors, capacitors |
 |---|---|---|---|---|
@@ -227,41 +229,51 @@ kit's buffers from their transistor schematics with estimated wire loads.
 
 <!-- figures: written by tools/datasheet.py -->
 
-From the CI run of commit 304dbca (clean clone). Each figure is the sign-off's own (its values table); "view" says what was simulated: since cdac_core is drawn, every deck that holds it simulates its extraction (capacitance only) with the other blocks from their schematics, whatever signoff's netlist label says. Values are given at each corner of the group in the order of the corner(s) column; "worst" is the one nearest its limit.
+From the CI run of commit 3ea8bd6 (clean clone). Each figure is the sign-off's own (its values table); "view" says what was simulated: since cdac_core is drawn, every deck that holds it simulates its extraction (capacitance only) with the other blocks from their schematics, whatever signoff's netlist label says. Values are given at each corner of the group in the order of the corner(s) column; "worst" is the one nearest its limit.
 
 | row | limit | value(s) | corner(s) | worst | unit | view | run, bench | status |
 |---|---|---|---|---|---|---|---|---|
-| cdac_dnl | <= 0.3 | 0.02668 / 0.01841 / 0.02168 | tt / ss_cold / ff_hot | 0.02668 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench dnl | met |
-| carry_dnl_mismatch | mean +- 3 sigma of 30 samples within +-0.5 | -0.1417 ... +0.2394 | tt, 3sigma of 30 samples | +0.2394 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench carries | met |
-| carry_dnl_mismatch_stretch (stretch) | mean +- 3 sigma of 30 samples within +-0.3 (stretch: gates nothing) | -0.1417 ... +0.2394 | tt, 3sigma of 30 samples | +0.2394 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench carries | met (stretch) |
-| offset_mismatch | mean +- 3 sigma of 30 samples within +-12 | -9.791 ... +8.541 | tt, 3sigma of 30 samples | -9.791 at tt | mV | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench offset | met |
-| gain | within +-0.5 | -0.03772 | tt | -0.03772 at tt | % | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench gain | met |
+| cdac_dnl | <= 0.3 | 0.03016 / 0.026 / 0.03419 | tt / ss_cold / ff_hot | 0.03419 at ff_hot | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench dnl | met |
+| carry_dnl_mismatch | mean +- 3 sigma of 30 samples within +-0.5 | -0.1421 ... +0.2338 | tt, 3sigma of 30 samples | +0.2338 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench carries | met |
+| carry_dnl_mismatch_stretch (stretch) | mean +- 3 sigma of 30 samples within +-0.3 (stretch: gates nothing) | -0.1421 ... +0.2338 | tt, 3sigma of 30 samples | +0.2338 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench carries | met (stretch) |
+| offset_mismatch | mean +- 3 sigma of 30 samples within +-12 | -8.656 ... +6.573 | tt, 3sigma of 30 samples | -8.656 at tt | mV | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench offset | met |
+| gain | within +-0.5 | -0.0246 | tt | -0.0246 at tt | % | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench gain | met |
 | dc_inputs | <= 1 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench convert | met |
-| sine_tt | >= 46 | 49.84 | tt | 49.84 at tt | dB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench sine | met |
-| sndr_model | >= 46 | 49.63 / 49.67 / 49.57 | tt / ss_cold / ff_hot | 49.57 at ff_hot | dB | model | signoff run signoff/quarc.toml, bench model | met |
-| sndr_model_stretch (stretch) | >= 48 (stretch: gates nothing) | 49.63 / 49.67 / 49.57 | tt / ss_cold / ff_hot | 49.57 at ff_hot | dB | model | signoff run signoff/quarc.toml, bench model | met (stretch) |
-| power | <= 300 | 101.2 | tt | 101.2 at tt | uW | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench convert | met |
-| model_agreement | <= 0.1 | 0.007115 / 0.008772 / 0.01874 | tt / ss_cold / ff_hot | 0.01874 at ff_hot | LSB | model | signoff run signoff/quarc.toml, bench model | met |
+| sine_tt | >= 46 | 50.13 | tt | 50.13 at tt | dB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench sine | met |
+| sndr_model | >= 46 | 49.63 / 49.64 / 49.58 | tt / ss_cold / ff_hot | 49.58 at ff_hot | dB | model | signoff run signoff/quarc.toml, bench model | met |
+| sndr_model_stretch (stretch) | >= 48 (stretch: gates nothing) | 49.63 / 49.64 / 49.58 | tt / ss_cold / ff_hot | 49.58 at ff_hot | dB | model | signoff run signoff/quarc.toml, bench model | met (stretch) |
+| power | <= 300 | 38.54 | tt | 38.54 at tt | uW | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench convert | met |
+| model_agreement | <= 0.1 | 0.01068 / 0.02773 / 0.01758 | tt / ss_cold / ff_hot | 0.02773 at ss_cold | LSB | model | signoff run signoff/quarc.toml, bench model | met |
 | logic_bench | <= 0 | 0 | no corner (command) | 0 | - | RTL (Icarus) | signoff run signoff/quarc.toml, bench logic | met |
 | logic_reset | <= 0 | 0 | no corner (command) | 0 | - | RTL (Icarus) | signoff run signoff/quarc.toml, bench logic | met |
-| flow_setup | >= 0 | 0.7068 | no corner (command) | 0.7068 | ns | RTL/flow | signoff run signoff/quarc.toml, bench flow | met |
-| flow_hold | >= 0 | 0.2718 | no corner (command) | 0.2718 | ns | RTL/flow | signoff run signoff/quarc.toml, bench flow | met |
+| flow_setup | >= 0 | 0.7281 | no corner (command) | 0.7281 | ns | RTL/flow | signoff run signoff/quarc.toml, bench flow | met |
+| flow_hold | >= 0 | 0.2642 | no corner (command) | 0.2642 | ns | RTL/flow | signoff run signoff/quarc.toml, bench flow | met |
 | flow_violations | <= 0 | 0 | no corner (command) | 0 | - | RTL/flow | signoff run signoff/quarc.toml, bench flow | met |
 | sampling_order (project's own row) | <= 0 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | - | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench order | met |
-| tracking_error (project's own row) | <= 0.1 | 0.0007642 / 0.005773 / 0.0004492 | tt / ss_cold / ff_hot | 0.005773 at ss_cold | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench sampler_blk | met |
+| tracking_error (project's own row) | <= 0.1 | 0.0007192 / 0.00568 / 0.0004492 | tt / ss_cold / ff_hot | 0.00568 at ss_cold | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench sampler_blk | met |
 | comparator_decisions (project's own row) | <= 0 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | - | schematic | signoff run signoff/quarc.toml, bench comparator | met |
 | latch_decisions (project's own row) | >= 15 | 15 / 15 / 15 | tt / ss_cold / ff_hot | 15 at tt | - | schematic | signoff run signoff/quarc.toml, bench latch_blk | met |
 | latch_glitches (project's own row) | <= 0 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | - | schematic | signoff run signoff/quarc.toml, bench latch_blk | met |
 | comparator_float_decisions (project's own row) | <= 0 | 0 / 0 / 0 | tt / ss_cold / ff_hot, full=0 | 0 at tt | - | schematic | signoff run signoff/quarc.toml, bench comparator_float | met |
+| comparator_memory (project's own row) | <= 0.05 | 0 / 0.01562 / 0.01563 | tt / ss_cold / ff_hot, full=0 | 0.01563 at ff_hot | LSB | schematic | signoff run signoff/quarc.toml, bench comparator_float | met |
+| comparator_core_decisions (project's own row) | <= 0 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | - | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench comparator_core | met |
+| comparator_core_memory (project's own row) | <= 0.05 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench comparator_core | met |
+| converter_power (project's own row) | <= 44 | 38.54 | tt | 38.54 at tt | uW | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench convert | met |
+| parked_current (project's own row) | <= 100 | 9.442 | tt | 9.442 at tt | nA | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench parked_blk | met |
+| parked_current_corners (stretch) (project's own row) | <= 100 (stretch: gates nothing) | 9.442 / 0.7296 / 1743 | tt / ss_cold / ff_hot | 1743 at ff_hot | nA | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench parked_blk | not met (stretch) |
+| single_conversions (project's own row) | <= 1 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench modes | met |
 | model_carry_dnl (project's own row) | within +-0.3 | +0.03739 / +0.03256 / +0.04246 | tt / ss_cold / ff_hot | +0.04246 at ff_hot | LSB | model | signoff run signoff/quarc.toml, bench model | met |
 
 Verdict of that run: SIGNOFF PASS.
 
 Not met, or not built yet (the project's pending list, each item with its reason):
 
-- drivers-settling-x (the project's own item): drivers_blk's settling figure on X misses its 20 ns budget (architecture, section 4: 0.05 LSB in 20 ns) at tt (22.2 ns, 0.098 LSB), ss_cold_hv (30.2 ns, 0.278 LSB) and ff_passives_high (23.5 ns, 0.099 LSB), schematic: the bottom plates settle within 7.4 ns at every corner; after a full-scale step that leaves X over 100 LSB from the threshold, the preamplifier's input device on that side leaves saturation and its tail node's slow recovery reaches floating X through the gate (design notes, section 8). No decision is affected in the runs made (comparator, convert at nine corners); not mended: a clamp on the preamplifier's swing, or a bench that judges the plates and X - xr on steps that end near VCM, are the candidates
-- transitions-ff_hot (the project's own item): make transitions (design review R13): the converter's own DNL at code 128 at ff_hot is +0.172 LSB where the DNL bench reads +0.013, a difference of 0.158 LSB against the check's 0.1 (extracted core; ss_cold within, 0.066). Attempt 1 of 3 (a reset on the latch's tail) removed the comparator's decision memory but not this difference (0.14 at 128, 0.15 at 16) and failed the comparator row at ss_cold: reverted (design notes, section 9). Cause not yet split between comparator, sampling and reference
-- comparator-float-standin (the project's own item): comparator_float (design review R13) drives X's bottom plates by a stand-in of the drivers (pwl source, their measured output resistance, an ideal capacitor for their and the sampler's junctions) on kit MIM units, not by the drivers block on the drawn core: the bench on the real blocks is not built yet. The converter decks judge the real ones
+- drivers-settling-x (the project's own item): drivers_blk's settling figure on X misses its 20 ns budget (architecture, section 4: 0.05 LSB in 20 ns) at tt, 3.28 LSB at 20 ns and 89.3 ns to settle, and meets it at ss_cold, 0.010 LSB and 13.2 ns (schematic blocks, extracted core, the lower-power preamplifier). The worst step is the one to 0000_0000, which leaves X at 0.09 V: the X-side input device then carries the whole 13 uA tail into its 114 kOhm load, its drain and the tail leave saturation, and their slow recovery reaches floating X through the gate. The bench holds CLK low, so the equaliser that shorts the preamplifier's outputs while the plates move in a conversion is off there. No decision is affected in the runs made (convert and comparator_core at tt, ss_cold and ff_hot, each after saturating trials). Not mended: the bench with CLK running as in a conversion, or a clamp on the preamplifier's swing, are the candidates (design notes, section 13.2)
+- transitions-ss_cold (the project's own item): make transitions (design review R13, the converter's own DNL within 0.1 LSB of the DNL bench at ss_cold and ff_hot). Attempt 1 (a tail reset alone) was reverted (design notes, section 9). Attempt 2 is the comparator of the design notes, section 13: ff_hot now holds, worst difference 0.065 LSB at 129 (0.158 at 128 before), but ss_cold misses, -0.332 LSB at 128 and +0.345 at 129 (0.066 before): transition 128 lands 0.27 LSB early (extracted core, make transitions on 74e7056's blocks). The cause: the MSB trial is the only one whose plates move while the preamplifier's outputs are not equalised, since the latch no longer strobes at h4 and the equaliser follows the latch's gated clock; the preamplifier saturates on X's transient at h5 and has not recovered at h6 at ss_cold. Attempt 3, run in a scratch copy and not landed: the equaliser clocked by CLK while EN is high (its first inverter a NAND with EN), so that the MSB trial too starts from balance; sixteen inputs from 127.60 to 128.50 LSB at ss_cold (convert, scratch) put transition 128 between 128.05 and 128.10 LSB, against 127.70 to 127.75 without it. It needs a whole sign-off run and make transitions before it lands
+- comparator-recovery (the project's own item): The comparator bench's recovery figure (design review R4: 0.05 LSB at the strobe after a 64 LSB step) reads 0.072 / 0.114 / 0.044 LSB at tt / ss_cold / ff_hot with the lower-power preamplifier (schematic), against 0.019 and 0.044 at 12e19d6. With the equaliser each trial starts from balance and amplifies for the 10 to 20 ns left after eq opens, and X's own settling through the bench's 4.3 kOhm reads 0.007 / 0.019 / 0.003 LSB of it; every decision of the bench is right at every corner, as are comparator_float's and comparator_core's after saturating trials (design notes, section 13.2). Not mended: an earlier eq release at ss_cold (xca shorter) trades against the plates' settling, which sets it; attempts with xca L = 0.7 and 1.0 read 0.23 and 0.173 at ss_cold
+- bench-step (the project's own item): The converter benches (convert, offset, gain, sine, modes) step up to 0.5 ns. comparator_core at tt stepping up to 0.5 ns read 3 wrong decisions of 16 and 0.56 LSB of memory where its own 0.05 ns reads 0 and 0 (scratch copy, design notes, section 13.8), so a decision 0.25 LSB from its threshold depends on the step there. How far the converter benches' near-threshold decisions move with the step is not measured: an offset run and a convert run at 0.05 ns, about ten times their CPU time, are the check
+- crossings-final (the project's own item): make crossings (the block benches at the six crossings of the corners) was last run on the schematic core of 0866b51 (design notes, section 8); it has not been run on the lower-power preamplifier, the gated latch or the extracted core of this tree. Not run for time: on this host it is about 54 bench runs, two at once
+- ci-time (the project's own item): .ci/run aims at 30 minutes and does not make it on this host: the CI run of 3ea8bd6 on a clean clone took 3356 s, of which quarc.toml's sign-off 3299 s (its rows 2899 s, its faults 399 s) with cdac_core.toml beside it (150 s). Its longest run is sine, about 30 minutes of one thread. The same benches on 12e19d6 run about 1.3 times faster side by side here (convert 57 against 80 s, offset 175 against 226 s), and the circuit's 29 new transistors set that ratio (design notes, section 13.8); the rest is this host, on which 12e19d6's sine also ran over 20 minutes where its own CI run took 488 s. Not mended: a shorter sine record or fewer mismatch samples would ease a row, so the candidates are cheaper circuits to simulate and the next host's speed
 
 <!-- end of figures -->
 

@@ -1621,6 +1621,7 @@ With the comparator's offset v, X's charge is
 (16.875 + pX) x = S_M + S_L/16 - 16 VIN, so a decision at x = v moves every
 transition by -v (16.875 + pX)/16. The offset test reads transitions 1, 128
 and 255. Whether a code is 128 or above is trial 1's decision alone.
+
 ## 13. Modes and power (architecture, section 9; design review R14 and R17)
 
 The landed converter drew 101 uW at 2 MS/s, 86 uW of it in the
@@ -1665,9 +1666,11 @@ Three changes together, each in its block.
 - The latch strobes only from h6 to h0. A gate ge = EN and DRV_EN and not
   RST_Y holds the clock buffer's first stage (a NAND of CLK and ge), so
   the strobes at h2 and h4 that the register never reads are gone and no
-  kick lands while RST_TOP opens. Each of the gate's inputs is steady at
-  every CLK rising edge that it gates: RST_Y falls at h3, DRV_EN rises at
-  h5 and falls at h2, EN moves at h2 only.
+  kick lands while RST_TOP opens. At each CLK rising edge an input that
+  has been steady for half a cycle decides ge. At h2 RST_Y is high since
+  h1, so DRV_EN and EN may move just after that edge. At h4 DRV_EN is low
+  since h2. From h6 to h0 all three are steady (RST_Y fell at h3, DRV_EN
+  rose at h5).
 - The latch's tail resets to vssa with its drains (xr5), so every strobe
   starts from one tail voltage and kicks both inputs alike.
 - The preamplifier's outputs are shorted (xeq, 3 kOhm) from about 2.5 ns
@@ -1694,15 +1697,15 @@ full=0`, schematic blocks, in the sign-off run of 74e7056 on a clean clone).
 The memory is the spread of the three flips, and 0.016 LSB is one step of
 the bisection. Against 0.17 to 0.31 LSB at 12e19d6 the memory is gone at
 every corner (row comparator_memory, at most 0.05 LSB). The flips' common
-offset of -0.13 to -0.20 LSB is the matched pair's kick offset, common to
-every decision, and the offset row holds it (offset_mismatch).
+offset of -0.13 to -0.20 LSB is common to every decision, and the
+converter's offset (row offset_mismatch) includes it.
 
 comparator_core (design review R13 on the real blocks) replaces the
 stand-ins: the macro's drivers and drawn core, the preamplifier and latch,
-with the register's table from ideal sources. Each of eight frames makes
-its first trials at codes 192, 128 and 64 as a conversion would, then
-decides at 128 +- 0.25 and +- 0.5 LSB right after a saturating trial. A
-7-step bisection of the input over +-1 LSB finds the flip point at code 128
+with the register's table from ideal sources. Each frame tries the codes
+192, 128, 64, 128, 192, 128, 64 and 128 in turn, so that every decision at
+128 comes right after a saturating one. Four frames at inputs of 128 +-
+0.25 and +- 0.5 LSB count the wrong decisions of 16. A 7-step bisection of the input over +-1 LSB finds the flip point at code 128
 right after code 192 and right after code 64 (run: `signoff sim
 signoff/quarc.toml comparator_core --corner C`, extracted core).
 
@@ -1712,19 +1715,20 @@ signoff/quarc.toml comparator_core --corner C`, extracted core).
 | ss_cold | 0 | +0.070 / +0.070 | 0 |
 | ff_hot | 0 | +0.102 / +0.102 | 0 |
 
-These are from the sign-off run of 74e7056 on a clean clone, with steps up to 0.1 ns (section 13.8). An earlier run
-of the same blocks with steps up to 0.05 ns read the same at tt and ss_cold
+These are from the sign-off run of 74e7056 on a clean clone, with steps
+up to 0.1 ns (section 13.8). An earlier run of the same blocks with steps up to 0.05 ns read the same at tt and ss_cold
 and +0.086 / +0.102 LSB at ff_hot, one step of the bisection apart.
 
 The comparator bench's recovery figure (design review R4's 0.05 LSB after a
-64 LSB step) reads 0.072 / 0.114 / 0.044 LSB at tt / ss_cold / ff_hot, with no wrong
-decision at any corner. With the equaliser the residual is no longer the
-preamplifier's decay from saturation. Each trial starts balanced and
-amplifies for the 10 to 20 ns left after eq opens, so the figure now holds
-X's own settling through the bench's 4.3 kOhm and the incomplete
-amplification at the strobe, which is the same for both inputs that the
-figure compares only when X has settled. It stays listed in signoff/pending
-(comparator-recovery) with this reason. The rows that judge the decisions
+64 LSB step) reads 0.072 / 0.114 / 0.044 LSB at tt / ss_cold / ff_hot,
+with no wrong decision at any corner. The figure compares the
+preamplifier's output at the strobe after a saturating step with the same
+input's two decisions later. With the equaliser both start from balance
+and amplify for the 10 to 20 ns left after eq opens. What the figure holds
+now is X's own settling through the bench's 4.3 kOhm (0.007 / 0.019 /
+0.003 LSB, comp_x_lsb) and a difference in amplification between the two
+decisions, which this bench does not split. It stays listed in
+signoff/pending (comparator-recovery) with this reason. The rows that judge the decisions
 (comparator, comparator_float, comparator_core, dc_inputs) all pass.
 
 Two sizes came from failures on the way. With xca at L = 0.7 eq opened
@@ -1778,10 +1782,12 @@ the row, so no second was needed.
 
 The register raises EN at the h2 that begins a frame and lowers it at the
 h2 that parks, after the latch's last decision at h0. EN is the register's
-frame flag itself, so it makes no pulse of its own. The logic bench's new
-cases drive START low and high mid-frame, pulse START for one and two
-cycles, and reset mid-frame, and check EN against the table at every edge
-(`make logic`, 9 EN rises).
+frame flag itself, so it makes no pulse of its own. The logic bench checks
+EN against its table at every check, and checks that it rises only at a CLK
+rising edge with SAMP and falls only at one that parks, over the bench's
+cases: START rising and falling mid-frame, START pulses one conversion
+long, START low within a conversion and reset mid-frame (`make logic`, 9
+EN rises).
 
 In the macro EN low opens the bias branch (xsb in series with R_B), pulls
 the diode's gate to vdda (xpb) so the tail and both starved inverters are
@@ -1809,10 +1815,10 @@ each corner, the sign-off run of 74e7056 on a clean clone).
 | ff_hot | 1743 nA | 1661 nA |
 
 At tt the macro draws 9.4 nA parked against the row's 100 nA
-(parked_current). At ff_hot it draws 1.74 uA. That is the leakage of
-its devices at 85 C on the fast corner, mostly the preamplifier's tail and
-the drivers. The architecture's limit is at tt, and the row
-parked_current_corners prints the other corners without a gate.
+(parked_current). At ff_hot it draws 1.74 uA, the leakage of the fast
+corner at 85 C; which devices carry it was not split. The architecture's
+limit is at tt, and the row parked_current_corners prints the other corners
+without a gate.
 
 The planted fault bias_switch_on (tests/faults/bias_switch_on.patch) ties
 the EN switch's gate to VDDA, so the bias branch never turns off. The
@@ -1824,10 +1830,10 @@ on a patched copy, parked_blk, tt).
 The modes bench runs the register in d_cosim with three START pulses: one
 frame after reset, one after a park of 10.1 us, and one after the shortest
 park, a single clock cycle, with inputs of 37.4, 200.6 and 128.4 LSB, each
-set 50 ns before its frame's h2. Every code is its
-predicted one at tt, ss_cold and ff_hot, 0 LSB of error against the row's
-+-1 LSB (single_conversions; run: modes, each corner, the sign-off run of 74e7056 on a clean clone). The last frame
-follows a park of one clock cycle, EN low for 50 ns. The preamplifier turns
+set 50 ns before its frame's h2. Every code is its predicted one at tt,
+ss_cold and ff_hot, 0 LSB of error against the row's +-1 LSB
+(single_conversions; run: modes, each corner, the sign-off run of 74e7056
+on a clean clone). The last frame follows a park of one clock cycle, EN low for 50 ns. The preamplifier turns
 on at its h2 and must have settled by the first decision at h6, 100 ns
 later, while X and xr are held until h4.
 
@@ -1858,18 +1864,18 @@ of the datasheet's range, and down to 45.5 kHz, and it fails at 31.25 kHz,
 where X, Y and xr float for 16 half cycles, 256 us. The review's estimate
 (about 0.07 LSB at 2 MHz, a lowest clock near 0.2 to 0.3 MHz) took X's
 leakage alone. A likely reason, not split by a run, is that X's and xr's
-resets are alike, so that most of their leakage is common mode. The power at a slow clock stays near its 2 MS/s value because
-the preamplifier's bias runs for the whole of every frame, so a slow sample
-rate costs least energy with the clock at 20 MHz and START pulses, parking
-between conversions.
+resets are alike, so that most of their leakage is common mode. The power
+at a slow clock stays near its 2 MS/s value because the preamplifier's bias
+runs for the whole of every frame, so a slow sample rate costs least energy
+with the clock at 20 MHz and START pulses, parking between conversions.
 
 ### 13.7 What the cdac_dnl figure includes
 
 The DNL bench's running sum closed at -0.83, -1.93 and -3.10 LSB at code 255
 at tt, ss_cold and ff_hot against the direct 0-to-255 step at 12e19d6, and
 at -2.33, -5.48 and -3.34 LSB with the lower-power preamplifier. Three causes
-were checked on the dnl bench's own waveforms (build/signoff/quarc/spec/dnl,
-this tree).
+were checked on the dnl bench's own waveforms, from a whole sign-off run of
+the lower-power blocks before this mend.
 
 - Settling at the read. The sum of the unit steps read 1, 6 and 12 ns
   before each dwell's end agrees within 0.08 mV of 996 mV at every corner.
@@ -1879,7 +1885,8 @@ this tree).
   cause, and ss_cold, where leakage is least, has the largest shortfall.
 - The windows' resets. Each window starts at VCM after its reset. The
   unit steps shrink by about 1 % from the first to the sixteenth of a
-  window at tt and ff_hot, as X moves away from VCM.
+  window at tt and ff_hot, as X moves away from VCM. The resets set where
+  each window starts, and the shrink points at X's level, not the reset.
 
 The direct step takes X from 0.60 V to 1.60 V, where the preamplifier's
 input device is off. Near VCM the device conducts and its gate carries
@@ -1909,7 +1916,7 @@ LSB.
 
 ### 13.8 Time steps and CI's time
 
-The new blocks add 29 transistors to the macro's 130, and each Newton
+The convert deck's transistors go from 130 to 159, and each Newton
 iteration costs about a quarter more. Short runs of convert at tt side by
 side (1.3 us, scratch copies of both trees) took 57 s at 12e19d6 and 80 s
 here, with the same number of time points (7764 and 7756) and 8 % more
@@ -1919,25 +1926,30 @@ here, side by side.
 The dnl, carries, core_carries and model levels decks step up to 0.5 ns
 where they stepped up to 0.1 ns. They read X settled, 1 ns before each
 dwell's end. The dnl bench at tt read 0.030156 LSB in 600 s at 0.1 ns and
-0.030163 LSB in 292 s at 0.5 ns (side by side, scratch copies).
+0.030163 LSB in 292 s at 0.5 ns (side by side, scratch copies). The
+drawn core's own core_carries bench read 0.027088 / 0.0057526 / 0.025631
+LSB at tt / ss_cold / ff_hot at 0.1 ns and 0.027070 / 0.0056610 / 0.025634
+at 0.5 ns (a scratch copy of 3ea8bd6 against its CI run).
 
 The comparator benches keep their steps. comparator_core at tt stepping up
 to 0.5 ns read 3 wrong decisions of 16 and a memory of 0.56 LSB where 0.05
 ns reads none and 0 (scratch copy). Its decisions on 0.25 LSB after a
 saturating trial need the short step, because the solver's tolerance on a
-0.6 V node is of the order of a millivolt and the signal at the preamplifier's
-input is 1.2 mV. Stepping up to 0.1 ns it read the same errors and flips
-as at 0.05 ns at tt (0, and +0.070 / +0.070 LSB) in 636 s against 1183 s
-(scratch copies side by side), and it now steps up to 0.1 ns. At the other
-corners section 13.2 gives both. The converter benches (convert, offset, gain,
-sine, modes) step up to 0.5 ns, as they have since the first whole circuit.
+0.6 V node is of the order of a millivolt and the signal at the
+preamplifier's input is 1.2 mV. Stepping up to 0.1 ns it read the same
+errors and flips as at 0.05 ns at tt (0, and +0.070 / +0.070 LSB) in 636 s
+against 1183 s (scratch copies side by side), and it now steps up to 0.1
+ns. Section 13.2 gives both at the other corners. The converter benches
+(convert, offset, gain, sine, modes) step up to 0.5 ns, as they have since
+the first whole circuit.
 Their inputs sit 0.4 LSB from a transition, or are found by bisection. How
 far their near-threshold decisions move with the step is not measured here,
 and it stands in signoff/pending (bench-step).
 
 ### 13.9 The converter's own transitions after the mend
 
-`make transitions` (section 9) ran on the blocks of section 13, extracted core.
+`make transitions` (section 9) ran on the blocks of section 13, extracted
+core.
 The table below gives the DNL in endpoint LSB as converter / DNL bench /
 difference (run: make transitions, build/transitions/compare.log).
 
