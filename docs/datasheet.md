@@ -269,7 +269,7 @@ Verdict of that run: SIGNOFF PASS.
 Not met, or not built yet (the project's pending list, each item with its reason):
 
 - drivers-settling-x (the project's own item): drivers_blk's settling figure on X misses its 20 ns budget (architecture, section 4: 0.05 LSB in 20 ns) at tt, 3.28 LSB at 20 ns and 89.3 ns to settle, and meets it at ss_cold, 0.010 LSB and 13.2 ns (schematic blocks, extracted core, the lower-power preamplifier). The worst step is the one to 0000_0000, which leaves X at 0.09 V: the X-side input device then carries the whole 13 uA tail into its 114 kOhm load, its drain and the tail leave saturation, and their slow recovery reaches floating X through the gate. The bench holds CLK low, so the equaliser that shorts the preamplifier's outputs while the plates move in a conversion is off there. No decision is affected in the runs made (convert and comparator_core at tt, ss_cold and ff_hot, each after saturating trials). Not mended: the bench with CLK running as in a conversion, or a clamp on the preamplifier's swing, are the candidates (design notes, section 13.2)
-- transitions-ss_cold (the project's own item): make transitions (design review R13, the converter's own DNL within 0.1 LSB of the DNL bench at ss_cold and ff_hot). Attempt 1 (a tail reset alone) was reverted (design notes, section 9). Attempt 2 is the comparator of the design notes, section 13: ff_hot now holds, worst difference 0.065 LSB at 129 (0.158 at 128 before), but ss_cold misses, -0.332 LSB at 128 and +0.345 at 129 (0.066 before): transition 128 lands 0.27 LSB early (extracted core, make transitions on 74e7056's blocks). The cause: the MSB trial is the only one whose plates move while the preamplifier's outputs are not equalised, since the latch no longer strobes at h4 and the equaliser follows the latch's gated clock; the preamplifier saturates on X's transient at h5 and has not recovered at h6 at ss_cold. Attempt 3, run in a scratch copy and not landed: the equaliser clocked by CLK while EN is high (its first inverter a NAND with EN), so that the MSB trial too starts from balance; sixteen inputs from 127.60 to 128.50 LSB at ss_cold (convert, scratch) put transition 128 between 128.05 and 128.10 LSB, against 127.70 to 127.75 without it. It needs a whole sign-off run and make transitions before it lands
+- transitions-ss_cold (the project's own item): make transitions (design review R13, the converter's own DNL within 0.1 LSB of the DNL bench at ss_cold and ff_hot). Attempt 1 (a tail reset alone) was reverted (design notes, section 9). Attempt 2 is the comparator of the design notes, section 13: ff_hot now holds, worst difference 0.065 LSB at 129 (0.158 at 128 before), but ss_cold misses, -0.332 LSB at 128 and +0.345 at 129 (0.066 before): transition 128 lands 0.27 LSB early (extracted core, make transitions on 74e7056's blocks). The cause: the MSB trial is the only one whose plates move while the preamplifier's outputs are not equalised, since the latch no longer strobes at h4 and the equaliser follows the latch's gated clock; the preamplifier saturates on X's transient at h5 and has not recovered at h6 at ss_cold. Attempt 3, run in a scratch copy and not landed: the equaliser clocked by CLK while EN is high (its first inverter a NAND with EN), so that the MSB trial too starts from balance; sixteen inputs from 127.60 to 128.50 LSB at ss_cold (convert, scratch) put transition 128 between 128.05 and 128.10 LSB, against 127.70 to 127.75 without it. Then, on a clean clone of 4304364 with the patch tests/cases/transitions_attempt3/eq_every_cycle.patch applied (scratch, design notes, section 13.9), make transitions held both corners, worst difference 0.021 LSB at ss_cold (code 240) and 0.034 LSB at ff_hot (code 129); convert put every code right at tt, ss_cold and ff_hot (38.8 uW at tt); comparator_core made no wrong decision, memory 0.016 LSB, at ss_cold and ff_hot; parked_blk read 9.13 nA at tt. It is not landed: a whole sign-off run and CI on it did not fit this session
 - comparator-recovery (the project's own item): The comparator bench's recovery figure (design review R4: 0.05 LSB at the strobe after a 64 LSB step) reads 0.072 / 0.114 / 0.044 LSB at tt / ss_cold / ff_hot with the lower-power preamplifier (schematic), against 0.019 and 0.044 at 12e19d6. With the equaliser each trial starts from balance and amplifies for the 10 to 20 ns left after eq opens, and X's own settling through the bench's 4.3 kOhm reads 0.007 / 0.019 / 0.003 LSB of it; every decision of the bench is right at every corner, as are comparator_float's and comparator_core's after saturating trials (design notes, section 13.2). Not mended: an earlier eq release at ss_cold (xca shorter) trades against the plates' settling, which sets it; attempts with xca L = 0.7 and 1.0 read 0.23 and 0.173 at ss_cold
 - bench-step (the project's own item): The converter benches (convert, offset, gain, sine, modes) step up to 0.5 ns. comparator_core at tt stepping up to 0.5 ns read 3 wrong decisions of 16 and 0.56 LSB of memory where its own 0.05 ns reads 0 and 0 (scratch copy, design notes, section 13.8), so a decision 0.25 LSB from its threshold depends on the step there. How far the converter benches' near-threshold decisions move with the step is not measured: an offset run and a convert run at 0.05 ns, about ten times their CPU time, are the check
 - crossings-final (the project's own item): make crossings (the block benches at the six crossings of the corners) was last run on the schematic core of 0866b51 (design notes, section 8); it has not been run on the lower-power preamplifier, the gated latch or the extracted core of this tree. Not run for time: on this host it is about 54 bench runs, two at once

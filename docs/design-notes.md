@@ -1978,5 +1978,24 @@ have settled. The latch still strobes only from h6 to h0. Sixteen inputs
 from 127.60 to 128.50 LSB at ss_cold (convert, scratch copies side by side)
 put transition 128 between 128.05 and 128.10 LSB with it, and between 127.70
 and 127.75 LSB without it. Transitions 127 and 129 sit near +0.04 and +0.07
-LSB there, so the converter's DNL at 128 would come to about +0.03 LSB. It
-lands when a whole sign-off run and `make transitions` have run on it.
+LSB there, so the converter's DNL at 128 would come to about +0.03 LSB.
+
+The patch (tests/cases/transitions_attempt3/eq_every_cycle.patch) was then
+applied to a clean clone of 4304364 and run there. The table below gives
+`make transitions` on it as converter / DNL bench / difference in endpoint
+LSB.
+
+| k | ss_cold | ff_hot |
+|---|---|---|
+| 16 | +0.031 / +0.026 / +0.005 | +0.047 / +0.033 / +0.014 |
+| 17 | -0.001 / -0.002 / +0.002 | -0.000 / -0.003 / +0.002 |
+| 128 | +0.031 / +0.019 / +0.011 | +0.047 / +0.027 / +0.020 |
+| 129 | -0.001 / -0.002 / +0.001 | +0.031 / -0.003 / +0.034 |
+| 240 | +0.046 / +0.026 / +0.021 | +0.031 / +0.033 / -0.002 |
+| 241 | -0.016 / -0.002 / -0.014 | -0.016 / -0.003 / -0.013 |
+
+Both corners hold within 0.1 LSB. On the same clone convert put every code
+right at tt, ss_cold and ff_hot, at 38.8 uW at tt; comparator_core made no
+wrong decision, with 0.016 LSB of memory, at ss_cold and ff_hot; and
+parked_blk read 9.13 nA at tt. It lands when a whole sign-off run and CI
+have run on it, which did not fit the session that ran it.
