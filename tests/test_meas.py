@@ -196,19 +196,24 @@ class Conversions(unittest.TestCase):
             qm.figures("convert", tab, VDD, VREF)
 
 
-def park_table(parks, i_vdda=40e-9, i_vref=-5e-9, dt=5e-9):
+def park_table(parks, i_vdda=40e-9, i_vref=-5e-9, dt=5e-9, park_vdda=None):
     """EN high 1 us, then low for each park in turn with 1 us of EN high between;
-    CLK at 20 MHz throughout. VDDA draws i_vdda parked plus a clock-coupled
-    square wave of zero mean; 10 uA while EN is high. VREF draws i_vref parked."""
+    CLK at 20 MHz throughout. VDDA draws i_vdda parked (or park_vdda[k] in park k)
+    plus a clock-coupled square wave of zero mean; 10 uA while EN is high. VREF
+    draws i_vref parked."""
     total = 1e-6 + sum(p + 1e-6 for p in parks)
     t = np.arange(0, total + dt / 2, dt)
     en = np.full(t.size, VDD)
+    base = np.full(t.size, i_vdda)
     t0 = 1e-6
-    for p in parks:
-        en[(t >= t0) & (t < t0 + p)] = 0
+    for k, p in enumerate(parks):
+        inside = (t >= t0) & (t < t0 + p)
+        en[inside] = 0
+        if park_vdda is not None:
+            base[inside] = park_vdda[k]
         t0 += p + 1e-6
     clk = np.where((t % 50e-9) < 25e-9, VDD, 0.0)
-    iv = np.where(en > 0, 10e-6, i_vdda + 30e-9 * np.where(clk > 0, 1.0, -1.0))
+    iv = np.where(en > 0, 10e-6, base + 30e-9 * np.where(clk > 0, 1.0, -1.0))
     ir = np.where(en > 0, 1e-6, i_vref)
     return {"time": t, "en": en, "clk": clk, "i_vdda": iv, "i_vref": ir}
 
@@ -232,6 +237,19 @@ class Parked(unittest.TestCase):
         for parks in ((0.5e-6, 4e-6), (4e-6, 0.5e-6)):
             total, _ = qm.parked_current(park_table(parks), VDD)
             self.assertAlmostEqual(total * 1e9, 45.0, delta=0.5)
+
+    def test_longest_park_with_unequal_currents_in_either_order(self):
+        # 200 nA in a 2.6 us park, 40 nA in a 4 us one: the 4 us park is read
+        for parks, cur in (((2.6e-6, 4e-6), (200e-9, 40e-9)),
+                           ((4e-6, 2.6e-6), (40e-9, 200e-9))):
+            total, _ = qm.parked_current(park_table(parks, park_vdda=cur), VDD)
+            self.assertAlmostEqual(total * 1e9, 45.0, delta=0.5)
+
+    def test_parked_figures_in_na(self):
+        figs = qm.parked_figures(park_table([4e-6]), VDD)
+        self.assertAlmostEqual(figs["parked_na"], 45.0, delta=0.5)
+        self.assertAlmostEqual(figs["parked_vdda_na"], 40.0, delta=0.5)
+        self.assertAlmostEqual(figs["parked_vref_na"], -5.0, delta=0.1)
 
     def test_settle_time_left_out(self):
         # a current that is 1 uA for the first 1.5 us of the park is not averaged in

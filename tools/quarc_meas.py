@@ -389,6 +389,13 @@ def parked_current(table, vdd, names=("i_vdda", "i_vref")):
     return sum(abs(v) for v in each.values()), each
 
 
+def parked_figures(table, vdd):
+    """The parked current's figures, in nA: the total and each supply's mean."""
+    total, each = parked_current(table, vdd)
+    return {"parked_na": total * 1e9, "parked_vdda_na": each["i_vdda"] * 1e9,
+            "parked_vref_na": each["i_vref"] * 1e9}
+
+
 def value_range(table, name, t0, t1):
     t = column(table, "time")
     v = column(table, name)
@@ -444,21 +451,16 @@ def figures(bench, table, vdd, vref):
                 "energy_pj": power * period * 1e12,
                 "y_min_v": ymin, "y_max_v": ymax}
     if bench == "parked":
-        total, each = parked_current(table, vdd)
-        return {"parked_na": total * 1e9, "parked_vdda_na": each["i_vdda"] * 1e9,
-                "parked_vref_na": each["i_vref"] * 1e9}
+        return parked_figures(table, vdd)
     if bench == "modes":
         convs = conversions(table, vdd)
         if len(convs) != MODES_CONVERSIONS:
             raise MeasureError(f"{len(convs)} conversions posted, {MODES_CONVERSIONS} expected")
         err = code_errors(convs, vref)
-        total, each = parked_current(table, vdd)
         out = {"single_code_error_max_lsb": float(max(abs(e) for e in err))}
         for k, e in enumerate(err):
             out[f"single_code_error_{k}_lsb"] = float(e)
-        out["parked_na"] = total * 1e9
-        out["parked_vdda_na"] = each["i_vdda"] * 1e9
-        out["parked_vref_na"] = each["i_vref"] * 1e9
+        out.update(parked_figures(table, vdd))
         return out
     if bench == "sine":
         cycles, npts = SINE_CYCLES, SINE_POINTS
@@ -560,6 +562,11 @@ def memory_figure(log_text, bench="float"):
     return {f"{bench}_memory_lsb": max(vals) - min(vals)}
 
 
+def print_figures(figs):
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+
+
 def memory_main(bench):
     if bench not in MEMORY_FLIPS:
         print(f"quarc_meas memory: no bench {bench}", file=sys.stderr)
@@ -574,8 +581,7 @@ def memory_main(bench):
     except MeasureError as e:
         print(f"quarc_meas memory: {e}", file=sys.stderr)
         return 1
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}")
+    print_figures(figs)
     return 0
 
 
@@ -598,8 +604,7 @@ def main(argv):
     except MeasureError as e:
         print(f"quarc_meas {bench}: {e}", file=sys.stderr)
         return 1
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}")
+    print_figures(figs)
     return 0
 
 
