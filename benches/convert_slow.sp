@@ -6,6 +6,7 @@
 * clock period; 50n is the 20 MHz of the other decks
 .param tclk = 500n
 .csparam tclkv = {tclk}
+.include blocks/comparator.sp
 .include blocks/quarc.sp
 * the register in d_cosim, its bridges and the kit's buf_2 on VDDD
 .include benches/include/register_io.sp

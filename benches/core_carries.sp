@@ -9,6 +9,7 @@
 .include ../blocks/drivers.sp
 .include ../blocks/preamp.sp
 .include ../blocks/latch.sp
+.include ../blocks/comparator.sp
 .include ../blocks/quarc.sp
 
 * --- supplies and sources -----------------------------------------------------

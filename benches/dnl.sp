@@ -3,6 +3,7 @@
 * CDAC DNL over all 255 transitions, endpoint LSB
 * ==============================================================================
 * Written by tools/gen_benches.py; edit the generator, not this deck
+.include blocks/comparator.sp
 .include blocks/quarc.sp
 
 * --- supplies and sources -----------------------------------------------------

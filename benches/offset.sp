@@ -3,6 +3,7 @@
 * Converter offset at transition 1, by bisection
 * ==============================================================================
 * Written by tools/gen_benches.py; edit the generator, not this deck
+.include blocks/comparator.sp
 .include blocks/quarc.sp
 * the register in d_cosim, its bridges and the kit's buf_2 on VDDD
 .include benches/include/register_io.sp

@@ -3,7 +3,7 @@
 * PMOS-input StrongARM with a NOR SR latch
 * ==============================================================================
 * junctions: 0.29 um contacted diffusion
-.subckt latch inp inn clk en drv_en rst_y cmp c2 vdda vssa
+.subckt latch inp inn clk en drv_en rst_y cmp vdda vssa
 * --- strobe enable: ge = en AND drv_en AND NOT rst_y ---------------------------
 * Strobe only h6 ... h0: no kick at h4, where RST_TOP opens on the sampled
 * plates. Each input is steady at every CLK rise it gates (design notes,

@@ -23,10 +23,12 @@ xrl1 outn vssa vssa      sky130_fd_pr__res_high_po w=0.69 l=250 $ R_L ~114 kOhm:
 xrl2 outp vssa vssa      sky130_fd_pr__res_high_po w=0.69 l=250 $ its pair; w=0.69 for matching
 * --- equaliser: outputs shorted from the decision until the plates settle ------
 xeq  outp eq   outn vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ ~3 kOhm at V_R: shorts 100 kOhm loads
-* eq timing: ck -> a -> b, each a current-starved inverter from the bias
+* eq timing: ck (CLK) -> a -> b, each a current-starved inverter from the bias;
+* every CLK rise while EN is high, so the MSB trial too starts from balance
 xsu1 s1   nb   vdda vdda sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ a's pull-up: 1/4 of the diode's current
 xsp1 a    ck   s1   vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum
-xsn1 a    ck   vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum: a falls fast at ck rising
+xsn1 a    ck   sn1  vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum: a falls fast at ck rising
+xsn1e sn1 en   vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ with xsn1, a NAND of ck and en: no eq while parked
 xca  vdda a    vdda vdda sky130_fd_pr__pfet_01v8 w=1    l=1.4  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ a's capacitance: eq off ~15 ns after ck falls at ss_cold
 xsa  a    en   vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ en low holds a high: eq off
 xsu2 s2   nb   vdda vdda sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ b's pull-up: 1/4 of the diode's current

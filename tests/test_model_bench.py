@@ -5,6 +5,7 @@
 """Tests of benches/model/run.py's measurement code."""
 import os
 import sys
+import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -172,3 +173,30 @@ class Agreement(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Rooted(unittest.TestCase):
+    def test_beside_the_deck_first_then_the_root(self):
+        with tempfile.TemporaryDirectory() as top:
+            deck_dir = os.path.join(top, "benches", "blocks")
+            os.makedirs(os.path.join(deck_dir, "blocks"))
+            os.makedirs(os.path.join(top, "blocks"))
+            for rel in ("blocks/comparator.sp", "blocks/quarc.sp", "benches/blocks/blocks/quarc.sp"):
+                open(os.path.join(top, rel), "w").close()
+            old, R.ROOT = R.ROOT, top
+            try:
+                body = (".include ../../blocks/comparator.sp\nxq a b quarc\n"
+                        ".include blocks/quarc.sp\n.include /abs/kept.sp\n")
+                out = R.rooted(body, deck_dir).splitlines()
+                self.assertEqual(out[0], ".include " + os.path.join(top, "blocks", "comparator.sp"))
+                self.assertEqual(out[1], "xq a b quarc")
+                # a file of that name beside the deck wins over the root's
+                self.assertEqual(out[2], ".include " + os.path.join(deck_dir, "blocks", "quarc.sp"))
+                self.assertEqual(out[3], ".include /abs/kept.sp")
+                # the root's own when the deck's folder has none
+                self.assertEqual(R.rooted(".include blocks/comparator.sp\n", deck_dir),
+                                 ".include " + os.path.join(top, "blocks", "comparator.sp") + "\n")
+                with self.assertRaises(R.BenchError):
+                    R.rooted(".include blocks/missing.sp\n", deck_dir)
+            finally:
+                R.ROOT = old

@@ -124,9 +124,9 @@ def deck(bench, windows, about, core_only=False, data=None, fname=None):
     if core_only:
         out += ["* cdac_core from its extracted layout, the other blocks from their schematics",
                 "* ../blocks/: relative to benches/, whose blocks/ holds the block benches"]
-        out += [f".include ../blocks/{b}.sp" for b in ("sampler", "drivers", "preamp", "latch", "quarc")]
+        out += [f".include ../blocks/{b}.sp" for b in ("sampler", "drivers", "preamp", "latch", "comparator", "quarc")]
     else:
-        out += [".include blocks/quarc.sp"]
+        out += [".include blocks/comparator.sp", ".include blocks/quarc.sp"]
     out += [
            section("supplies and sources"),
            "vdda  vdda  0    {vdd}",
@@ -223,7 +223,7 @@ def converter_deck(bench, about, comment, vin_lines, n_posted, search=False,
     bnames = [f"b{i}" for i in range(7, -1, -1)]
     dnames = [f"dout{i}" for i in range(7, -1, -1)]
     out = title(f"{bench}.sp", about)
-    out += [".include blocks/quarc.sp",
+    out += [".include blocks/comparator.sp", ".include blocks/quarc.sp",
             "* the register in d_cosim, its bridges and the kit's buf_2 on VDDD",
             ".include benches/include/register_io.sp",
             ".include benches/include/" + {False: "register.sp", True: "register_search.sp",
@@ -397,7 +397,7 @@ def comparator_core_deck():
         else:
             vpts.append(f"0 {level}")
     out = title("comparator_core.sp", "Comparator on the real blocks: errors, flips after saturation")
-    out += [".include ../../blocks/quarc.sp",
+    out += [".include ../../blocks/comparator.sp", ".include ../../blocks/quarc.sp",
             ".csparam vddv = {vdd}"]
     out += [f".param u{f + 1} = {d}" for f, d in enumerate(CORE_DELTAS)]
     out += [section("supplies and sources")] + SUPPLIES + [

@@ -3,6 +3,7 @@
 * Comparator on the real blocks: errors, flips after saturation
 * ==============================================================================
 * Written by tools/gen_benches.py; edit the generator, not this deck
+.include ../../blocks/comparator.sp
 .include ../../blocks/quarc.sp
 .csparam vddv = {vdd}
 .param u1 = 0.25

@@ -110,8 +110,8 @@ xcr_16 xr 0 sky130_fd_pr__cap_mim_m3_1 w=4 l={lxr} $ mirror unit
 xrstx x  vcm rst_top vdda 0 topsw w=3 $ the X reset of cdac_core
 xrstr xr vcm rst_top vdda 0 topsw w=3 $ its replica on xr
 * the comparator
-xpre xr   x    pa_p pa_n ck  vdda vdda 0 preamp
-xlat pa_p pa_n clk  vdda drv_en rst_y cmp ck vdda 0 latch
+.include ../../blocks/comparator.sp
+xcmp xr x clk vdda drv_en rst_y cmp vdda vdda 0 comparator
 ccmp cmp 0 5f $ estimated wire to the register's input
 .control
 set num_threads=1

@@ -44,8 +44,8 @@ xsamp vin bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt samp rst_top drv_en vdda 0 sampler
 * Tie rst_y to rst_top: Y's opening at h3 plays no part here.
 xcore x xr bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vcm rst_top rst_top vdda 0 cdac_core
 * X's next stages, the latch's clock held low
-xpre xr   x    pa_p pa_n ck  vdda vdda 0 preamp
-xlat pa_p pa_n clk  vdda vdda 0 cmp  ck   vdda 0 latch
+.include ../../blocks/comparator.sp
+xcmp xr x clk vdda vdda 0 cmp vdda vdda 0 comparator
 vclks clks 0   0
 rclk  clks clk 50
 .control

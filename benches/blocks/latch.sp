@@ -15,7 +15,7 @@ vin ins 0 pwl(0 {cml+0.5m} 75n {cml+0.5m} 76n {cml-0.5m} 125n {cml-0.5m} 126n {c
 rip ips inp 30k $ the preamplifier's output resistance
 rin ins inn 30k
 * the latch
-xlat inp inn clk vddl vddl 0 cmp c2 vddl 0 latch
+xlat inp inn clk vddl vddl 0 cmp vddl 0 latch
 ccmp cmp 0 5f $ estimated wire to the register's input
 .control
 set num_threads=1

@@ -2,6 +2,7 @@
 * parked.sp
 * parked_blk: the macro's supply current parked
 * ==============================================================================
+.include ../../blocks/comparator.sp
 .include ../../blocks/quarc.sp
 * --- supplies and sources -----------------------------------------------------
 vdda  vdda  0    {vdd}

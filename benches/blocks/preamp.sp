@@ -12,8 +12,8 @@ rx    xs    x   1k
 * clock; the latch as the load
 vclk clks 0   pulse(0 {vdd} 50n 1n 1n 24n 50n)
 rclk clks clk 50
-xpre vcm  x    pa_p pa_n ck  vddpa vddpa 0 preamp
-xlat pa_p pa_n clk  vdda vdda 0 cmp  ck   vdda  0 latch
+.include ../../blocks/comparator.sp
+xcmp vcm x clk vddpa vdda 0 cmp vddpa vdda 0 comparator
 ccmp cmp  0   5f $ estimated wire to the register's input
 .control
 set num_threads=1
@@ -30,14 +30,14 @@ let tmp = v(vcms) + 1m
 set vp1 = "$&tmp"
 * --- gain, level and offset: DC sweep, latch in reset -------------------------
 dc vxs $vlo $vhi 1m
-let vd = v(pa_p) - v(pa_n)
+let vd = v(xcmp.pa_p) - v(xcmp.pa_n)
 let npts = length(vd)
 if npts < 5
   set bad = 1
   let npts = 5
 end
 let gain = -(vd[npts-1] - vd[0])/4m
-let vcmo = (v(pa_p)[2] + v(pa_n)[2])/2
+let vcmo = (v(xcmp.pa_p)[2] + v(xcmp.pa_n)[2])/2
 set gainv = "$&gain"
 let vos = vd[2]/gain*1000
 set vosv = "$&vos"

@@ -10,8 +10,8 @@ vxs xs 0 dc {vcm} ac 1
 rx   xs   x   1k    noisy=0 $ outside source: noiseless
 * the latch as the load, CLK low
 vclk clk 0 0
-xpre vcm  x    pa_p pa_n ck  vdda vdda 0 preamp
-xlat pa_p pa_n clk  vdda vdda 0 cmp  ck   vdda 0 latch
+.include ../../blocks/comparator.sp
+xcmp vcm x clk vdda vdda 0 cmp vdda vdda 0 comparator
 ccmp cmp 0 5f $ estimated wire to the register's input
 .control
 set num_threads=1
@@ -19,11 +19,11 @@ set bad = 0
 * Run on the default sparse solver: KLU breaks .noise.
 * low-frequency gain
 ac dec 10 1k 10k
-let g = abs(v(pa_p) - v(pa_n))
+let g = abs(v(xcmp.pa_p) - v(xcmp.pa_n))
 let glf = g[0]
 set gv = "$&glf"
 * output noise, 1 kHz to 10 GHz (design notes, section 12.12)
-noise v(pa_p, pa_n) vxs dec 20 1k 10G 1
+noise v(xcmp.pa_p, xcmp.pa_n) vxs dec 20 1k 10G 1
 setplot noise2
 * Preset each total, so that a missing vector is caught.
 let von = -1
@@ -32,10 +32,10 @@ let rl2 = -1
 let rh1 = -1
 let rh2 = -1
 let von = onoise_total
-let rl1 = onoise_total_r.xpre.xrl1.rbody
-let rl2 = onoise_total_r.xpre.xrl2.rbody
-let rh1 = onoise_total_r.xpre.xrl1.rhead
-let rh2 = onoise_total_r.xpre.xrl2.rhead
+let rl1 = onoise_total_r.xcmp.xpre.xrl1.rbody
+let rl2 = onoise_total_r.xcmp.xpre.xrl2.rbody
+let rh1 = onoise_total_r.xcmp.xpre.xrl1.rhead
+let rh2 = onoise_total_r.xcmp.xpre.xrl2.rhead
 if von le 0 or rl1 lt 0 or rl2 lt 0 or rh1 lt 0 or rh2 lt 0 or $gv le 0
   set bad = 1
 end

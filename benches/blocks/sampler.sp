@@ -41,8 +41,8 @@ xsamp vin bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt samp rst_top drv_en vddas 0 sample
 xdrv b7 b6 b5 b4 b3 b2 b1 b0 drv_en vref bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vdda 0 drivers
 xcore x xr bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt vcm rst_top rst_y vdda 0 cdac_core
 * X's next stages, the latch's clock held low
-xpre xr   x    pa_p pa_n ck  vdda vdda 0 preamp
-xlat pa_p pa_n clk  vdda vdda 0 cmp  ck   vdda 0 latch
+.include ../../blocks/comparator.sp
+xcmp xr x clk vdda vdda 0 cmp vdda vdda 0 comparator
 vclks clks 0   0
 rclk  clks clk 50
 * on-resistance: a second sampler, parked

@@ -3,6 +3,7 @@
 * X levels at the carries and 16k+7 to 16k+8
 * ==============================================================================
 * Written by tools/gen_benches.py; edit the generator, not this deck
+.include blocks/comparator.sp
 .include blocks/quarc.sp
 
 * --- supplies and sources -----------------------------------------------------

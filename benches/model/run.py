@@ -87,6 +87,21 @@ def ngspice(name, lines, folder):
     return log
 
 
+def rooted(body, deck_dir):
+    """A deck's project .includes made absolute, as signoff resolves them: the deck's
+    folder first, then the project's root; a file found in neither fails."""
+    def repl(m):
+        rel = m.group(2)
+        if os.path.isabs(rel):
+            return m.group(0)
+        for base in (deck_dir, ROOT):
+            path = os.path.normpath(os.path.join(base, rel))
+            if os.path.isfile(path):
+                return m.group(1) + path
+        raise BenchError(f"include {rel} found neither beside the deck nor at the root")
+    return re.sub(r"^(\.include\s+)(\S+)", repl, body, flags=re.M | re.I)
+
+
 def fixture(vdd, vcm):
     """The core with y brought out, preamplifier and latch as in the macro, all nodes held."""
     dc = {n: vcm for n in FLOAT}
@@ -95,8 +110,8 @@ def fixture(vdd, vcm):
     lines = [".include core_y.spice"]
     lines += [f"vs_{n} {n} 0 dc {dc[n]:.6g} ac 0" for n in NODES]
     lines += [f"xc {CORE_PORTS} y cdac_core_y",
-              "xpre xr x pa_p pa_n ck vdda vdda vssa preamp $ X on the preamplifier's inn, xr on inp",
-              "xlat pa_p pa_n clk vdda vdda vssa cmp ck vdda vssa latch",
+              f".include {ROOT}/blocks/comparator.sp",
+              "xcmp xr x clk vdda vdda vssa cmp vdda vdda vssa comparator $ X on the preamplifier's inn, xr on inp",
               "vclk clk 0 0 $ clock low: the latch in reset, as between strobes",
               "ccmp cmp 0 5f $ the register's input, as in the block benches"]
     return lines
@@ -264,7 +279,7 @@ def main():
     comp = {}
     for deck, wanted in (("preamp", ("pa_offset_mv", "pa_gain")), ("preamp_noise", ("pa_noise_uv",))):
         with open(os.path.join(ROOT, "benches", "blocks", deck + ".sp")) as f:
-            body = f.read().split("\n", 1)[1]
+            body = rooted(f.read().split("\n", 1)[1], os.path.join(ROOT, "benches", "blocks"))
         out = ngspice(deck, [body.replace(".end\n", "").rstrip()], folder)
         for n in wanted:
             mm = re.search(rf"^{n} = (\S+)\s*$", out, re.M)
@@ -275,7 +290,7 @@ def main():
     # 4. the transistors' side: X levels, and the run's own unit values
     with open(os.path.join(ROOT, "benches", "model", "levels.sp")) as f:
         body = f.read().split("\n", 1)[1]
-    body = body.replace(".include blocks/", f".include {ROOT}/blocks/")
+    body = rooted(body, os.path.join(ROOT, "benches", "model"))
     prints = [f"print @c.xq.xcore.{u[0]}.c1[capacitance]" for u in units]
     body = body.replace("\n.endc", "\n" + "\n".join(prints) + "\n.endc").replace("\n.end\n", "\n")
     log = ngspice("levels", [body.rstrip()], folder)

@@ -1,5 +1,5 @@
 * ==============================================================================
-* comparator.sp
+* comparator_steps.sp
 * Preamplifier and latch: decisions after saturation (R4)
 * ==============================================================================
 .param lsb = 4.6875m
@@ -24,8 +24,8 @@ xcr vcm 0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.59 pF: X's mirror on the refe
 * clock and the comparator
 vclk clks 0   pulse(0 {vdd} 50n 1n 1n 24n 50n)
 rclk clks clk 50
-xpre vcm  x    pa_p pa_n ck  vdda vdda 0 preamp
-xlat pa_p pa_n clk  vdda vdda 0 cmp  ck   vdda 0 latch
+.include ../../blocks/comparator.sp
+xcmp vcm x clk vdda vdda 0 cmp vdda vdda 0 comparator
 ccmp cmp  0   5f $ estimated wire to the register's input
 .control
 set num_threads=1
@@ -65,8 +65,8 @@ while k < 16
   end
   let vp = -100
   let vn = -100
-  meas tran vp find v(pa_p) at=$&tc > /dev/null
-  meas tran vn find v(pa_n) at=$&tc > /dev/null
+  meas tran vp find v(xcmp.pa_p) at=$&tc > /dev/null
+  meas tran vn find v(xcmp.pa_n) at=$&tc > /dev/null
   if vp < -99 or vn < -99
     set bad = 1
   end

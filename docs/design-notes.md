@@ -1148,7 +1148,7 @@ opening is mostly the NMOS's. On X the replica reset on xr takes the same
 charge, which the comparator sees as common mode (section 4). On Y the
 charge cancels in the charge equations (section 2).
 
-### 12.7 benches/blocks/comparator.sp
+### 12.7 benches/blocks/comparator_steps.sp
 
 The comparator bench judges the preamplifier and the latch together on the
 case of design review R4, a small input decided right after a large one has
