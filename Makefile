@@ -33,8 +33,8 @@ CROSS_BENCHES  ?= sampler_blk drivers_blk order topsw_blk preamp_blk preamp_nois
 CROSS_LOGS     := build/crossings
 # the decks' intermediate .meas values, left out of the table
 CROSS_HIDE     := rt vs s_y vn qs x20 xf qd qr son
-# at most two simulations at once (the machine is shared)
-CROSS_JOBS     := 2
+# at most two simulations at once by default (the machine is shared)
+CROSS_JOBS     ?= 2
 
 .PHONY: all layout plots logic test convert slow-clock topsw-layout crossings corners cross-runs transitions model model-agreement datasheet flow clean help
 
@@ -122,16 +122,18 @@ crossings: all
 corners: all
 	$(MAKE) cross-runs CROSS_CORNERS="$(LOCKED)"
 
-# One log a corner and bench; -k runs them all, and the table (failed and
-# missing runs included) is printed before the status of the runs is given.
+# One log a corner and bench; -k runs them all. The table judges each log
+# (a failed, garbled or missing run fails it; a row that signoff sim judged
+# outside its own corners does not) and gives the status.
+CROSSINGS_CONFIG ?= benches/crossings.toml
+export CROSSINGS_CONFIG
 cross-runs:
 	test -n "$(CROSS_CORNERS)"
 	rm -rf $(addprefix $(CROSS_LOGS)/,$(CROSS_CORNERS))
-	rc=0; $(MAKE) -k -j$(CROSS_JOBS) --no-print-directory \
-		$(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),$(CROSS_LOGS)/$(c)/$(b).log)) || rc=1; \
+	-$(MAKE) -k -j$(CROSS_JOBS) --no-print-directory \
+		$(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),$(CROSS_LOGS)/$(c)/$(b).log))
 	$(PYTHON) tools/crossings_table.py $(CROSS_LOGS) --corners $(CROSS_CORNERS) \
-		--benches $(CROSS_BENCHES) --hide $(CROSS_HIDE) || rc=1; \
-	exit $$rc
+		--benches $(CROSS_BENCHES) --hide $(CROSS_HIDE) --config $(CROSSINGS_CONFIG)
 
 $(CROSS_LOGS)/%.log:
 	mkdir -p $(@D)

@@ -36,13 +36,14 @@ def run_main(args):
 
 class ParseLog(unittest.TestCase):
     def test_known_figures(self):
-        figs, secs = ct.parse_log(log("latch_blk", "tt_cold", "latch_read_ok=15, latch_delay_ns=2.5"),
-                                  "latch_blk", "tt_cold")
+        figs, secs, notes = ct.parse_log(log("latch_blk", "tt_cold", "latch_read_ok=15, latch_delay_ns=2.5"),
+                                         "latch_blk", "tt_cold")
+        self.assertEqual(notes, [])
         self.assertEqual(figs, [("latch_read_ok", 15.0), ("latch_delay_ns", 2.5)])
         self.assertEqual(secs, 12.0)
 
     def test_range(self):
-        figs, _ = ct.parse_log(log("d", "tt", "x20=0.1004..1.1007, e=0.09"), "d", "tt")
+        figs, _, _ = ct.parse_log(log("d", "tt", "x20=0.1004..1.1007, e=0.09"), "d", "tt")
         self.assertEqual(figs, [("x20", (0.1004, 1.1007)), ("e", 0.09)])
         self.assertEqual(ct.fmt(figs[0][1]), "0.1004..1.101")
         for bad in ("x=1..", "x=2..1", "x=1..2..3"):
@@ -117,3 +118,70 @@ class Table(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def judged(bench, corner, figs, rows_lines, rc=1):
+    return log(bench, corner, figs, rc=rc) + "".join(l + "\n" for l in rows_lines)
+
+
+class RowsOutsideTheirCorners(unittest.TestCase):
+    ROWS = {"converter_power": ["tt"], "dc_inputs": None, "power": ["tt"]}
+
+    def test_tt_only_row_missed_at_a_crossing_is_noted(self):
+        text = judged("convert", "ff_passives_high", "code_error_max_lsb=0, power_uw=50.937",
+                      ["row dc_inputs, met on the schematic: 0 LSB (at most 1) at ff_passives_high",
+                       "row converter_power, missed on the schematic: 50.9366 uW (at most 44) at ff_passives_high"])
+        figs, _, notes = ct.parse_log(text, "convert", "ff_passives_high", self.ROWS)
+        self.assertEqual(figs, [("code_error_max_lsb", 0.0), ("power_uw", 50.937)])
+        self.assertEqual(notes, ["converter_power (a row at tt only) missed here"])
+        # without the rows' corners it is a failed run, as before
+        with self.assertRaises(ct.LogError):
+            ct.parse_log(text, "convert", "ff_passives_high")
+
+    def test_row_of_every_corner_or_of_this_corner_missed_fails(self):
+        for lines in (["row dc_inputs, missed on the schematic: 2 LSB (at most 1) at tt_hot"],
+                      ["row converter_power, missed on the schematic: 50 uW (at most 44) at tt"],
+                      ["row converter_power, missed on the schematic: 50 uW (at most 44) at tt_hot",
+                       "row dc_inputs, missed on the schematic: 2 LSB (at most 1) at tt_hot"],
+                      ["row dc_inputs, missed on the schematic: 2 LSB (at most 1) at tt_hot",
+                       "row converter_power, missed on the schematic: 50 uW (at most 44) at tt_hot"]):
+            corner = lines[0].rsplit(" ", 1)[1]
+            with self.assertRaises(ct.LogError, msg=lines):
+                ct.parse_log(judged("convert", corner, "power_uw=50", lines), "convert", corner, self.ROWS)
+
+    def test_not_measured_unknown_row_or_crash_fails(self):
+        for lines, rc in ((["row converter_power, not measured: 1 of 1 runs gave no value"], 1),
+                          (["row nosuch, missed on the schematic: 1 (at most 0) at tt_hot"], 1),
+                          (["row converter_power, missed on the schematic: 50 uW (at most 44) at tt_hot"], 2),
+                          ([], 1)):
+            with self.assertRaises(ct.LogError, msg=lines):
+                ct.parse_log(judged("convert", "tt_hot", "power_uw=50", lines, rc=rc), "convert", "tt_hot",
+                             self.ROWS)
+
+    def test_row_corners_follow_includes(self):
+        with tempfile.TemporaryDirectory() as d:
+            a, b = os.path.join(d, "a.toml"), os.path.join(d, "b.toml")
+            with open(a, "w") as f:
+                f.write(f'include = "{b}"\n[[spec]]\nname = "p"\nfigure = "c.p"\ncorners = ["tt"]\n')
+            with open(b, "w") as f:
+                f.write('[[spec]]\nname = "q"\nfigure = "c.q"\n')
+            self.assertEqual(ct.row_corners(a), {"p": ["tt"], "q": None})
+            with open(b, "w") as f:
+                f.write('[[spec]\nname = "q"\n')
+            with self.assertRaises(ct.LogError):
+                ct.row_corners(a)
+            with self.assertRaises(ct.LogError):
+                ct.row_corners(os.path.join(d, "missing.toml"))
+
+    def test_table_lists_the_notes(self):
+        with tempfile.TemporaryDirectory() as d:
+            cfg = os.path.join(d, "c.toml")
+            with open(cfg, "w") as f:
+                f.write('[[spec]]\nname = "converter_power"\nfigure = "convert.power_uw"\ncorners = ["tt"]\n')
+            write(d, "tt_hot", "convert", judged("convert", "tt_hot", "power_uw=50",
+                  ["row converter_power, missed on the schematic: 50 uW (at most 44) at tt_hot"]))
+            rc, out, _ = run_main([d, "--corners", "tt_hot", "--benches", "convert", "--config", cfg])
+            self.assertEqual(rc, 0)
+            self.assertIn("- convert at tt_hot: converter_power (a row at tt only) missed here", out)
+            rc, _, _ = run_main([d, "--corners", "tt_hot", "--benches", "convert"])
+            self.assertEqual(rc, 1)

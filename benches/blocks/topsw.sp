@@ -12,6 +12,9 @@ vty  tys  0    {vcm}
 rty  tys  ty   1k
 vtx  txs  0    {vcm}
 rtx  txs  tx   1k
+* topsw by the deck folder's path: no cell of its own, and the drawn core's
+* extraction does not define it
+.include ../../blocks/topsw.sp
 * the Y reset and the X reset of cdac_core
 xsy ty vcmy rst vdda 0 topsw w=0.42
 xsx tx vcmx rst vdda 0 topsw w=3
