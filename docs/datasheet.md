@@ -215,9 +215,14 @@ every corner and gates nothing.
 | ss_cold | ss | 1.7 V | -40 C | high, high |
 | ff_hot | ff | 1.9 V | 85 C | low, low |
 
-Mismatch rows run 30 fixed-seed samples at tt. The block benches were also
-run at six crossings of these corners on the schematic core (QUARC design
-notes, section 8); those runs are not rows.
+Mismatch rows run 30 fixed-seed samples at tt. The block benches and
+convert were also run at six crossings of these corners, with the drawn
+core from its extraction (`make crossings`, QUARC design notes, section 8);
+those runs are not rows. Every conversion was right at all nine corners,
+and the power at 2 MS/s ran from 25.1 uW (ss_cold) to 57.5 uW (ff_hot).
+The preamplifier's gain falls to 5.28 at ss_passives_low (ss, 1.7 V,
+-40 C, resistors and capacitors low), under its design budget of 6, with
+every decision still right there.
 
 ## 7. Figures
 

@@ -427,6 +427,17 @@ their builds draw the GDS again.
   minute time-out, and in an unloaded one at 20 minutes. The cause is a
   slower host than the one where sine took 488 s, and 66 conversions on a
   larger circuit. The fix gives sine 60 minutes and comparator_core 40.
+- With the comparator's wiring in blocks/comparator.sp, convert, modes and
+  the other converter decks stopped with "device already exists: vdda". The
+  cause is that signoff resolves a deck's `.include blocks/comparator.sp`
+  beside the deck first, and benches/blocks/comparator.sp was then the
+  comparator bench's own deck, whose sources the converter decks read in.
+  The model bench failed likewise, since it runs block benches from its own
+  folder and their `../../blocks/` includes no longer resolved there. The
+  fix renames the bench's deck benches/blocks/comparator_steps.sp (the bench
+  keeps its name, comparator), and the model bench makes every include of a
+  deck absolute as signoff resolves it, beside the deck first and then at
+  the root, failing on a file found in neither (tested).
 - The ngspice control language has more such traits. vector(n) holds 0 ...
   n-1, not zeros. Vectors made after an analysis are lost at destroy all.
   signoff sim refuses two runs of one bench at once in one folder, so use
@@ -434,13 +445,15 @@ their builds draw the GDS again.
 
 ## 8. Corners at their crossings
 
-The nine benches that judge the blocks (sampler_blk, drivers_blk, order,
+The benches that judge the blocks (sampler_blk, drivers_blk, order,
 topsw_blk, preamp_blk, preamp_noise, latch_blk, comparator) and the
 converter's convert were each run once at the three locked corners and at
-six crossings of them. The runs are on the schematic (transistors with
-estimated wire loads) and use the blocks of commit 0866b51, whose circuits
-this branch does not change. The table below gives the six crossings of
-benches/crossings.toml, which sets the params vref = 1.2 and vcm = 0.6.
+six crossings of them, on the blocks of section 13 with the equaliser on
+CLK (section 13.9): the drawn core from its extraction and the other blocks
+as schematics. This replaces the table of commit 0866b51, whose runs were
+all schematic and whose preamplifier drew 48 uA. The table below gives the
+six crossings of benches/crossings.toml, which sets the params vref = 1.2
+and vcm = 0.6.
 
 | crossing | process | vdd | temp | res, cap |
 |---|---|---|---|---|
@@ -455,184 +468,135 @@ benches/crossings.toml lies outside signoff/, so CI does not run it. It
 includes signoff/quarc.toml and, through it, the locked limits. Included
 files add up, so it takes the benches, cells, [spice] options and the three
 locked corners from there and adds only the six corners. Its name is
-crossings-$crossing, set per run with -D, so each run has its own folder
-build/signoff/crossings-CORNER.sim.BENCH and no two runs share one. `make
-crossings` (the six) and `make corners` (tt, ss_cold, ff_hot) run one
-`signoff sim` a bench and corner, two at once (tools/crossings_run), and
-print the results table below (tools/crossings_table.py, with tests). A run
-fails when signoff fails or when the deck printed no figure (signoff sim
-itself exits 0 then), and the loop then fails after printing the table.
-Every run below is the command
+crossings-$crossing, set per run with -D, so each run has its own folder.
+`make crossings` (the six) and `make corners` (tt, ss_cold, ff_hot) run one
+`signoff sim` a bench and corner (tools/crossings_run), CROSS_JOBS at once,
+and tools/crossings_table.py (with tests) prints the table from the logs.
+A run fails when signoff sim crashed, printed no figure or printed one that
+is not a number. signoff sim judges every row of the configuration at the
+corner it runs, whatever the row's own corners, so at ff_passives_high it
+reported converter_power (a row at tt alone) as missed at 50.9 uW and
+exited 1. The table reads the rows' corners from the configuration and
+lists such a row under the table instead of failing the run. Two false
+failures of the earlier attempt on this circuit are mended that way and by
+topsw_blk including blocks/topsw.sp itself, since the extracted core no
+longer defines it.
 
-    signoff sim benches/crossings.toml BENCH --corner CORNER -D crossing=CORNER
-
-as the make targets run it
-(run: make corners, then make crossings CROSS_JOBS=1). The tt, ss_cold and
-ff_hot columns are the same simulations as `signoff sim signoff/quarc.toml
-BENCH --corner C`. The comparator and latch_blk benches were also run that
-way at the three corners and printed the same figures.
-
-The results table gives each bench's figures at the three locked corners and
-the six crossings, each against its budget. The budgets come from the QUARC
-architecture, sections 4 and 5, and from the own rows. A bold figure misses
-its budget, and "-" marks a figure given for information. The decks'
-intermediate .meas values are left out.
+The runs: `make crossings CROSS_JOBS=6`, then `make corners CROSS_JOBS=6`,
+both exit 0, on commit 1efef3e; the table is tools/crossings_table.py over
+both runs' logs. The budgets come from the QUARC architecture, sections 4, 5
+and 9, and from the own rows. A bold figure misses its budget, and "-"
+marks a figure given for information. pa_ua and power_uw have their
+budgets at tt only. The decks' intermediate .meas values are left out.
 
 | bench | figure | budget | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv | ss_passives_low | ff_passives_high | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sampler_blk | samp_err_lsb | <= 0.1 | 0.0003483 | 0.002917 | 0.0002133 | 0.001135 | 0.0002557 | 0.0004308 | 0.0008617 | 0.0003258 | 0.0003483 |
-| sampler_blk | samp_plate_err_lsb | - | 0.0002133 | 0.001792 | 0.0002133 | 0.00064 | 0.0002347 | 0.0002773 | 0.00064 | 0.0002133 | 0.0002133 |
-| sampler_blk | samp_topx_err_lsb | - | 0.000128 | 0.001131 | 0 | 0.0004693 | 2.133e-05 | 0.0001493 | 0.0002133 | 0.0001067 | 0.000128 |
-| sampler_blk | samp_tau_ns | <= 6 | 2.197 | 5.033 | 2.098 | 2.522 | 2.004 | 4.186 | 2.3 | 2.409 | 2.197 |
-| sampler_blk | samp_tau_at_v | - | 0.925 | 0.975 | 1.125 | 1.05 | 1.075 | 0.975 | 0.75 | 1.025 | 0.825 |
-| sampler_blk | samp_tau_charge_ns | - | 6.635 | 15.91 | 4.806 | 7.977 | 5.779 | 12.07 | 6.336 | 6.336 | 6.947 |
+| sampler_blk | samp_err_lsb | <= 0.1 | 0.0007192 | 0.00568 | 0.0004492 | 0.002213 | 0.0004942 | 0.001154 | 0.001326 | 0.0006292 | 0.0007642 |
+| sampler_blk | samp_plate_err_lsb | - | 0.0004267 | 0.003819 | 0.0004267 | 0.00128 | 0.0004267 | 0.000832 | 0.0008533 | 0.0004267 | 0.0004267 |
+| sampler_blk | samp_topx_err_lsb | - | 0.0002773 | 0.002005 | 2.133e-05 | 0.000896 | 6.4e-05 | 0.0003627 | 0.000448 | 0.000192 | 0.00032 |
+| sampler_blk | samp_tau_ns | <= 6 | 2.409 | **6.051** | 2.3 | 2.896 | 2.3 | 5.033 | 2.522 | 2.641 | 2.409 |
+| sampler_blk | samp_tau_at_v | - | 0.875 | 0.975 | 0.8 | 1.1 | 0.825 | 0.975 | 0.725 | 1.05 | 0.775 |
+| sampler_blk | samp_tau_charge_ns | - | 7.275 | 16.67 | 5.27 | 8.353 | 6.336 | 13.24 | 6.635 | 6.947 | 7.618 |
 | sampler_blk | samp_ron_max_kohm | - | 0.05902 | 1.655 | 0.02107 | 0.2235 | 0.03337 | 1.655 | 0.02107 | 0.239 | 0.03514 |
-| sampler_blk | samp_uw | - | 3.704 | 3.111 | 5.752 | 3.998 | 4.239 | 3.111 | 5.752 | 3.623 | 3.926 |
-| drivers_blk | drv_err_lsb | <= 0.05 | **0.09816** | 0.0001515 | 0.04352 | **0.2779** | 0.005077 | 0.0001579 | **0.09856** | 0.02463 | 0.03157 |
-| drivers_blk | drv_settle_ns | <= 20 | **22.21** | 7.843 | 19.13 | **30.15** | 12.73 | 6.269 | **23.53** | 17.03 | 16.74 |
-| drivers_blk | drv_uw | - | 2.723 | 2.192 | 4.863 | 2.905 | 3.568 | 2.198 | 4.857 | 2.578 | 3.035 |
-| drivers_blk | drv_vref_uw | - | 3.957 | 4.394 | 3.402 | 4.49 | 3.393 | 3.536 | 4.314 | 3.946 | 3.93 |
-| order | margin_drv_off_to_samp_on_ns | - | 1.707 | 2.07 | 1.479 | 1.533 | 1.812 | 2.07 | 1.479 | 1.591 | 1.81 |
-| order | margin_top_off_to_samp_off_ns | - | 1.262 | 1.587 | 1.072 | 1.195 | 1.314 | 1.59 | 1.068 | 1.211 | 1.334 |
-| order | margin_samp_off_to_drv_on_ns | - | 17.78 | 17.5 | 17.98 | 17.83 | 17.74 | 17.52 | 17.99 | 17.82 | 17.77 |
+| sampler_blk | samp_uw | - | 3.7 | 3.111 | 5.758 | 4.001 | 4.24 | 3.11 | 5.757 | 3.614 | 3.923 |
+| drivers_blk | drv_err_lsb | <= 0.05 | **3.284** | 0.01003 | **0.764** | **1.652** | **2.765** | 0.003627 | **1.607** | **0.07924** | **2.983** |
+| drivers_blk | drv_settle_ns | <= 20 | **89.31** | 13.2 | **51.28** | **87.83** | **57.88** | 11.9 | **71.88** | **23.61** | **48.4** |
+| drivers_blk | drv_uw | - | 2.709 | 2.201 | 4.841 | 2.907 | 3.568 | 2.197 | 4.842 | 2.573 | 3.043 |
+| drivers_blk | drv_vref_uw | - | 5.053 | 5.472 | 4.513 | 5.581 | 4.475 | 4.617 | 5.43 | 5.04 | 5.048 |
+| order | margin_drv_off_to_samp_on_ns | - | 1.708 | 2.07 | 1.479 | 1.533 | 1.812 | 2.07 | 1.479 | 1.591 | 1.81 |
+| order | margin_top_off_to_samp_off_ns | - | 1.254 | 1.56 | 1.051 | 1.198 | 1.32 | 1.562 | 1.071 | 1.183 | 1.289 |
+| order | margin_samp_off_to_drv_on_ns | - | 17.76 | 17.5 | 17.97 | 17.82 | 17.72 | 17.49 | 17.97 | 17.82 | 17.76 |
 | order | order_violations | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | topsw_blk | ron_y_kohm | - | 13.1 | 50.07 | 6.309 | 16.43 | 10.35 | 50.07 | 6.309 | 15.03 | 11.71 |
 | topsw_blk | ron_x_kohm | - | 1.848 | 5.419 | 0.8208 | 1.623 | 1.805 | 5.419 | 0.8208 | 2.165 | 1.598 |
 | topsw_blk | ioff_pa | - | 3.51 | 2.844 | 53.36 | 6.211 | 51.64 | 2.844 | 53.36 | 2.994 | 19.78 |
 | topsw_blk | leak_lsb | <= 0.03 | 0.0004834 | 0.0003204 | 0.007347 | 0.0005865 | 0.007111 | 0.0003204 | 0.007347 | 0.0004122 | 0.002724 |
-| preamp_blk | pa_gain | >= 6 | 7.258 | 6.599 | 7.149 | 8.919 | 6.06 | 6.327 | 7.268 | 7.654 | 7.069 |
-| preamp_blk | pa_out_v | - | 0.5942 | 0.4012 | 0.7625 | 0.5758 | 0.5969 | 0.3801 | 0.788 | 0.4915 | 0.6843 |
-| preamp_blk | pa_ua | <= 80 | 47.67 | 29.89 | 67.97 | 42.56 | 53.36 | 37.91 | 52.6 | 40.8 | 52.95 |
-| preamp_blk | pa_offset_mv | - | 5.943e-11 | -1.741e-10 | -2.828e-11 | -7.643e-11 | -9.739e-11 | -3.119e-11 | 4.629e-12 | -1.298e-10 | 2.788e-11 |
-| preamp_noise | pa_noise_uv | <= 400 | 124.5 | 112.1 | 141.2 | 95.14 | 155.2 | 117.8 | 135.7 | 106.2 | 138.2 |
-| preamp_noise | pa_noise_rl_pct | - | 14.91 | 19.53 | 12.25 | 13.32 | 15.93 | 19.75 | 12.36 | 15.29 | 14.15 |
+| preamp_blk | pa_gain | >= 6 | 9.876 | 6.21 | 10.67 | 11.72 | 8.804 | **5.275** | 11.08 | 10.02 | 9.951 |
+| preamp_blk | pa_out_v | - | 0.6224 | 0.2993 | 0.8036 | 0.5884 | 0.635 | 0.2529 | 0.8231 | 0.4965 | 0.7255 |
+| preamp_blk | pa_ua | <= 15 (tt) | 13.09 | 6.298 | 19.39 | 11.31 | 15.17 | 7.257 | 15.59 | 10.77 | 14.87 |
+| preamp_blk | pa_offset_mv | - | -3.035e-13 | 4.291e-13 | -1.265e-11 | -1.402e-12 | -3.46e-11 | -6.63e-13 | -1.716e-11 | -2.882e-13 | -1.392e-11 |
+| preamp_noise | pa_noise_uv | <= 400 | 131 | 141.3 | 144.4 | 100.9 | 160.9 | 166.2 | 132 | 115 | 143.1 |
+| preamp_noise | pa_noise_rl_pct | - | 12.2 | 21.14 | 10.37 | 10.51 | 13.07 | 23.68 | 10.4 | 12.37 | 11.61 |
 | latch_blk | latch_read_ok | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 |
 | latch_blk | latch_glitches | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| latch_blk | latch_delay_ns | <= 10 | 1.327 | 4.332 | 0.8392 | 1.708 | 1.081 | 4.332 | 0.8392 | 1.807 | 1.137 |
-| latch_blk | latch_uw | - | 4.684 | 3.537 | 6.703 | 4.765 | 4.923 | 3.537 | 6.703 | 4.207 | 5.071 |
+| latch_blk | latch_delay_ns | <= 10 | 1.569 | 6.037 | 1.01 | 2.01 | 1.302 | 6.037 | 1.01 | 2.228 | 1.321 |
+| latch_blk | latch_uw | - | 5.527 | 4.477 | 7.759 | 5.76 | 5.719 | 4.477 | 7.759 | 5.159 | 5.968 |
 | comparator | comp_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| comparator | comp_recovery_lsb | <= 0.05 | 0.01856 | 0.04353 | 0.006811 | 0.04681 | 0.005906 | 0.005994 | 0.04703 | 0.01796 | 0.01957 |
-| comparator | comp_gain | - | 7.259 | 6.6 | 7.151 | 8.919 | 6.061 | 6.328 | 7.27 | 7.655 | 7.07 |
-| comparator | comp_x_lsb | - | 0.01041 | 0.02423 | 0.004139 | 0.02699 | 0.003456 | 0.003499 | 0.02696 | 0.01062 | 0.0106 |
+| comparator | comp_recovery_lsb | <= 0.05 | **0.07623** | **0.122** | 0.04397 | **0.1339** | 0.03628 | 0.02614 | **0.214** | **0.07167** | **0.08584** |
+| comparator | comp_gain | - | 9.456 | 5.625 | 10.53 | 10.72 | 8.653 | 5.189 | 10.46 | 9.636 | 9.515 |
+| comparator | comp_x_lsb | - | 0.006613 | 0.01888 | 0.002837 | 0.01766 | 0.002219 | 0.002005 | 0.01862 | 0.006187 | 0.006699 |
 | convert | code_error_max_lsb | <= 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| convert | power_uw | <= 300 (tt) | 100.2 | 63.75 | 148.9 | 96.35 | 106.3 | 76.88 | 120.3 | 87.44 | 110.5 |
-| convert | y_min_v | >= -0.04 | 0.008596 | 0.2024 | -0.02605 | 0.008778 | 0.01037 | 0.1493 | -0.0002906 | 0.003804 | 0.01257 |
-| convert | y_max_v | <= 1.17 | 1.099 | 1.127 | 1.118 | 1.089 | 1.11 | 1.116 | 1.102 | 1.106 | 1.094 |
+| convert | power_uw | <= 44 (tt) | 38.8 | 25.11 | 57.48 | 37.89 | 42.09 | 26.52 | 50.94 | 34.23 | 42.79 |
+| convert | energy_pj | - | 19.4 | 12.55 | 28.74 | 18.95 | 21.05 | 13.26 | 25.47 | 17.11 | 21.4 |
+| convert | y_min_v | >= -0.04 | 0.01722 | 0.2162 | -0.01473 | 0.01851 | 0.01839 | 0.167 | 0.01364 | 0.01279 | 0.02113 |
+| convert | y_max_v | <= 1.17 | 1.092 | 1.12 | 1.113 | 1.08 | 1.102 | 1.108 | 1.095 | 1.099 | 1.085 |
 
-The next table gives the wall-clock seconds of each run, with one ngspice
-thread a run and the signoff start included. The two new rows' benches take
-5 to 7 s a corner.
+The next table gives the wall-clock seconds of each run, one ngspice thread
+a run and up to six at once, the signoff start included.
 
 | bench | wall-clock s | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv | ss_passives_low | ff_passives_high | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sampler_blk | | 124 | 101 | 109 | 90 | 96 | 95 | 104 | 161 | 88 |
-| drivers_blk | | 30 | 22 | 21 | 21 | 19 | 19 | 23 | 22 | 23 |
-| order | | 64 | 65 | 67 | 55 | 52 | 55 | 58 | 54 | 54 |
-| topsw_blk | | 1 | 1 | 1 | 1 | 2 | 1 | 1 | 1 | 1 |
-| preamp_blk | | 1 | 1 | 2 | 1 | 2 | 1 | 1 | 2 | 1 |
-| preamp_noise | | 1 | 2 | 1 | 1 | 1 | 1 | 2 | 1 | 1 |
-| latch_blk | | 7 | 6 | 6 | 5 | 7 | 6 | 6 | 6 | 6 |
-| comparator | | 7 | 6 | 6 | 6 | 6 | 6 | 7 | 6 | 7 |
-| convert | | 131 | 142 | 135 | 115 | 125 | 126 | 140 | 127 | 130 |
+| sampler_blk | | 106 | 91 | 91 | 133 | 116 | 106 | 103 | 189 | 117 |
+| drivers_blk | | 21 | 22 | 22 | 25 | 26 | 24 | 25 | 26 | 23 |
+| order | | 54 | 55 | 54 | 61 | 63 | 59 | 64 | 61 | 70 |
+| topsw_blk | | 1 | 0 | 1 | 1 | 0 | 1 | 1 | 1 | 1 |
+| preamp_blk | | 2 | 2 | 2 | 2 | 2 | 2 | 1 | 1 | 2 |
+| preamp_noise | | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 1 |
+| latch_blk | | 7 | 7 | 7 | 7 | 10 | 8 | 9 | 8 | 8 |
+| comparator | | 11 | 11 | 12 | 13 | 14 | 13 | 13 | 13 | 14 |
+| convert | | 142 | 141 | 143 | 168 | 154 | 156 | 170 | 170 | 154 |
 
-### Renewed figures at the locked corners (tt / ss_cold / ff_hot)
-
-Each figure below is given at tt, ss_cold and ff_hot, in that order.
-- The preamplifier's gain is 7.26 / 6.60 / 7.15 (>= 6), its output level
-  0.594 / 0.401 / 0.763 V and its current 47.7 / 29.9 / 68.0 uA (<= 80).
-- The preamplifier's input-referred noise is 125 / 112 / 141 uV rms
-  (<= 0.4 mV). It is a .noise estimate, since there is no periodic noise
-  analysis, and the clocked latch's own noise is not in it.
-- The latch delay is 1.33 / 4.33 / 0.84 ns (<= 10 ns at ss_cold), with 15 of
-  15 reads and 0 glitches at each corner.
-- Driver settling on X (drivers_blk) takes 22.2 / 7.84 / 19.1 ns, and the
-  error at 20 ns is 0.098 / 0.00015 / 0.044 LSB against a budget of 20 ns
-  and 0.05 LSB. tt misses, as explained below.
-- The top-plate switch leakage is 0.00048 / 0.00032 / 0.0073 LSB (<= 0.03 at
-  ff_hot), with a worst off current of 3.5 / 2.8 / 53 pA.
-- The comparator makes 0 / 0 / 0 wrong decisions of 16, its recovery is
-  0.0186 / 0.0435 / 0.0068 LSB (<= 0.05), and its in-circuit gain is 7.26 /
-  6.60 / 7.15.
-- The order margins, sampler tau and tracking error are as before
-  (section 6, and the rows under Results in the README), with 0 violations
-  and tau_VIN 2.20 / 5.03 / 2.10 ns.
 
 ### What the crossings show
 
-- Driver settling on X misses at tt (22.2 ns, 0.098 LSB at 20 ns),
-  ss_cold_hv (30.2 ns, 0.278 LSB) and ff_passives_high (23.5 ns, 0.099 LSB).
-  The drivers are not the cause, since every bottom plate is within 0.05 LSB
-  of its final value 7.4 ns after the edge at worst over the nine corners (run:
-  a scratch copy of the drivers_blk deck with more prints, not committed).
-  The slow part is the preamplifier. After the full-scale step that leaves X
-  at 0.07 to 0.10 V (over 100 LSB below the threshold), the X-side input
-  device carries the whole tail current into its 28 kOhm load. Its output,
-  1.18 V at tt, lies above where the device could stay saturated. The device
-  sits in triode with its source (vs) 8 mV above its drain, and vs follows
-  the output's R_L x C recovery (about 4 ns) for some 20 ns. Floating X
-  follows vs through the device's whole gate capacitance. At tt X rose 38 mV
-  (8 LSB) after the plates had settled, 0.16 of the output's rise. At
-  ff_hot, ff_passives_high and tt_hot the slow step is the other one, which
-  takes X to 1.10 V. At ff_hot the reference-side device sits 25 mV from its
-  drain and xr rises 25 mV with the output. At ss_cold the saturated output
-  reaches only 0.89 V, vs stays 0.18 V above it, the device stays saturated
-  and X settles in 7.8 ns.
-  What a decision sees is X - xr, and only near the threshold. In the same
-  scratch deck, with the last step changed to 0000_0000 -> 1000_0000 (X from
-  0.07 V back to VCM), X - xr was within 0.05 LSB 7.1 ns after that step,
-  and 7.8 ns after any step that ends near VCM, at worst over the nine
-  corners. The figure's misses come from steps that end over 100 LSB from
-  the threshold, where no decision can turn, and no block was changed.
-  The item is open in signoff/pending (drivers-settling-x). Either the bench
-  judges the drivers on the bottom plates and on X - xr at steps that end
-  near VCM, or the preamplifier's output swing is limited (a clamp) so that
-  its input devices stay out of triode. The second changes gain, offset and
-  noise and needs the offset, sine and convert rows again.
-- Some margins are thin, and all are met. The preamplifier's gain is 6.06 at
-  ff_hot_lv (>= 6), where its output level, 0.597 V, is the lowest of the
-  fast corners. The comparator's recovery is 0.0470 at ff_passives_high and
-  0.0468 at ss_cold_hv (<= 0.05), next to 0.0435 at ss_cold. These are the
-  three corners with res and cap high, where the bench's X (4.3 kOhm onto
-  kit MIMs) and the loads' R_L x C are slowest, and X's own distance from
-  its settled value (comp_x_lsb) is 0.024 to 0.027 LSB of it there. Y's
-  lowest level is -0.026 V at ff_hot (>= -0.04, design review R1).
-- The latch bench runs the preamplifier's output levels of the locked
-  corners (0.40, 0.60, 0.76 V), and the crossings move that level to 0.380 V
-  (ss_passives_low) and 0.788 V (ff_passives_high). A scratch copy of the
-  latch deck at 0.38, 0.79 and 0.60 V gave 15 of 15 reads and 0 glitches,
-  with a delay of 5.63 ns at ss_cold and ss_passives_low (the 0.79 V run, a
-  level the preamplifier does not reach at ss) and of 0.86 ns at ff_hot and
-  ff_passives_high. The comparator bench, with the real preamplifier at each
-  corner, made no wrong decision anywhere.
+- In convert, every one of the sixteen inputs lands on its predicted code
+  at all nine corners. The power runs from 25.1 uW (ss_cold) to 57.5 uW
+  (ff_hot), 38.8 uW at tt against the own row's 44 uW there. Y stays within
+  -0.015 ... 1.120 V (design review R1: -0.04 ... 1.17 V).
+- The preamplifier's gain is 5.28 at ss_passives_low, under section 9's
+  budget of 6. There V_R is 0.25 V (res low at ss_cold's 1.7 V and -40 C),
+  the lowest output level of the nine corners. The comparator makes no
+  wrong decision there (comp_errors 0, in-circuit gain 5.19), and convert
+  is right. It stands in signoff/pending (preamp-gain-ss_passives_low).
+- The comparator bench's recovery figure misses 0.05 LSB at six corners,
+  worst 0.214 LSB at ff_passives_high and 0.134 at ss_cold_hv. Its cause is
+  the one split in section 13.2: the bench's X settles through 4.3 kOhm
+  onto kit MIMs, slowest with cap high, and the preamplifier keeps the part
+  that comes after eq opens (comp_x_lsb 0.018 to 0.019 LSB at those three
+  corners). The pending item comparator-recovery carries it.
+- The drivers bench's settling figure on X misses at seven corners, worst
+  3.28 LSB at 20 ns at tt and 89 ns to settle. The lower-power
+  preamplifier's saturated input device sets it, as the runs of 0866b51
+  found for the first preamplifier: after a step that leaves X over 100 LSB
+  from the threshold, the device on that side leaves saturation and its
+  tail node's slow recovery reaches floating X through the gate (X - xr
+  settled within 7.8 ns there for steps that end near VCM). Its reason is
+  restated in signoff/pending
+  (drivers-settling-x), and no decision is wrong in comparator or convert
+  at any corner.
+- The sampler's tau_VIN is 6.05 ns at ss_cold against the design budget of
+  6 ns (section 6), from the drawn core's bottom-plate parasitics. The
+  tracking error it protects reads 0.0057 LSB there (row tracking_error,
+  0.1 LSB). It stands in signoff/pending (sampler-tau-ss_cold).
+- The preamplifier draws 6.3 to 19.4 uA over the nine corners (13.1 uA at
+  tt, within its 15 uA), and its noise is 101 to 166 uV rms (.noise, an
+  estimate), within 0.4 mV everywhere. The latch decides in 6.04 ns at
+  ss_cold and ss_passives_low (10 ns budget) with 15 right reads and no
+  glitch at every corner, at the levels 0.30, 0.62 and 0.80 V that its
+  bench runs. The crossings move the preamplifier's output level to 0.253 V
+  (ss_passives_low) and 0.823 V (ff_passives_high), outside those; there the
+  comparator bench, with the real preamplifier and latch, decides right.
+  The top-plate leakage is 0.0073 LSB at worst
+  (0.03 at ff_hot). The order margins are 1.05 ns or more, with no
+  violation.
 - The topsw_blk and latch_blk figures and the sampler's on-resistance are
-  equal at ss_cold and ss_passives_low, and at ff_hot and ff_passives_high.
-  As expected, those measurements hold no kit resistor or capacitor.
-- In convert, every one of the sixteen inputs lands on its predicted code at
-  all nine corners, and the power is 63.8 ... 148.9 uW (100.2 uW at
-  tt, <= 300).
+  equal at ss_cold and ss_passives_low, and at ff_hot and
+  ff_passives_high, as expected of measurements that hold no kit resistor
+  or capacitor.
 
-signoff/quarc.toml has new own rows at the three locked corners. They are
-comparator_decisions (comparator.comp_errors, max 0), latch_decisions
-(latch_blk.latch_read_ok, min 15) and latch_glitches
-(latch_blk.latch_glitches, max 0). Each bench takes 5 to 7 s a corner
-(run: signoff sim
-signoff/quarc.toml comparator latch_blk --corner C, each row met at each).
-
-The benches dnl, carries, offset, gain, sine, register_smoke and the logic
-bench were not run at the crossings. No mismatch samples and no extracted
-layout were run there either. The preamplifier clamp above was not tried.
-
-The drivers bench's settling figure on X at tt, ss_cold_hv and
-ff_passives_high is unmet in this table and listed in signoff/pending
-(drivers-settling-x). The bottom plates settle within 7.4 ns at every
-corner. The miss is on X after a full-scale step that leaves X more than
-100 LSB from the threshold. There the preamplifier's input device on that
-side takes the whole tail current into its load and leaves saturation, and
-its tail node's slow recovery reaches floating X through the gate
-capacitance (38 mV at tt, from runs in a scratch copy of the deck). For
-steps that end near VCM, X - xr settles to 0.05 LSB within 7.8 ns at every
-corner (same scratch runs), and no decision was wrong in comparator or
-convert at the nine corners. The miss is not mended yet.
+The benches dnl, carries, offset, gain, sine, modes, parked_blk,
+comparator_float, comparator_core and the model were not run at the
+crossings, nor were mismatch samples.
 
 ## 9. The comparator in its real configuration (design review R13)
 
@@ -1023,8 +987,9 @@ at X. Section 4 carries it into the offset budget. The pair has minimum
 length because the reverse short-channel effect gives the lowest |Vth|
 there. The pair then still conducts with its gates at the preamplifier's
 highest output level, 0.76 V at ff_hot. The same area at L = 0.3 left the
-latch stuck at 1 at ss_cold (section 7), and section 8 gives the levels that
-latch_blk runs. The pair's body is tied to the tail, so it has no body
+latch stuck at 1 at ss_cold (section 7), and section 8 gives the
+preamplifier's output levels at every corner against those that latch_blk
+runs. The pair's body is tied to the tail, so it has no body
 effect.
 
 The SR latch has narrow NMOS and wide PMOS, which gives its gates a high
@@ -1072,9 +1037,15 @@ common source, so |Vth| has no body effect, which the headroom needs.
 
 EN low opens the bias branch and pulls the diode's gate to vdda, so the
 tail and the equaliser's timing are off (section 13.4). The equaliser xeq
-shorts the outputs from about 2.5 ns after each strobe until the plates have
-settled. Two current-starved inverters from the bias time it, and xca and
-xcb load their outputs (section 13.2).
+shorts the outputs from about 2.5 ns after each CLK rise while EN is high
+until the plates have settled. Two current-starved inverters from the bias
+time it, and xca and xcb load their outputs (section 13.2). The first is a
+NAND of CLK and EN, so the equaliser also runs at h2 and h4, where the latch
+does not strobe, and the MSB trial's plates move with the outputs shorted
+like every other trial's (section 13.9). The macro and the block benches
+wire the preamplifier and the latch through one file, blocks/comparator.sp,
+which gives the preamplifier the CLK pin itself and its own supply pin, so
+that preamp_blk reads the preamplifier's current alone.
 
 The reference input inp has no capacitor in this block. At each strobe the
 latch's tail jumps about 1 V and kicks both preamplifier outputs up about
@@ -1188,8 +1159,9 @@ comes from those settled values at +0.25 and -0.25 LSB (vd = -G x).
 comp_recovery_lsb is the largest magnitude of the four residuals, comp_errors
 counts the wrong decisions of 16, and comp_gain is the in-circuit gain at the
 strobe. comp_x_lsb is X's own distance from its settled value at the same
-strobes. It is the drivers' share of the residual and is printed for
-information.
+strobes, printed for information. With the equaliser, the preamplifier's
+output at the strobe also keeps the part of X's settling that came after eq
+opened, several times comp_x_lsb (section 13.2).
 
 ### 12.8 benches/blocks/drivers.sp
 
@@ -1720,21 +1692,53 @@ up to 0.1 ns (section 13.8). An earlier run of the same blocks with steps up to 
 and +0.086 / +0.102 LSB at ff_hot, one step of the bisection apart.
 
 The comparator bench's recovery figure (design review R4's 0.05 LSB after a
-64 LSB step) reads 0.072 / 0.114 / 0.044 LSB at tt / ss_cold / ff_hot,
-with no wrong decision at any corner. The figure compares the
-preamplifier's output at the strobe after a saturating step with the same
-input's two decisions later. With the equaliser both start from balance
-and amplify for the 10 to 20 ns left after eq opens. What the figure holds
-now is X's own settling through the bench's 4.3 kOhm (0.007 / 0.019 /
-0.003 LSB, comp_x_lsb) and a difference in amplification between the two
-decisions, which this bench does not split. It stays listed in
-signoff/pending (comparator-recovery) with this reason. The rows that judge the decisions
-(comparator, comparator_float, comparator_core, dc_inputs) all pass.
+64 LSB step) reads 0.076 / 0.122 / 0.044 LSB at tt / ss_cold / ff_hot with
+the equaliser on CLK (section 13.9), and read 0.072 / 0.114 / 0.044 with the
+equaliser on the latch's gated clock; no decision is wrong at any corner
+(run: `signoff sim signoff/quarc.toml comparator --corner C`, schematic).
+The figure compares the preamplifier's output at the strobe after a
+saturating step with the same input's two decisions later (section 12.7).
+
+What it holds was split with the bench's own waveforms (a scratch copy of
+the deck that writes the preamplifier's outputs, its tail node, eq and X,
+at tt). The residual has one sign for both inputs after a step: after +64
+LSB the outputs at the strobe sit 3.4 mV lower for +0.25 LSB and for -0.25
+LSB alike, and after -64 LSB 2.4 to 2.5 mV higher. So it is a shift toward
+the previous decision, not a loss of gain. Its source is X itself. The
+bench's X settles through 4.3 kOhm with tau_X = 2.8 ns, the drivers'
+budget of 0.05 LSB in 20 ns (section 12.7), and eq opens about 11 ns after
+CLK falls at tt, when X is still 5.3 mV (1.1 LSB) from its final value. The
+preamplifier amplifies that tail as soon as eq opens: its output swings to
+-27.7 mV 4 ns after the release where the settled input asks for -10.9 mV,
+and relaxes with R_L x C_out (about 7 ns) to -14.3 mV at the strobe. The
+tail node vs and the outputs' common mode are back at their settled values
+by the release (within 3 mV and 2 mV). X's own distance from its final
+value at the strobe (comp_x_lsb) is 0.0066 / 0.019 / 0.003 LSB, so the
+preamplifier's output keeps several times more of X's settling than X does.
+
+The rows that judge the decisions (comparator, comparator_float,
+comparator_core, dc_inputs) all pass. comparator_core, with the macro's own
+drivers and drawn core in place of the 4.3 kOhm stand-in, reads a memory of
+0 / 0.016 / 0 LSB (section 13.9). The figure stays listed in
+signoff/pending (comparator-recovery) with this reason and the attempts
+below.
 
 Two sizes came from failures on the way. With xca at L = 0.7 eq opened
 about 8 ns after CLK fell at ss_cold, while the plates still moved, and the
 recovery read 0.14 / 0.23 / 0.07 LSB; L = 1.0 read 0.106 / 0.173 / 0.058 and
-L = 1.4 reads the figures above (run: comparator, each corner). With the
+L = 1.4 reads the figures above (run: comparator, each corner). These are
+attempts 1 and 2 of comparator-recovery. Attempt 3 opened eq later still,
+with the equaliser on CLK: xca at L = 1.8 read 0.052 / 0.081 / 0.034 LSB
+with an in-circuit gain at ss_cold of 5.05, and L = 2.4 read 0.028 / 0.085
+/ 0.022 LSB with 2.97 there (scratch copies of the tree, comparator at each
+corner). A later release helps at tt and ff_hot, where the preamplifier has
+time left to amplify, but not at ss_cold, where the strobe then comes
+before the output has risen, and no length meets 0.05 LSB at ss_cold. L =
+1.4 stays: the transitions, comparator_core and convert runs of section
+13.9 were made with it, and L = 1.8 would trade gain at ss_cold for a
+figure that still misses. The figure needs either X settled before eq
+opens (drivers faster than their budget) or a shorter R_L x C_out at the
+same gain (more current), and neither was tried. With the
 loads at 230 squares the gain at ss_cold fell under 6. At 250 squares it
 reads 6.21 (run: preamp_blk, ss_cold).
 
@@ -1997,5 +2001,34 @@ LSB.
 Both corners hold within 0.1 LSB. On the same clone convert put every code
 right at tt, ss_cold and ff_hot, at 38.8 uW at tt; comparator_core made no
 wrong decision, with 0.016 LSB of memory, at ss_cold and ff_hot; and
-parked_blk read 9.13 nA at tt. It lands when a whole sign-off run and CI
-have run on it, which did not fit the session that ran it.
+parked_blk read 9.13 nA at tt.
+
+Attempt 3 is now the product's (commit d309ce6). The patch changed the
+macro's wiring alone, while eight block benches wired the preamplifier and
+latch themselves, with the equaliser on the latch's gated clock. So the
+wiring now stands in one file, blocks/comparator.sp, which the macro and
+every block bench include: the preamplifier takes CLK on ck and has a
+supply pin of its own (preamp_blk reads its current), and the latch loses
+its c2 port, which nothing reads any more. In the comparator benches EN and
+DRV_EN are high, so the equaliser's edges move only by the latch buffer's
+two stages. On that tree (commit 1efef3e, the same circuit as d309ce6)
+`make transitions` reads, as converter / DNL bench / difference in endpoint
+LSB:
+
+| k | ss_cold | ff_hot |
+|---|---|---|
+| 16 | +0.031 / +0.026 / +0.005 | +0.047 / +0.033 / +0.014 |
+| 17 | -0.001 / -0.002 / +0.002 | -0.000 / -0.003 / +0.002 |
+| 128 | +0.031 / +0.019 / +0.011 | +0.047 / +0.027 / +0.020 |
+| 129 | -0.001 / -0.002 / +0.001 | +0.031 / -0.003 / +0.034 |
+| 240 | +0.046 / +0.026 / +0.021 | +0.031 / +0.033 / -0.002 |
+| 241 | -0.016 / -0.002 / -0.014 | -0.016 / -0.003 / -0.013 |
+
+Both corners hold within 0.1 LSB (worst 0.021 LSB at ss_cold, 0.034 at
+ff_hot), and transitions-ss_cold leaves the pending list. On the same tree
+`signoff sim signoff/quarc.toml BENCH --corner C` gave: comparator_core
+0 errors with memory 0 at tt and 0.016 LSB at ss_cold; comparator_float 0
+errors and memory 0 at tt; convert every code right at ss_cold (25.1 uW);
+modes every single conversion right at ff_hot; parked_blk 9.13 nA at tt;
+the model at tt sndr 49.63 dB, agreement 0.011 LSB; core_carries 0.027 LSB
+at tt. The whole sign-off stands in the README's results, from CI.
