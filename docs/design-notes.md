@@ -1946,9 +1946,20 @@ against 1183 s (scratch copies side by side), and it now steps up to 0.1
 ns. Section 13.2 gives both at the other corners. The converter benches
 (convert, offset, gain, sine, modes) step up to 0.5 ns, as they have since
 the first whole circuit.
-Their inputs sit 0.4 LSB from a transition, or are found by bisection. How
-far their near-threshold decisions move with the step is not measured here,
-and it stands in signoff/pending (bench-step).
+Their inputs sit 0.4 LSB from a transition, or are found by bisection.
+How far their near-threshold decisions move with the step was measured on
+commit 1efef3e, in a scratch copy whose convert and offset decks step up to
+0.05 ns, side by side with the committed decks (`signoff sim
+signoff/quarc.toml convert --corner C` and `offset --corner tt --samples
+3`, extracted core). convert puts every code right at tt and at ss_cold at
+both steps, and its power moves from 38.80 to 38.82 uW at tt and from 25.11
+to 25.16 uW at ss_cold. The offset's three samples read -3.105, +3.535 and
++2.559 mV at 0.5 ns and -3.105, +3.340 and +2.559 mV at 0.05 ns: two equal,
+one a single bisection step (0.195 mV, 0.04 LSB) apart, against the row's
+12 mV. The 0.05 ns runs took about 2.5 times as long (convert 401 s at tt
+and 405 s at ss_cold, offset 214 s a sample against 87 s, eight threads
+busy). The converter benches keep their 0.5 ns step, and the pending item
+bench-step is closed.
 
 ### 13.9 The converter's own transitions after the mend
 
