@@ -35,7 +35,7 @@ is SystemVerilog run inside ngspice through d_cosim with Verilator.
 
 The array with X's mirror and the three resets is cdac_core, the drawn core
 (docs/plots/cdac_core.png). The preamplifier compares X with xr, and its
-outputs are shorted from each decision until the bottom plates have settled,
+outputs are shorted from each CLK rise until the bottom plates have settled,
 so that every trial starts from balance. EN, from the register, turns the
 preamplifier's bias off and holds the latch's clock while the converter is
 parked, so the macro converts back to back, one conversion at a time, or
@@ -45,7 +45,7 @@ Each view of the design has its own folder, as the table below lists.
 
 | folder | what it holds |
 |---|---|
-| blocks/ | The schematics, one subcircuit a file. These are the sampler, drivers, cdac, topsw, cdac_core, preamp and latch, and quarc, the top that only wires them. |
+| blocks/ | The schematics, one subcircuit a file. These are the sampler, drivers, cdac, topsw, cdac_core, preamp and latch, then comparator, which only wires the preamplifier to the latch for the macro and the block benches, and quarc, the top that only wires the blocks. |
 | layout/ | The drawn core, cdac_core.py in klayout.db, with the reset cell topsw.py. `make layout` writes build/layout/cdac_core.gds, which signoff extracts and which is never committed. |
 | rtl/ | The register and its d_cosim wrapper. |
 | model/ | The behavioural model quarc.py, which solves the charge equations over the extracted core's capacitance matrix, and the checks of its parameters in quarc_params.py. |
@@ -58,57 +58,59 @@ Each view of the design has its own folder, as the table below lists.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 3ea8bd6
+Every figure below comes from `.ci/run` on a clean clone of commit 0e854d6
 on this machine. That run had an empty HOME and CI=true, exited 0 after
-3356 s on 8 cores, and ended SIGNOFF PASS for both configurations. The column
-"view" says what was simulated. Since the core is drawn, every converter and
-CDAC row simulates the extracted cdac_core (Magic, capacitance only) with the
-other blocks as transistor schematics whose wire loads are estimates.
-signoff's table calls such a run "met on the schematic", and its notes list
-the blocks taken from their SPICE. The model's rows run model/quarc.py on
-parameters from block runs of the same extracted core at the corner. The
-bench time is the wall time over the bench's runs in that CI run, one
-ngspice thread a run with eight at once, as tools/bench_times.py adds it up.
-This host ran the benches of 12e19d6 about 2.5 times slower than the host
-of that commit's CI run (sine over 20 minutes against 488 s), so these times
-are not comparable with the earlier tables (signoff/pending, ci-time).
+1224 s on 8 cores, and ended SIGNOFF PASS for both configurations
+(quarc.toml 1191 s, its rows 994 s and its faults 197 s, with cdac_core.toml
+beside it, 51 s). The column "view" says what was simulated. Since the core
+is drawn, every converter and CDAC row simulates the extracted cdac_core
+(Magic, capacitance only) with the other blocks as transistor schematics
+whose wire loads are estimates. signoff's table calls such a run "met on
+the schematic", and its notes list the blocks taken from their SPICE. The
+model's rows run model/quarc.py on parameters from block runs of the same
+extracted core at the corner. The bench time is the wall time over the
+bench's runs in that CI run, one ngspice thread a run with eight at once, as
+tools/bench_times.py adds it up. This host ran about three times faster
+than the host of the CI run of 3ea8bd6 (3356 s), so times from different
+hosts are not comparable (design notes, section 13.8).
 
 | row | requirement | figure | corner | run (bench) | view | met | bench time |
 |---|---|---|---|---|---|---|---|
-| cdac_dnl | DNL <= 0.3 LSB | 0.030 / 0.026 / 0.034 LSB | tt / ss_cold / ff_hot | quarc: dnl | extracted core | yes | 766 s, 3 runs |
-| core_carry_dnl (own row, cdac_core.toml) | worst carry DNL within +-0.3 LSB | 0.027 / 0.006 / 0.026 LSB | tt / ss_cold / ff_hot | cdac_core: core_carries | extracted core | yes | 166 s, 3 runs |
-| drawn core: DRC, LVS | zero errors in both decks, match | 0 errors, match | - | cdac_core: drc, lvs | layout | yes (SIGNOFF PASS) | 150 s, whole run |
-| carry_dnl_mismatch | 3 sigma within +-0.5 LSB | -0.142 ... +0.234 LSB | tt, 30 samples | quarc: carries | extracted core | yes | 1566 s, 30 runs |
+| cdac_dnl | DNL <= 0.3 LSB | 0.030 / 0.026 / 0.034 LSB | tt / ss_cold / ff_hot | quarc: dnl | extracted core | yes | 210 s, 3 runs |
+| core_carry_dnl (own row, cdac_core.toml) | worst carry DNL within +-0.3 LSB | 0.027 / 0.006 / 0.026 LSB | tt / ss_cold / ff_hot | cdac_core: core_carries | extracted core | yes | within cdac_core's 51 s |
+| drawn core: DRC, LVS | zero errors in both decks, match | 0 errors, match | - | cdac_core: drc, lvs | layout | yes (SIGNOFF PASS) | 51 s, whole run |
+| carry_dnl_mismatch | 3 sigma within +-0.5 LSB | -0.142 ... +0.234 LSB | tt, 30 samples | quarc: carries | extracted core | yes | 468 s, 30 runs |
 | carry_dnl_mismatch_stretch | 3 sigma within +-0.3 LSB (stretch) | -0.142 ... +0.234 LSB | tt, 30 samples | quarc: carries | extracted core | yes (stretch) | (same runs) |
-| offset_mismatch | mean +- 3 sigma within +-12 mV | -8.66 ... +6.57 mV | tt, 30 samples | quarc: offset | extracted core | yes | 7704 s, 30 runs |
-| gain | within +-0.5 % | -0.025 % | tt | quarc: gain | extracted core | yes | 521 s, 1 run |
-| dc_inputs | every input within +-1 LSB | 0 / 0 / 0 LSB | tt / ss_cold / ff_hot | quarc: convert | extracted core | yes | 1497 s, 3 runs |
-| sine_tt | SNDR >= 46 dB | 50.1 dB | tt | quarc: sine | extracted core | yes | 1588 s, 1 run |
-| power | <= 300 uW | 38.5 uW | tt | quarc: convert | extracted core | yes | (convert) |
-| sndr_model | SNDR >= 46 dB (4096 points) | 49.63 / 49.64 / 49.58 dB | tt / ss_cold / ff_hot | quarc: model | model (parameters from the extracted core and the preamplifier's runs) | yes | 429 s, 3 runs |
+| offset_mismatch | mean +- 3 sigma within +-12 mV | -7.48 ... +5.97 mV | tt, 30 samples | quarc: offset | extracted core | yes | 2315 s, 30 runs |
+| gain | within +-0.5 % | -0.025 % | tt | quarc: gain | extracted core | yes | 149 s, 1 run |
+| dc_inputs | every input within +-1 LSB | 0 / 0 / 0 LSB | tt / ss_cold / ff_hot | quarc: convert | extracted core | yes | 447 s, 3 runs |
+| sine_tt | SNDR >= 46 dB | 50.1 dB | tt | quarc: sine | extracted core | yes | 602 s, 1 run |
+| power | <= 300 uW | 38.8 uW | tt | quarc: convert | extracted core | yes | (convert) |
+| sndr_model | SNDR >= 46 dB (4096 points) | 49.63 / 49.64 / 49.58 dB | tt / ss_cold / ff_hot | quarc: model | model (parameters from the extracted core and the preamplifier's runs) | yes | 141 s, 3 runs |
 | sndr_model_stretch | >= 48 dB (stretch) | 49.63 / 49.64 / 49.58 dB | tt / ss_cold / ff_hot | quarc: model | model | yes (stretch) | (same runs) |
 | model_agreement | \|model - transistors\| <= 0.1 LSB (worst of 31 transitions, carry by carry) | 0.011 / 0.028 / 0.018 LSB | tt / ss_cold / ff_hot | quarc: model | model and extracted core | yes | (same runs) |
 | model_carry_dnl (own row) | model's worst carry within +-0.3 LSB | +0.037 / +0.033 / +0.042 LSB | tt / ss_cold / ff_hot | quarc: model | model | yes | (same runs) |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | no corner | quarc: logic (Icarus) | RTL | yes | under 1 s |
-| flow_setup, flow_hold | slack >= 0 at slow and fast, 5 % derate | 0.728 ns, 0.264 ns | no corner (slow, fast Liberty) | quarc: flow | RTL through the stock flow | yes | 162 s, 1 run |
+| flow_setup, flow_hold | slack >= 0 at slow and fast, 5 % derate | 0.728 ns, 0.264 ns | no corner (slow, fast Liberty) | quarc: flow | RTL through the stock flow | yes | 73 s, 1 run |
 | flow_violations | no routed DRC or antenna violation | 0 | no corner | quarc: flow | routed | yes | (same run) |
-| sampling_order (own row) | 0 order violations | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: order | extracted core | yes | 564 s, 3 runs |
-| tracking_error (own row) | <= 0.1 LSB | 0.0007 / 0.0057 / 0.0004 LSB | tt / ss_cold / ff_hot | quarc: sampler_blk | extracted core | yes | 1070 s, 3 runs |
-| comparator_decisions (own row) | 0 wrong of 16 | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator | schematic | yes | 70 s, 3 runs |
-| latch_decisions, latch_glitches (own rows) | 15 right reads, 0 glitches | 15, 0 at each | tt / ss_cold / ff_hot | quarc: latch_blk | schematic | yes | 47 s, 3 runs |
-| comparator_float_decisions (own row) | 0 wrong of 16, inputs floating, C_X = C_xr | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator_float | schematic | yes | 385 s, 3 runs |
-| comparator_memory (own row) | memory <= 0.05 LSB, inputs floating | 0.000 / 0.016 / 0.016 LSB | tt / ss_cold / ff_hot | quarc: comparator_float | schematic | yes | (same runs) |
-| comparator_core_decisions (own row) | 0 wrong of 16 after saturating trials, real drivers and core | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator_core | extracted core | yes | 1853 s, 3 runs |
-| comparator_core_memory (own row) | memory <= 0.05 LSB, real drivers and core | 0.000 / 0.000 / 0.000 LSB | tt / ss_cold / ff_hot | quarc: comparator_core | extracted core | yes | (same runs) |
-| converter_power (own row) | <= 44 uW at 2 MS/s | 38.5 uW | tt | quarc: convert | extracted core | yes | (convert) |
-| parked_current (own row) | <= 100 nA parked, CLK running | 9.44 nA | tt | quarc: parked_blk | extracted core | yes | 112 s, 3 runs (all corners) |
-| parked_current_corners (own row, printed) | the same, printed at every corner (stretch) | 9.44 / 0.73 / 1743 nA | tt / ss_cold / ff_hot | quarc: parked_blk | extracted core | over 100 nA at ff_hot (stretch, gates nothing) | (same runs) |
-| single_conversions (own row) | three single conversions within +-1 LSB | 0 / 0 / 0 LSB | tt / ss_cold / ff_hot | quarc: modes | extracted core | yes | 755 s, 3 runs |
+| sampling_order (own row) | 0 order violations | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: order | extracted core | yes | 169 s, 3 runs |
+| tracking_error (own row) | <= 0.1 LSB | 0.0007 / 0.0057 / 0.0004 LSB | tt / ss_cold / ff_hot | quarc: sampler_blk | extracted core | yes | 312 s, 3 runs |
+| comparator_decisions (own row) | 0 wrong of 16 | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator | schematic | yes | 35 s, 3 runs |
+| latch_decisions, latch_glitches (own rows) | 15 right reads, 0 glitches | 15, 0 at each | tt / ss_cold / ff_hot | quarc: latch_blk | schematic | yes | 20 s, 3 runs |
+| comparator_float_decisions (own row) | 0 wrong of 16, inputs floating, C_X = C_xr | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator_float | schematic | yes | 208 s, 3 runs |
+| comparator_memory (own row) | memory <= 0.05 LSB, inputs floating | 0.000 / 0.000 / 0.016 LSB | tt / ss_cold / ff_hot | quarc: comparator_float | schematic | yes | (same runs) |
+| comparator_core_decisions (own row) | 0 wrong of 16 after saturating trials, real drivers and core | 0 / 0 / 0 | tt / ss_cold / ff_hot | quarc: comparator_core | extracted core | yes | 712 s, 3 runs |
+| comparator_core_memory (own row) | memory <= 0.05 LSB, real drivers and core | 0.000 / 0.016 / 0.016 LSB | tt / ss_cold / ff_hot | quarc: comparator_core | extracted core | yes | (same runs) |
+| converter_power (own row) | <= 44 uW at 2 MS/s | 38.8 uW | tt | quarc: convert | extracted core | yes | (convert) |
+| parked_current (own row) | <= 100 nA parked, CLK running | 9.13 nA | tt | quarc: parked_blk | extracted core | yes | 39 s, 3 runs (all corners) |
+| parked_current_corners (own row, printed) | the same, printed at every corner (stretch) | 9.13 / 0.34 / 1743 nA | tt / ss_cold / ff_hot | quarc: parked_blk | extracted core | over 100 nA at ff_hot (stretch, gates nothing) | (same runs) |
+| single_conversions (own row) | three single conversions within +-1 LSB | 0 / 0 / 0 LSB | tt / ss_cold / ff_hot | quarc: modes | extracted core | yes | 250 s, 3 runs |
 
 Y stays inside its range of -0.04 to 1.17 V over the convert runs (design
-review R1). It spans 0.018 to 1.091 V at tt, 0.216 to 1.120 V at ss_cold and
--0.014 to 1.113 V at ff_hot. The datasheet gives the power and the energy a
-conversion at the other corners (section 4), the modes and the slow clock
+review R1). It spans 0.017 to 1.092 V at tt, 0.216 to 1.120 V at ss_cold and
+-0.015 to 1.113 V at ff_hot. The energy a conversion at 2 MS/s is 19.4 /
+12.6 / 28.7 pJ at tt / ss_cold / ff_hot. The datasheet gives the power and
+the energy at the other corners (section 4), the modes and the slow clock
 (section 4) and the model's full linearity (section 5).
 
 The planted faults are caught in the same run. In quarc.toml five faults
@@ -121,21 +123,24 @@ in the layout script's legend fail lvs.
 
 The design notes hold the figures behind these rows. Section 6 gives the
 drawn core's capacitance matrix against its budgets, section 8 the block
-figures at the corners and their crossings, section 9 the comparator with
-both inputs floating and the converter's own transitions, section 10 the
-model's split of its worst carry and its agreement on planted cases and
-mismatch samples, and section 13 the modes and the power: the comparator's
-memory split and mended, the lower-power preamplifier, the parked current,
-single conversions, the slow clock and the DNL bench's LSB.
+figures and convert at the three corners and six crossings (`make
+crossings`, extracted core), section 9 the comparator with both inputs
+floating and the converter's own transitions, section 10 the model's split
+of its worst carry and its agreement on planted cases and mismatch samples,
+and section 13 the modes and the power: the comparator's memory split and
+mended, the lower-power preamplifier, the parked current, single
+conversions, the slow clock, the DNL bench's LSB, the time step and the
+converter's own transitions within 0.1 LSB of the DNL bench at ss_cold and
+ff_hot (`make transitions`).
 
 Only SIGNOFF PASS is signed off. signoff/pending, which CI prints, holds the
 project's own open items, none of them a row of the specification: the
-drivers bench's settling figure on X, the converter's own transitions at
-ss_cold (with attempt 3 run in a scratch copy), the comparator bench's
-recovery figure, the converter benches' time step, the crossings not yet
-run on this circuit, and CI's time on this host. The datasheet
-(docs/datasheet.md) gives every figure with its view and run, and each
-pending item with its reason.
+drivers bench's settling figure on X, the comparator bench's recovery
+figure (three attempts recorded), the preamplifier's gain at one crossing
+of the corners, the sampler's tau at ss_cold against its design budget, and
+the parts not built yet (the four undrawn blocks with the assembled macro,
+and the 10-bit version). The datasheet (docs/datasheet.md) gives every
+figure with its view and run, and each pending item with its reason.
 
 ## Tools this project needs
 
@@ -173,7 +178,7 @@ design notes, and `make help` lists every target.
 | target | what it runs |
 |---|---|
 | make corners, make crossings | the block benches at the corners and at their crossings |
-| make transitions | the converter's own transitions against the DNL bench (about 14 minutes) |
+| make transitions | the converter's own transitions against the DNL bench (about 16 minutes here, beside other runs) |
 | make slow-clock | convert at slower clocks at ff_hot, one thread a clock (SLOW_TCLK, the clock periods in seconds) |
 | make topsw-layout | the reset cell alone, with its DRC, LVS and tp capacitance |
 | make model-agreement | the model against the transistors on 30 mismatch samples, chi drawn with 13 units and a coupling probe |

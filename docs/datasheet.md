@@ -129,13 +129,14 @@ The table below gives the operating range and the conditions of every run.
 Power (rows power and converter_power, section 7) is the average that
 VDDA, VREF and VCM deliver at 2 MS/s, the register excluded. The rows judge
 tt alone. The table below gives it at each corner with the energy a
-conversion, from the convert bench of the sign-off run of 74e7056 on a clean clone.
+conversion, from the convert bench of the CI run of 0e854d6 on a clean clone
+(extracted core).
 
 | corner | power at 2 MS/s | energy a conversion |
 |---|---|---|
-| tt | 38.5 uW | 19.3 pJ |
-| ss_cold | 25.0 uW | 12.5 pJ |
-| ff_hot | 56.8 uW | 28.4 pJ |
+| tt | 38.8 uW | 19.4 pJ |
+| ss_cold | 25.1 uW | 12.6 pJ |
+| ff_hot | 57.5 uW | 28.7 pJ |
 
 At tt and an ENOB of 7.95 (the model's SNDR, section 5) the energy a
 conversion is a Walden figure of merit of 78 fJ a conversion step.
@@ -167,8 +168,9 @@ bench's sixteen inputs at ff_hot, where leakage is largest, with every time
 of the bench scaled to the clock period (convert_slow). Every code is its
 predicted one at 2 MHz and at every slower clock run down to 45.5 kHz, and
 a code is 8 LSB off at 31.25 kHz (QUARC design notes, section 13.6, commit
-74e7056's blocks). The power at 2 MHz is 38.7 uW at ff_hot, so a
-conversion costs 194 pJ there, against 28.4 pJ at 20 MHz.
+74e7056's blocks, with the equaliser then on the latch's gated clock). The
+power at 2 MHz was 38.7 uW at ff_hot, so a conversion cost 194 pJ there,
+against 28.4 pJ at 20 MHz on those blocks.
 
 ## 5. Input range and transfer
 
@@ -234,20 +236,20 @@ kit's buffers from their transistor schematics with estimated wire loads.
 
 <!-- figures: written by tools/datasheet.py -->
 
-From the CI run of commit 3ea8bd6 (clean clone). Each figure is the sign-off's own (its values table); "view" says what was simulated: since cdac_core is drawn, every deck that holds it simulates its extraction (capacitance only) with the other blocks from their schematics, whatever signoff's netlist label says. Values are given at each corner of the group in the order of the corner(s) column; "worst" is the one nearest its limit.
+From the CI run of commit 0e854d6 (clean clone). Each figure is the sign-off's own (its values table); "view" says what was simulated: since cdac_core is drawn, every deck that holds it simulates its extraction (capacitance only) with the other blocks from their schematics, whatever signoff's netlist label says. Values are given at each corner of the group in the order of the corner(s) column; "worst" is the one nearest its limit.
 
 | row | limit | value(s) | corner(s) | worst | unit | view | run, bench | status |
 |---|---|---|---|---|---|---|---|---|
 | cdac_dnl | <= 0.3 | 0.03016 / 0.026 / 0.03419 | tt / ss_cold / ff_hot | 0.03419 at ff_hot | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench dnl | met |
-| carry_dnl_mismatch | mean +- 3 sigma of 30 samples within +-0.5 | -0.1421 ... +0.2338 | tt, 3sigma of 30 samples | +0.2338 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench carries | met |
-| carry_dnl_mismatch_stretch (stretch) | mean +- 3 sigma of 30 samples within +-0.3 (stretch: gates nothing) | -0.1421 ... +0.2338 | tt, 3sigma of 30 samples | +0.2338 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench carries | met (stretch) |
-| offset_mismatch | mean +- 3 sigma of 30 samples within +-12 | -8.656 ... +6.573 | tt, 3sigma of 30 samples | -8.656 at tt | mV | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench offset | met |
+| carry_dnl_mismatch | mean +- 3 sigma of 30 samples within +-0.5 | -0.142 ... +0.2336 | tt, 3sigma of 30 samples | +0.2336 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench carries | met |
+| carry_dnl_mismatch_stretch (stretch) | mean +- 3 sigma of 30 samples within +-0.3 (stretch: gates nothing) | -0.142 ... +0.2336 | tt, 3sigma of 30 samples | +0.2336 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench carries | met (stretch) |
+| offset_mismatch | mean +- 3 sigma of 30 samples within +-12 | -7.479 ... +5.969 | tt, 3sigma of 30 samples | -7.479 at tt | mV | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench offset | met |
 | gain | within +-0.5 | -0.0246 | tt | -0.0246 at tt | % | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench gain | met |
 | dc_inputs | <= 1 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench convert | met |
 | sine_tt | >= 46 | 50.13 | tt | 50.13 at tt | dB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench sine | met |
 | sndr_model | >= 46 | 49.63 / 49.64 / 49.58 | tt / ss_cold / ff_hot | 49.58 at ff_hot | dB | model | signoff run signoff/quarc.toml, bench model | met |
 | sndr_model_stretch (stretch) | >= 48 (stretch: gates nothing) | 49.63 / 49.64 / 49.58 | tt / ss_cold / ff_hot | 49.58 at ff_hot | dB | model | signoff run signoff/quarc.toml, bench model | met (stretch) |
-| power | <= 300 | 38.54 | tt | 38.54 at tt | uW | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench convert | met |
+| power | <= 300 | 38.8 | tt | 38.8 at tt | uW | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench convert | met |
 | model_agreement | <= 0.1 | 0.01068 / 0.02773 / 0.01758 | tt / ss_cold / ff_hot | 0.02773 at ss_cold | LSB | model | signoff run signoff/quarc.toml, bench model | met |
 | logic_bench | <= 0 | 0 | no corner (command) | 0 | - | RTL (Icarus) | signoff run signoff/quarc.toml, bench logic | met |
 | logic_reset | <= 0 | 0 | no corner (command) | 0 | - | RTL (Icarus) | signoff run signoff/quarc.toml, bench logic | met |
@@ -260,12 +262,12 @@ From the CI run of commit 3ea8bd6 (clean clone). Each figure is the sign-off's o
 | latch_decisions (project's own row) | >= 15 | 15 / 15 / 15 | tt / ss_cold / ff_hot | 15 at tt | - | schematic | signoff run signoff/quarc.toml, bench latch_blk | met |
 | latch_glitches (project's own row) | <= 0 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | - | schematic | signoff run signoff/quarc.toml, bench latch_blk | met |
 | comparator_float_decisions (project's own row) | <= 0 | 0 / 0 / 0 | tt / ss_cold / ff_hot, full=0 | 0 at tt | - | schematic | signoff run signoff/quarc.toml, bench comparator_float | met |
-| comparator_memory (project's own row) | <= 0.05 | 0 / 0.01562 / 0.01563 | tt / ss_cold / ff_hot, full=0 | 0.01563 at ff_hot | LSB | schematic | signoff run signoff/quarc.toml, bench comparator_float | met |
+| comparator_memory (project's own row) | <= 0.05 | 0 / 0 / 0.01562 | tt / ss_cold / ff_hot, full=0 | 0.01562 at ff_hot | LSB | schematic | signoff run signoff/quarc.toml, bench comparator_float | met |
 | comparator_core_decisions (project's own row) | <= 0 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | - | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench comparator_core | met |
-| comparator_core_memory (project's own row) | <= 0.05 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench comparator_core | met |
-| converter_power (project's own row) | <= 44 | 38.54 | tt | 38.54 at tt | uW | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench convert | met |
-| parked_current (project's own row) | <= 100 | 9.442 | tt | 9.442 at tt | nA | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench parked_blk | met |
-| parked_current_corners (stretch) (project's own row) | <= 100 (stretch: gates nothing) | 9.442 / 0.7296 / 1743 | tt / ss_cold / ff_hot | 1743 at ff_hot | nA | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench parked_blk | not met (stretch) |
+| comparator_core_memory (project's own row) | <= 0.05 | 0 / 0.01562 / 0.01562 | tt / ss_cold / ff_hot | 0.01562 at ss_cold | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench comparator_core | met |
+| converter_power (project's own row) | <= 44 | 38.8 | tt | 38.8 at tt | uW | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench convert | met |
+| parked_current (project's own row) | <= 100 | 9.133 | tt | 9.133 at tt | nA | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench parked_blk | met |
+| parked_current_corners (stretch) (project's own row) | <= 100 (stretch: gates nothing) | 9.133 / 0.3372 / 1743 | tt / ss_cold / ff_hot | 1743 at ff_hot | nA | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench parked_blk | not met (stretch) |
 | single_conversions (project's own row) | <= 1 | 0 / 0 / 0 | tt / ss_cold / ff_hot | 0 at tt | LSB | extracted core, other blocks schematic | signoff run signoff/quarc.toml, bench modes | met |
 | model_carry_dnl (project's own row) | within +-0.3 | +0.03739 / +0.03256 / +0.04246 | tt / ss_cold / ff_hot | +0.04246 at ff_hot | LSB | model | signoff run signoff/quarc.toml, bench model | met |
 
@@ -273,12 +275,12 @@ Verdict of that run: SIGNOFF PASS.
 
 Not met, or not built yet (the project's pending list, each item with its reason):
 
-- drivers-settling-x (the project's own item): drivers_blk's settling figure on X misses its 20 ns budget (architecture, section 4: 0.05 LSB in 20 ns) at tt, 3.28 LSB at 20 ns and 89.3 ns to settle, and meets it at ss_cold, 0.010 LSB and 13.2 ns (schematic blocks, extracted core, the lower-power preamplifier). The worst step is the one to 0000_0000, which leaves X at 0.09 V: the X-side input device then carries the whole 13 uA tail into its 114 kOhm load, its drain and the tail leave saturation, and their slow recovery reaches floating X through the gate. The bench holds CLK low, so the equaliser that shorts the preamplifier's outputs while the plates move in a conversion is off there. No decision is affected in the runs made (convert and comparator_core at tt, ss_cold and ff_hot, each after saturating trials). Not mended: the bench with CLK running as in a conversion, or a clamp on the preamplifier's swing, are the candidates (design notes, section 13.2)
-- transitions-ss_cold (the project's own item): make transitions (design review R13, the converter's own DNL within 0.1 LSB of the DNL bench at ss_cold and ff_hot). Attempt 1 (a tail reset alone) was reverted (design notes, section 9). Attempt 2 is the comparator of the design notes, section 13: ff_hot now holds, worst difference 0.065 LSB at 129 (0.158 at 128 before), but ss_cold misses, -0.332 LSB at 128 and +0.345 at 129 (0.066 before): transition 128 lands 0.27 LSB early (extracted core, make transitions on 74e7056's blocks). The cause: the MSB trial is the only one whose plates move while the preamplifier's outputs are not equalised, since the latch no longer strobes at h4 and the equaliser follows the latch's gated clock; the preamplifier saturates on X's transient at h5 and has not recovered at h6 at ss_cold. Attempt 3, run in a scratch copy and not landed: the equaliser clocked by CLK while EN is high (its first inverter a NAND with EN), so that the MSB trial too starts from balance; sixteen inputs from 127.60 to 128.50 LSB at ss_cold (convert, scratch) put transition 128 between 128.05 and 128.10 LSB, against 127.70 to 127.75 without it. Then, on a clean clone of 4304364 with the patch tests/cases/transitions_attempt3/eq_every_cycle.patch applied (scratch, design notes, section 13.9), make transitions held both corners, worst difference 0.021 LSB at ss_cold (code 240) and 0.034 LSB at ff_hot (code 129); convert put every code right at tt, ss_cold and ff_hot (38.8 uW at tt); comparator_core made no wrong decision, memory 0.016 LSB, at ss_cold and ff_hot; parked_blk read 9.13 nA at tt. It is not landed: a whole sign-off run and CI on it did not fit this session
-- comparator-recovery (the project's own item): The comparator bench's recovery figure (design review R4: 0.05 LSB at the strobe after a 64 LSB step) reads 0.072 / 0.114 / 0.044 LSB at tt / ss_cold / ff_hot with the lower-power preamplifier (schematic), against 0.019 and 0.044 at 12e19d6. With the equaliser each trial starts from balance and amplifies for the 10 to 20 ns left after eq opens, and X's own settling through the bench's 4.3 kOhm reads 0.007 / 0.019 / 0.003 LSB of it; every decision of the bench is right at every corner, as are comparator_float's and comparator_core's after saturating trials (design notes, section 13.2). Not mended: an earlier eq release at ss_cold (xca shorter) trades against the plates' settling, which sets it; attempts with xca L = 0.7 and 1.0 read 0.23 and 0.173 at ss_cold
-- bench-step (the project's own item): The converter benches (convert, offset, gain, sine, modes) step up to 0.5 ns. comparator_core at tt stepping up to 0.5 ns read 3 wrong decisions of 16 and 0.56 LSB of memory where its own 0.05 ns reads 0 and 0 (scratch copy, design notes, section 13.8), so a decision 0.25 LSB from its threshold depends on the step there. How far the converter benches' near-threshold decisions move with the step is not measured: an offset run and a convert run at 0.05 ns, about ten times their CPU time, are the check
-- crossings-final (the project's own item): make crossings (the block benches at the six crossings of the corners) was last run on the schematic core of 0866b51 (design notes, section 8); it has not been run on the lower-power preamplifier, the gated latch or the extracted core of this tree. Not run for time: on this host it is about 54 bench runs, two at once
-- ci-time (the project's own item): .ci/run aims at 30 minutes and does not make it on this host: the CI run of 3ea8bd6 on a clean clone took 3356 s, of which quarc.toml's sign-off 3299 s (its rows 2899 s, its faults 399 s) with cdac_core.toml beside it (150 s). Its longest run is sine, about 30 minutes of one thread. The same benches on 12e19d6 run about 1.3 times faster side by side here (convert 57 against 80 s, offset 175 against 226 s), and the circuit's 29 new transistors set that ratio (design notes, section 13.8); the rest is this host, on which 12e19d6's sine also ran over 20 minutes where its own CI run took 488 s. Not mended: a shorter sine record or fewer mismatch samples would ease a row, so the candidates are cheaper circuits to simulate and the next host's speed
+- drivers-settling-x (the project's own item): drivers_blk's settling figure on X misses its 20 ns budget (architecture, section 4: 0.05 LSB in 20 ns) at tt, 3.28 LSB at 20 ns and 89.3 ns to settle, and meets it at ss_cold, 0.010 LSB and 13.2 ns (schematic blocks, extracted core, the lower-power preamplifier). The worst step is the one to 0000_0000, which leaves X at 0.09 V: the X-side input device then carries the whole 13 uA tail into its 114 kOhm load, its drain and the tail leave saturation, and their slow recovery reaches floating X through the gate. The bench holds CLK low, so the equaliser that shorts the preamplifier's outputs while the plates move in a conversion is off there. No decision is affected in the runs made (convert and comparator_core at tt, ss_cold and ff_hot, each after saturating trials). Not mended: the bench with CLK running as in a conversion, or a clamp on the preamplifier's swing, are the candidates (design notes, section 13.2). At the six crossings (make crossings, section 8) it misses at all but ss_passives_low, worst 2.98 LSB at 20 ns at tt_hot and 87.8 ns to settle at ss_cold_hv, while convert is right at all nine corners
+- comparator-recovery (the project's own item): The comparator bench's recovery figure (design review R4: 0.05 LSB at the strobe after a 64 LSB step) reads 0.076 / 0.122 / 0.044 LSB at tt / ss_cold / ff_hot with the equaliser on CLK (schematic), and 0.214 at ff_passives_high, its worst of the crossings (make crossings, design notes, section 8); every decision is right at all nine corners, as are comparator_float's and comparator_core's after saturating trials (memory 0 to 0.016 LSB). Split on the bench's waveforms (design notes, section 13.2): the residual is a shift toward the previous decision, from X's settling through the bench's 4.3 kOhm (tau_X 2.8 ns, the drivers' budget) that the preamplifier amplifies after eq opens about 11 ns after CLK falls at tt, X then 1.1 LSB from its final value. Three attempts recorded, none meets ss_cold: eq released at xca L = 0.7 and 1.0 (0.23 and 0.173 LSB at ss_cold), then later at L = 1.8 and 2.4 (0.081 and 0.085 at ss_cold, in-circuit gain there 5.05 and 2.97; 0.052 and 0.028 at tt). Best figure at ss_cold 0.081 LSB (L = 1.8, not landed); the landed L = 1.4 reads 0.122. Not tried: drivers faster than their budget, or a shorter R_L x C_out at the same gain
+- preamp-gain-ss_passives_low (the project's own item): The preamplifier's gain (architecture, section 9: >= 6) reads 5.28 at the crossing ss_passives_low (ss, 1.7 V, -40 C, res and cap low), where its output level V_R is 0.25 V (preamp_blk, make crossings, design notes, section 8); 6.21 at ss_cold and 8.8 or more at the other crossings. The comparator decides right there (comp_errors 0, in-circuit gain 5.19) and convert puts every code right. Not mended: attempt 1 (loads of 250 squares, 6.21 at ss_cold) was made for the locked corners only
+- sampler-tau-ss_cold (the project's own item): The sampler's tau_VIN (architecture, section 5: <= 6 ns at ss_cold, cap high) reads 6.05 ns at ss_cold with the drawn core's bottom-plate parasitics (sampler_blk, extracted core; 5.27 ns on the schematic with estimated loads; design notes, section 6). What the budget protects, the tracking error after full-scale steps, reads 0.0057 LSB there against the own row's 0.1 LSB (tracking_error). Not mended: the sampler is still a schematic, and when it is drawn (architecture, section 10) its switches can widen by the few per cent needed
+- drawn-blocks (the project's own item): The sampler, drivers, preamplifier and latch are schematics with estimated wire loads, not drawn, and the macro is not assembled, so it has no GDS or LEF (architecture, section 10): not built yet
+- quarc10 (the project's own item): The differential 10-bit version (architecture, section 11) is not built yet
 
 <!-- end of figures -->
 

@@ -1927,6 +1927,16 @@ here, with the same number of time points (7764 and 7756) and 8 % more
 iterations. One offset run at tt, nominal, took 175 s at 12e19d6 and 226 s
 here, side by side.
 
+CI's time follows the host more than the circuit. The CI run of 3ea8bd6
+took 3356 s on a host that ran 12e19d6's sine over 20 minutes. On this
+session's host `.ci/run` on a clean clone of 0e854d6 (empty HOME, CI=true)
+took 1224 s, quarc.toml's sign-off 1191 s of it (rows 994 s, faults 197 s)
+with cdac_core.toml beside it (51 s); its longest run was sine, 602 s, and
+offset's 30 samples took 2315 s of one thread, 38 % of the benches'
+6150 s. That is within the 30 minutes, and the pending item ci-time is
+closed. A slower host can still take it over; the benches' times are
+printed by every CI run (tools/bench_times.py).
+
 The dnl, carries, core_carries and model levels decks step up to 0.5 ns
 where they stepped up to 0.1 ns. They read X settled, 1 ns before each
 dwell's end. The dnl bench at tt read 0.030156 LSB in 600 s at 0.1 ns and

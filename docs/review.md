@@ -25,7 +25,7 @@ Where a row says "pending", the part stands on signoff/pending.
 | R11 | X's coupling to any switched plate costs about 16 LSB of carry DNL per C0, unbudgeted | The floorplan is drawn for couplings (design notes, section 6). Uniform units have arms that reach into the gap alike, X and xr share one half over a vssa met2 sheet, a dummy row lies between the halves, the bridge sits among vssa-bottomed units and the LSB side has met2 skirts. tools/capmatrix.py (tested) prints every pair of {x, xr, y, bp7..bp0, bpt, vssa} and pY, delta, pX and X's and xr's couplings to switched plates from the extracted core. cdac_dnl, carries and the core's own row core_carry_dnl (signoff/cdac_core.toml) run on the extracted core. | Built and run. capmatrix on the extracted core at the nominal cap gives X to switched plates 0.0005 C0 (budget 0.003), delta -0.0007 C0 and pY 0.21 C0. |
 | R12 | The model's agreement can be met by a wrong model | The model bench (benches/model/run.py) takes its parameters from AC and operating-point runs of the extracted core with Y brought out and from the preamplifier's block benches (offset, .noise), never from the transistors' DNL. Its transistors' side is a transient of the macro on the extracted core. Signed DNL is compared at the fifteen carries and at the sixteen 16k+7 to 16k+8 transitions (row model_agreement, every corner). tests/test_model.py holds the model's known answers. `make model-agreement` runs chi drawn with 13 units, a 0.01 C0 probe from X to bp3 and 30 mismatch samples (design notes, section 10). The planted fault chi13_model fails the model's own row. | Built and run. |
 | R13 | The comparator's accuracy in its real input configuration is shown nowhere, and drawing breaks the X/xr symmetry | xr's capacitance moved from the preamplifier into cdac_core as X's mirror (17 units in the same surroundings), with a twin of the bridge's route. capmatrix prints C_X against C_xr. comparator_float leaves both inputs floating on kit MIMs behind the real resets, opened at the strobe edge, and sweeps C_X - C_xr by +-10 % at tt, ss_cold and ff_hot (design notes, section 9). Its own row comparator_float_decisions judges the matched point. `make transitions` runs the converter's own bisection at codes near 16, 128 and 240 against the DNL bench at ss_cold and ff_hot. | Run. C_X is 0.29 % above C_xr on the extracted core. No decision is wrong at the matched point at any corner. Before the modes the sweep had wrong decisions at +10 % at tt and at +5 and +10 % at ff_hot, and a 0.17 to 0.31 LSB memory; the memory is now at most 0.016 LSB at every corner (design notes, section 13). comparator_core runs the same decisions on the real drivers and the drawn core (rows comparator_core_decisions and comparator_core_memory), which closes the stand-in. With the equaliser clocked by CLK while EN is high (attempt 3, now the product's) `make transitions` holds both corners, worst 0.021 LSB at ss_cold and 0.034 at ff_hot (design notes, section 13.9). |
-| R14 | The lower-power preamplifier cannot meet its recovery, memory and gain budgets together | blocks/preamp.sp shorts its outputs (xeq) from about 2.5 ns after each CLK rise while EN is high until the bottom plates have settled, so each trial starts from balance; blocks/latch.sp strobes only from h6 to h0 and resets its tail. comparator_float's memory row (comparator_memory), comparator_core on the real drivers and the drawn core (rows comparator_core_decisions and comparator_core_memory), the comparator bench at every corner, offset on 30 samples, and convert's power at tt (row converter_power) hold it (design notes, section 13). | Built and run. Power 38.5 uW at tt, memory at most 0.016 LSB at every corner in both benches. The comparator bench's recovery figure is over R4's 0.05 LSB at tt and ss_cold (0.076 and 0.122 LSB) with every decision right, split as X's settling through the bench's stand-in after eq opens, three attempts recorded: pending as comparator-recovery (design notes, section 13.2). make transitions within 0.1 LSB at ss_cold and ff_hot (section 13.9). |
+| R14 | The lower-power preamplifier cannot meet its recovery, memory and gain budgets together | blocks/preamp.sp shorts its outputs (xeq) from about 2.5 ns after each CLK rise while EN is high until the bottom plates have settled, so each trial starts from balance; blocks/latch.sp strobes only from h6 to h0 and resets its tail. comparator_float's memory row (comparator_memory), comparator_core on the real drivers and the drawn core (rows comparator_core_decisions and comparator_core_memory), the comparator bench at every corner, offset on 30 samples, and convert's power at tt (row converter_power) hold it (design notes, section 13). | Built and run. Power 38.8 uW at tt (the CI run of 0e854d6), memory at most 0.016 LSB at every corner in both benches. The comparator bench's recovery figure is over R4's 0.05 LSB at tt and ss_cold (0.076 and 0.122 LSB) with every decision right, split as X's settling through the bench's stand-in after eq opens, three attempts recorded: pending as comparator-recovery (design notes, section 13.2). make transitions within 0.1 LSB at ss_cold and ff_hot (section 13.9). |
 | R15 | RST_TOP cannot reach the landed core without crossing X or xr | The drawn macro's routing and its capacitance matrix. | Not built: the drawn macro is the next issue's. |
 | R16 | A SystemVerilog model that holds the register does not fit the macro it models | A model with exactly the LEF's pins, paired with rtl/sar.sv. | Not built: the next issue's, with the LEF. |
 | R17 | A 2 MHz convert row breaks CI's 30 minutes | convert_slow scales every time and the time step with the clock period (benches/convert_slow.sp from tools/gen_benches.py), in no row; `make slow-clock` runs it at ff_hot, one thread a clock. CI prints every bench's time. | Built and run: see the design notes, section 13.6, for the clocks run and their codes. |
