@@ -2,7 +2,7 @@
 * comparator.sp
 * Preamplifier and latch, wiring only
 * ==============================================================================
-* Decks and quarc.sp .include this file; never list it as a cell. The
+* Decks .include this file before quarc.sp; never list it as a cell. The
 * equaliser takes CLK itself while EN is high (design notes, section 13.9);
 * the latch strobes only while its gate allows. vddp is the preamplifier's
 * supply, apart so that its bench reads its current alone.

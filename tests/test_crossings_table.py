@@ -172,6 +172,10 @@ class RowsOutsideTheirCorners(unittest.TestCase):
                 ct.row_corners(a)
             with self.assertRaises(ct.LogError):
                 ct.row_corners(os.path.join(d, "missing.toml"))
+            with open(b, "w") as f:
+                f.write('[[spec]]\nfigure = "c.q"\n')
+            with self.assertRaises(ct.LogError):
+                ct.row_corners(a)
 
     def test_table_lists_the_notes(self):
         with tempfile.TemporaryDirectory() as d:

@@ -38,6 +38,8 @@ def row_corners(config):
         inc = data.get("include", [])
         todo += [inc] if isinstance(inc, str) else list(inc)
         for spec in data.get("spec", []):
+            if "name" not in spec:
+                raise LogError(f"a row without a name in {path}")
             rows[spec["name"]] = spec.get("corners")
     return rows
 
