@@ -40,7 +40,7 @@ VDDA pairings were not run.
 
 | pin | direction | domain | meaning |
 |---|---|---|---|
-| vin | in | analog, 0 ... VREF | The input. Its source charges the 31 sampled units (31 C0: 1.07 pF typical, 1.19 pF at cap high) and the sampler's junctions from h2 to h4 (50 ns); every figure is run with a 1 kOhm source. |
+| vin | in | analog, 0 ... VREF | The input. Its source charges the 31 sampled units (31 C0: 1.07 pF typical, 1.19 pF at cap high) and the sampler's junctions from h2 to h4 (50 ns). Its source resistance must not exceed 1 kOhm, the value that every figure is run with. |
 | vref | in | analog, 1.2 V | The reference: the drivers pull each bottom plate to VREF or VSSA at every trial. The macro has no decoupling; every figure is run with a 50 Ohm source. |
 | vcm | in | analog, 0.6 V | Mid-scale: the top-plate resets hold X, Y and xr at VCM from h1 to h3 (Y) or h4 (X, xr); xr then floats as the preamplifier's reference. Every figure is run with a 1 kOhm source. |
 | clk | in | CLK, 2 to 20 MHz | The latch evaluates while CLK is high and holds CMP while it is low; one NMOS gate of the latch's clock buffer loads the pin. The same CLK clocks the register. |
@@ -123,8 +123,11 @@ The table below gives the operating range and the conditions of every run.
 | temperature | -40 to 85 C | the corners of section 6 |
 | VREF | 1.2 V | through 50 Ohm, no decoupling |
 | VCM | 0.6 V | through 1 kOhm |
-| VIN source | - | 1 kOhm |
+| VIN source | 1 kOhm at most | 1 kOhm |
 | CLK | 2 to 20 MHz, 0 to VDDA | 20 MHz, 1 ns edges through 50 Ohm; the slow clock of section 4 as it says |
+
+VREF must not exceed VDDA, at power-up too, because the drivers' PMOS
+sources are on VREF and their n-wells on VDDA.
 
 Power (rows power and converter_power, section 7) is the average that
 VDDA, VREF and VCM deliver at 2 MS/s, the register excluded. The rows judge
@@ -307,8 +310,8 @@ caption gives it at each corner; QUARC design notes, section 13.7).
 ngspice has no periodic noise analysis, and its devices are silent in a
 transient run. No transient figure here, whether sine_tt's SNDR, the DNL or
 the decisions, contains device noise or kT/C noise. The noise figures are
-estimates from .noise. The preamplifier's input-referred noise is 125, 112
-and 141 uV rms at tt, ss_cold and ff_hot (run: preamp_noise, schematic;
+estimates from .noise. The preamplifier's input-referred noise is 131, 141
+and 144 uV rms at tt, ss_cold and ff_hot (run: preamp_noise, schematic;
 QUARC design notes, section 8), against an architecture budget of 0.4 mV rms
 (QUARC architecture, section 4). The clocked latch's own noise is not in it.
 kT/C of the 31-unit sampled array is about 0.06 mV rms at 27 C by hand

@@ -775,7 +775,7 @@ model --corner C in about 70 s at tt, of which the levels transient is 66 s.
 | transistors' worst carry DNL (X levels), LSB | +0.031 | +0.025 | +0.025 |
 | carry_agreement_lsb (worst of 31 transitions) | 0.007 | 0.009 | 0.019 |
 | model's dnl_max / inl_max, LSB | 0.037 / 0.032 | 0.033 / 0.028 | 0.042 / 0.037 |
-| comparator noise (preamp_noise, estimate), uV rms | 125 | 112 | 141 |
+| comparator noise (preamp_noise in make model, table written at 4d9b777, on the preamplifier before section 13.3; estimate), uV rms | 125 | 112 | 141 |
 | pY / delta / pX beyond the kit's unit (C0) | 0.99 / 0.107 / 2.93 | 0.85 / 0.092 / 2.50 | 1.17 / 0.126 / 3.46 |
 
 The summaries count capacitance beyond the kit model's unit (34.4 fF at tt),
